@@ -1,0 +1,48 @@
+"""Figures of the wake cycle: worst settled error, and the peaks after mode change and release."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from pandrop import waves  # noqa: E402
+
+TARGET = 1.2
+SETTLED = [
+    ("fast_rx_2ma", 9.5e-6),
+    ("fast_rx_5ma", 15.5e-6),
+    ("fast_150ua", 29.5e-6),
+    ("retention_150ua", 39.5e-6),
+    ("retention_200ua", 59.5e-6),
+    ("retention_1ua", 99.5e-6),
+    ("retention_150ua_again", 119.5e-6),
+    ("fast_150ua_again", 124.5e-6),
+    ("fast_rx_again", 139.5e-6),
+]
+
+
+def main():
+    path = waves.run_dir() / "wake.txt"
+    table = waves.read(path)
+    time = waves.column(table, "time", path)
+    vout = waves.column(table, "v(vout)", path)
+
+    errors = {}
+    for name, when in SETTLED:
+        errors[name] = abs(waves.at(time, vout, when) - TARGET) / TARGET * 100
+        waves.emit(f"error_{name}_pct", errors[name])
+    waves.emit("error_pct", max(errors.values()))
+
+    # peaks after the mode fall and after the retention release
+    waves.emit("mode_fall_peak_v", max(waves.window(time, vout, 30e-6, 40e-6)))
+    waves.emit("release_peak_v", max(waves.window(time, vout, 60e-6, 100e-6)))
+    waves.emit("start_peak_v", max(waves.window(time, vout, 1e-6, 10e-6)))
+    waves.emit("vout_powerdown_end_v", vout[-1])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except waves.WaveError as error:
+        print(f"wake_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,38 @@
+* Pandrop error amplifier: PMOS pair, NMOS mirror load, PMOS follower onto the pass gate
+
+.subckt error_amp VIN VSS PBIAS PFOL INP INN X GATE EN MODE
+
+* tail, 10 bias units
+* ten copies of the bank's w=2 l=1 diode, so 1 uA there gives 10 uA here
+XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, n-well on VIN
+* INN drives the diode side, so a rising FB raises X
+* body on VIN lifts V_SG at high VIN, which raises the ceiling of X
+XMN D1 INN CS VIN sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP X INP CS VIN sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* mirror load
+* long channel for gain; balance point near 0.6 V at 5 uA
+XML1 D1 D1 NS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML2 X D1 NS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* load sources open in power-down
+* without it the pulled-up X feeds the pair backwards into the load diode
+XMS NS EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* follower source, 30 bias units
+XMF GATE PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* follower fingers
+* 40 fingers of w=2 l=0.15, own n-well on GATE to avoid body effect
+* retention keeps one finger, so 1.5 uA of 60 uA gives the same V_SG
+XFA GATE X VSS GATE sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFB GATE X DF GATE sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=39 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMM DF MODE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* power-down pull-ups
+XPX X EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPG GATE EN VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends error_amp

@@ -1,0 +1,1 @@
+"""Pandrop design scripts: gm/ID tables, amplifier sizing, measurements."""

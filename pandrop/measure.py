@@ -1,0 +1,130 @@
+"""Loop stability and settling measurements on simulated waveforms."""
+
+import math
+
+import numpy as np
+
+
+def _loop_data(freq, loop):
+    freq = np.asarray(freq)
+    loop = np.asarray(loop)
+    if freq.ndim != 1 or loop.ndim != 1:
+        raise ValueError("frequency and loop must be one-dimensional")
+    if len(freq) != len(loop):
+        raise ValueError(f"frequency has {len(freq)} points, loop has {len(loop)}")
+    if len(freq) < 3:
+        raise ValueError("a loop sweep needs at least 3 points")
+    if not np.iscomplexobj(loop):
+        raise ValueError("loop must be complex, a real array carries no phase")
+    if np.iscomplexobj(freq) or not np.issubdtype(freq.dtype, np.number):
+        raise ValueError("frequency must be real")
+    freq = freq.astype(float)
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(loop)):
+        raise ValueError("NaN or inf in the loop sweep")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must be positive and strictly increasing")
+    if np.any(loop == 0):
+        raise ValueError("loop is exactly zero at some frequency")
+
+    # A positive real T at the lowest frequency sets the phase reference. A negative
+    # one means the return ratio was taken with the wrong sign.
+    if loop[0].real <= 0:
+        raise ValueError(
+            f"loop at {freq[0]:g} Hz has phase {math.degrees(np.angle(loop[0])):.1f} deg, "
+            "expected a positive real low-frequency gain"
+        )
+    magnitude = np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    return np.log10(freq), magnitude, phase
+
+
+def _crossings(axis, level):
+    """Sample index and fraction of every crossing of axis through level."""
+    above = axis > level
+    found = []
+    for i in np.nonzero(above[:-1] != above[1:])[0]:
+        fraction = (axis[i] - level) / (axis[i] - axis[i + 1])
+        found.append((int(i), float(fraction)))
+    return found
+
+
+def _at(values, i, fraction):
+    return float(values[i] + fraction * (values[i + 1] - values[i]))
+
+
+def loop_crossings(freq, loop):
+    log_freq, magnitude, phase = _loop_data(freq, loop)
+    if magnitude[0] <= 0:
+        raise ValueError(f"|T| at {10 ** log_freq[0]:g} Hz is {10 ** magnitude[0]:.3g}, not above 1")
+    found = _crossings(magnitude, 0.0)
+    if not found:
+        raise ValueError("|T| never crosses 1 in the sweep")
+    return [
+        {"freq": 10 ** _at(log_freq, i, fraction), "pm_deg": 180.0 + _at(phase, i, fraction)}
+        for i, fraction in found
+    ]
+
+
+def phase_margin(freq, loop):
+    return min(crossing["pm_deg"] for crossing in loop_crossings(freq, loop))
+
+
+def gain_margins(freq, loop):
+    _, magnitude, phase = _loop_data(freq, loop)
+    return [-20.0 * _at(magnitude, i, fraction) for i, fraction in _crossings(phase, -180.0)]
+
+
+def settling_time(time, value, final, band, start):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.ndim != 1:
+        raise ValueError("time and value must be one-dimensional")
+    if len(time) != len(value):
+        raise ValueError(f"time has {len(time)} points, value has {len(value)}")
+    if len(time) < 2:
+        raise ValueError("a waveform needs at least 2 points")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise ValueError("NaN or inf in the waveform")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must be strictly increasing")
+    if not math.isfinite(final) or final == 0:
+        raise ValueError(f"final value {final!r} cannot carry a relative band")
+    if not math.isfinite(band) or band <= 0:
+        raise ValueError(f"band {band!r} must be positive")
+    if not time[0] <= start <= time[-1]:
+        raise ValueError(f"start {start:g} s is outside the record {time[0]:g} s to {time[-1]:g} s")
+
+    # window from start
+    first = np.searchsorted(time, start, side="right")
+    times = np.concatenate(([start], time[first:]))
+    values = np.concatenate(([np.interp(start, time, value)], value[first:]))
+
+    tolerance = band * abs(final)
+    outside = np.abs(values - final) > tolerance
+    if outside[-1]:
+        raise ValueError(
+            f"not settled: {values[-1]:g} is outside {final:g} +- {tolerance:g} at the end of the record"
+        )
+    if not np.any(outside):
+        return 0.0
+
+    # leave the band for the last time
+    i = int(np.nonzero(outside)[0][-1])
+    edge = final + math.copysign(tolerance, values[i] - final)
+    fraction = (edge - values[i]) / (values[i + 1] - values[i])
+    return float(times[i] + fraction * (times[i + 1] - times[i]) - start)
+
+
+def worst(values, pick):
+    if pick not in ("min", "max"):
+        raise ValueError(f"pick must be 'min' or 'max', not {pick!r}")
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick from")
+    try:
+        numbers = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise ValueError(f"non-numeric value in {values!r}") from None
+    if any(math.isnan(number) for number in numbers):
+        raise ValueError(f"NaN in {values!r}")
+    return min(numbers) if pick == "min" else max(numbers)

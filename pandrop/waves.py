@@ -1,0 +1,89 @@
+"""Reading ngspice wrdata files written with wr_singlescale and wr_vecnames."""
+
+import math
+import os
+import pathlib
+
+
+class WaveError(RuntimeError):
+    pass
+
+
+def run_dir():
+    """The signoff run folder of a post script, or the current folder."""
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def read(path):
+    """Columns of a wrdata file, by vector name. Complex vectors come as re, im pairs."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such file (did the simulation run?)")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise WaveError(f"{path}:{number}: unparsed line") from error
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise WaveError(f"{path}:{number}: NaN or inf")
+        rows.append(values)
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise WaveError(f"{path}: rows of unequal length")
+    columns = list(zip(*rows))
+    if width == len(names):
+        return {name: list(column) for name, column in zip(names, columns)}
+    if width == 1 + 2 * (len(names) - 1):
+        table = {names[0]: list(columns[0])}
+        for index, name in enumerate(names[1:]):
+            re_part, im_part = columns[1 + 2 * index], columns[2 + 2 * index]
+            table[name] = [complex(a, b) for a, b in zip(re_part, im_part)]
+        return table
+    raise WaveError(f"{path}: {len(names)} names but {width} columns")
+
+
+def column(table, name, path="wave"):
+    if name not in table:
+        raise WaveError(f"{path}: no vector {name!r}; have {', '.join(table)}")
+    return table[name]
+
+
+def at(time, values, when):
+    """Linear interpolation of a waveform at one time inside the record."""
+    if not time[0] <= when <= time[-1]:
+        raise WaveError(f"time {when} outside the record {time[0]}..{time[-1]}")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span <= 0:
+        return values[low]
+    share = (when - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def window(time, values, start, end):
+    """Samples inside [start, end], with the interpolated end points."""
+    if not start < end:
+        raise WaveError(f"empty window {start}..{end}")
+    picked = [at(time, values, start)]
+    picked += [v for t, v in zip(time, values) if start < t < end]
+    picked.append(at(time, values, end))
+    return picked
+
+
+def emit(name, value, unit_scale=1.0):
+    """Print one figure for signoff; refuse a value that is not a number."""
+    value = float(value) * unit_scale
+    if math.isnan(value) or math.isinf(value):
+        raise WaveError(f"figure {name} is {value}")
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,296 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from pandrop import measure
+
+FREQ = np.logspace(0, 9, 9 * 20 + 1)
+
+
+def two_pole(freq, gain, pole1, pole2):
+    s = 1j * freq
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+# two-pole loop
+
+def test_two_pole_crossing_and_margin():
+    gain, pole1, pole2 = 1000.0, 1e3, 1e6
+
+    # |T| = 1 is a quadratic in f^2
+    a = 1 / (pole1 ** 2 * pole2 ** 2)
+    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
+    c = 1 - gain ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / pole1) + math.atan(crossover / pole2))
+
+    crossings = measure.loop_crossings(FREQ, two_pole(FREQ, gain, pole1, pole2))
+    assert len(crossings) == 1
+    assert crossings[0]["freq"] == pytest.approx(crossover, rel=0.01)
+    assert crossings[0]["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert measure.phase_margin(FREQ, two_pole(FREQ, gain, pole1, pole2)) == pytest.approx(margin, abs=0.5)
+    assert 50 < margin < 55
+
+
+def test_phase_margin_is_independent_of_sweep_start():
+    loop = two_pole(FREQ, 1000.0, 1e3, 1e6)
+    later = FREQ > 10.0
+    assert measure.phase_margin(FREQ[later], loop[later]) == pytest.approx(
+        measure.phase_margin(FREQ, loop), abs=0.01
+    )
+
+
+# Miller-like loop: a zero below crossover and a resonant pole pair above it
+
+GAIN, POLE1, POLE2, ZERO, RESONANCE, QUALITY = 1000.0, 1e3, 1e5, 3e5, 1e6, 5.0
+
+
+def resonant_loop(freq):
+    s = 1j * freq
+    pair = 1 + s / (QUALITY * RESONANCE) + (s / RESONANCE) ** 2
+    return GAIN * (1 + s / ZERO) / ((1 + s / POLE1) * (1 + s / POLE2) * pair)
+
+
+def resonant_phase(freq):
+    pair = math.atan2(freq / (QUALITY * RESONANCE), 1 - (freq / RESONANCE) ** 2)
+    return math.degrees(
+        math.atan(freq / ZERO) - math.atan(freq / POLE1) - math.atan(freq / POLE2) - pair
+    )
+
+
+def exact_crossings(loop, phase):
+    dense = np.logspace(0, 9, 200001)
+    level = np.log10(np.abs(loop(dense)))
+    roots = []
+    for i in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+        root = brentq(lambda f: math.log10(abs(loop(f))), dense[i], dense[i + 1], xtol=1e-9)
+        roots.append((root, 180 + phase(root)))
+    return roots
+
+
+def check_crossings(freq, loop, phase):
+    expected = exact_crossings(loop, phase)
+    crossings = measure.loop_crossings(freq, loop(freq))
+    assert len(crossings) == len(expected) == 3
+    for found, (crossover, margin) in zip(crossings, expected):
+        assert found["freq"] == pytest.approx(crossover, rel=0.01)
+        assert found["pm_deg"] == pytest.approx(margin, abs=0.5)
+    return [margin for _, margin in expected]
+
+
+def test_three_crossings_worst_last():
+    freq = np.logspace(0, 9, 9 * 50 + 1)
+    margins = check_crossings(freq, resonant_loop, resonant_phase)
+
+    # the crossing above the resonance is the worst
+    assert min(margins) == margins[2] < 0 < margins[0]
+    assert measure.phase_margin(freq, resonant_loop(freq)) == pytest.approx(min(margins), abs=0.5)
+
+
+NOTCH = 1e5
+
+
+def notch_loop(freq):
+    # a high-Q zero pair cut into a 1/f loop pulls |T| below 1 for a few kHz
+    s = 1j * freq
+    pair = 1 + s / (50 * NOTCH) + (s / NOTCH) ** 2
+    return 3e3 * pair / ((1 + s / 1e3) * (1 + s / NOTCH) ** 2)
+
+
+def notch_phase(freq):
+    pair = math.atan2(freq / (50 * NOTCH), 1 - (freq / NOTCH) ** 2)
+    return math.degrees(pair - math.atan(freq / 1e3) - 2 * math.atan(freq / NOTCH))
+
+
+def test_three_crossings_worst_first():
+    freq = np.logspace(0, 9, 9 * 500 + 1)
+    margins = check_crossings(freq, notch_loop, notch_phase)
+    assert min(margins) == margins[0]
+    assert margins[0] < margins[2] < margins[1]
+    assert measure.phase_margin(freq, notch_loop(freq)) == pytest.approx(margins[0], abs=0.5)
+
+
+# gain margin
+
+def test_gain_margin_three_equal_poles():
+    # the phase reaches -180 at sqrt(3) * pole, where |T| = gain / 8
+    gain, pole = 4.0, 1e5
+    loop = gain / (1 + 1j * FREQ / pole) ** 3
+    margins = measure.gain_margins(FREQ, loop)
+    assert len(margins) == 1
+    assert margins[0] == pytest.approx(20 * math.log10(8 / gain), abs=0.05)
+    assert margins[0] == pytest.approx(6.02, abs=0.05)
+
+
+def test_gain_margin_unstable_is_negative():
+    loop = 20.0 / (1 + 1j * FREQ / 1e5) ** 3
+    assert measure.gain_margins(FREQ, loop)[0] == pytest.approx(20 * math.log10(8 / 20), abs=0.05)
+
+
+def test_gain_margin_two_poles_is_empty():
+    assert measure.gain_margins(FREQ, two_pole(FREQ, 1000.0, 1e3, 1e6)) == []
+
+
+# garbled loop data
+
+def test_loop_input_errors():
+    loop = two_pole(FREQ, 1000.0, 1e3, 1e6)
+    with pytest.raises(ValueError):
+        measure.loop_crossings(FREQ, loop[:-1])
+    with pytest.raises(ValueError):
+        measure.loop_crossings(FREQ[:2], loop[:2])
+    with pytest.raises(ValueError):
+        measure.loop_crossings(FREQ[::-1], loop)
+    with pytest.raises(ValueError):
+        measure.loop_crossings(np.abs(loop), loop)
+    with pytest.raises(ValueError):
+        measure.loop_crossings(FREQ, np.abs(loop))
+    broken = loop.copy()
+    broken[10] = complex("nan")
+    with pytest.raises(ValueError):
+        measure.loop_crossings(FREQ, broken)
+    broken[10] = complex("inf")
+    with pytest.raises(ValueError):
+        measure.phase_margin(FREQ, broken)
+    bad_freq = FREQ.copy()
+    bad_freq[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.gain_margins(bad_freq, loop)
+    with pytest.raises(ValueError):
+        measure.loop_crossings([], [])
+
+
+def test_loop_without_crossing_raises():
+    with pytest.raises(ValueError, match="not above 1"):
+        measure.loop_crossings(FREQ, two_pole(FREQ, 0.5, 1e3, 1e6))
+    with pytest.raises(ValueError, match="never crosses"):
+        measure.phase_margin(FREQ, two_pole(FREQ, 1e6, 1e8, 1e9))
+
+
+def test_loop_with_wrong_sign_raises():
+    with pytest.raises(ValueError, match="positive real"):
+        measure.loop_crossings(FREQ, -two_pole(FREQ, 1000.0, 1e3, 1e6))
+
+
+# settling
+
+START = 2e-6
+
+
+def first_order(time, tau, initial, final):
+    rising = final + (initial - final) * np.exp(-(time - START) / tau)
+    return np.where(time < START, initial, rising)
+
+
+def test_settling_first_order():
+    tau = 1e-7
+    time = np.linspace(0, 4e-6, 40001)
+    value = first_order(time, tau, 0.0, 1.0)
+    assert measure.settling_time(time, value, 1.0, 0.01, START) == pytest.approx(
+        math.log(100) * tau, rel=1e-3
+    )
+    assert math.log(100) == pytest.approx(4.605, abs=1e-3)
+
+
+def test_settling_band_is_relative_to_final():
+    # a fall from 3 to 2 enters the lower edge of 2 +- 0.02 at tau * ln(50)
+    tau = 1e-7
+    time = np.linspace(0, 4e-6, 40001)
+    value = first_order(time, tau, 3.0, 2.0)
+    assert measure.settling_time(time, value, 2.0, 0.01, START) == pytest.approx(
+        math.log(50) * tau, rel=1e-3
+    )
+
+
+def second_order(delay, zeta, omega):
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    envelope = np.exp(-zeta * omega * delay)
+    ripple = np.cos(damped * delay) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * delay)
+    return np.where(delay < 0, 0.0, 1 - envelope * ripple)
+
+
+@pytest.mark.parametrize("scale", [1.0, -1.5])
+def test_settling_underdamped(scale):
+    zeta, omega, band = 0.2, 2 * math.pi * 1e6, 0.01
+
+    # exact answer: last root of |y - 1| = band on a dense grid, refined with brentq
+    dense = np.linspace(0, 10e-6, 1000001)
+    error = np.abs(second_order(dense, zeta, omega) - 1) - band
+    last = np.nonzero(error > 0)[0][-1]
+    expected = brentq(
+        lambda t: abs(float(second_order(np.array(t), zeta, omega)) - 1) - band,
+        dense[last], dense[last + 1], xtol=1e-15,
+    )
+    bound = math.log(1 / (band * math.sqrt(1 - zeta ** 2))) / (zeta * omega)
+    assert 0.8 * bound < expected < bound
+
+    time = np.linspace(0, START + 10e-6, 12001)
+    value = scale * second_order(time - START, zeta, omega)
+    found = measure.settling_time(time, value, scale, band, START)
+    assert found == pytest.approx(expected, rel=0.005)
+
+
+def test_settling_interpolates_at_band_edge():
+    # on a piecewise-linear record the answer is exact
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    ramp = np.array([0.0, 0.0, 1.0, 1.0, 1.0])
+    assert measure.settling_time(time, ramp, 1.0, 0.01, 1.0) == pytest.approx(0.99, abs=1e-12)
+    overshoot = np.array([0.0, 0.0, 1.1, 1.0, 1.0])
+    assert measure.settling_time(time, overshoot, 1.0, 0.01, 1.0) == pytest.approx(1.9, abs=1e-12)
+    undershoot = np.array([2.0, 2.0, 0.9, 1.0, 1.0])
+    assert measure.settling_time(time, undershoot, 1.0, 0.01, 0.5) == pytest.approx(2.4, abs=1e-12)
+
+
+def test_settling_inside_band_from_start():
+    time = np.linspace(0, 1, 11)
+    assert measure.settling_time(time, np.full(11, 1.001), 1.0, 0.01, 0.3) == 0.0
+
+
+def test_settling_errors():
+    time = np.linspace(0, 4e-6, 401)
+    value = first_order(time, 1e-7, 0.0, 1.0)
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settling_time(time, first_order(time, 1e-6, 0.0, 1.0), 1.0, 0.01, START)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, value[:-1], 1.0, 0.01, START)
+    with pytest.raises(ValueError):
+        measure.settling_time(time[::-1], value, 1.0, 0.01, START)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, value, 1.0, 0.0, START)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, value, 1.0, -0.01, START)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, value, 1.0, 0.01, 5e-6)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, value, 1.0, 0.01, -1e-9)
+    with pytest.raises(ValueError):
+        measure.settling_time(time, value, float("nan"), 0.01, START)
+    broken = value.copy()
+    broken[300] = np.nan
+    with pytest.raises(ValueError):
+        measure.settling_time(time, broken, 1.0, 0.01, START)
+    with pytest.raises(ValueError):
+        measure.settling_time([], [], 1.0, 0.01, 0.0)
+
+
+# worst of two modes
+
+def test_worst():
+    assert measure.worst([3.0, 1.0], "min") == 1.0
+    assert measure.worst([1.0, 3.0], "min") == 1.0
+    assert measure.worst([3.0, 1.0], "max") == 3.0
+    assert measure.worst([1.0, 3.0], "max") == 3.0
+    assert measure.worst([-2.0, 5.0], "min") == -2.0
+
+
+def test_worst_errors():
+    with pytest.raises(ValueError):
+        measure.worst([], "min")
+    with pytest.raises(ValueError):
+        measure.worst([1.0, float("nan")], "max")
+    with pytest.raises(ValueError):
+        measure.worst([1.0, None], "max")
+    with pytest.raises(ValueError):
+        measure.worst([1.0, 2.0], "mean")
