@@ -21,14 +21,16 @@ XML2 X D1 NS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.5
 * without it the pulled-up X feeds the pair backwards into the load diode
 XMS NS EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* follower source, 30 bias units
-XMF GATE PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* follower source, 45 bias units
+* 90 uA puts the gate pole above the inner-loop crossover at 5 mA
+XMF GATE PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower fingers
-* 40 fingers of w=2 l=0.15, own n-well on GATE to avoid body effect
-* retention keeps one finger, so 1.5 uA of 60 uA gives the same V_SG
-XFA GATE X VSS GATE sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFB GATE X DF GATE sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=39 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 40 fingers of w=16 l=0.15, own n-well on GATE to avoid body effect
+* wide and short for a low V_SG, which sets the dropout at 1.62 V
+* retention keeps one finger, so 2.25 uA of 90 uA gives the same V_SG
+XFA GATE X VSS GATE sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFB GATE X DF GATE sky130_fd_pr__pfet_01v8 w=16 l=0.15 m=39 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMM DF MODE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * power-down pull-ups

@@ -2,14 +2,17 @@
 
 .subckt pass_stage VIN VSS GATE X VOUT
 
-* pass device, 300 fingers of 10 um
+* pass device, 250 fingers of 10 um
+* 2.5 mm holds 5 mA at tt and 1.62 V; wider grows the gate pole's load
 * l=0.18 keeps the threshold roll-off of l=0.15 away from the ff leakage floor
-XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=300 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=250 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller capacitor, 2.5 pF
 XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* nulling resistor, about 10 kOhm
-XRZ CZ X VSS sky130_fd_pr__res_high_po w=0.69 l=20
+* nulling resistor, about 1 kOhm
+* kept small because Rz with the X node capacitance adds a pole to the
+* inner loop through Cc, which rings at 5 mA with a larger value
+XRZ CZ X VSS sky130_fd_pr__res_high_po w=0.69 l=1
 
 .ends pass_stage

@@ -36,15 +36,23 @@ def read(path):
     if any(len(row) != width for row in rows):
         raise WaveError(f"{path}: rows of unequal length")
     columns = list(zip(*rows))
-    if width == len(names):
-        return {name: list(column) for name, column in zip(names, columns)}
-    if width == 1 + 2 * (len(names) - 1):
-        table = {names[0]: list(columns[0])}
-        for index, name in enumerate(names[1:]):
-            re_part, im_part = columns[1 + 2 * index], columns[2 + 2 * index]
-            table[name] = [complex(a, b) for a, b in zip(re_part, im_part)]
-        return table
-    raise WaveError(f"{path}: {len(names)} names but {width} columns")
+    if width != len(names):
+        raise WaveError(f"{path}: {len(names)} names but {width} columns")
+
+    # complex vectors come as two columns under one repeated name
+    table = {}
+    index = 0
+    while index < width:
+        name = names[index]
+        if index + 1 < width and names[index + 1] == name:
+            table[name] = [complex(a, b) for a, b in zip(columns[index], columns[index + 1])]
+            index += 2
+        else:
+            if name in table:
+                raise WaveError(f"{path}: vector {name} appears twice")
+            table[name] = list(columns[index])
+            index += 1
+    return table
 
 
 def column(table, name, path="wave"):

@@ -1,0 +1,77 @@
+"""Phase margin at every 0 dB crossing of the loop broken at the pass gate."""
+
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from pandrop import loop, measure, waves  # noqa: E402
+
+# order as in the deck
+CASES = [
+    ("fast_100ua", "fast"),
+    ("fast_5ma", "fast"),
+    ("retention_1ua", "retention"),
+    ("retention_200ua", "retention"),
+    ("fast_1ua_listed", None),
+    ("fast_10ua_listed", None),
+    ("fast_50ua_listed", None),
+]
+LOW_FREQUENCY = 10e3
+
+
+def case_loop(index):
+    folder = waves.run_dir()
+    first = waves.read(folder / f"first{index}.txt")
+    second = waves.read(folder / f"second{index}.txt")
+    freq = waves.column(first, "frequency")
+    if waves.column(second, "frequency") != freq:
+        raise waves.WaveError(f"case {index}: the two runs have different frequencies")
+    v_r1 = waves.column(first, "v(gate_pass)")
+    i_1 = [-value for value in waves.column(first, "i(VI)")]
+    v_r2 = waves.column(second, "v(gate_pass)")
+    i_2 = [-value for value in waves.column(second, "i(VI)")]
+    ratio, left, right = zip(*(loop.return_ratio(*point) for point in zip(v_r1, i_1, v_r2, i_2)))
+    freq = [f.real for f in freq]
+    return freq, list(ratio), list(left), list(right)
+
+
+def main():
+    worst = {"fast": [], "retention": []}
+    for index, (name, mode) in enumerate(CASES):
+        freq, ratio, left, right = case_loop(index)
+        try:
+            crossings = measure.loop_crossings(freq, ratio)
+        except ValueError as error:
+            if mode is not None:
+                raise
+            print(f"# {name}: no margin ({error})")
+            waves.emit(f"pm_{name}_deg", -180)
+            continue
+        margins = [point["pm_deg"] for point in crossings]
+        for number, point in enumerate(crossings):
+            waves.emit(f"pm_{name}_crossing{number + 1}_deg", point["pm_deg"])
+            waves.emit(f"fu_{name}_crossing{number + 1}_mhz", point["freq"] / 1e6)
+        for number, margin in enumerate(measure.gain_margins(freq, ratio)):
+            waves.emit(f"gm_{name}_{number + 1}_db", margin)
+        waves.emit(f"pm_{name}_deg", min(margins))
+
+        # gate pole from the probe admittances
+        left_low = waves.at(freq, left, LOW_FREQUENCY)
+        right_low = waves.at(freq, right, LOW_FREQUENCY)
+        gate_cap = right_low.imag / (2 * math.pi * LOW_FREQUENCY)
+        waves.emit(f"cgate_{name}_pf", gate_cap * 1e12)
+        waves.emit(f"p3_{name}_mhz", left_low.real / (2 * math.pi * gate_cap) / 1e6)
+        if mode is not None:
+            worst[mode].append(min(margins))
+    waves.emit("pm_fast_deg", measure.worst(worst["fast"], "min"))
+    waves.emit("pm_retention_deg", measure.worst(worst["retention"], "min"))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (waves.WaveError, ValueError) as error:
+        print(f"stability_post: {error}", file=sys.stderr)
+        sys.exit(1)
