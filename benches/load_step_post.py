@@ -1,0 +1,38 @@
+"""Undershoot for the load step, and the overshoot on release."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from pandrop import waves  # noqa: E402
+
+STEP_UP = 20e-6
+STEP_DOWN = 40e-6
+END = 60e-6
+
+
+def figures(name, prefix):
+    path = waves.run_dir() / name
+    table = waves.read(path)
+    time = waves.column(table, "time", path)
+    vout = waves.column(table, "v(vout)", path)
+    before = waves.at(time, vout, STEP_UP - 0.1e-6)
+    under = before - min(waves.window(time, vout, STEP_UP, STEP_DOWN))
+    waves.emit(f"{prefix}undershoot_mv", abs(under) * 1e3)
+    held = waves.at(time, vout, STEP_DOWN - 0.1e-6)
+    over = max(waves.window(time, vout, STEP_DOWN, END)) - held
+    waves.emit(f"{prefix}release_overshoot_mv", abs(over) * 1e3)
+
+
+def main():
+    figures("step.txt", "")
+    figures("step_fast_edge.txt", "listed_5ma_10ns_")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except waves.WaveError as error:
+        print(f"load_step_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,50 @@
+Pandrop quiescent current: fast at 0.1 mA and 5 mA, retention at 1 uA and 200 uA, power-down
+.include ../cells/pandrop.spice
+
+VSUP vsup 0 {vdd}
+RSUP vsup vin 0.2
+VBS vbs 0 {vdd}
+IB vbs ibias 10u
+RBS ibias 0 20meg
+VREFS vrefs 0 0.6
+RREF vrefs vref 1k
+VENS ens 0 PWL(0 {vdd} 150u {vdd} 150.01u 0)
+REN ens en 1k
+VMODES modes 0 PWL(0 {vdd} 50u {vdd} 50.01u 0)
+RMODE modes mode 1k
+
+XDUT vin 0 vref ibias en mode vout pandrop
+
+* NMOS mirror sink with an ammeter on its output
+ILREF vbs lref PWL(0 100u 20u 100u 21u 5m 40u 5m 41u 150u 51u 150u 52u 1u 100u 1u 101u 200u 150u 200u 150.01u 0)
+XLD lref lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XLO sink lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+VLOAD vout sink 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(VSUP) i(VLOAD)
++ @m.xdut.xloop.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xamp.xmf.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xbias.xmpf.msky130_fd_pr__pfet_01v8[id]
+tran 20n 170u
+let tail = @m.xdut.xloop.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
+let follower = @m.xdut.xloop.xamp.xmf.msky130_fd_pr__pfet_01v8[id]
+let diode_pbias = @m.xdut.xloop.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]
+let diode_pfol = @m.xdut.xloop.xbias.xmpf.msky130_fd_pr__pfet_01v8[id]
+let supply = -i(VSUP)
+let load = i(VLOAD)
+wrdata quiescent.txt v(vout) supply load tail follower diode_pbias diode_pfol
+
+* power-down from the start, output at 0 V
+alter @VENS[pwl] = [ 0 0 1u 0 ]
+alter @ILREF[pwl] = [ 0 0 1u 0 ]
+tran 20n 10u
+let supply = -i(VSUP)
+let load = i(VLOAD)
+wrdata powerdown.txt v(vout) supply load
+.endc
+.end

@@ -1,0 +1,41 @@
+Pandrop regulation: DC sweep of the load in each mode
+.include ../cells/pandrop.spice
+
+VSUP vsup 0 {vdd}
+RSUP vsup vin 0.2
+VBS vbs 0 {vdd}
+IB vbs ibias 10u
+RBS ibias 0 20meg
+VREFS vrefs 0 0.6
+RREF vrefs vref 1k
+VENS ens 0 {vdd}
+REN ens en 1k
+VMODES modes 0 {vdd}
+RMODE modes mode 1k
+
+XDUT vin 0 vref ibias en mode vout pandrop
+
+* NMOS mirror sink
+ILREF vbs lref 100u
+XLD lref lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XLO vout lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+.csparam vdd_level={vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(xdut.xloop.x) v(xdut.xloop.xamp.cs) v(xdut.gate) v(xdut.xloop.xamp.d1)
+
+* fast mode, 0.1 mA to 5 mA
+alter @VMODES[dc] = vdd_level
+dc ILREF 100u 5m 98u
+wrdata fast.txt v(vout) v(xdut.xloop.x) v(xdut.xloop.xamp.cs) v(xdut.gate) v(xdut.xloop.xamp.d1)
+
+* retention, 1 uA to 200 uA
+alter @VMODES[dc] = 0
+dc ILREF 1u 200u 3.98u
+wrdata retention.txt v(vout) v(xdut.xloop.x) v(xdut.xloop.xamp.cs) v(xdut.gate) v(xdut.xloop.xamp.d1)
+.endc
+.end
