@@ -1,9 +1,12 @@
 PYTHON ?= python3
 WORKERS ?= 8
 
-.PHONY: all gmid size size-smoke test signoff wake clean
+.PHONY: all check gmid size size-smoke test signoff wake clean
 
 all: test
+
+# the test command of the README and of CI
+check: test size-smoke signoff
 
 gmid:
 	$(PYTHON) -m pandrop.gmid --out build/gmid
@@ -12,7 +15,7 @@ size:
 	$(PYTHON) -m pandrop.size --workers $(WORKERS) --population 16 --generations 100 --seed 1 --record runs/sizing
 
 size-smoke:
-	$(PYTHON) -m pandrop.size --workers $(WORKERS) --population 8 --generations 2 --seed 1 --record build/sizing-smoke
+	$(PYTHON) -m pandrop.size --workers $(WORKERS) --population 8 --generations 2 --seed 1 --record build/sizing-smoke --workdir build/sizing-smoke/work
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -21,7 +24,10 @@ wake:
 	signoff sim signoff/pandrop.toml wake --corner tt
 
 signoff:
-	signoff run signoff/pandrop.toml
+	mkdir -p build; set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)'; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,545 @@
+"""Loop figures of one error amplifier sizing, from ngspice at tt and ff_hot, for pandrop.size.
+
+We size copies of error_amp and pass_stage, place them in the regulator with the loop
+broken twice (at the pass gate, as benches/stability.sp does, and at the INN input of the
+amplifier) and read the phase margin at every crossing of the first loop, the unity-gain
+frequency of the second and the operating point of every amplifying device.
+"""
+
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+from pandrop import kit, loop, measure, waves
+
+CELLS = kit.ROOT / "cells"
+
+# name, lower, upper, bits, scale
+VARIABLES = [
+    ("pair_w_um", 10.0, 160.0, 7, "log"),
+    ("pair_l_um", 0.18, 0.5, 6, "linear"),
+    ("load_w_um", 2.5, 40.0, 7, "log"),
+    ("load_l_um", 0.5, 8.0, 7, "log"),
+    ("follower_w_um", 4.0, 64.0, 7, "log"),
+    ("follower_units", 30.0, 55.0, 6, "linear"),
+    ("tail_units", 6.0, 15.0, 6, "linear"),
+    ("cc_pf", 1.0, 4.0, 7, "linear"),
+    ("rz_kohm", 0.5, 5.0, 7, "log"),
+]
+
+CL_F = 100e-12
+
+# fitness point, MODE high, load
+POINTS = [
+    (("fast", "light"), True, 100e-6),
+    (("fast", "heavy"), True, 5e-3),
+    (("retention", "light"), False, 1e-6),
+    (("retention", "heavy"), False, 200e-6),
+]
+
+# Saturation is also checked at ff_hot and 1.98 V, where the gate sits highest, at the
+# lightest load of each mode.
+CHECK_CORNER = "ff_hot"
+CHECKS = [
+    ("ff_hot_1v98_fast_100ua", True, 100e-6),
+    ("ff_hot_1v98_retention_1ua", False, 1e-6),
+]
+
+SWEEP = "dec 40 10 1g"
+
+# Devices that must be saturated: (cell, device, modes). The switches XMS, XMM and the
+# pull-ups XPX, XPG sit in triode or off by design and are left out, as is XFB in
+# retention, where XMM opens its drain and it carries no current.
+AMPLIFYING = [
+    ("error_amp", "XMT", ("fast", "retention")),
+    ("error_amp", "XMN", ("fast", "retention")),
+    ("error_amp", "XMP", ("fast", "retention")),
+    ("error_amp", "XML1", ("fast", "retention")),
+    ("error_amp", "XML2", ("fast", "retention")),
+    ("error_amp", "XMF", ("fast", "retention")),
+    ("error_amp", "XFA", ("fast", "retention")),
+    ("error_amp", "XFB", ("fast",)),
+    ("pass_stage", "XMP", ("fast", "retention")),
+]
+
+# geometry
+GRID_UM = 0.01
+MIM_AREA_F_UM2 = 2.0e-15
+MIM_EDGE_F_UM = 0.151e-15
+RES_WIDTH_UM = 0.69
+RES_SQUARE_OHM = 325.0
+RES_HEADS_OHM = 410.0
+RES_END_UM = 0.247
+RES_MIN_LENGTH_UM = 0.5
+
+ERROR_LINE = re.compile(
+    r"^\s*(fatal )?error\b|simulation interrupted|aborted|iteration limit|singular matrix|"
+    r"timestep too small|no convergence",
+    re.IGNORECASE,
+)
+
+
+class EvaluationError(RuntimeError):
+    pass
+
+
+# Geometry
+
+def snap(value, grid=GRID_UM):
+    return round(round(value / grid) * grid, 6)
+
+
+def mosfet(width, length=None):
+    """w, l and the diffusion of one finger, as the cells draw them."""
+    width = snap(width)
+    geometry = {"w": width}
+    if length is not None:
+        geometry["l"] = snap(length)
+    area = round(0.29 * width, 4)
+    perimeter = round(2 * width + 0.58, 4)
+    geometry.update({"ad": area, "as": area, "pd": perimeter, "ps": perimeter})
+    return geometry
+
+
+def mim_side(capacitance):
+    """Side of a square cap_mim_m3_1 of this value, area and edge terms fitted at tt."""
+    edge = 4 * MIM_EDGE_F_UM
+    side = (-edge + math.sqrt(edge ** 2 + 4 * MIM_AREA_F_UM2 * capacitance)) / (2 * MIM_AREA_F_UM2)
+    return snap(side)
+
+
+def resistor_length(resistance, units=1):
+    return (units * resistance - RES_HEADS_OHM) / RES_SQUARE_OHM * RES_WIDTH_UM - RES_END_UM
+
+
+def rz_geometry(resistance):
+    """Length and parallel count of res_high_po w=0.69 for this value.
+
+    Below about 760 Ohm a single unit would need a body shorter than 0.5 um, where the
+    heads set the value, so we place two or more longer units in parallel instead.
+    """
+    units = 1
+    while resistor_length(resistance, units) < RES_MIN_LENGTH_UM:
+        units += 1
+    return snap(resistor_length(resistance, units)), units
+
+
+def device_changes(values):
+    """Parameters of every sized device, by cell and device name."""
+    missing = [name for name, *_ in VARIABLES if name not in values]
+    if missing:
+        raise EvaluationError(f"values lack {', '.join(missing)}")
+    number = {name: float(values[name]) for name, *_ in VARIABLES}
+    bad = [name for name, value in number.items() if not math.isfinite(value) or value <= 0]
+    if bad:
+        raise EvaluationError(f"values not positive and finite: {', '.join(bad)}")
+
+    pair = mosfet(number["pair_w_um"], number["pair_l_um"])
+    load = mosfet(number["load_w_um"], number["load_l_um"])
+    follower = mosfet(number["follower_w_um"])
+    side = mim_side(number["cc_pf"] * 1e-12)
+    rz_length, rz_units = rz_geometry(number["rz_kohm"] * 1e3)
+    return {
+        "error_amp": {
+            "XMT": {"m": round(number["tail_units"])},
+            "XMN": pair,
+            "XMP": pair,
+            "XML1": load,
+            "XML2": load,
+            "XMF": {"m": round(number["follower_units"])},
+            "XFA": follower,
+            "XFB": follower,
+        },
+        "pass_stage": {
+            "XCC": {"w": side, "l": side},
+            "XRZ": {"l": rz_length, "m": rz_units if rz_units > 1 else None},
+        },
+    }
+
+
+# Netlist text
+
+def _format(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.10g}"
+
+
+def set_parameters(line, parameters):
+    """One device line with these key=value fields replaced, added or (for None) removed."""
+    pending = dict(parameters)
+    fields = []
+    for field in line.split():
+        key, equals, _ = field.partition("=")
+        if equals and key.lower() in pending:
+            value = pending.pop(key.lower())
+            if value is not None:
+                fields.append(f"{key}={_format(value)}")
+            continue
+        fields.append(field)
+    fields += [f"{key}={_format(value)}" for key, value in pending.items() if value is not None]
+    return " ".join(fields)
+
+
+def substitute(text, changes, cell="cell"):
+    """Cell text with the named devices resized. Every named device must appear once."""
+    lines = text.splitlines()
+    wanted = {name.upper(): name for name in changes}
+    found = set()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or fields[0].upper() not in wanted:
+            continue
+        name = fields[0].upper()
+        if name in found:
+            raise EvaluationError(f"{cell}: device {name} appears twice")
+        if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+            raise EvaluationError(f"{cell}: device {name} continues on a + line, which we do not resize")
+        found.add(name)
+        lines[index] = set_parameters(line, changes[wanted[name]])
+    missing = sorted(set(wanted) - found)
+    if missing:
+        raise EvaluationError(f"{cell}: no device {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(text, name):
+    for line in logical_lines(text):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            return [field for field in fields[2:] if "=" not in field]
+    raise EvaluationError(f"no .subckt {name}")
+
+
+def instance_of(fields):
+    """Subcircuit name of an X line (the last field that is not a parameter)."""
+    plain = [field for field in fields if "=" not in field]
+    return plain[-1].lower() if len(plain) >= 2 else ""
+
+
+def feedback_break(top_text, amp_text):
+    """pandrop_loop as pandrop_loop_fb, with the amplifier's INN on its own port next to FB.
+
+    Returns the subcircuit text, the feedback node and the instance names of the
+    amplifier and the pass stage.
+    """
+    amp_ports = [port.upper() for port in subckt_ports(amp_text, "error_amp")]
+    if "INN" not in amp_ports:
+        raise EvaluationError("error_amp has no INN port")
+    inn = amp_ports.index("INN")
+
+    lines = logical_lines(top_text)
+    start = next((i for i, line in enumerate(lines)
+                  if line.split()[:2] and [f.lower() for f in line.split()[:2]] == [".subckt", "pandrop_loop"]), None)
+    if start is None:
+        raise EvaluationError("cells/pandrop.spice has no .subckt pandrop_loop")
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].split()[:1] and
+                lines[i].split()[0].lower() == ".ends"), None)
+    if end is None:
+        raise EvaluationError("pandrop_loop has no .ends")
+
+    header = lines[start].split()
+    ports = header[2:]
+    body = lines[start + 1:end]
+    amp = [i for i, line in enumerate(body) if line.split()[:1] and line.split()[0][0].lower() == "x"
+           and instance_of(line.split()) == "error_amp"]
+    passing = [line.split()[0] for line in body if line.split()[:1] and line.split()[0][0].lower() == "x"
+               and instance_of(line.split()) == "pass_stage"]
+    if len(amp) != 1 or len(passing) != 1:
+        raise EvaluationError("pandrop_loop must hold exactly one error_amp and one pass_stage")
+
+    fields = body[amp[0]].split()
+    node = fields[1 + inn]
+    if node.upper() in (port.upper() for port in ports):
+        raise EvaluationError(f"the feedback node {node} is already a port of pandrop_loop")
+    fields[1 + inn] = "FB_AMP"
+    body[amp[0]] = " ".join(fields)
+
+    text = "\n".join([f".subckt pandrop_loop_fb {' '.join(ports)} {node} FB_AMP", *body,
+                      ".ends pandrop_loop_fb"]) + "\n"
+    return text, node, fields[0].lower(), passing[0].lower()
+
+
+# Testbench
+
+def probe(instances, cell, device, model):
+    return f"@m.xdut.{instances[cell]}.{device.lower()}.m{model}"
+
+
+def device_models(texts):
+    """Model name of every amplifying device, read from the sized cells."""
+    models = {}
+    for cell, device, _ in AMPLIFYING:
+        line = next((line for line in texts[cell].splitlines()
+                     if line.split()[:1] and line.split()[0].upper() == device), None)
+        if line is None:
+            raise EvaluationError(f"{cell}: no device {device}")
+        model = instance_of(line.split())
+        if model not in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
+            raise EvaluationError(f"{cell}: {device} is {model}, not a core MOSFET")
+        models[(cell, device)] = model
+    return models
+
+
+def label(cell, device):
+    return f"{'amp' if cell == 'error_amp' else 'pass'}_{device.lower()}"
+
+
+def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
+    """One deck for one corner: an operating point per case, and with loops three AC runs."""
+    includes = [f".include {cells_dir / 'bias_bank.spice'}", ".include error_amp.spice",
+                ".include pass_stage.spice", f".include {cells_dir / 'divider.spice'}",
+                f".include {cells_dir / 'soft_start.spice'}", ".include loop.spice"]
+    lines = [f"Pandrop amplifier sizing, {corner}", kit.header(corner).rstrip("\n"), *includes, ""]
+
+    lines += [
+        "* supplies and references",
+        "VSUP vsup 0 {vdd}",
+        "RSUP vsup vin 0.2",
+        "VBS vbs 0 {vdd}",
+        "IB vbs ibias 10u",
+        "RBS ibias 0 20meg",
+        "VREFS vrefs 0 0.6",
+        "RREF vrefs vref 1k",
+        "VENS ens 0 {vdd}",
+        "REN ens en 1k",
+        "VMODES modes 0 {vdd}",
+        "RMODE modes mode 1k",
+        "",
+        "* regulator, loop broken at the pass gate and at INN",
+        "XDUT vin 0 vref ibias en mode vout gate_amp gate_pass fb fb_amp pandrop_loop_fb",
+        "VI gate_pass gate_amp DC 0 AC 0",
+        "II 0 gate_pass DC 0 AC 0",
+        "VX fb_amp fb DC 0 AC 0",
+        "",
+        "* NMOS mirror sink behind an ammeter",
+        "VLOAD vout load DC 0",
+        "ILREF vbs lref 100u",
+        "XLD lref lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58",
+        "XLO load lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58",
+        "",
+        ".csparam vdd_level={vdd}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(gate_pass) i(VI) v(fb) v(fb_amp) v(vout) i(VSUP) i(VLOAD)",
+    ]
+
+    operating = ["i(VSUP)", "i(VLOAD)", "v(vout)"]
+    for index, (_, fast, load) in enumerate(cases):
+        lines += [
+            "",
+            f"* case {index}",
+            f"alter @VMODES[dc] = {'vdd_level' if fast else 0}",
+            f"alter @ILREF[dc] = {load:g}",
+            "op",
+        ]
+        names = []
+        mode = "fast" if fast else "retention"
+        for cell, device, modes in AMPLIFYING:
+            if mode not in modes:
+                continue
+            for parameter in ("vds", "vdsat"):
+                name = f"{label(cell, device)}_{parameter}"
+                lines.append(f"let {name} = {probe(instances, cell, device, models[(cell, device)])}[{parameter}]")
+                names.append(name)
+        lines.append(f"wrdata {prefix}_op{index}.txt {' '.join(operating + names)}")
+        if loops:
+            lines += [
+                "alter @VI[acmag] = 1",
+                "alter @II[acmag] = 0",
+                "alter @VX[acmag] = 0",
+                f"ac {SWEEP}",
+                f"wrdata {prefix}_gate_first{index}.txt v(gate_pass) i(VI)",
+                "alter @VI[acmag] = 0",
+                "alter @II[acmag] = 1",
+                f"ac {SWEEP}",
+                f"wrdata {prefix}_gate_second{index}.txt v(gate_pass) i(VI)",
+                "alter @II[acmag] = 0",
+                "alter @VX[acmag] = 1",
+                f"ac {SWEEP}",
+                f"wrdata {prefix}_feedback{index}.txt v(fb) v(fb_amp)",
+            ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck_name, workdir):
+    workdir = pathlib.Path(workdir)
+    log_path = workdir / f"{pathlib.Path(deck_name).stem}.log"
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=workdir, capture_output=True, text=True, env=env)
+    except FileNotFoundError as error:
+        raise EvaluationError("ngspice is not on PATH") from error
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    check_log(log, done.returncode, log_path)
+
+
+def check_log(log, returncode, where):
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
+    if returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {returncode}"
+        raise EvaluationError(f"ngspice failed: {detail} (see {where})")
+
+
+# Reading the results
+
+def read_operating_point(path):
+    """The single row of an operating point wrdata file, by lower-case vector name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise EvaluationError(f"{path}: no such file (did the simulation run?)")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 2:
+        raise EvaluationError(f"{path}: expected a header and one row, found {len(rows)} lines")
+    names, fields = rows
+    if len(names) != len(fields):
+        raise EvaluationError(f"{path}: {len(names)} names but {len(fields)} values")
+    table = {}
+    for name, field in zip(names, fields):
+        try:
+            value = float(field)
+        except ValueError:
+            raise EvaluationError(f"{path}: unparsed value {field!r} of {name}") from None
+        if not math.isfinite(value):
+            raise EvaluationError(f"{path}: {name} is {value}")
+        table[name.lower()] = value
+    return table
+
+
+def _value(table, name, path):
+    if name.lower() not in table:
+        raise EvaluationError(f"{path}: no vector {name}")
+    return table[name.lower()]
+
+
+def saturation(path, mode):
+    """Names of the amplifying devices with |V_DS| at or below |V_DSAT|, with their margins."""
+    table = read_operating_point(path)
+    failing = []
+    for cell, device, modes in AMPLIFYING:
+        if mode not in modes:
+            continue
+        vds = abs(_value(table, f"{label(cell, device)}_vds", path))
+        vdsat = abs(_value(table, f"{label(cell, device)}_vdsat", path))
+        if vds <= vdsat:
+            failing.append(f"{cell}.{device} (|vds| {vds:.3f} V, vdsat {vdsat:.3f} V)")
+    return table, failing
+
+
+def _frequency(table, path):
+    return [value.real if isinstance(value, complex) else value for value in waves.column(table, "frequency", path)]
+
+
+def gate_loop(workdir, prefix, index):
+    first_path = workdir / f"{prefix}_gate_first{index}.txt"
+    second_path = workdir / f"{prefix}_gate_second{index}.txt"
+    first, second = waves.read(first_path), waves.read(second_path)
+    freq = _frequency(first, first_path)
+    if _frequency(second, second_path) != freq:
+        raise EvaluationError(f"case {index}: the two gate runs have different frequencies")
+    v_r1 = waves.column(first, "v(gate_pass)", first_path)
+    v_r2 = waves.column(second, "v(gate_pass)", second_path)
+    i_1 = [-value for value in waves.column(first, "i(VI)", first_path)]
+    i_2 = [-value for value in waves.column(second, "i(VI)", second_path)]
+    ratio = [loop.return_ratio(*point)[0] for point in zip(v_r1, i_1, v_r2, i_2)]
+    return freq, ratio
+
+
+def feedback_loop(workdir, prefix, index):
+    path = workdir / f"{prefix}_feedback{index}.txt"
+    table = waves.read(path)
+    freq = _frequency(table, path)
+    fed = waves.column(table, "v(fb)", path)
+    driven = waves.column(table, "v(fb_amp)", path)
+    if any(value == 0 for value in driven):
+        raise EvaluationError(f"{path}: zero INN voltage")
+    return freq, [-back / forward for back, forward in zip(fed, driven)]
+
+
+def read_point(workdir, prefix, index, fast):
+    where = f"{prefix} case {index} ({'fast' if fast else 'retention'})"
+    op_path = workdir / f"{prefix}_op{index}.txt"
+    table, failing = saturation(op_path, "fast" if fast else "retention")
+    supply = -_value(table, "i(VSUP)", op_path)
+    load = _value(table, "i(VLOAD)", op_path)
+    try:
+        margins = [crossing["pm_deg"] for crossing in measure.loop_crossings(*gate_loop(workdir, prefix, index))]
+    except (ValueError, waves.WaveError) as error:
+        raise EvaluationError(f"{where}, loop at the pass gate: {error}") from None
+    try:
+        ugb = measure.loop_crossings(*feedback_loop(workdir, prefix, index))[0]["freq"]
+    except (ValueError, waves.WaveError) as error:
+        raise EvaluationError(f"{where}, loop at INN: {error}") from None
+    return {
+        "ugb_hz": ugb,
+        "cl_f": CL_F,
+        "itotal_a": supply - load,
+        "pm_deg": margins,
+        "saturated": not failing,
+        "unsaturated": failing,
+        "load_a": load,
+        "vout_v": _value(table, "v(vout)", op_path),
+    }
+
+
+# Evaluation
+
+def write_cells(values, workdir, cells_dir=CELLS):
+    """Sized error_amp and pass_stage, and the loop with the INN break, into workdir."""
+    changes = device_changes(values)
+    texts = {}
+    for cell in ("error_amp", "pass_stage"):
+        source = cells_dir / f"{cell}.spice"
+        if not source.is_file():
+            raise EvaluationError(f"cell missing: {source}")
+        texts[cell] = substitute(source.read_text(), changes[cell], cell)
+        (workdir / f"{cell}.spice").write_text(texts[cell])
+    top = cells_dir / "pandrop.spice"
+    if not top.is_file():
+        raise EvaluationError(f"cell missing: {top}")
+    text, _, amp, passing = feedback_break(top.read_text(), texts["error_amp"])
+    (workdir / "loop.spice").write_text(text)
+    return texts, {"error_amp": amp, "pass_stage": passing}
+
+
+def evaluate(values, workdir):
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    texts, instances = write_cells(values, workdir)
+    models = device_models(texts)
+
+    # typical: all four loads with their loops
+    (workdir / "typical.sp").write_text(bench("tt", POINTS, True, instances, models, "typical"))
+    run_ngspice("typical.sp", workdir)
+    result = {"fast": {}, "retention": {}}
+    for index, ((mode, end), fast, _) in enumerate(POINTS):
+        result[mode][end] = read_point(workdir, "typical", index, fast)
+
+    # top of the gate range: operating points only
+    (workdir / "checks.sp").write_text(bench(CHECK_CORNER, CHECKS, False, instances, models, "checks"))
+    run_ngspice("checks.sp", workdir)
+    result["checks"] = []
+    for index, (name, fast, _) in enumerate(CHECKS):
+        _, failing = saturation(workdir / f"checks_op{index}.txt", "fast" if fast else "retention")
+        result["checks"].append({"name": name, "saturated": not failing, "unsaturated": failing})
+
+    (workdir / "result.json").write_text(json.dumps(result, indent=2) + "\n")
+    return result
