@@ -9,8 +9,10 @@ XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.5
 * input pair, n-well on VIN
 * INN drives the diode side, so a rising FB raises X
 * body on VIN lifts V_SG at high VIN, which raises the ceiling of X
-XMN D1 INN CS VIN sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP X INP CS VIN sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* l=0.5 for gain (gm/gds near 120, against 32 at l=0.25); wide for weak
+* inversion, so V_SG stays near 0.9 V and the tail keeps 0.1 V at 1.62 V
+XMN D1 INN CS VIN sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMP X INP CS VIN sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * mirror load
 * long channel for gain; balance point near 0.6 V at 5 uA

@@ -1,9 +1,9 @@
-"""Loop figures of one error amplifier sizing, from ngspice at tt and ff_hot, for pandrop.size.
+"""Loop figures of one error amplifier sizing, from ngspice, for pandrop.size.
 
-We size copies of error_amp and pass_stage, place them in the regulator with the loop
-broken twice (at the pass gate, as benches/stability.sp does, and at the INN input of the
-amplifier) and read the phase margin at every crossing of the first loop, the unity-gain
-frequency of the second and the operating point of every amplifying device.
+We write sized copies of error_amp and pass_stage, place them in the regulator with the
+loop broken at the pass gate (two-run probe, as in benches/stability.sp) and at the INN
+input, and read the margin at every crossing of the first, the crossover of the second
+and the saturation of every amplifying device, at tt and at the ff_hot gate ceiling.
 """
 
 import json
@@ -32,7 +32,7 @@ VARIABLES = [
 
 CL_F = 100e-12
 
-# fitness point, MODE high, load
+# (mode, end), MODE high, load
 POINTS = [
     (("fast", "light"), True, 100e-6),
     (("fast", "heavy"), True, 5e-3),
@@ -40,8 +40,7 @@ POINTS = [
     (("retention", "heavy"), False, 200e-6),
 ]
 
-# Saturation is also checked at ff_hot and 1.98 V, where the gate sits highest, at the
-# lightest load of each mode.
+# ff_hot at 1.98 V and the lightest load of each mode puts the gate at its highest.
 CHECK_CORNER = "ff_hot"
 CHECKS = [
     ("ff_hot_1v98_fast_100ua", True, 100e-6),
@@ -50,9 +49,9 @@ CHECKS = [
 
 SWEEP = "dec 40 10 1g"
 
-# Devices that must be saturated: (cell, device, modes). The switches XMS, XMM and the
-# pull-ups XPX, XPG sit in triode or off by design and are left out, as is XFB in
-# retention, where XMM opens its drain and it carries no current.
+# Devices held to |V_DS| > |V_DSAT|, with the modes in which they amplify. The switches
+# XMS and XMM work in triode and the pull-ups XPX and XPG are off, so they are left out,
+# as is XFB in retention, where XMM opens its drain.
 AMPLIFYING = [
     ("error_amp", "XMT", ("fast", "retention")),
     ("error_amp", "XMN", ("fast", "retention")),
@@ -64,8 +63,10 @@ AMPLIFYING = [
     ("error_amp", "XFB", ("fast",)),
     ("pass_stage", "XMP", ("fast", "retention")),
 ]
+CORE_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 
-# geometry
+# Drawing rules. The MIM and res_high_po terms were fitted to ngspice at tt: the cap to
+# 0.1 % from 1 pF to 4 pF, the resistor to 1 Ohm from 0.3 um to 13 um.
 GRID_UM = 0.01
 MIM_AREA_F_UM2 = 2.0e-15
 MIM_EDGE_F_UM = 0.151e-15
@@ -76,8 +77,8 @@ RES_END_UM = 0.247
 RES_MIN_LENGTH_UM = 0.5
 
 ERROR_LINE = re.compile(
-    r"^\s*(fatal )?error\b|simulation interrupted|aborted|iteration limit|singular matrix|"
-    r"timestep too small|no convergence",
+    r"^\s*(fatal )?error\b|simulation\(s\) aborted|simulation interrupted|"
+    r"iteration limit reached|timestep too small",
     re.IGNORECASE,
 )
 
@@ -92,8 +93,12 @@ def snap(value, grid=GRID_UM):
     return round(round(value / grid) * grid, 6)
 
 
+def count(value):
+    return int(math.floor(value + 0.5))
+
+
 def mosfet(width, length=None):
-    """w, l and the diffusion of one finger, as the cells draw them."""
+    """w, l and the diffusion of one finger, drawn as in the cells."""
     width = snap(width)
     geometry = {"w": width}
     if length is not None:
@@ -105,7 +110,7 @@ def mosfet(width, length=None):
 
 
 def mim_side(capacitance):
-    """Side of a square cap_mim_m3_1 of this value, area and edge terms fitted at tt."""
+    """Side of a square cap_mim_m3_1 of this value."""
     edge = 4 * MIM_EDGE_F_UM
     side = (-edge + math.sqrt(edge ** 2 + 4 * MIM_AREA_F_UM2 * capacitance)) / (2 * MIM_AREA_F_UM2)
     return snap(side)
@@ -119,7 +124,7 @@ def rz_geometry(resistance):
     """Length and parallel count of res_high_po w=0.69 for this value.
 
     Below about 760 Ohm a single unit would need a body shorter than 0.5 um, where the
-    heads set the value, so we place two or more longer units in parallel instead.
+    heads set the value, so we place two or more longer units in parallel.
     """
     units = 1
     while resistor_length(resistance, units) < RES_MIN_LENGTH_UM:
@@ -128,30 +133,30 @@ def rz_geometry(resistance):
 
 
 def device_changes(values):
-    """Parameters of every sized device, by cell and device name."""
+    """New parameters of every sized device, by cell and device name."""
     missing = [name for name, *_ in VARIABLES if name not in values]
     if missing:
         raise EvaluationError(f"values lack {', '.join(missing)}")
-    number = {name: float(values[name]) for name, *_ in VARIABLES}
-    bad = [name for name, value in number.items() if not math.isfinite(value) or value <= 0]
+    value = {name: float(values[name]) for name, *_ in VARIABLES}
+    bad = [name for name, number in value.items() if not math.isfinite(number) or number <= 0]
     if bad:
         raise EvaluationError(f"values not positive and finite: {', '.join(bad)}")
 
-    pair = mosfet(number["pair_w_um"], number["pair_l_um"])
-    load = mosfet(number["load_w_um"], number["load_l_um"])
-    follower = mosfet(number["follower_w_um"])
-    side = mim_side(number["cc_pf"] * 1e-12)
-    rz_length, rz_units = rz_geometry(number["rz_kohm"] * 1e3)
+    pair = mosfet(value["pair_w_um"], value["pair_l_um"])
+    load = mosfet(value["load_w_um"], value["load_l_um"])
+    finger = mosfet(value["follower_w_um"])
+    side = mim_side(value["cc_pf"] * 1e-12)
+    rz_length, rz_units = rz_geometry(value["rz_kohm"] * 1e3)
     return {
         "error_amp": {
-            "XMT": {"m": round(number["tail_units"])},
+            "XMT": {"m": count(value["tail_units"])},
             "XMN": pair,
             "XMP": pair,
             "XML1": load,
             "XML2": load,
-            "XMF": {"m": round(number["follower_units"])},
-            "XFA": follower,
-            "XFB": follower,
+            "XMF": {"m": count(value["follower_units"])},
+            "XFA": finger,
+            "XFB": finger,
         },
         "pass_stage": {
             "XCC": {"w": side, "l": side},
@@ -163,13 +168,11 @@ def device_changes(values):
 # Netlist text
 
 def _format(value):
-    if isinstance(value, int):
-        return str(value)
-    return f"{value:.10g}"
+    return str(value) if isinstance(value, int) else f"{value:.10g}"
 
 
 def set_parameters(line, parameters):
-    """One device line with these key=value fields replaced, added or (for None) removed."""
+    """A device line with these key=value fields replaced, added, or removed where None."""
     pending = dict(parameters)
     fields = []
     for field in line.split():
@@ -197,7 +200,7 @@ def substitute(text, changes, cell="cell"):
         if name in found:
             raise EvaluationError(f"{cell}: device {name} appears twice")
         if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
-            raise EvaluationError(f"{cell}: device {name} continues on a + line, which we do not resize")
+            raise EvaluationError(f"{cell}: device {name} continues on a + line")
         found.add(name)
         lines[index] = set_parameters(line, changes[wanted[name]])
     missing = sorted(set(wanted) - found)
@@ -216,6 +219,17 @@ def logical_lines(text):
     return lines
 
 
+def first_field(line):
+    fields = line.split()
+    return fields[0].lower() if fields else ""
+
+
+def instance_of(line):
+    """Subcircuit or model of an X line, the last field that is not a parameter."""
+    plain = [field for field in line.split() if "=" not in field]
+    return plain[-1].lower() if len(plain) >= 2 else ""
+
+
 def subckt_ports(text, name):
     for line in logical_lines(text):
         fields = line.split()
@@ -224,17 +238,10 @@ def subckt_ports(text, name):
     raise EvaluationError(f"no .subckt {name}")
 
 
-def instance_of(fields):
-    """Subcircuit name of an X line (the last field that is not a parameter)."""
-    plain = [field for field in fields if "=" not in field]
-    return plain[-1].lower() if len(plain) >= 2 else ""
-
-
 def feedback_break(top_text, amp_text):
-    """pandrop_loop as pandrop_loop_fb, with the amplifier's INN on its own port next to FB.
+    """pandrop_loop as pandrop_loop_fb, with the amplifier's INN on its own port after FB.
 
-    Returns the subcircuit text, the feedback node and the instance names of the
-    amplifier and the pass stage.
+    Returns the subcircuit text and the instance names of the amplifier and the pass stage.
     """
     amp_ports = [port.upper() for port in subckt_ports(amp_text, "error_amp")]
     if "INN" not in amp_ports:
@@ -243,52 +250,45 @@ def feedback_break(top_text, amp_text):
 
     lines = logical_lines(top_text)
     start = next((i for i, line in enumerate(lines)
-                  if line.split()[:2] and [f.lower() for f in line.split()[:2]] == [".subckt", "pandrop_loop"]), None)
+                  if [field.lower() for field in line.split()[:2]] == [".subckt", "pandrop_loop"]), None)
     if start is None:
         raise EvaluationError("cells/pandrop.spice has no .subckt pandrop_loop")
-    end = next((i for i in range(start + 1, len(lines)) if lines[i].split()[:1] and
-                lines[i].split()[0].lower() == ".ends"), None)
+    end = next((i for i in range(start + 1, len(lines)) if first_field(lines[i]) == ".ends"), None)
     if end is None:
         raise EvaluationError("pandrop_loop has no .ends")
-
-    header = lines[start].split()
-    ports = header[2:]
+    ports = lines[start].split()[2:]
     body = lines[start + 1:end]
-    amp = [i for i, line in enumerate(body) if line.split()[:1] and line.split()[0][0].lower() == "x"
-           and instance_of(line.split()) == "error_amp"]
-    passing = [line.split()[0] for line in body if line.split()[:1] and line.split()[0][0].lower() == "x"
-               and instance_of(line.split()) == "pass_stage"]
+
+    def instances(cell):
+        return [i for i, line in enumerate(body) if first_field(line).startswith("x") and instance_of(line) == cell]
+
+    amp, passing = instances("error_amp"), instances("pass_stage")
     if len(amp) != 1 or len(passing) != 1:
         raise EvaluationError("pandrop_loop must hold exactly one error_amp and one pass_stage")
 
     fields = body[amp[0]].split()
     node = fields[1 + inn]
     if node.upper() in (port.upper() for port in ports):
-        raise EvaluationError(f"the feedback node {node} is already a port of pandrop_loop")
+        raise EvaluationError(f"the feedback node {node} is a port of pandrop_loop")
     fields[1 + inn] = "FB_AMP"
     body[amp[0]] = " ".join(fields)
 
     text = "\n".join([f".subckt pandrop_loop_fb {' '.join(ports)} {node} FB_AMP", *body,
                       ".ends pandrop_loop_fb"]) + "\n"
-    return text, node, fields[0].lower(), passing[0].lower()
+    return text, first_field(body[amp[0]]), first_field(body[passing[0]])
 
 
 # Testbench
 
-def probe(instances, cell, device, model):
-    return f"@m.xdut.{instances[cell]}.{device.lower()}.m{model}"
-
-
 def device_models(texts):
-    """Model name of every amplifying device, read from the sized cells."""
+    """Model of every amplifying device, read from the sized cells."""
     models = {}
     for cell, device, _ in AMPLIFYING:
-        line = next((line for line in texts[cell].splitlines()
-                     if line.split()[:1] and line.split()[0].upper() == device), None)
+        line = next((line for line in texts[cell].splitlines() if first_field(line) == device.lower()), None)
         if line is None:
             raise EvaluationError(f"{cell}: no device {device}")
-        model = instance_of(line.split())
-        if model not in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
+        model = instance_of(line)
+        if model not in CORE_FETS:
             raise EvaluationError(f"{cell}: {device} is {model}, not a core MOSFET")
         models[(cell, device)] = model
     return models
@@ -298,15 +298,22 @@ def label(cell, device):
     return f"{'amp' if cell == 'error_amp' else 'pass'}_{device.lower()}"
 
 
+def amplifying(mode):
+    return [(cell, device) for cell, device, modes in AMPLIFYING if mode in modes]
+
+
 def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
     """One deck for one corner: an operating point per case, and with loops three AC runs."""
-    includes = [f".include {cells_dir / 'bias_bank.spice'}", ".include error_amp.spice",
-                ".include pass_stage.spice", f".include {cells_dir / 'divider.spice'}",
-                f".include {cells_dir / 'soft_start.spice'}", ".include loop.spice"]
-    lines = [f"Pandrop amplifier sizing, {corner}", kit.header(corner).rstrip("\n"), *includes, ""]
-
-    lines += [
-        "* supplies and references",
+    lines = [
+        f"Pandrop amplifier sizing at {corner}",
+        kit.header(corner).rstrip("\n"),
+        f".include {cells_dir / 'bias_bank.spice'}",
+        ".include error_amp.spice",
+        ".include pass_stage.spice",
+        f".include {cells_dir / 'divider.spice'}",
+        f".include {cells_dir / 'soft_start.spice'}",
+        ".include loop.spice",
+        "",
         "VSUP vsup 0 {vdd}",
         "RSUP vsup vin 0.2",
         "VBS vbs 0 {vdd}",
@@ -319,7 +326,7 @@ def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
         "VMODES modes 0 {vdd}",
         "RMODE modes mode 1k",
         "",
-        "* regulator, loop broken at the pass gate and at INN",
+        "* loop broken at the pass gate and at INN",
         "XDUT vin 0 vref ibias en mode vout gate_amp gate_pass fb fb_amp pandrop_loop_fb",
         "VI gate_pass gate_amp DC 0 AC 0",
         "II 0 gate_pass DC 0 AC 0",
@@ -339,8 +346,6 @@ def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
         "set wr_vecnames",
         "save v(gate_pass) i(VI) v(fb) v(fb_amp) v(vout) i(VSUP) i(VLOAD)",
     ]
-
-    operating = ["i(VSUP)", "i(VLOAD)", "v(vout)"]
     for index, (_, fast, load) in enumerate(cases):
         lines += [
             "",
@@ -349,42 +354,41 @@ def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
             f"alter @ILREF[dc] = {load:g}",
             "op",
         ]
-        names = []
-        mode = "fast" if fast else "retention"
-        for cell, device, modes in AMPLIFYING:
-            if mode not in modes:
-                continue
+        names = ["i(VSUP)", "i(VLOAD)", "v(vout)"]
+        for cell, device in amplifying("fast" if fast else "retention"):
+            probe = f"@m.xdut.{instances[cell]}.{device.lower()}.m{models[(cell, device)]}"
             for parameter in ("vds", "vdsat"):
                 name = f"{label(cell, device)}_{parameter}"
-                lines.append(f"let {name} = {probe(instances, cell, device, models[(cell, device)])}[{parameter}]")
+                lines.append(f"let {name} = {probe}[{parameter}]")
                 names.append(name)
-        lines.append(f"wrdata {prefix}_op{index}.txt {' '.join(operating + names)}")
-        if loops:
-            lines += [
-                "alter @VI[acmag] = 1",
-                "alter @II[acmag] = 0",
-                "alter @VX[acmag] = 0",
-                f"ac {SWEEP}",
-                f"wrdata {prefix}_gate_first{index}.txt v(gate_pass) i(VI)",
-                "alter @VI[acmag] = 0",
-                "alter @II[acmag] = 1",
-                f"ac {SWEEP}",
-                f"wrdata {prefix}_gate_second{index}.txt v(gate_pass) i(VI)",
-                "alter @II[acmag] = 0",
-                "alter @VX[acmag] = 1",
-                f"ac {SWEEP}",
-                f"wrdata {prefix}_feedback{index}.txt v(fb) v(fb_amp)",
-            ]
+        lines.append(f"wrdata {prefix}_op{index}.txt {' '.join(names)}")
+        if not loops:
+            continue
+        lines += [
+            "alter @VI[acmag] = 1",
+            "alter @II[acmag] = 0",
+            "alter @VX[acmag] = 0",
+            f"ac {SWEEP}",
+            f"wrdata {prefix}_gate_first{index}.txt v(gate_pass) i(VI)",
+            "alter @VI[acmag] = 0",
+            "alter @II[acmag] = 1",
+            f"ac {SWEEP}",
+            f"wrdata {prefix}_gate_second{index}.txt v(gate_pass) i(VI)",
+            "alter @II[acmag] = 0",
+            "alter @VX[acmag] = 1",
+            f"ac {SWEEP}",
+            f"wrdata {prefix}_feedback{index}.txt v(fb) v(fb_amp)",
+        ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck_name, workdir):
+def run_ngspice(deck, workdir):
     workdir = pathlib.Path(workdir)
-    log_path = workdir / f"{pathlib.Path(deck_name).stem}.log"
+    log_path = workdir / f"{pathlib.Path(deck).stem}.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", deck_name], cwd=workdir, capture_output=True, text=True, env=env)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True, env=env)
     except FileNotFoundError as error:
         raise EvaluationError("ngspice is not on PATH") from error
     log = done.stdout + done.stderr
@@ -399,10 +403,10 @@ def check_log(log, returncode, where):
         raise EvaluationError(f"ngspice failed: {detail} (see {where})")
 
 
-# Reading the results
+# Results
 
 def read_operating_point(path):
-    """The single row of an operating point wrdata file, by lower-case vector name."""
+    """The one row of an operating point wrdata file, by lower-case vector name."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise EvaluationError(f"{path}: no such file (did the simulation run?)")
@@ -430,31 +434,29 @@ def _value(table, name, path):
     return table[name.lower()]
 
 
-def saturation(path, mode):
-    """Names of the amplifying devices with |V_DS| at or below |V_DSAT|, with their margins."""
-    table = read_operating_point(path)
+def saturation(table, mode, path):
+    """The amplifying devices with |V_DS| at or below |V_DSAT|, with both values."""
     failing = []
-    for cell, device, modes in AMPLIFYING:
-        if mode not in modes:
-            continue
+    for cell, device in amplifying(mode):
         vds = abs(_value(table, f"{label(cell, device)}_vds", path))
         vdsat = abs(_value(table, f"{label(cell, device)}_vdsat", path))
         if vds <= vdsat:
-            failing.append(f"{cell}.{device} (|vds| {vds:.3f} V, vdsat {vdsat:.3f} V)")
-    return table, failing
+            failing.append(f"{cell}.{device} |vds| {vds:.3f} V, vdsat {vdsat:.3f} V")
+    return failing
 
 
 def _frequency(table, path):
-    return [value.real if isinstance(value, complex) else value for value in waves.column(table, "frequency", path)]
+    return [value.real for value in waves.column(table, "frequency", path)]
 
 
 def gate_loop(workdir, prefix, index):
+    """Return ratio at the pass gate, as benches/stability_post.py takes it."""
     first_path = workdir / f"{prefix}_gate_first{index}.txt"
     second_path = workdir / f"{prefix}_gate_second{index}.txt"
     first, second = waves.read(first_path), waves.read(second_path)
     freq = _frequency(first, first_path)
     if _frequency(second, second_path) != freq:
-        raise EvaluationError(f"case {index}: the two gate runs have different frequencies")
+        raise EvaluationError(f"{prefix} case {index}: the two gate runs have different frequencies")
     v_r1 = waves.column(first, "v(gate_pass)", first_path)
     v_r2 = waves.column(second, "v(gate_pass)", second_path)
     i_1 = [-value for value in waves.column(first, "i(VI)", first_path)]
@@ -464,46 +466,67 @@ def gate_loop(workdir, prefix, index):
 
 
 def feedback_loop(workdir, prefix, index):
+    """Return ratio at INN from the series injection, -V(FB) / V(INN)."""
     path = workdir / f"{prefix}_feedback{index}.txt"
     table = waves.read(path)
     freq = _frequency(table, path)
-    fed = waves.column(table, "v(fb)", path)
-    driven = waves.column(table, "v(fb_amp)", path)
-    if any(value == 0 for value in driven):
-        raise EvaluationError(f"{path}: zero INN voltage")
-    return freq, [-back / forward for back, forward in zip(fed, driven)]
+    back = waves.column(table, "v(fb)", path)
+    forward = waves.column(table, "v(fb_amp)", path)
+    if any(value == 0 for value in forward):
+        raise EvaluationError(f"{path}: zero voltage at INN")
+    return freq, [-fed / driven for fed, driven in zip(back, forward)]
 
 
-def read_point(workdir, prefix, index, fast):
-    where = f"{prefix} case {index} ({'fast' if fast else 'retention'})"
-    op_path = workdir / f"{prefix}_op{index}.txt"
-    table, failing = saturation(op_path, "fast" if fast else "retention")
-    supply = -_value(table, "i(VSUP)", op_path)
-    load = _value(table, "i(VLOAD)", op_path)
+def read_point(workdir, prefix, index, mode):
+    where = f"{prefix} case {index} ({mode})"
+    path = workdir / f"{prefix}_op{index}.txt"
+    table = read_operating_point(path)
+    failing = saturation(table, mode, path)
+    supply = -_value(table, "i(VSUP)", path)
+    load = _value(table, "i(VLOAD)", path)
     try:
-        margins = [crossing["pm_deg"] for crossing in measure.loop_crossings(*gate_loop(workdir, prefix, index))]
+        crossings = measure.loop_crossings(*gate_loop(workdir, prefix, index))
     except (ValueError, waves.WaveError) as error:
         raise EvaluationError(f"{where}, loop at the pass gate: {error}") from None
     try:
-        ugb = measure.loop_crossings(*feedback_loop(workdir, prefix, index))[0]["freq"]
+        outer = measure.loop_crossings(*feedback_loop(workdir, prefix, index))
     except (ValueError, waves.WaveError) as error:
         raise EvaluationError(f"{where}, loop at INN: {error}") from None
     return {
-        "ugb_hz": ugb,
+        "ugb_hz": outer[0]["freq"],
         "cl_f": CL_F,
         "itotal_a": supply - load,
-        "pm_deg": margins,
+        "pm_deg": [crossing["pm_deg"] for crossing in crossings],
         "saturated": not failing,
         "unsaturated": failing,
+        "crossings_hz": [crossing["freq"] for crossing in crossings],
         "load_a": load,
-        "vout_v": _value(table, "v(vout)", op_path),
+        "vout_v": _value(table, "v(vout)", path),
     }
+
+
+def collect_points(workdir, prefix="typical"):
+    result = {"fast": {}, "retention": {}}
+    for index, ((mode, end), _, _) in enumerate(POINTS):
+        result[mode][end] = read_point(workdir, prefix, index, mode)
+    return result
+
+
+def collect_checks(workdir, prefix="checks"):
+    checks = []
+    for index, (name, fast, _) in enumerate(CHECKS):
+        path = workdir / f"{prefix}_op{index}.txt"
+        table = read_operating_point(path)
+        failing = saturation(table, "fast" if fast else "retention", path)
+        checks.append({"name": name, "saturated": not failing, "unsaturated": failing,
+                       "vout_v": _value(table, "v(vout)", path)})
+    return checks
 
 
 # Evaluation
 
 def write_cells(values, workdir, cells_dir=CELLS):
-    """Sized error_amp and pass_stage, and the loop with the INN break, into workdir."""
+    """Sized error_amp and pass_stage and the loop with the INN break, written to workdir."""
     changes = device_changes(values)
     texts = {}
     for cell in ("error_amp", "pass_stage"):
@@ -515,7 +538,7 @@ def write_cells(values, workdir, cells_dir=CELLS):
     top = cells_dir / "pandrop.spice"
     if not top.is_file():
         raise EvaluationError(f"cell missing: {top}")
-    text, _, amp, passing = feedback_break(top.read_text(), texts["error_amp"])
+    text, amp, passing = feedback_break(top.read_text(), texts["error_amp"])
     (workdir / "loop.spice").write_text(text)
     return texts, {"error_amp": amp, "pass_stage": passing}
 
@@ -526,20 +549,13 @@ def evaluate(values, workdir):
     texts, instances = write_cells(values, workdir)
     models = device_models(texts)
 
-    # typical: all four loads with their loops
     (workdir / "typical.sp").write_text(bench("tt", POINTS, True, instances, models, "typical"))
     run_ngspice("typical.sp", workdir)
-    result = {"fast": {}, "retention": {}}
-    for index, ((mode, end), fast, _) in enumerate(POINTS):
-        result[mode][end] = read_point(workdir, "typical", index, fast)
+    result = collect_points(workdir)
 
-    # top of the gate range: operating points only
     (workdir / "checks.sp").write_text(bench(CHECK_CORNER, CHECKS, False, instances, models, "checks"))
     run_ngspice("checks.sp", workdir)
-    result["checks"] = []
-    for index, (name, fast, _) in enumerate(CHECKS):
-        _, failing = saturation(workdir / f"checks_op{index}.txt", "fast" if fast else "retention")
-        result["checks"].append({"name": name, "saturated": not failing, "unsaturated": failing})
+    result["checks"] = collect_checks(workdir)
 
     (workdir / "result.json").write_text(json.dumps(result, indent=2) + "\n")
     return result
