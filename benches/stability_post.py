@@ -17,6 +17,8 @@ CASES = [
     ("fast_1ua_listed", None),
     ("fast_10ua_listed", None),
     ("fast_50ua_listed", None),
+    ("fast_100ua_rz2_listed", None),
+    ("fast_5ma_rz2_listed", None),
 ]
 LOW_FREQUENCY = 10e3
 
@@ -34,13 +36,19 @@ def case_loop(index):
     i_2 = [-value for value in waves.column(second, "i(VI)")]
     ratio, left, right = zip(*(loop.return_ratio(*point) for point in zip(v_r1, i_1, v_r2, i_2)))
     freq = [f.real for f in freq]
-    return freq, list(ratio), list(left), list(right)
+
+    # first-stage gain X / FB with INP held by the soft-start capacitor
+    x = waves.column(first, "v(xdut.x)")
+    feedback = waves.column(first, "v(xdut.fb)")
+    gain = abs(x[0] / feedback[0])
+    return freq, list(ratio), list(left), list(right), gain
 
 
 def main():
     worst = {"fast": [], "retention": []}
     for index, (name, mode) in enumerate(CASES):
-        freq, ratio, left, right = case_loop(index)
+        freq, ratio, left, right, gain = case_loop(index)
+        waves.emit(f"a1_{name}_db", 20 * math.log10(gain))
         try:
             crossings = measure.loop_crossings(freq, ratio)
         except ValueError as error:

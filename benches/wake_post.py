@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from pandrop import waves  # noqa: E402
+from pandrop import measure, waves  # noqa: E402
 
 TARGET = 1.2
 SETTLED = [
@@ -19,6 +19,17 @@ SETTLED = [
     ("fast_150ua_again", 124.5e-6),
     ("fast_rx_again", 139.5e-6),
 ]
+
+
+def recovery(name, time, vout, start, end):
+    """Time from an event until VOUT stays within 4 % of 1.2 V, inside the phase."""
+    picked = [(t, v) for t, v in zip(time, vout) if start <= t <= end]
+    try:
+        settle = measure.settling_time([t for t, _ in picked], [v for _, v in picked], TARGET, 0.04, start)
+    except ValueError:
+        print(f"# {name}: VOUT not back within 4 % before {end * 1e6:g} us")
+        return
+    waves.emit(f"{name}_recovery_us", settle * 1e6)
 
 
 def main():
@@ -36,6 +47,8 @@ def main():
     # peaks after the mode fall and after the retention release
     waves.emit("mode_fall_peak_v", max(waves.window(time, vout, 30e-6, 40e-6)))
     waves.emit("release_peak_v", max(waves.window(time, vout, 60e-6, 100e-6)))
+    recovery("mode_fall", time, vout, 30e-6, 40e-6)
+    recovery("release", time, vout, 60e-6, 100e-6)
     waves.emit("start_peak_v", max(waves.window(time, vout, 1e-6, 10e-6)))
     waves.emit("vout_powerdown_end_v", vout[-1])
 

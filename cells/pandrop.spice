@@ -6,13 +6,14 @@ Xloop VIN VSS VREF IBIAS EN MODE VOUT GATE GATE pandrop_loop
 
 * The regulator with the pass gate net in two pieces, GATE_AMP at the follower and
 * GATE_PASS at the pass device. The top joins them; the stability testbench breaks
-* the loop there, so every test sees the same netlist.
-.subckt pandrop_loop VIN VSS VREF IBIAS EN MODE VOUT GATE_AMP GATE_PASS
+* the loop there, so every test sees the same netlist. rz_l is the length of
+* the nulling resistor, changed only for the listed twice-Rz stability case.
+.subckt pandrop_loop VIN VSS VREF IBIAS EN MODE VOUT GATE_AMP GATE_PASS rz_l=1
 
 Xbias VIN VSS IBIAS EN MODE PBIAS PFOL bias_bank
 Xss VIN VSS VREF EN VREF_SS soft_start
 Xamp VIN VSS PBIAS PFOL VREF_SS FB X GATE_AMP EN MODE error_amp
-Xpass VIN VSS GATE_PASS X VOUT pass_stage
+Xpass VIN VSS GATE_PASS X VOUT pass_stage rz_l={rz_l}
 Xdiv VOUT FB VSS divider
 
 * output capacitor, 79 units of 25 um x 25 um, 100 pF

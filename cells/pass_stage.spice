@@ -1,6 +1,6 @@
 * Pandrop pass stage: PMOS pass device with Miller Cc and nulling Rz
 
-.subckt pass_stage VIN VSS GATE X VOUT
+.subckt pass_stage VIN VSS GATE X VOUT rz_l=1
 
 * pass device, 250 fingers of 10 um
 * 2.5 mm holds 5 mA at tt and 1.62 V; wider grows the gate pole's load
@@ -13,6 +13,6 @@ XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * nulling resistor, about 1 kOhm
 * kept small because Rz with the X node capacitance adds a pole to the
 * inner loop through Cc, which rings at 5 mA with a larger value
-XRZ CZ X VSS sky130_fd_pr__res_high_po w=0.69 l=1
+XRZ CZ X VSS sky130_fd_pr__res_high_po w=0.69 l={rz_l}
 
 .ends pass_stage

@@ -19,7 +19,7 @@ CELLS = kit.ROOT / "cells"
 
 # name, lower, upper, bits, scale
 VARIABLES = [
-    ("pair_w_um", 10.0, 160.0, 7, "log"),
+    ("pair_w_um", 30.0, 480.0, 7, "log"),
     ("pair_l_um", 0.18, 0.5, 6, "linear"),
     ("load_w_um", 2.5, 40.0, 7, "log"),
     ("load_l_um", 0.5, 8.0, 7, "log"),
@@ -230,11 +230,21 @@ def instance_of(line):
     return plain[-1].lower() if len(plain) >= 2 else ""
 
 
+def split_header(fields):
+    """Ports and parameters of a .subckt line."""
+    ports = []
+    for index, field in enumerate(fields[2:], start=2):
+        if "=" in field or field.lower() == "params:":
+            return ports, fields[index:]
+        ports.append(field)
+    return ports, []
+
+
 def subckt_ports(text, name):
     for line in logical_lines(text):
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
-            return [field for field in fields[2:] if "=" not in field]
+            return split_header(fields)[0]
     raise EvaluationError(f"no .subckt {name}")
 
 
@@ -256,7 +266,7 @@ def feedback_break(top_text, amp_text):
     end = next((i for i in range(start + 1, len(lines)) if first_field(lines[i]) == ".ends"), None)
     if end is None:
         raise EvaluationError("pandrop_loop has no .ends")
-    ports = lines[start].split()[2:]
+    ports, parameters = split_header(lines[start].split())
     body = lines[start + 1:end]
 
     def instances(cell):
@@ -273,8 +283,8 @@ def feedback_break(top_text, amp_text):
     fields[1 + inn] = "FB_AMP"
     body[amp[0]] = " ".join(fields)
 
-    text = "\n".join([f".subckt pandrop_loop_fb {' '.join(ports)} {node} FB_AMP", *body,
-                      ".ends pandrop_loop_fb"]) + "\n"
+    header = " ".join([".subckt pandrop_loop_fb", *ports, node, "FB_AMP", *parameters])
+    text = "\n".join([header, *body, ".ends pandrop_loop_fb"]) + "\n"
     return text, first_field(body[amp[0]]), first_field(body[passing[0]])
 
 

@@ -31,6 +31,12 @@ LIMITS = {
         for mode in ("fast", "retention")
         for corner in CORNERS
     ],
+    # feed-forward across the upper string keeps the FB pole out of the loop
+    "divider": [
+        ("ratio_1khz", corner, 0.49, 0.51) for corner in CORNERS
+    ] + [
+        (f"phase_{band}_deg", corner, -10.0, 10.0) for band in ("1mhz", "5mhz") for corner in CORNERS
+    ],
 }
 
 # Off-segment leakage must stay under a tenth of the retention diode current.

@@ -1,0 +1,43 @@
+# Sizing notes
+
+## Thresholds
+
+The first thing we looked at in the gm/ID tables was the threshold of pfet_01v8, and it is the number that shapes the whole design. In this PDK the PMOS threshold is high and it rolls off steeply below l = 0.25 um. The table below is printed by
+
+    python3 -m pandrop.gmid --out build/gmid --report
+
+which runs the DC sweeps (w = 5 um, |V_DS| = 0.6 V) at the three locked corners and lists the BSIM4 vth and the V_GS at 100 nA x W/L.
+
+| pfet_01v8, \|V_th\| (V) | l = 0.15 | 0.18 | 0.25 | 0.5 | 1 | 2 |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 0.730 | 0.828 | 0.909 | 0.983 | 1.022 | 1.036 |
+| ss, 0 C | 0.857 | 0.916 | 0.984 | 1.043 | 1.076 | 1.088 |
+| ff, 85 C | 0.495 | 0.665 | 0.775 | 0.871 | 0.919 | 0.936 |
+
+At ss and 0 C the threshold is 0.86 V even at minimum length and close to 1.1 V for long devices, and VIN is only 1.62 V there. The nfet_01v8 thresholds are unremarkable (0.55 V to 0.75 V). The weak-inversion slope of pfet_01v8 is also poor: gm/ID tops out near 15 /V to 17 /V, against 20 /V to 22 /V for the NMOS.
+
+Three consequences follow, and they are the reason for most sizes in `cells/`:
+
+1. Every PMOS in the signal path is either short (follower and pass device, where V_SG must be small) or sits deep in weak inversion (the input pair, l = 0.5 um and w = 120 um, so that V_SG stays near 0.9 V at 5 uA).
+2. The pass gate cannot go low enough at ss_cold and 1.62 V. The lowest gate voltage is x_min + V_SG(follower), about 0.1 V + 0.8 V there, which leaves the pass device about 0.7 V of V_SG, below its threshold at l = 0.18 um. The regulator drops out above a few hundred microamps at that corner.
+3. At ff_hot and 1.98 V the short follower's V_SG collapses to about 0.15 V (DIBL at 1.7 V of V_DS), so the gate ceiling is about 1.72 V and the pass device leaks more than a 1 uA retention load takes.
+
+Items 2 and 3 pull the follower and pass lengths in opposite directions. The attempts so far are recorded in `doc/failures/gate-range-window.md`.
+
+## Devices as sized
+
+| Device | Size | Reason |
+|---|---|---|
+| Pass device | 250 x (w = 10, l = 0.18) | 5 mA at tt and 1.62 V; longer lengths drop out at tt, shorter ones leak at ff_hot |
+| Input pair | w = 120, l = 0.5 | gm/gds near 120 (32 at l = 0.25), tail headroom of 0.1 V at tt and 1.62 V |
+| NMOS load | w = 10, l = 2 | balance point near 0.63 V at 5 uA |
+| Follower | 40 x (w = 16, l = 0.15), one finger kept in retention | low V_SG for the dropout limit, one current density in both modes |
+| Follower source | 45 bias units, 90 uA fast, 2.3 uA retention | gate pole above the inner-loop crossover at 5 mA |
+| Tail | 10 bias units, 10 uA fast, 0.15 uA retention | |
+| Cc, Rz | 2.5 pF MIM, 1 kOhm res_high_po | margin at 0.1 mA; small Rz keeps the inner loop from ringing at 5 mA |
+
+The bias unit is pfet_01v8 w = 2, l = 1, the same device as the PMOS diodes of the bias bank.
+
+## Amplifier search
+
+The amplifier sizes are searched by `make size`, the auto-adjusting hybrid quantum genetic algorithm of "An Auto-Adjusting Hybrid Quantum Genetic Algorithm-Spectre Platform for the Multi-objective Optimization of Analog Circuit Sizing" (sections 3.1 to 3.8, with the fitness of section 5.3). The fitness is UGB x CL / Itotal x tan(PM) / tan(60 deg), the worse of the two modes, each taken at both ends of its load range. It is zero when a device leaves saturation (both load ends of each mode at tt, and the lightest load of each mode at ff_hot and 1.98 V), when any crossing has less than 45 degrees, or when the outer-loop crossover at 5 mA is below 2.3 MHz. Margins above 70 degrees count as 70 degrees in the tangent. The runner, its settings and its record are described in `runs/sizing/README.md`.
