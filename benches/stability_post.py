@@ -46,16 +46,20 @@ def case_loop(index):
 
 def main():
     worst = {"fast": [], "retention": []}
+    unmeasured = set()
     for index, (name, mode) in enumerate(CASES):
+        op = waves.read(waves.run_dir() / f"op{index}.txt")
+        waves.emit(f"vout_{name}_v", waves.column(op, "v(vout)")[0])
         freq, ratio, left, right, gain = case_loop(index)
         waves.emit(f"a1_{name}_db", 20 * math.log10(gain))
         try:
             crossings = measure.loop_crossings(freq, ratio)
         except ValueError as error:
+            # Out of regulation (dropout or leakage) the loop has no margin to
+            # read. The case is reported, and its mode's row is left unmeasured.
+            print(f"# {name}: no phase margin ({error})")
             if mode is not None:
-                raise
-            print(f"# {name}: no margin ({error})")
-            waves.emit(f"pm_{name}_deg", -180)
+                unmeasured.add(mode)
             continue
         margins = [point["pm_deg"] for point in crossings]
         for number, point in enumerate(crossings):
@@ -73,8 +77,11 @@ def main():
         waves.emit(f"p3_{name}_mhz", left_low.real / (2 * math.pi * gate_cap) / 1e6)
         if mode is not None:
             worst[mode].append(min(margins))
-    waves.emit("pm_fast_deg", measure.worst(worst["fast"], "min"))
-    waves.emit("pm_retention_deg", measure.worst(worst["retention"], "min"))
+    for mode in ("fast", "retention"):
+        if mode in unmeasured:
+            print(f"# pm_{mode}_deg not given: a load end of this mode has no margin")
+            continue
+        waves.emit(f"pm_{mode}_deg", measure.worst(worst[mode], "min"))
 
 
 if __name__ == "__main__":

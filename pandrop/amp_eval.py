@@ -49,6 +49,11 @@ CHECKS = [
 
 SWEEP = "dec 40 10 1g"
 
+# Each break holds a series source V (driven side +) and a current source into the
+# driven side. The INN gate of a wide pair is no longer a high impedance against the
+# FB node above a few MHz, so the INN break takes two runs as the pass gate does.
+PROBES = {"gate": ("gate_pass", "VI"), "feedback": ("fb_amp", "VX")}
+
 # Devices held to |V_DS| > |V_DSAT|, with the modes in which they amplify. The switches
 # XMS and XMM work in triode and the pull-ups XPX and XPG are off, so they are left out,
 # as is XFB in retention, where XMM opens its drain.
@@ -313,7 +318,7 @@ def amplifying(mode):
 
 
 def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
-    """One deck for one corner: an operating point per case, and with loops three AC runs."""
+    """One deck for one corner: an operating point per case, and with loops four AC runs."""
     lines = [
         f"Pandrop amplifier sizing at {corner}",
         kit.header(corner).rstrip("\n"),
@@ -341,6 +346,7 @@ def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
         "VI gate_pass gate_amp DC 0 AC 0",
         "II 0 gate_pass DC 0 AC 0",
         "VX fb_amp fb DC 0 AC 0",
+        "IX 0 fb_amp DC 0 AC 0",
         "",
         "* NMOS mirror sink behind an ammeter",
         "VLOAD vout load DC 0",
@@ -354,7 +360,7 @@ def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(gate_pass) i(VI) v(fb) v(fb_amp) v(vout) i(VSUP) i(VLOAD)",
+        "save v(gate_pass) i(VI) v(fb_amp) i(VX) v(vout) i(VSUP) i(VLOAD)",
     ]
     for index, (_, fast, load) in enumerate(cases):
         lines += [
@@ -378,6 +384,7 @@ def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
             "alter @VI[acmag] = 1",
             "alter @II[acmag] = 0",
             "alter @VX[acmag] = 0",
+            "alter @IX[acmag] = 0",
             f"ac {SWEEP}",
             f"wrdata {prefix}_gate_first{index}.txt v(gate_pass) i(VI)",
             "alter @VI[acmag] = 0",
@@ -387,7 +394,12 @@ def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
             "alter @II[acmag] = 0",
             "alter @VX[acmag] = 1",
             f"ac {SWEEP}",
-            f"wrdata {prefix}_feedback{index}.txt v(fb) v(fb_amp)",
+            f"wrdata {prefix}_feedback_first{index}.txt v(fb_amp) i(VX)",
+            "alter @VX[acmag] = 0",
+            "alter @IX[acmag] = 1",
+            f"ac {SWEEP}",
+            f"wrdata {prefix}_feedback_second{index}.txt v(fb_amp) i(VX)",
+            "alter @IX[acmag] = 0",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -459,32 +471,21 @@ def _frequency(table, path):
     return [value.real for value in waves.column(table, "frequency", path)]
 
 
-def gate_loop(workdir, prefix, index):
-    """Return ratio at the pass gate, as benches/stability_post.py takes it."""
-    first_path = workdir / f"{prefix}_gate_first{index}.txt"
-    second_path = workdir / f"{prefix}_gate_second{index}.txt"
+def probe_loop(workdir, prefix, index, wire):
+    """Return ratio of one broken wire from its two runs, as benches/stability_post.py takes it."""
+    node, source = PROBES[wire]
+    first_path = workdir / f"{prefix}_{wire}_first{index}.txt"
+    second_path = workdir / f"{prefix}_{wire}_second{index}.txt"
     first, second = waves.read(first_path), waves.read(second_path)
     freq = _frequency(first, first_path)
     if _frequency(second, second_path) != freq:
-        raise EvaluationError(f"{prefix} case {index}: the two gate runs have different frequencies")
-    v_r1 = waves.column(first, "v(gate_pass)", first_path)
-    v_r2 = waves.column(second, "v(gate_pass)", second_path)
-    i_1 = [-value for value in waves.column(first, "i(VI)", first_path)]
-    i_2 = [-value for value in waves.column(second, "i(VI)", second_path)]
+        raise EvaluationError(f"{prefix} case {index}: the two {wire} runs have different frequencies")
+    v_r1 = waves.column(first, f"v({node})", first_path)
+    v_r2 = waves.column(second, f"v({node})", second_path)
+    i_1 = [-value for value in waves.column(first, f"i({source})", first_path)]
+    i_2 = [-value for value in waves.column(second, f"i({source})", second_path)]
     ratio = [loop.return_ratio(*point)[0] for point in zip(v_r1, i_1, v_r2, i_2)]
     return freq, ratio
-
-
-def feedback_loop(workdir, prefix, index):
-    """Return ratio at INN from the series injection, -V(FB) / V(INN)."""
-    path = workdir / f"{prefix}_feedback{index}.txt"
-    table = waves.read(path)
-    freq = _frequency(table, path)
-    back = waves.column(table, "v(fb)", path)
-    forward = waves.column(table, "v(fb_amp)", path)
-    if any(value == 0 for value in forward):
-        raise EvaluationError(f"{path}: zero voltage at INN")
-    return freq, [-fed / driven for fed, driven in zip(back, forward)]
 
 
 def read_point(workdir, prefix, index, mode):
@@ -495,11 +496,11 @@ def read_point(workdir, prefix, index, mode):
     supply = -_value(table, "i(VSUP)", path)
     load = _value(table, "i(VLOAD)", path)
     try:
-        crossings = measure.loop_crossings(*gate_loop(workdir, prefix, index))
+        crossings = measure.loop_crossings(*probe_loop(workdir, prefix, index, "gate"))
     except (ValueError, waves.WaveError) as error:
         raise EvaluationError(f"{where}, loop at the pass gate: {error}") from None
     try:
-        outer = measure.loop_crossings(*feedback_loop(workdir, prefix, index))
+        outer = measure.loop_crossings(*probe_loop(workdir, prefix, index, "feedback"))
     except (ValueError, waves.WaveError) as error:
         raise EvaluationError(f"{where}, loop at INN: {error}") from None
     return {

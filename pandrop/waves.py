@@ -20,8 +20,8 @@ def read(path):
     if not path.is_file():
         raise WaveError(f"{path}: no such file (did the simulation run?)")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise WaveError(f"{path}: fewer than two data rows")
+    if len(lines) < 2:
+        raise WaveError(f"{path}: no data rows")
     names = lines[0]
     rows = []
     for number, fields in enumerate(lines[1:], start=2):

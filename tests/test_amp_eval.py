@@ -159,7 +159,7 @@ def test_bench_reads_every_amplifying_device():
     assert "set num_threads=1" in deck.splitlines()
     assert "let pass_xmp_vdsat = @m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[vdsat]" in deck
     assert "let amp_xml2_vds = @m.xdut.xamp.xml2.msky130_fd_pr__nfet_01v8[vds]" in deck
-    assert deck.count("ac dec") == 3 * len(amp_eval.POINTS)
+    assert deck.count("ac dec") == 4 * len(amp_eval.POINTS)
 
 
 # Reading the results
@@ -196,20 +196,21 @@ def write_operating_point(path, mode, vdsat=0.05):
     path.write_text(" ".join(names) + "\n" + " ".join(f"{value: .8e}" for value in values) + "\n")
 
 
-def write_case(folder, index, mode, gate_loop, feedback_loop):
-    write_operating_point(folder / f"typical_op{index}.txt", mode)
-
-    # a Norton probe model whose return ratio is gate_loop
+def write_probe(folder, wire, index, ratio):
+    """The two runs of a Norton probe model whose return ratio is ratio."""
+    node, source = amp_eval.PROBES[wire]
     y_left = np.full(len(FREQ), 1e-5 + 0j)
     y_right = 1e-5 + 2j * math.pi * FREQ * 1e-12
-    gain = -gate_loop * (y_left + y_right)
+    gain = -ratio * (y_left + y_right)
     v_r1, i_1, v_r2, i_2 = loop.two_runs(y_left, y_right, gain)
-    write_wrdata(folder / f"typical_gate_first{index}.txt", {"v(gate_pass)": v_r1, "i(VI)": -i_1})
-    write_wrdata(folder / f"typical_gate_second{index}.txt", {"v(gate_pass)": v_r2, "i(VI)": -i_2})
+    write_wrdata(folder / f"typical_{wire}_first{index}.txt", {f"v({node})": v_r1, f"i({source})": -i_1})
+    write_wrdata(folder / f"typical_{wire}_second{index}.txt", {f"v({node})": v_r2, f"i({source})": -i_2})
 
-    # V(FB_AMP) - V(FB) = 1
-    fed = -feedback_loop / (1 + feedback_loop)
-    write_wrdata(folder / f"typical_feedback{index}.txt", {"v(fb)": fed, "v(fb_amp)": fed + 1})
+
+def write_case(folder, index, mode, gate_loop, feedback_loop):
+    write_operating_point(folder / f"typical_op{index}.txt", mode)
+    write_probe(folder, "gate", index, gate_loop)
+    write_probe(folder, "feedback", index, feedback_loop)
 
 
 def write_typical(folder):
@@ -250,7 +251,7 @@ def garble(path, line, text):
     ("typical_op1.txt", 1, " nan " * 3),
     ("typical_gate_first2.txt", 40, "1.0e+03 garbage 2.0e-01"),
     ("typical_gate_second0.txt", 5, "1.0e+01 nan nan nan nan"),
-    ("typical_feedback3.txt", 0, "frequency v(fb) v(fb) v(inn) v(inn)"),
+    ("typical_feedback_first3.txt", 0, "frequency v(inn) v(inn) i(VX) i(VX)"),
 ])
 def test_garbled_output_raises(tmp_path, name, line, text):
     write_typical(tmp_path)
@@ -261,7 +262,7 @@ def test_garbled_output_raises(tmp_path, name, line, text):
 
 def test_missing_output_raises(tmp_path):
     write_typical(tmp_path)
-    (tmp_path / "typical_feedback1.txt").unlink()
+    (tmp_path / "typical_feedback_second1.txt").unlink()
     with pytest.raises(amp_eval.EvaluationError, match="no such file"):
         amp_eval.collect_points(tmp_path)
 

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second review of the
+plan followed. Each finding below was worked through as a concrete case. The
+table gives the failing case, its severity, the fix (or the reason for none)
+and the test or run that covers it. Figures quoted are from the schematic at tt
+unless a corner is named, each from the command given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - ff_hot, 1.98 V, retention at 1 uA. X cannot rise above the pair's
+       common source, so the gate tops out below what the pass device needs
+       and the pass device leaks into the light load.
+     - high
+     - Pair n-well on VIN, follower in MODE-selected fingers with one current
+       density, pass device at l = 0.18 um. Not enough with this PDK: the
+       short follower's V_SG collapses at ff and 85 C and VOUT reaches 1.90 V.
+       Still open, see ``doc/failures/gate-range-window.md``.
+     - regulation bench at every corner and at 1.62 V and 1.98 V, printing
+       VOUT, X, the common source and the gate at both load ends of each mode
+       (rows output_fast, output_retention)
+   * - 2
+     - EN low. The pulled-up X feeds the pair backwards and the load diode
+       draws about 0.1 mA.
+     - high
+     - The NMOS load's sources open from VSS while EN is low (XMS in
+       error_amp). Power-down draws 0.13 uA just after EN falls and 0.07 uA
+       from cold at tt.
+     - quiescent bench, figures powerdown_vout_high_ua and
+       powerdown_vout_zero_ua, at every corner
+   * - 3
+     - Fast mode at 0.1 mA, retention at 1 uA. The pass gate is several pF,
+       so a weak follower puts p3 near p2.
+     - high
+     - Follower source of 90 uA in fast mode and 2.3 uA in retention. The gate
+       capacitance and p3 are printed for every case (4.7 pF and 50 MHz at
+       0.1 mA).
+     - stability bench, figures cgate_*_pf and p3_*_mhz, at every corner
+   * - 4
+     - Fast mode at 5 mA, ss_cold. A Miller zero below the crossover keeps the
+       loop gain near 1 up to p2 and a second crossing has little margin.
+     - high
+     - Rz is 1 kOhm, so beta gm1 Rz is about 0.05. Every crossing and the gain
+       margin are printed. Twice Rz gives 37 degrees at 5 mA and is kept as a
+       listed miss.
+     - stability bench with the listed cases fast_100ua_rz2_listed and
+       fast_5ma_rz2_listed; load_step bench listed case 4.5 mA to 5 mA with a
+       10 ns edge
+   * - 5
+     - psrr_100k. An uncapped tangent lets the search raise Cc until the
+       crossover falls below what 26 dB needs.
+     - high
+     - Zero fitness where the outer-loop crossover at 5 mA is below 2.3 MHz,
+       and margins above 70 degrees count as 70 degrees.
+     - ``tests/test_fitness.py`` (a 2 pF design ranks above a 4 pF one); psrr
+       bench at every corner (24 dB at tt, still on the pending list)
+   * - 6
+     - ff_hot, 1.98 V, fast at 0.1 mA and ss_cold, 5 mA. The error from line
+       and load is delta_x / (beta A1) with the first-stage gain alone.
+     - high
+     - Pair at l = 0.5 um. A1 is 37 dB to 38 dB at tt, short of the 40 dB
+       target, and the worst static error at tt is 1.6 %.
+     - regulation bench (x_minus_diode figures at both ends) with the
+       30-sample mismatch rows; stability bench prints a1_*_db for every case
+   * - 7
+     - Fast mode at 0.1 mA, ff_hot. The 150 kOhm at FB and its capacitance
+       make a pole near 5 MHz.
+     - high
+     - A 0.25 pF MIM across the upper string. FB stays within 5 degrees of
+       VOUT up to 5 MHz at every corner.
+     - ``benches/blocks/divider_tb.sp`` by
+       ``python3 benches/blocks/run_block.py divider``; stability bench at
+       fast 0.1 mA at every corner
+   * - 8
+     - Retention at 1 uA. One switch with fixed multiples cannot give the
+       tabulated currents.
+     - medium
+     - PBIAS has one ratio for its diode and the tail (10 uA and 0.15 uA);
+       PFOL has its own segments and the follower keeps one finger of 40.
+     - quiescent bench prints every branch current in both modes; stability
+       bench in retention at 1 uA at every corner
+   * - 9
+     - Fast mode at 1 uA to 50 uA has too little margin.
+     - medium
+     - Interface rules: MODE high only with at least 0.1 mA, MODE changes only
+       between 0.1 mA and 0.2 mA, a fast start begins with the RX load. The
+       wake bench follows them. At tt the margins are 11, 21 and 38 degrees.
+     - stability bench listed cases fast_1ua_listed, fast_10ua_listed and
+       fast_50ua_listed at every corner
+   * - 10
+     - MODE falling at 0.1 mA to 0.2 mA. A drop in follower V_SG lifts VOUT.
+     - medium
+     - One current density in the follower in both modes. The peak is 1.238 V
+       at tt.
+     - wake bench, figures mode_fall_peak_v and mode_fall_recovery_us, at every
+       corner
+   * - 11
+     - EN rising at ff_hot. VOUT steps before the ramp takes over.
+     - medium
+     - No change. The step is monotonic and printed.
+     - startup bench, figure vout_100ns_v, and the listed fast start at
+       0.1 mA (listed_100ua_*), at every corner
+   * - 12
+     - Retention, ff_hot, a 200 uA to 1 uA release with a 1 us edge.
+     - medium
+     - Follower retention current set from the gate capacitance. Not enough,
+       see case B below.
+     - wake bench, figures release_peak_v and release_recovery_us
+   * - 13
+     - CI time if the sizing search runs there.
+     - medium
+     - The search is ``make size`` with a fixed seed and a recorded run. CI
+       runs the known-answer tests and a two-generation smoke run.
+     - ``runs/sizing/README.md`` records the time of one evaluation and of the
+       run; ``make size-smoke`` in CI
+   * - A
+     - Retention at 200 uA (and fast mode at 5 mA). A margin taken at FB hides
+       a ringing inner loop through Cc, the follower and the pass device.
+     - high
+     - The stability bench breaks the loop at the pass gate, which both loops
+       cross, with a two-run probe (``pandrop/loop.py``). The top level has the
+       gate net in two pieces (``pandrop_loop``) so that the bench sees the
+       product netlist. 47.7 degrees at 5 mA and 60 degrees at 200 uA, at tt.
+     - stability bench, rows phase_margin_fast and phase_margin_retention
+   * - B
+     - Retention load release from 200 uA to 1 uA in 1 us lifts VOUT to about
+       1.45 V.
+     - high
+     - Shown: 1.42 V at tt. Still open. Doubling the follower's retention
+       current did not help (1.420 V), so a clamp or an overshoot-driven gate
+       pull-up is needed. See ``doc/failures/retention-release.md``.
+     - wake bench figure release_peak_v, held to 1.32 V by the project goal
+       and listed in ``signoff/pending``
+   * - C
+     - The phase-margin rows could pass on the schematic although the
+       specification binds them to the extracted core.
+     - high
+     - Not built yet. From the second release the stability bench must run on
+       the whole regulator with the extracted core in place of error_amp and
+       bias_bank, and both 45 degree rows are judged on that result.
+     - ``signoff/pending`` item extracted_stability
+
+The pfet_01v8 threshold flag raised in the first review was checked first in
+the gm/ID tables. It holds, and more strongly than feared (0.86 V at l = 0.15 um
+and 1.04 V at l = 0.5 um at ss and 0 C); ``doc/sizing.md`` has the table.

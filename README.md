@@ -1,0 +1,69 @@
+# Pandrop
+
+Pandrop is a capacitor-less LDO for SKY130 that makes a 1.2 V radio rail from a 1.62 V to 1.98 V input over 0 C to 85 C. The 100 pF output capacitor is a cap_mim_m3_1 on the die. One pin (MODE) selects a fast mode for active receive (0.1 mA to 5 mA) or a retention mode (1 uA to 200 uA) that holds the rail on a few microamps, and EN brings the rail up from power-down through a soft-start. The 0.6 V reference and the 10 uA bias current come from outside.
+
+This is the first release: every block is first-cut transistors, the whole regulator runs its wake cycle at the typical corner, and every row of the specification has its testbench. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`).
+
+## Block diagram
+
+```
+            VIN ─────────┬────────────────────┬──────────────────────┐
+                         │                    │                      │
+ IBIAS, MODE, EN ─► bias_bank ─PBIAS,PFOL─► error_amp ──GATE──► pass_stage ──┬── VOUT
+                                              ▲    ▲   X ◄──Cc,Rz──┘         │
+ VREF, EN ──────► soft_start ──VREF_SS────────┘    │                      100 pF
+                                                  FB ◄──── divider ◄─────────┤
+ VSS ────────────────────────────────────────────────────────────────────────┘
+```
+
+| Block | File | Contents |
+|---|---|---|
+| bias_bank | `cells/bias_bank.spice` | NMOS diode for IBIAS, MODE- and EN-switched NMOS segments, PMOS diodes for PBIAS (tail) and PFOL (follower source), power-down pull-ups |
+| error_amp | `cells/error_amp.spice` | PMOS pair (n-well on VIN), NMOS mirror load with its sources opened in power-down, PMOS follower in 40 fingers (one kept in retention) onto the pass gate |
+| pass_stage | `cells/pass_stage.spice` | 2.5 mm PMOS pass device at l = 0.18 um, 2.5 pF Cc with 1 kOhm Rz from VOUT to X |
+| divider | `cells/divider.spice` | two 300 kOhm res_high_po strings and a feed-forward MIM across the upper one |
+| soft_start | `cells/soft_start.spice` | 175 kOhm and 2 pF from VREF, reset while EN is low |
+| top level | `cells/pandrop.spice` | the five blocks, the 100 pF output capacitor and estimated wire loads |
+
+## Pins
+
+| Pin | Level | Notes |
+|---|---|---|
+| VIN | 1.62 V to 1.98 V | also supplies the control inverters |
+| VSS | 0 V | substrate |
+| VOUT | 1.2 V | 0.1 mA to 5 mA (fast), 1 uA to 200 uA (retention) |
+| VREF | 0.6 V | drives a resistor into a capacitor |
+| IBIAS | 10 uA into the pin | |
+| EN | CMOS, VIN referred | low is power-down |
+| MODE | CMOS, VIN referred | high is fast |
+
+The radio must keep three rules: MODE is high only while at least 0.1 mA is drawn, MODE changes only with the load between 0.1 mA and 0.2 mA, and a fast start begins with the RX load applied.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools and set-up
+
+The project needs ngspice (45), the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification over the corners and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
+
+On a fresh machine, two commands do the whole set-up and run:
+
+    python3 -m pip install numpy scipy pytest matplotlib && make wake    # the wake cycle at typical
+    bash .ci/run                                                         # every test and check
+
+`make wake` runs `signoff sim signoff/pandrop.toml wake --corner tt`. The test command of CI is `make check`: the pytest suite, a two-generation run of the sizing search, and `signoff run` on each configuration in `signoff/`.
+
+Other targets: `make gmid` writes the gm/ID tables to `build/gmid/`, `make size` runs the full sizing search and records it in `runs/sizing/`, and `python3 benches/blocks/run_block.py BLOCK` runs a block testbench at the three corners.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit per block, and the top level |
+| `benches/` | one ngspice deck per testbench with its post script; `benches/blocks/` holds block testbenches |
+| `pandrop/` | gm/ID tables, the sizing search and its evaluation, loop and settling measurements |
+| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `tests/` | pytest; `cases/` for inputs we wrote, `faults/` for planted faults |
+| `runs/` | records of long make targets |
+| `doc/` | design review, sizing notes and design failure notes |
