@@ -49,6 +49,7 @@ def main():
     waves.emit("release_peak_v", max(waves.window(time, vout, 60e-6, 100e-6)))
     waves.emit("retention_step_low_v", min(waves.window(time, vout, 100e-6, 110e-6)))
     waves.emit("mode_rise_low_v", min(waves.window(time, vout, 120e-6, 125e-6)))
+    waves.emit("mode_rise_peak_v", max(waves.window(time, vout, 120e-6, 125e-6)))
     recovery("mode_fall", time, vout, 30e-6, 40e-6)
     recovery("release", time, vout, 60e-6, 100e-6)
     waves.emit("start_peak_v", max(waves.window(time, vout, 1e-6, 10e-6)))

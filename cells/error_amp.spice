@@ -33,7 +33,17 @@ XMF GATE PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=45 ad=0.58 as=0.58 pd=4.
 * retention keeps one finger, so 2.25 uA of 90 uA gives the same V_SG
 XFA GATE X VSS GATE sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XFB GATE X DF GATE sky130_fd_pr__pfet_01v8 w=16 l=0.15 m=39 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMM DF MODE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMM DF MODE_SLOW VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* slow turn-on of the finger switch
+* The fingers must not join before PFOL has moved to its fast-mode level
+* (about 0.15 us), or the gate drops and the pass device surges. A weak
+* pull-up into a small MIM stretches the rising edge; the fall stays fast.
+XBP MODE_N MODE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN MODE_N MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSP MODE_SLOW MODE_N VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSN MODE_SLOW MODE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCS MODE_SLOW VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * power-down pull-ups
 XPX X EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
