@@ -1,9 +1,9 @@
 """Loop figures of one error amplifier sizing, from ngspice, for pandrop.size.
 
 We write sized copies of error_amp and pass_stage, place them in the regulator with the
-loop broken at the pass gate (two-run probe, as in benches/stability.sp) and at the INN
-input, and read the margin at every crossing of the first, the crossover of the second
-and the saturation of every amplifying device, at tt and at the ff_hot gate ceiling.
+loop broken at the pass gate and at the INN input, each by the two-run probe of
+benches/stability.sp, and read the margin at every crossing of the first, the crossover
+of the second and the saturation of every amplifying device, at tt and at ff_hot.
 """
 
 import json
@@ -16,6 +16,7 @@ import subprocess
 from pandrop import kit, loop, measure, waves
 
 CELLS = kit.ROOT / "cells"
+CELL_NAMES = ("bias_bank", "error_amp", "pass_stage", "divider", "soft_start", "pandrop")
 
 # name, lower, upper, bits, scale
 VARIABLES = [
@@ -317,16 +318,12 @@ def amplifying(mode):
     return [(cell, device) for cell, device, modes in AMPLIFYING if mode in modes]
 
 
-def bench(corner, cases, loops, instances, models, prefix, cells_dir=CELLS):
+def bench(corner, cases, loops, instances, models, prefix):
     """One deck for one corner: an operating point per case, and with loops four AC runs."""
     lines = [
         f"Pandrop amplifier sizing at {corner}",
         kit.header(corner).rstrip("\n"),
-        f".include {cells_dir / 'bias_bank.spice'}",
-        ".include error_amp.spice",
-        ".include pass_stage.spice",
-        f".include {cells_dir / 'divider.spice'}",
-        f".include {cells_dir / 'soft_start.spice'}",
+        *(f".include {name}.spice" for name in ("bias_bank", "error_amp", "pass_stage", "divider", "soft_start")),
         ".include loop.spice",
         "",
         "VSUP vsup 0 {vdd}",
@@ -536,20 +533,29 @@ def collect_checks(workdir, prefix="checks"):
 
 # Evaluation
 
-def write_cells(values, workdir, cells_dir=CELLS):
-    """Sized error_amp and pass_stage and the loop with the INN break, written to workdir."""
+def read_cells(folder=CELLS):
+    paths = {name: folder / f"{name}.spice" for name in CELL_NAMES}
+    return {name: path.read_text() for name, path in paths.items() if path.is_file()}
+
+
+# The cells are read once, when the search imports this module, and its workers inherit
+# the copy. An edit to cells/ during a run then cannot mix two netlists in one record.
+SNAPSHOT = read_cells()
+
+
+def write_cells(values, workdir, cells=None):
+    """Every cell of the regulator, the sized ones and the loop with the INN break, into workdir."""
+    cells = SNAPSHOT if cells is None else cells
+    missing = [name for name in CELL_NAMES if name not in cells]
+    if missing:
+        raise EvaluationError(f"cell missing: {', '.join(f'cells/{name}.spice' for name in missing)}")
     changes = device_changes(values)
-    texts = {}
-    for cell in ("error_amp", "pass_stage"):
-        source = cells_dir / f"{cell}.spice"
-        if not source.is_file():
-            raise EvaluationError(f"cell missing: {source}")
-        texts[cell] = substitute(source.read_text(), changes[cell], cell)
-        (workdir / f"{cell}.spice").write_text(texts[cell])
-    top = cells_dir / "pandrop.spice"
-    if not top.is_file():
-        raise EvaluationError(f"cell missing: {top}")
-    text, amp, passing = feedback_break(top.read_text(), texts["error_amp"])
+    texts = {name: cells[name] for name in ("bias_bank", "divider", "soft_start")}
+    for name in ("error_amp", "pass_stage"):
+        texts[name] = substitute(cells[name], changes[name], name)
+    for name, text in texts.items():
+        (workdir / f"{name}.spice").write_text(text)
+    text, amp, passing = feedback_break(cells["pandrop"], texts["error_amp"])
     (workdir / "loop.spice").write_text(text)
     return texts, {"error_amp": amp, "pass_stage": passing}
 

@@ -111,12 +111,24 @@ def test_substitution_into_the_cells(tmp_path):
     assert (tmp_path / "error_amp.spice").read_text() == texts["error_amp"]
     assert (tmp_path / "pass_stage.spice").read_text() == texts["pass_stage"]
     for cell, expected in (("error_amp", EXPECTED_AMP), ("pass_stage", EXPECTED_PASS)):
-        source = device_lines((amp_eval.CELLS / f"{cell}.spice").read_text())
+        source = device_lines(amp_eval.SNAPSHOT[cell])
         sized = device_lines(texts[cell])
         for name in amp_eval.device_changes(VALUES)[cell]:
             assert parameters(sized[name]) == parameters(expected[name]), name
             assert nodes(sized[name]) == nodes(source[name]), name
     assert instances == {"error_amp": "xamp", "pass_stage": "xpass"}
+
+
+def test_cells_come_from_the_snapshot(tmp_path):
+    cells = {"bias_bank": "* bias\n", "divider": "* divider\n", "soft_start": "* soft-start\n",
+             "error_amp": AMP, "pass_stage": PASS, "pandrop": TOP}
+    amp_eval.write_cells(VALUES, tmp_path, cells)
+    assert (tmp_path / "divider.spice").read_text() == "* divider\n"
+    assert device_lines((tmp_path / "error_amp.spice").read_text()) == EXPECTED_AMP
+    assert (tmp_path / "loop.spice").read_text().startswith(".subckt pandrop_loop_fb ")
+    del cells["soft_start"]
+    with pytest.raises(amp_eval.EvaluationError, match="cells/soft_start.spice"):
+        amp_eval.write_cells(VALUES, tmp_path, cells)
 
 
 def test_present_pass_stage_values_give_the_drawn_geometry():

@@ -41,3 +41,5 @@ The bias unit is pfet_01v8 w = 2, l = 1, the same device as the PMOS diodes of t
 ## Amplifier search
 
 The amplifier sizes are searched by `make size`, the auto-adjusting hybrid quantum genetic algorithm of "An Auto-Adjusting Hybrid Quantum Genetic Algorithm-Spectre Platform for the Multi-objective Optimization of Analog Circuit Sizing" (sections 3.1 to 3.8, with the fitness of section 5.3). The fitness is UGB x CL / Itotal x tan(PM) / tan(60 deg), the worse of the two modes, each taken at both ends of its load range. It is zero when a device leaves saturation (both load ends of each mode at tt, and the lightest load of each mode at ff_hot and 1.98 V), when any crossing has less than 45 degrees, or when the outer-loop crossover at 5 mA is below 2.3 MHz. Margins above 70 degrees count as 70 degrees in the tangent. The runner, its settings and its record are described in `runs/sizing/README.md`.
+
+The full search has been run once (`runs/sizing/`, 100 generations of 16, 12 minutes on 8 workers). Every one of its 1600 designs scored zero, all for the saturation check at ff_hot and 1.98 V with the lightest retention load. No amplifier size within the bounds lifts the gate above about 1.76 V there, while the pass device needs about 1.79 V, so the search has nothing to rank until the gate-range window of `doc/failures/gate-range-window.md` is closed. The sizes in `cells/error_amp.spice` and `cells/pass_stage.spice` are therefore still the hand-derived ones in the table above, checked on the stability, regulation and wake testbenches, and not a result of the search.
