@@ -9,6 +9,8 @@ from pandrop import measure, waves  # noqa: E402
 
 BAND = 0.01
 FINAL_SPAN = 1e-6
+TARGET = 1.2
+REGULATED = 0.04
 
 
 def enable_time(time, enable):
@@ -34,6 +36,8 @@ def figures(name, prefix):
     final = sum(tail) / len(tail)
     if max(tail) - min(tail) > 0.1 * BAND * final:
         raise waves.WaveError(f"{name}: output still moving at the end of the record")
+    if abs(final - TARGET) > REGULATED * TARGET:
+        raise waves.WaveError(f"{name}: output ends at {final:.4g} V, not regulated near {TARGET} V")
     settle = measure.settling_time(time, vout, final, BAND, start)
     waves.emit(f"{prefix}settle_us", settle * 1e6)
     waves.emit(f"{prefix}peak_v", max(vout))
