@@ -147,3 +147,11 @@ def test_wake_worst_settled_error(tmp_path):
 def test_wake_missing_file_fails(tmp_path):
     code, _ = run_post("wake_post.py", tmp_path)
     assert code != 0
+
+
+def test_startup_refuses_an_output_in_dropout(tmp_path):
+    columns = ["time", "v(vout)", "v(en)", "i(VSUP)"]
+    write(tmp_path, "start_5ma.txt", columns, startup_wave(0.1e-6, 0.04))
+    write(tmp_path, "start_100ua.txt", columns, startup_wave(0.15e-6, 1.2))
+    code, _ = run_post("startup_post.py", tmp_path)
+    assert code != 0
