@@ -29,6 +29,9 @@ def figures(name, prefix):
     time = waves.column(table, "time", path)
     vout = waves.column(table, "v(vout)", path)
     start = enable_time(time, waves.column(table, "v(en)", path))
+    waves.emit(f"{prefix}peak_v", max(vout))
+    waves.emit(f"{prefix}vout_100ns_v", waves.at(time, vout, start + 100e-9))
+    waves.emit(f"{prefix}final_v", vout[-1])
 
     # Settling is judged against the settled output, because the static error
     # belongs to the regulation rows. The last microsecond must be flat first.
@@ -36,13 +39,13 @@ def figures(name, prefix):
     final = sum(tail) / len(tail)
     if max(tail) - min(tail) > 0.1 * BAND * final:
         raise waves.WaveError(f"{name}: output still moving at the end of the record")
+
+    # An output in dropout settles too, but it has not started up: no time is given.
     if abs(final - TARGET) > REGULATED * TARGET:
-        raise waves.WaveError(f"{name}: output ends at {final:.4g} V, not regulated near {TARGET} V")
+        print(f"# {name}: output ends at {final:.4g} V, not regulated near {TARGET} V; no settling time")
+        return
     settle = measure.settling_time(time, vout, final, BAND, start)
     waves.emit(f"{prefix}settle_us", settle * 1e6)
-    waves.emit(f"{prefix}peak_v", max(vout))
-    waves.emit(f"{prefix}vout_100ns_v", waves.at(time, vout, start + 100e-9))
-    waves.emit(f"{prefix}final_v", vout[-1])
 
 
 def main():

@@ -149,9 +149,12 @@ def test_wake_missing_file_fails(tmp_path):
     assert code != 0
 
 
-def test_startup_refuses_an_output_in_dropout(tmp_path):
+def test_startup_gives_no_time_for_an_output_in_dropout(tmp_path):
     columns = ["time", "v(vout)", "v(en)", "i(VSUP)"]
     write(tmp_path, "start_5ma.txt", columns, startup_wave(0.1e-6, 0.04))
     write(tmp_path, "start_100ua.txt", columns, startup_wave(0.15e-6, 1.2))
-    code, _ = run_post("startup_post.py", tmp_path)
-    assert code != 0
+    code, figures = run_post("startup_post.py", tmp_path)
+    assert code == 0
+    assert "settle_us" not in figures
+    assert figures["peak_v"] == pytest.approx(0.04, abs=1e-4)
+    assert figures["listed_100ua_settle_us"] == pytest.approx(4.605 * 0.15, rel=0.01)
