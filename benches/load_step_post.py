@@ -31,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.WaveError as error:
-        print(f"load_step_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_post(main, "load_step_post")

@@ -43,8 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.WaveError as error:
-        print(f"quiescent_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_post(main, "quiescent_post")

@@ -85,8 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waves.WaveError, ValueError) as error:
-        print(f"stability_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_post(main, "stability_post")

@@ -54,8 +54,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waves.WaveError, ValueError) as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_post(main, "startup_post")

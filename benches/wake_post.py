@@ -57,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.WaveError as error:
-        print(f"wake_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.run_post(main, "wake_post")

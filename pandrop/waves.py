@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import sys
 
 
 class WaveError(RuntimeError):
@@ -95,3 +96,12 @@ def emit(name, value, unit_scale=1.0):
     if math.isnan(value) or math.isinf(value):
         raise WaveError(f"figure {name} is {value}")
     print(f"{name} = {value:.6g}")
+
+
+def run_post(main, name):
+    """Run a post script's main; a missing or garbled waveform ends it with status 1."""
+    try:
+        main()
+    except (WaveError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
