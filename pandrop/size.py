@@ -127,6 +127,15 @@ class EvaluationBroken(RuntimeError):
     pass
 
 
+def _relative(path):
+    """A path as recorded: relative to the project where it lies inside it."""
+    path = pathlib.Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def search(variables, evaluate, settings, workers, record_folder, workdir, log=print):
     """Run every generation and record it. Returns the best evaluation as a dict."""
     if workers < 1:
@@ -137,7 +146,7 @@ def search(variables, evaluate, settings, workers, record_folder, workdir, log=p
     record = Record(record_folder, variables)
 
     about = {
-        "command": sys.argv,
+        "command": ["python3", "-m", "pandrop.size"] + sys.argv[1:],
         "seed": settings.seed,
         "population": settings.population,
         "generations": settings.generations,
@@ -152,7 +161,7 @@ def search(variables, evaluate, settings, workers, record_folder, workdir, log=p
                       for v in variables],
         "genes": engine.genes,
         "bit_order": "first bit of each variable is the most significant",
-        "workdir": str(workdir),
+        "workdir": _relative(workdir),
         "python": platform.python_version(),
         "numpy": np.__version__,
         "start_time": _now(),

@@ -79,3 +79,5 @@ Because nothing scored above zero, `best.json` holds the first design measured (
 | retention, 200 uA | 52.4 kHz | 2.56 MHz, 68.5 deg | 5.12 uA | 1.50 |
 
 Its fitness is zero. Both ff_hot checks fail: at 100 uA in fast mode XMP has 41 mV of V_DS against 65 mV of V_DSAT, and at 1 uA in retention XMP has none and the pass device 22 mV against 55 mV, with VOUT at 1.96 V. At tt it would also fail the margin limit at 5 mA.
+
+The command and work folder in `settings.json` were written as absolute paths of the machine by this run. They were rewritten by hand as `python3 -m pandrop.size` and `build/sizing`, which `pandrop/size.py` now records itself; nothing else in the record was changed.
