@@ -1,12 +1,12 @@
 PYTHON ?= python3
 WORKERS ?= 8
 
-.PHONY: all check gmid size size-smoke test signoff wake clean
+.PHONY: all check gmid size size-smoke test signoff pending wake clean
 
 all: test
 
 # the test command of the README and of CI
-check: test size-smoke signoff
+check: test size-smoke signoff pending
 
 gmid:
 	$(PYTHON) -m pandrop.gmid --out build/gmid
@@ -28,6 +28,11 @@ signoff:
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)'; \
 	done
+
+# what is not met or not built yet, with its reason
+pending:
+	@echo 'signoff/pending:'
+	@cat signoff/pending
 
 clean:
 	rm -rf build
