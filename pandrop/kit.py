@@ -68,10 +68,11 @@ def header(corner, vdd=None, temp=None):
     lines += [f".include {cont}/{name}.spice" for name in FET_MODELS]
     lines.append(f".include {base}/corners/{process}.spice")
     special = base / "corners" / process / "specialized_cells.spice"
-    if process == "tt" and special.is_file():
+    if special.is_file():
         lines.append(f".include {special}")
     lines.append(f".include {base}/rescap/{RESCAP[(res, cap)]}.spice")
     lines.append(f".include {base}/rescap/{RESCAP[(res, cap)]}__lin.spice")
+    lines.append(".option seed=1")
     lines.append(f".temp {c['temp'] if temp is None else temp}")
     lines.append(f".param vdd={c['vdd'] if vdd is None else vdd}")
     return "\n".join(lines) + "\n"
