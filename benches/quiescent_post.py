@@ -14,7 +14,7 @@ POINTS = [
     ("retention_1ua", 99.5e-6),
     ("retention_200ua", 149.5e-6),
 ]
-BRANCHES = ["tail", "follower", "diode_pbias", "diode_pfol"]
+BRANCHES = ["tail", "follower", "diode_pbias", "diode_pfol", "clamp_tail"]
 
 
 def main():

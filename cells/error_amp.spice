@@ -1,6 +1,6 @@
-* Pandrop error amplifier: PMOS pair, NMOS mirror load, PMOS follower onto the pass gate
+* Pandrop error amplifier: PMOS pair, NMOS mirror load, PMOS follower onto the pass gate, output clamp sense
 
-.subckt error_amp VIN VSS PBIAS PFOL INP INN X GATE EN MODE
+.subckt error_amp VIN VSS PBIAS PFOL INP INN X GATE EN MODE OVR
 
 * tail, 10 bias units
 * ten copies of the bank's w=2 l=1 diode, so 1 uA there gives 10 uA here
@@ -44,6 +44,32 @@ XBN MODE_N MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XSP MODE_SLOW MODE_N VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSN MODE_SLOW MODE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCS MODE_SLOW VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* output clamp sense
+* The retention first stage runs on 0.15 uA and cannot move X during a fast
+* load release, so VOUT overshoots by the pass device's change in V_SG. This
+* comparator of FB against INP puts its excess current into the diode OVR,
+* which the pass stage copies into a sink on VOUT. It is off in regulation
+* and runs in retention only; in fast mode the loop is fast enough.
+* tail, 40 follower-bias units through a MODE switch: 2 uA in retention
+* the clamp turns on only as fast as this current charges OVR and the
+* sink gates (0.4 pF); 1 uA gave a 1.31 V peak at tt, 2 uA gives 1.29 V
+XOE OV MODE VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOT OCS PFOL OV VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair, n-well on VIN; the FB side is three units against two, so the
+* excess current starts at FB = INP + n V_T ln 1.5
+XOR1 OVR INP OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOR2 OVR INP OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOF1 OA INN OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOF2 OA INN OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOF3 OA INN OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror from the FB side takes the INP side's current first
+XOLA OA OA OS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOLB OVR OA OS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOS OS EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the excess flows into the clamp diode; l=0.15, because the gate charge
+* per unit of sink current grows with the square of the length
+XOC OVR OVR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down pull-ups
 XPX X EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

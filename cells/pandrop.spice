@@ -12,8 +12,8 @@ Xloop VIN VSS VREF IBIAS EN MODE VOUT GATE GATE pandrop_loop
 
 Xbias VIN VSS IBIAS EN MODE PBIAS PFOL bias_bank
 Xss VIN VSS VREF EN VREF_SS soft_start
-Xamp VIN VSS PBIAS PFOL VREF_SS FB X GATE_AMP EN MODE error_amp
-Xpass VIN VSS GATE_PASS X VOUT pass_stage rz_l={rz_l}
+Xamp VIN VSS PBIAS PFOL VREF_SS FB X GATE_AMP EN MODE OVR error_amp
+Xpass VIN VSS GATE_PASS X VOUT OVR pass_stage rz_l={rz_l}
 Xdiv VOUT FB VSS divider
 
 * output capacitor, 79 units of 25 um x 25 um, 100 pF
@@ -23,6 +23,7 @@ XCOUT VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=79
 CWX X VSS 20f
 CWG GATE_PASS VSS 100f
 CWF FB VSS 20f
+CWV OVR VSS 20f
 CWS VREF_SS VSS 20f
 CWB PBIAS VSS 20f
 CWP PFOL VSS 40f

@@ -1,6 +1,6 @@
-* Pandrop pass stage: PMOS pass device with Miller Cc and nulling Rz
+* Pandrop pass stage: PMOS pass device with Miller Cc and nulling Rz, output clamp sink
 
-.subckt pass_stage VIN VSS GATE X VOUT rz_l=1
+.subckt pass_stage VIN VSS GATE X VOUT OVR rz_l=1
 
 * pass device, 250 fingers of 10 um
 * 2.5 mm holds 5 mA at tt and 1.62 V; wider grows the gate pole's load
@@ -14,5 +14,11 @@ XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * kept small because Rz with the X node capacitance adds a pole to the
 * inner loop through Cc, which rings at 5 mA with a larger value
 XRZ CZ X VSS sky130_fd_pr__res_high_po w=0.69 l={rz_l}
+
+* output clamp sink, 200 copies of the error amplifier's clamp diode
+* off in regulation; takes the pass device's excess after a load release,
+* up to 0.4 mA with the clamp tail fully steered. More copies load OVR and
+* turn on later: 300 gave a 1.32 V peak at ss_cold, 200 gives 1.30 V
+XMC VOUT OVR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=200 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends pass_stage

@@ -112,9 +112,11 @@ unless a corner is named, each from the command given in the last column.
    * - 12
      - Retention, ff_hot, a 200 uA to 1 uA release with a 1 us edge.
      - medium
-     - Follower retention current set from the gate capacitance. Not enough,
-       see case B below.
-     - wake bench, figures release_peak_v and release_recovery_us
+     - Follower retention current set from the gate capacitance. Not enough
+       on its own; the output clamp of case B below holds the peak to 1.31 V
+       at ff_hot.
+     - wake bench, figures release_peak_v and release_recovery_us, every
+       corner
    * - 13
      - CI time if the sizing search runs there.
      - medium
@@ -129,17 +131,20 @@ unless a corner is named, each from the command given in the last column.
      - The stability bench breaks the loop at the pass gate, which both loops
        cross, with a two-run probe (``pandrop/loop.py``). The top level has the
        gate net in two pieces (``pandrop_loop``) so that the bench sees the
-       product netlist. 47.7 degrees at 5 mA and 60 degrees at 200 uA, at tt.
+       product netlist. 47.9 degrees at 5 mA and 58.5 degrees in retention, at tt.
      - stability bench, rows phase_margin_fast and phase_margin_retention
    * - B
      - Retention load release from 200 uA to 1 uA in 1 us lifts VOUT to about
        1.45 V.
      - high
-     - Shown: 1.42 V at tt. Still open. Doubling the follower's retention
-       current did not help (1.420 V), so a clamp or an overshoot-driven gate
-       pull-up is needed. See ``doc/failures/retention-release.md``.
-     - wake bench figure release_peak_v, held to 1.32 V by the project goal
-       and listed in ``signoff/pending``
+     - Shown: 1.42 V at tt before the fix. Fixed with an output clamp: a
+       comparator of FB against the reference (2 uA, retention only) drives a
+       200-finger NMOS sink on VOUT once FB is about 14 mV high. Peaks 1.29 V,
+       1.31 V and 1.31 V at tt, ss_cold and ff_hot; the retention quiescent
+       current rises to 6.4 uA. Gate pull-ups that were tried first fought the
+       loop; see ``doc/failures/retention-release.md``.
+     - wake bench figure release_peak_v at every corner, held to 1.32 V by the
+       project row release_peak in ``signoff/pandrop.toml``
    * - C
      - The phase-margin rows could pass on the schematic although the
        specification binds them to the extracted core.

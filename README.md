@@ -19,8 +19,8 @@ This is the first release: every block is first-cut transistors, the whole regul
 | Block | File | Contents |
 |---|---|---|
 | bias_bank | `cells/bias_bank.spice` | NMOS diode for IBIAS, MODE- and EN-switched NMOS segments, PMOS diodes for PBIAS (tail) and PFOL (follower source), power-down pull-ups |
-| error_amp | `cells/error_amp.spice` | PMOS pair (n-well on VIN), NMOS mirror load with its sources opened in power-down, PMOS follower in 40 fingers (one kept in retention) onto the pass gate |
-| pass_stage | `cells/pass_stage.spice` | 2.5 mm PMOS pass device at l = 0.18 um, 2.5 pF Cc with 1 kOhm Rz from VOUT to X |
+| error_amp | `cells/error_amp.spice` | PMOS pair (n-well on VIN), NMOS mirror load with its sources opened in power-down, PMOS follower in 40 fingers (one kept in retention) onto the pass gate, and the output clamp's sense comparator (2 uA, retention only) |
+| pass_stage | `cells/pass_stage.spice` | 2.5 mm PMOS pass device at l = 0.18 um, 2.5 pF Cc with 1 kOhm Rz from VOUT to X, and the output clamp's 200-finger NMOS sink on VOUT |
 | divider | `cells/divider.spice` | two 300 kOhm res_high_po strings and a feed-forward MIM across the upper one |
 | soft_start | `cells/soft_start.spice` | 175 kOhm and 2 pF from VREF, reset while EN is low |
 | top level | `cells/pandrop.spice` | the five blocks, the 100 pF output capacitor and estimated wire loads |
@@ -46,25 +46,25 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 | Row | Testbench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function_typical | wake | at most 4 % | 0.94 % | | |
-| function | wake | at most 4 % | 0.94 % | 96 % (dropout) | 56 % (leakage) |
+| function | wake | at most 4 % | 0.94 % | 96 % (dropout) | 9.2 % (leakage) |
 | output_fast | regulation | at most 4 % | 1.60 % | 96 % at 1.62 V | 2.10 % |
-| output_retention | regulation | at most 4 % | 1.42 % | 1.34 % | 56 % at 1.98 V |
-| output_fast_mismatch, 3 sigma of 30 | regulation | at most 4 % | 2.43 % | 97.5 % at 1.62 V | 2.97 % |
-| output_retention_mismatch, 3 sigma of 30 | regulation | at most 4 % | 2.26 % | 2.16 % | 4.65 % at 1.62 V, 61 % at 1.98 V |
-| phase_margin_fast | stability | at least 45 deg | 47.7 deg | no margin at 5 mA (dropout) | 52.4 deg |
-| phase_margin_retention | stability | at least 45 deg | 58.7 deg | 59.2 deg | 66.0 deg |
-| startup_time | startup | at most 3 us | 1.88 us | no start at 5 mA | 1.54 us |
+| output_retention | regulation | at most 4 % | 1.42 % | 1.34 % | 9.2 % at 1.98 V |
+| output_fast_mismatch, 3 sigma of 30 | regulation | at most 4 % | 2.56 % | 97.6 % at 1.62 V | 3.06 % |
+| output_retention_mismatch, 3 sigma of 30 | regulation | at most 4 % | 2.32 % | 2.26 % | 14.6 % at 1.98 V |
+| phase_margin_fast | stability | at least 45 deg | 47.9 deg | no margin at 5 mA (dropout) | 52.5 deg |
+| phase_margin_retention | stability | at least 45 deg | 58.5 deg | 59.3 deg | no 0 dB crossing (loop saturated) |
+| startup_time | startup | at most 3 us | 1.89 us | no start at 5 mA | 1.55 us |
 | startup_peak | startup | at most 1.32 V | 1.19 V | 0.04 V | 1.86 V |
-| load_step_undershoot | load_step | at most 300 mV | 44 mV | 1093 mV | 55 mV |
+| load_step_undershoot | load_step | at most 300 mV | 45 mV | 1094 mV | 56 mV |
 | quiescent_fast | quiescent | at most 120 uA | 103.9 uA | | |
-| quiescent_retention | quiescent | at most 8 uA | 4.53 uA | | |
-| psrr_100k | psrr | at least 26 dB | 24.0 dB | 2.2 dB | 24.4 dB |
-| startup_time_stretch | startup | at most 1 us | 1.88 us | no start | 1.54 us |
-| psrr_1m_stretch | psrr | at least 20 dB | 9.1 dB | 2.4 dB | 8.6 dB |
-| release_peak (project row) | wake | at most 1.32 V | 1.42 V | 1.39 V | 1.88 V |
+| quiescent_retention | quiescent | at most 8 uA | 6.39 uA | | |
+| psrr_100k | psrr | at least 26 dB | 24.1 dB | 2.2 dB | 24.5 dB |
+| startup_time_stretch | startup | at most 1 us | 1.89 us | no start | 1.55 us |
+| psrr_1m_stretch | psrr | at least 20 dB | 9.7 dB | 2.4 dB | 9.1 dB |
+| release_peak (project row) | wake | at most 1.32 V | 1.29 V | 1.31 V | 1.31 V |
 | model_startup | model | at most 20 % | not built | | |
 
-The regulator meets every row at tt except supply rejection (24 dB against 26 dB) and the project's own limit on the retention load release. At the two extreme corners the pass gate runs out of range: at ss_cold and 1.62 V the pfet_01v8 thresholds leave too little V_SG for more than a few hundred microamps, and at ff_hot and 1.98 V the gate cannot rise far enough to stop the pass device leaking into a light load. `doc/sizing.md` and `doc/failures/gate-range-window.md` explain both. The start-up overshoot at ff_hot has the same cause.
+The regulator meets every row at tt except supply rejection (24.1 dB against 26 dB). An output clamp holds the retention load release to 1.31 V or less at every corner (`doc/failures/retention-release.md`). At the two extreme corners the pass gate runs out of range: at ss_cold and 1.62 V the pfet_01v8 thresholds leave too little V_SG for more than a few hundred microamps, and at ff_hot and 1.98 V the gate cannot rise far enough to stop the pass device leaking into a light load. There the clamp takes the leakage and holds VOUT near 1.30 V instead of 1.88 V, still 9 % high, and the main loop is saturated, so no retention phase margin is given. `doc/sizing.md` and `doc/failures/gate-range-window.md` explain both. The start-up overshoot at ff_hot has the same cause.
 
 ![Wake cycle at tt](doc/wake_tt.png)
 
