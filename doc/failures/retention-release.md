@@ -22,4 +22,4 @@ A 1 uA tail gave 1.31 V at tt and 300 sink copies gave 1.32 V at ss_cold, becaus
 
 **Side effect at ff_hot.** At ff_hot and 1.98 V the pass device leaks about 200 uA with its gate at the top of its range, which the 1 uA load cannot take. Before the clamp VOUT rose to 1.88 V. Now the clamp sinks the leakage and holds VOUT near 1.30 V, so the function and output_retention figures at ff_hot fall from 56 % to about 9 %, still missed. The main loop is saturated there, so the stability bench finds no 0 dB crossing of the return ratio in retention at ff_hot; that row is on the pending list with this reason.
 
-The opposite step is not changed by the clamp. When the retention load rises from 1 uA to 150 uA in 1 us, VOUT dips to about 0.98 V before the loop catches up (wake figure retention_step_low_v). The specification has no row for load steps in retention, so this is reported and not judged.
+The clamp does not help the opposite step. When the retention load rises from 1 uA to 150 uA in 1 us, VOUT dips to 0.97 V at tt and 0.96 V at ss_cold before the loop catches up (wake figure retention_step_low_v). The specification has no row for load steps in retention, so this is reported and not judged.
