@@ -24,7 +24,9 @@ wake:
 	signoff sim signoff/pandrop.toml wake --corner tt
 
 signoff:
-	mkdir -p build; set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	mkdir -p build; set -e; configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	[ -n "$$configs" ] || { echo 'no signoff configuration in signoff/' >&2; exit 1; }; \
+	for config in $$configs; do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)'; \
 	done

@@ -36,7 +36,7 @@ def figures(name, prefix):
     # Settling is judged against the settled output, because the static error
     # belongs to the regulation rows. The last microsecond must be flat first.
     tail = waves.window(time, vout, time[-1] - FINAL_SPAN, time[-1])
-    final = sum(tail) / len(tail)
+    final = waves.mean(time, vout, time[-1] - FINAL_SPAN, time[-1])
     if max(tail) - min(tail) > 0.1 * BAND * final:
         raise waves.WaveError(f"{name}: output still moving at the end of the record")
 

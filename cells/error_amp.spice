@@ -50,7 +50,8 @@ XCS MODE_SLOW VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * load release, so VOUT overshoots by the pass device's change in V_SG. This
 * comparator of FB against INP puts its excess current into the diode OVR,
 * which the pass stage copies into a sink on VOUT. It is off in regulation
-* and runs in retention only; in fast mode the loop is fast enough.
+* and runs in retention only; in fast mode the loop is fast enough. At ff_hot
+* and 1.98 V it also takes the pass device's leakage at light load.
 * tail, 40 follower-bias units through a MODE switch: 2 uA in retention
 * the clamp turns on only as fast as this current charges OVR and the
 * sink gates (0.4 pF); 1 uA gave a 1.31 V peak at tt, 2 uA gives 1.29 V

@@ -23,8 +23,10 @@ unless a corner is named, each from the command given in the last column.
      - high
      - Pair n-well on VIN, follower in MODE-selected fingers with one current
        density, pass device at l = 0.18 um. Not enough with this PDK: the
-       short follower's V_SG collapses at ff and 85 C and VOUT reaches 1.90 V.
-       Still open, see ``doc/failures/gate-range-window.md``.
+       short follower's V_SG collapses at ff and 85 C and VOUT reached 1.90 V.
+       The output clamp of case B now takes the leakage and holds VOUT near
+       1.31 V (9.2 % high at 1.98 V). Still open, see
+       ``doc/failures/gate-range-window.md``.
      - regulation bench at every corner and at 1.62 V and 1.98 V, printing
        VOUT, X, the common source and the gate at both load ends of each mode
        (rows output_fast, output_retention)
@@ -33,8 +35,10 @@ unless a corner is named, each from the command given in the last column.
        draws about 0.1 mA.
      - high
      - The NMOS load's sources open from VSS while EN is low (XMS in
-       error_amp). Power-down draws 0.13 uA just after EN falls and 0.07 uA
-       from cold at tt.
+       error_amp). Power-down draws 0.07 uA just after EN falls and 0.07 uA
+       from cold at tt, each the mean over a window (a single sample there
+       read the step-to-step ringing of the supply current, see
+       ``doc/failures/powerdown-current-sample.md``).
      - quiescent bench, figures powerdown_vout_high_ua and
        powerdown_vout_zero_ua, at every corner
    * - 3
@@ -93,13 +97,13 @@ unless a corner is named, each from the command given in the last column.
      - medium
      - Interface rules: MODE high only with at least 0.1 mA, MODE changes only
        between 0.1 mA and 0.2 mA, a fast start begins with the RX load. The
-       wake bench follows them. At tt the margins are 11, 21 and 38 degrees.
+       wake bench follows them. At tt the margins are 11, 20 and 38 degrees.
      - stability bench listed cases fast_1ua_listed, fast_10ua_listed and
        fast_50ua_listed at every corner
    * - 10
      - MODE falling at 0.1 mA to 0.2 mA. A drop in follower V_SG lifts VOUT.
      - medium
-     - One current density in the follower in both modes. The peak is 1.238 V
+     - One current density in the follower in both modes. The peak is 1.232 V
        at tt.
      - wake bench, figures mode_fall_peak_v and mode_fall_recovery_us, at every
        corner

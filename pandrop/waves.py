@@ -90,6 +90,19 @@ def window(time, values, start, end):
     return picked
 
 
+def mean(time, values, start, end):
+    """Time-weighted mean over [start, end], by the trapezoid rule on the samples.
+
+    A voltage source's current in a transient can alternate from one time step
+    to the next (trapezoidal integration), so a single sample can be off by more
+    than the figure; the mean over a window is not.
+    """
+    picked = window(time, values, start, end)
+    times = [start] + [t for t in time if start < t < end] + [end]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(times, times[1:], picked, picked[1:]))
+    return area / (end - start)
+
+
 def emit(name, value, unit_scale=1.0):
     """Print one figure for signoff; refuse a value that is not a number."""
     value = float(value) * unit_scale

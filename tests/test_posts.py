@@ -42,12 +42,17 @@ def startup_wave(settle_tau, final, edge=1e-6, step=5e-9, end=8e-6):
     return rows
 
 
-def test_startup_settles_against_the_settled_output(tmp_path):
+def run_startup(folder, tau_5ma, final_5ma):
+    """The startup post on a 5 mA start given here and a 0.15 us, 1.2 V start at 0.1 mA."""
     columns = ["time", "v(vout)", "v(en)", "i(VSUP)"]
+    write(folder, "start_5ma.txt", columns, startup_wave(tau_5ma, final_5ma))
+    write(folder, "start_100ua.txt", columns, startup_wave(0.15e-6, 1.2))
+    return run_post("startup_post.py", folder)
+
+
+def test_startup_settles_against_the_settled_output(tmp_path):
     # EN crosses 50 % at 1 us exactly; first-order rise to 1 % takes 4.605 tau
-    write(tmp_path, "start_5ma.txt", columns, startup_wave(0.3e-6, 1.19))
-    write(tmp_path, "start_100ua.txt", columns, startup_wave(0.15e-6, 1.2))
-    code, figures = run_post("startup_post.py", tmp_path)
+    code, figures = run_startup(tmp_path, 0.3e-6, 1.19)
     assert code == 0
     assert figures["settle_us"] == pytest.approx(4.605 * 0.3, rel=0.01)
     assert figures["listed_100ua_settle_us"] == pytest.approx(4.605 * 0.15, rel=0.01)
@@ -56,10 +61,7 @@ def test_startup_settles_against_the_settled_output(tmp_path):
 
 
 def test_startup_refuses_an_output_still_moving(tmp_path):
-    columns = ["time", "v(vout)", "v(en)", "i(VSUP)"]
-    write(tmp_path, "start_5ma.txt", columns, startup_wave(3e-6, 1.2))
-    write(tmp_path, "start_100ua.txt", columns, startup_wave(0.15e-6, 1.2))
-    code, _ = run_post("startup_post.py", tmp_path)
+    code, _ = run_startup(tmp_path, 3e-6, 1.2)
     assert code != 0
 
 
@@ -87,9 +89,12 @@ def test_load_step_undershoot_and_release(tmp_path):
     assert figures["listed_5ma_10ns_undershoot_mv"] == pytest.approx(10 * math.exp(-0.25), rel=0.01)
 
 
+REGULATION_COLUMNS = ["i-sweep", "v(vout)", "v(xdut.xloop.x)", "v(xdut.xloop.xamp.cs)", "v(xdut.gate)",
+                      "v(xdut.xloop.xamp.d1)"]
+
+
 def test_regulation_worst_error_over_each_sweep(tmp_path):
-    columns = ["i-sweep", "v(vout)", "v(xdut.xloop.x)", "v(xdut.xloop.xamp.cs)", "v(xdut.gate)",
-               "v(xdut.xloop.xamp.d1)"]
+    columns = REGULATION_COLUMNS
     fast = [(100e-6 + k * 98e-6, 1.2 - 0.03 * k / 50, 0.6, 1.5, 1.1, 0.5) for k in range(51)]
     retention = [(1e-6 + k * 3.98e-6, 1.21 - 0.005 * k / 50, 0.8, 1.3, 1.3, 0.45) for k in range(51)]
     write(tmp_path, "fast.txt", columns, fast)
@@ -102,8 +107,7 @@ def test_regulation_worst_error_over_each_sweep(tmp_path):
 
 
 def test_regulation_refuses_a_short_sweep(tmp_path):
-    columns = ["i-sweep", "v(vout)", "v(xdut.xloop.x)", "v(xdut.xloop.xamp.cs)", "v(xdut.gate)",
-               "v(xdut.xloop.xamp.d1)"]
+    columns = REGULATION_COLUMNS
     short = [(100e-6 + k * 49e-6, 1.2, 0.6, 1.5, 1.1, 0.5) for k in range(51)]
     write(tmp_path, "fast.txt", columns, short)
     write(tmp_path, "retention.txt", columns, short)
@@ -150,11 +154,160 @@ def test_wake_missing_file_fails(tmp_path):
 
 
 def test_startup_gives_no_time_for_an_output_in_dropout(tmp_path):
-    columns = ["time", "v(vout)", "v(en)", "i(VSUP)"]
-    write(tmp_path, "start_5ma.txt", columns, startup_wave(0.1e-6, 0.04))
-    write(tmp_path, "start_100ua.txt", columns, startup_wave(0.15e-6, 1.2))
-    code, figures = run_post("startup_post.py", tmp_path)
+    code, figures = run_startup(tmp_path, 0.1e-6, 0.04)
     assert code == 0
     assert "settle_us" not in figures
     assert figures["peak_v"] == pytest.approx(0.04, abs=1e-4)
     assert figures["listed_100ua_settle_us"] == pytest.approx(4.605 * 0.15, rel=0.01)
+
+
+QUIESCENT_COLUMNS = ["time", "v(vout)", "supply", "load", "tail", "follower", "diode_pbias",
+                     "diode_pfol", "clamp_tail"]
+
+
+def quiescent_rows(own):
+    """Supply = load + own current in four settled windows, then power-down at 160 us."""
+    # (end of window, load, own current) as in the deck's load schedule
+    schedule = [(20e-6, 100e-6, own[0]), (50e-6, 5e-3, own[1]), (100e-6, 1e-6, own[2]),
+                (150e-6, 200e-6, own[3]), (170e-6, 0.0, 0.3e-6)]
+    rows = []
+    for index in range(341):
+        time = index * 0.5e-6
+        load, current = next((load, current) for end, load, current in schedule if time <= end)
+        branches = (10e-6, 2.25e-6, 1e-6, 2e-6, 1.9e-6)
+        # after EN falls the supply current alternates by 2 uA from step to step
+        ringing = (1e-6 if index % 2 else -1e-6) if time > 150e-6 else 0.0
+        rows.append((time, 1.2, load + current + ringing, load, *branches))
+    return rows
+
+
+def run_quiescent(folder, own, columns=QUIESCENT_COLUMNS):
+    write(folder, "quiescent.txt", columns, quiescent_rows(own))
+    write(folder, "powerdown.txt", ["time", "v(vout)", "supply", "load"],
+          [(k * 1e-6, 0.0, 0.05e-6, 0.0) for k in range(11)])
+    return run_post("quiescent_post.py", folder)
+
+
+@pytest.mark.parametrize("own, fast, retention", [
+    ((104e-6, 98e-6, 6.0e-6, 6.5e-6), 104, 6.5),
+    ((98e-6, 104e-6, 6.5e-6, 6.0e-6), 104, 6.5),
+])
+def test_quiescent_is_supply_less_load_worst_of_each_mode(tmp_path, own, fast, retention):
+    code, figures = run_quiescent(tmp_path, own)
+    assert code == 0
+    assert figures["fast_ua"] == pytest.approx(fast, rel=1e-6)
+    assert figures["retention_ua"] == pytest.approx(retention, rel=1e-6)
+    assert figures["fast_5ma_ua"] == pytest.approx(own[1] * 1e6, rel=1e-6)
+    assert figures["retention_1ua_clamp_tail_ua"] == pytest.approx(1.9, rel=1e-6)
+    assert figures["powerdown_vout_high_ua"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["powerdown_vout_zero_ua"] == pytest.approx(0.05, rel=1e-6)
+
+
+def test_quiescent_missing_branch_fails(tmp_path):
+    columns = QUIESCENT_COLUMNS[:-1] + ["other"]
+    code, _ = run_quiescent(tmp_path, (104e-6, 98e-6, 6.0e-6, 6.5e-6), columns)
+    assert code != 0
+
+
+# Stability post: each case a two-pole loop T = A0 / ((1 + s/p1)(1 + s/p3)) with
+# the gate pole p3 made by a gate conductance and capacitance. The post must
+# recover T from the two probe runs and give its margin.
+GATE_CONDUCTANCE = 20e-6
+STABILITY_CASES = 9
+
+
+def two_pole(a0, f1, f3):
+    """T(f), its gate admittances and the margin from the closed form."""
+    cap = GATE_CONDUCTANCE / (2 * math.pi * f3)
+
+    def admittances(freq):
+        s = 2j * math.pi * freq
+        y_left, y_right = GATE_CONDUCTANCE, s * cap
+        gain = -a0 * (y_left + y_right) / ((1 + s / (2 * math.pi * f1)) * (1 + s / (2 * math.pi * f3)))
+        return y_left, y_right, gain
+
+    # |T| = 1 by bisection on log f
+    low, high = math.log10(f1), 12.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        f = 10 ** middle
+        if a0 / math.hypot(1, f / f1) / math.hypot(1, f / f3) > 1:
+            low = middle
+        else:
+            high = middle
+    unity = 10 ** low
+    margin = 180 - math.degrees(math.atan(unity / f1) + math.atan(unity / f3))
+    return admittances, margin
+
+
+def write_stability(folder, loops, sign=1):
+    from pandrop import loop
+    freqs = [100 * 10 ** (k / 100) for k in range(701)]
+    for index, admittances in enumerate(loops):
+        first, second = [], []
+        for f in freqs:
+            v_r1, i_1, v_r2, i_2 = loop.two_runs(*admittances(f))
+            # i(VI) flows from the pass gate into the follower, against the wire current
+            first.append((f, v_r1.real, v_r1.imag, -sign * i_1.real, -sign * i_1.imag,
+                          -100.0, 0.0, -1.0, 0.0))
+            second.append((f, v_r2.real, v_r2.imag, -sign * i_2.real, -sign * i_2.imag))
+        write(folder, f"first{index}.txt", ["frequency"] + [name for name in
+              ("v(gate_pass)", "i(VI)", "v(xdut.x)", "v(xdut.fb)") for _ in range(2)], first)
+        write(folder, f"second{index}.txt", ["frequency", "v(gate_pass)", "v(gate_pass)",
+                                              "i(VI)", "i(VI)"], second)
+        write(folder, f"op{index}.txt", ["gate_pass", "v(vout)"], [(1.1, 1.2)])
+
+
+def stability_loops(f3_by_case):
+    loops, margins = [], []
+    for f3 in f3_by_case:
+        admittances, margin = two_pole(1000.0, 1e3, f3)
+        loops.append(admittances)
+        margins.append(margin)
+    return loops, margins
+
+
+@pytest.mark.parametrize("f3_by_case", [
+    # fast 100 uA worse than fast 5 mA, retention 200 uA worse than 1 uA, then the reverse
+    [0.6e6, 2e6, 3e6, 1e6] + [2e6] * 5,
+    [2e6, 0.6e6, 1e6, 3e6] + [2e6] * 5,
+])
+def test_stability_margin_at_the_gate_worst_of_each_mode(tmp_path, f3_by_case):
+    loops, margins = stability_loops(f3_by_case)
+    write_stability(tmp_path, loops)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code == 0
+    assert figures["pm_fast_deg"] == pytest.approx(min(margins[0:2]), abs=0.2)
+    assert figures["pm_retention_deg"] == pytest.approx(min(margins[2:4]), abs=0.2)
+    assert figures["pm_fast_100ua_deg"] == pytest.approx(margins[0], abs=0.2)
+    assert figures["a1_fast_5ma_db"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["cgate_fast_100ua_pf"] == pytest.approx(
+        GATE_CONDUCTANCE / (2 * math.pi * f3_by_case[0]) * 1e12, rel=1e-6)
+    assert figures["p3_retention_1ua_mhz"] == pytest.approx(f3_by_case[2] / 1e6, rel=1e-6)
+    assert figures["vout_retention_1ua_v"] == pytest.approx(1.2)
+
+
+def test_stability_reversed_probe_current_is_refused(tmp_path):
+    loops, _ = stability_loops([1e6] * STABILITY_CASES)
+    write_stability(tmp_path, loops, sign=-1)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert "pm_fast_deg" not in figures and "pm_retention_deg" not in figures
+
+
+def test_stability_mode_without_crossing_gives_no_margin(tmp_path):
+    loops, _ = stability_loops([1e6] * STABILITY_CASES)
+    # retention at 1 uA with a loop gain below 1: no crossing, no retention row
+    loops[2], _ = two_pole(0.5, 1e3, 1e6)
+    write_stability(tmp_path, loops)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code == 0
+    assert "pm_retention_deg" not in figures
+    assert "pm_fast_deg" in figures
+
+
+def test_stability_missing_run_fails(tmp_path):
+    loops, _ = stability_loops([1e6] * STABILITY_CASES)
+    write_stability(tmp_path, loops)
+    (tmp_path / "second3.txt").unlink()
+    code, _ = run_post("stability_post.py", tmp_path)
+    assert code != 0

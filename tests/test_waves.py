@@ -30,6 +30,21 @@ def test_interpolation_and_window():
         waves.at(time, values, 3.5)
 
 
+def test_mean_over_a_window():
+    time = [0.0, 1.0, 3.0, 4.0]
+    values = [0.0, 10.0, 30.0, 30.0]
+    # ramp from 5 to 30 over 0.5..3, then flat 30 over 3..4: (43.75 + 30) / 3.5
+    assert waves.mean(time, values, 0.5, 4.0) == pytest.approx((2.5 * 17.5 + 30.0) / 3.5, rel=1e-12)
+    # a current alternating between +3 and -1 every step averages to 1
+    steps = [k * 1e-9 for k in range(101)]
+    ringing = [3.0 if k % 2 else -1.0 for k in range(101)]
+    assert waves.mean(steps, ringing, 10e-9, 90e-9) == pytest.approx(1.0, rel=1e-12)
+    with pytest.raises(waves.WaveError):
+        waves.mean(time, values, 2.0, 2.0)
+    with pytest.raises(waves.WaveError):
+        waves.mean(time, values, 3.0, 5.0)
+
+
 def test_emit_refuses_nan(capsys):
     waves.emit("x_mv", 0.012, 1e3)
     assert capsys.readouterr().out.strip() == "x_mv = 12"

@@ -35,6 +35,8 @@ Items 2 and 3 pull the follower and pass lengths in opposite directions. The att
 | Follower source | 45 bias units, 90 uA fast, 2.3 uA retention | gate pole above the inner-loop crossover at 5 mA |
 | Tail | 10 bias units, 10 uA fast, 0.15 uA retention | |
 | Cc, Rz | 2.5 pF MIM, 1 kOhm res_high_po | margin at 0.1 mA; small Rz keeps the inner loop from ringing at 5 mA |
+| Clamp sense | tail 40 bias units (2 uA, retention only), pair 3 x (w = 10, l = 0.5) against 2, NMOS mirror w = 2, l = 2 | trips about 14 mV above the reference at FB; 1 uA of tail gave a 1.31 V release peak at tt |
+| Clamp sink | 200 x (w = 1, l = 0.15) on VOUT, mirrored from a w = 1, l = 0.15 diode | up to 0.4 mA; 300 copies loaded OVR and gave 1.32 V at ss_cold |
 
 The bias unit is pfet_01v8 w = 2, l = 1, the same device as the PMOS diodes of the bias bank.
 

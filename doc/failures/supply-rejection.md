@@ -4,6 +4,8 @@
 
 **Cause.** The pass gate is referred to VSS through the follower and the NMOS load, so a step on VIN is a step in V_SG of the pass device. The low-frequency rejection is then about beta A1 (A1 is 37 dB at tt), and above the corner it follows the outer loop gain, whose crossover at 5 mA is near 2 MHz. Meeting 26 dB needs roughly 10 dB more first-stage gain and a 25 % higher crossover together. A higher crossover costs margin at 0.1 mA, where the output pole is about 4 MHz whatever the pass width, because the pass device is in weak inversion there.
 
+The attempts below were made before the output clamp was added; with it the same run gives 24.1 dB.
+
 **Attempts.** At tt, each with the stability and regulation rows rechecked:
 
 | Change | Rejection at 100 kHz | Worst margin | Worst static error |
