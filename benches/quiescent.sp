@@ -26,17 +26,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(VSUP) i(VLOAD)
-+ @m.xdut.xloop.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xamp.xmf.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xbias.xmpf.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xamp.xot.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xcore.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xcore.xamp.xmf.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xcore.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xcore.xbias.xmpf.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xloop.xcore.xamp.xot.msky130_fd_pr__pfet_01v8[id]
 tran 20n 170u
-let tail = @m.xdut.xloop.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
-let follower = @m.xdut.xloop.xamp.xmf.msky130_fd_pr__pfet_01v8[id]
-let diode_pbias = @m.xdut.xloop.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]
-let diode_pfol = @m.xdut.xloop.xbias.xmpf.msky130_fd_pr__pfet_01v8[id]
-let clamp_tail = @m.xdut.xloop.xamp.xot.msky130_fd_pr__pfet_01v8[id]
+let tail = @m.xdut.xloop.xcore.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
+let follower = @m.xdut.xloop.xcore.xamp.xmf.msky130_fd_pr__pfet_01v8[id]
+let diode_pbias = @m.xdut.xloop.xcore.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]
+let diode_pfol = @m.xdut.xloop.xcore.xbias.xmpf.msky130_fd_pr__pfet_01v8[id]
+let clamp_tail = @m.xdut.xloop.xcore.xamp.xot.msky130_fd_pr__pfet_01v8[id]
 let supply = -i(VSUP)
 let load = i(VLOAD)
 wrdata quiescent.txt v(vout) supply load tail follower diode_pbias diode_pfol clamp_tail

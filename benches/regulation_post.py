@@ -9,7 +9,7 @@ from pandrop import waves  # noqa: E402
 
 TARGET = 1.2
 MODES = {"fast": (100e-6, 5e-3), "retention": (1e-6, 200e-6)}
-NODES = {"x": "v(xdut.xloop.x)", "cs": "v(xdut.xloop.xamp.cs)", "gate": "v(xdut.gate)"}
+NODES = {"x": "v(xdut.xloop.x)", "cs": "v(xdut.xloop.xcore.xamp.cs)", "gate": "v(xdut.gate)"}
 
 
 def main():
@@ -24,7 +24,7 @@ def main():
         waves.emit(f"{mode}_error_pct", max(errors))
 
         # gate range at both load ends, and x against the load diode
-        diode = waves.column(table, "v(xdut.xloop.xamp.d1)", path)
+        diode = waves.column(table, "v(xdut.xloop.xcore.xamp.d1)", path)
         for end, index in (("light", 0), ("heavy", -1)):
             waves.emit(f"{mode}_{end}_vout_v", vout[index])
             for label, node in NODES.items():

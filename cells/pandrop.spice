@@ -1,4 +1,9 @@
-* Pandrop top level: five blocks, output capacitor and estimated wire loads
+* Pandrop top level: core, pass stage, divider, soft-start, output capacitor and estimated wire loads
+
+.include core.spice
+.include pass_stage.spice
+.include divider.spice
+.include soft_start.spice
 
 .subckt pandrop VIN VSS VREF IBIAS EN MODE VOUT
 Xloop VIN VSS VREF IBIAS EN MODE VOUT GATE GATE pandrop_loop
@@ -10,9 +15,8 @@ Xloop VIN VSS VREF IBIAS EN MODE VOUT GATE GATE pandrop_loop
 * the nulling resistor, changed only for the listed twice-Rz stability case.
 .subckt pandrop_loop VIN VSS VREF IBIAS EN MODE VOUT GATE_AMP GATE_PASS rz_l=1
 
-Xbias VIN VSS IBIAS EN MODE PBIAS PFOL bias_bank
 Xss VIN VSS VREF EN VREF_SS soft_start
-Xamp VIN VSS PBIAS PFOL VREF_SS FB X GATE_AMP EN MODE OVR error_amp
+Xcore VIN VSS IBIAS EN MODE VREF_SS FB X GATE_AMP OVR core
 Xpass VIN VSS GATE_PASS X VOUT OVR pass_stage rz_l={rz_l}
 Xdiv VOUT FB VSS divider
 
@@ -25,8 +29,6 @@ CWG GATE_PASS VSS 100f
 CWF FB VSS 20f
 CWV OVR VSS 20f
 CWS VREF_SS VSS 20f
-CWB PBIAS VSS 20f
-CWP PFOL VSS 40f
 CWO VOUT VSS 200f
 
 .ends pandrop_loop

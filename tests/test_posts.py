@@ -89,8 +89,8 @@ def test_load_step_undershoot_and_release(tmp_path):
     assert figures["listed_5ma_10ns_undershoot_mv"] == pytest.approx(10 * math.exp(-0.25), rel=0.01)
 
 
-REGULATION_COLUMNS = ["i-sweep", "v(vout)", "v(xdut.xloop.x)", "v(xdut.xloop.xamp.cs)", "v(xdut.gate)",
-                      "v(xdut.xloop.xamp.d1)"]
+REGULATION_COLUMNS = ["i-sweep", "v(vout)", "v(xdut.xloop.x)", "v(xdut.xloop.xcore.xamp.cs)", "v(xdut.gate)",
+                      "v(xdut.xloop.xcore.xamp.d1)"]
 
 
 def test_regulation_worst_error_over_each_sweep(tmp_path):
