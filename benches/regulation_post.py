@@ -9,7 +9,7 @@ from pandrop import waves  # noqa: E402
 
 TARGET = 1.2
 MODES = {"fast": (100e-6, 5e-3), "retention": (1e-6, 200e-6)}
-NODES = {"x": "v(xdut.xloop.x)", "cs": "v(xdut.xloop.xcore.xamp.cs)", "gate": "v(xdut.gate)"}
+NODES = {"x": "v(xdut.xloop.x)", "cs": "v(xdut.xloop.sense)", "gate_fast": "v(xdut.gate_fast)", "gate_ret": "v(xdut.gate_ret)"}
 
 
 def main():

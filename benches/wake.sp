@@ -28,8 +28,8 @@ XLO vout lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(en) v(mode) i(VSUP) v(xdut.gate) v(xdut.xloop.x)
+save v(vout) v(en) v(mode) i(VSUP) v(xdut.gate_fast) v(xdut.gate_ret) v(xdut.xloop.x)
 tran 10n 145u
-wrdata wake.txt v(vout) v(en) v(mode) i(VSUP) v(xdut.gate) v(xdut.xloop.x)
+wrdata wake.txt v(vout) v(en) v(mode) i(VSUP) v(xdut.gate_fast) v(xdut.gate_ret) v(xdut.xloop.x)
 .endc
 .end

@@ -1,6 +1,6 @@
-* Pandrop bias bank for the error amplifier tail (PBIAS) and follower source (PFOL)
+* Pandrop bias bank: tail (PBIAS), fast follower (PFOL), retention follower (PRET), mode and enable timing
 
-.subckt bias_bank VIN VSS IBIAS EN MODE PBIAS PFOL
+.subckt bias_bank VIN VSS IBIAS EN MODE PBIAS PFOL PRET FAST_ON RET_ON RAMP READY
 
 * NMOS unit for every mirror is w=2 l=4. At 0.5 uA a unit sits in moderate
 * inversion (Vdsat near 0.1 V), which leaves room under PFOL at ss_cold,
@@ -75,41 +75,102 @@ XMFF2 pfol_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd
 XMFF3 pfol_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFF4 pfol_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PFOL retention segment, one string of 9 series units for IBIAS/200,
-* trimmed from 10 for the same reason (ends near +4 %)
-XMFR1 pfol_retention IBIAS pfol_retention_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFR2 pfol_retention_1 IBIAS pfol_retention_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFR3 pfol_retention_2 IBIAS pfol_retention_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFR4 pfol_retention_3 IBIAS pfol_retention_4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFR5 pfol_retention_4 IBIAS pfol_retention_5 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFR6 pfol_retention_5 IBIAS pfol_retention_6 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFR7 pfol_retention_6 IBIAS pfol_retention_7 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFR8 pfol_retention_7 IBIAS pfol_retention_8 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFR9 pfol_retention_8 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PRET segment, one string of 9 series units for IBIAS/200
+* The retention follower keeps this current in both modes, so its V_SG does
+* not move when the bias drops after a MODE fall.
+XMRR1 pret_seg IBIAS pret_seg_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRR2 pret_seg_1 IBIAS pret_seg_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRR3 pret_seg_2 IBIAS pret_seg_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRR4 pret_seg_3 IBIAS pret_seg_4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRR5 pret_seg_4 IBIAS pret_seg_5 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRR6 pret_seg_5 IBIAS pret_seg_6 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRR7 pret_seg_6 IBIAS pret_seg_7 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRR8 pret_seg_7 IBIAS pret_seg_8 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRR9 pret_seg_8 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * segment switches, w=1 l=0.5
 * With the gate at VIN each drops only a few mV at 2 uA, even at ss_cold.
 * L=0.5 keeps the off leakage at ff_hot (about 5 pA) far below the 15 nA
 * retention current.
 XSBE PBIAS EN pbias_on VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSBF pbias_on MODE pbias_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSBR pbias_on mode_n pbias_retention VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBF pbias_on mode_bias pbias_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBR pbias_on mode_bias_n pbias_retention VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSFE PFOL EN pfol_on VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSFF pfol_on MODE pfol_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSFR pfol_on mode_n pfol_retention VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSFF pfol_on mode_bias pfol_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRE PRET EN pret_seg VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS diodes, one amplifier unit each
 XMPB PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPF PFOL PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR PRET PRET VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* power-down pull-ups, w=1 l=0.5
+* pull-ups in power-down, and of PFOL in retention
 * L=0.5 keeps |Vth| near 0.9 V, so the off device leaks nothing that
 * matters into the 15 nA PBIAS diode at ff_hot.
 XPUB PBIAS EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPUF PFOL EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUM PFOL mode_bias VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPUR PRET EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* MODE inverter, minimum width at l=0.5 for low leakage
-XINP mode_n MODE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINN mode_n MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MODE delay, about 1 us each way
+* A long inverter into a MIM; the edge is slow but the load is one gate.
+XDIP mode_inv MODE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIN mode_inv MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDSP mode_slow mode_inv VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the NMOS side is four l=8 units in series, because the kit's nfet bin at
+* w=0.42 l=20 has a negative Pclm at ss and stops the simulation
+XDSN1 mode_slow mode_inv ds1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDSN2 ds1 mode_inv ds2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDSN3 ds2 mode_inv ds3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDSN4 ds3 mode_inv VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDC mode_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* fast bias while MODE or its delayed copy is high
+* so the bias rises at once with MODE and falls about 1 us after it
+XBN2 mode_bias_n mode_slow nb1 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN3 mode_bias_n MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN4 mode_bias_n mode_slow VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN5 nb1 MODE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBI1 mode_bias mode_bias_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBI2 mode_bias mode_bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fast path while MODE and its delayed copy are high
+* so the paths swap at once when MODE falls and about 1 us after it rises
+XPN1 path_n MODE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPN2 path_n mode_slow VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPN3 path_n MODE np1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPN4 np1 mode_slow VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPI1 path path_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPI2 path path_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* enable ramp
+* One tail unit charges the ramp once PBIAS has arrived, so the order holds
+* when IBIAS comes late. The ramp releases the gates at about 0.5 V and then
+* closes the mirror load's source switch slowly, so X comes down no faster
+* than the loop follows.
+XRU RAMP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRR RAMP en_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEP en_n EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEN en_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low threshold: weak PMOS against a strong NMOS
+XYP ready_n RAMP VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XYN ready_n RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XYIP READY ready_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XYIN READY ready_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* path enables, each high only once READY is
+XFN1 fast_on_n path VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFN2 fast_on_n READY VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFN3 fast_on_n path nf1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFN4 nf1 READY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFI1 FAST_ON fast_on_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFI2 FAST_ON fast_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN1 ret_on_n path_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN2 ret_on_n READY VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN3 ret_on_n path_n nr1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN4 nr1 READY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRI1 RET_ON ret_on_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRI2 RET_ON ret_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias_bank

@@ -3,13 +3,17 @@
 .include bias_bank.spice
 .include error_amp.spice
 
-.subckt core VIN VSS IBIAS EN MODE INP INN X GATE OVR
+.subckt core VIN VSS IBIAS EN MODE INP INN X GATE_FAST GATE_RET OVR SENSE READY
 
-Xbias VIN VSS IBIAS EN MODE PBIAS PFOL bias_bank
-Xamp VIN VSS PBIAS PFOL INP INN X GATE EN MODE OVR error_amp
+Xbias VIN VSS IBIAS EN MODE PBIAS PFOL PRET FAST_ON RET_ON RAMP READY bias_bank
+Xamp VIN VSS PBIAS PFOL PRET INP INN X GATE_FAST GATE_RET FAST_ON RET_ON RAMP READY OVR SENSE error_amp
 
-* estimated wire loads of the inner bias lines
+* estimated wire loads of the inner lines
 CWB PBIAS VSS 20f
 CWP PFOL VSS 40f
+CWR PRET VSS 40f
+CWN FAST_ON VSS 10f
+CWM RET_ON VSS 10f
+CWA RAMP VSS 10f
 
 .ends core

@@ -6,18 +6,20 @@
 .include soft_start.spice
 
 .subckt pandrop VIN VSS VREF IBIAS EN MODE VOUT
-Xloop VIN VSS VREF IBIAS EN MODE VOUT GATE GATE pandrop_loop
+Xloop VIN VSS VREF IBIAS EN MODE VOUT GATE_FAST GATE_FAST GATE_RET GATE_RET pandrop_loop
 .ends pandrop
 
-* The regulator with the pass gate net in two pieces, GATE_AMP at the follower and
-* GATE_PASS at the pass device. The top joins them; the stability testbench breaks
-* the loop there, so every test sees the same netlist. rz_l is the length of
-* the nulling resistor, changed only for the listed twice-Rz stability case.
-.subckt pandrop_loop VIN VSS VREF IBIAS EN MODE VOUT GATE_AMP GATE_PASS rz_l=1
+* The regulator with each pass gate net in two pieces, *_AMP at its follower
+* and *_PASS at its pass device. The top joins them; the stability testbench
+* breaks the loop at the active one, so every test sees the same netlist.
+* rz_l is the length of the nulling resistor, changed only for the listed
+* twice-Rz stability case.
+.subckt pandrop_loop VIN VSS VREF IBIAS EN MODE VOUT FAST_AMP FAST_PASS RET_AMP RET_PASS rz_l=1
 
-Xss VIN VSS VREF EN VREF_SS soft_start
-Xcore VIN VSS IBIAS EN MODE VREF_SS FB X GATE_AMP OVR core
-Xpass VIN VSS GATE_PASS X VOUT OVR pass_stage rz_l={rz_l}
+* the soft-start ramp waits for the bias, not for EN alone
+Xss VIN VSS VREF READY VREF_SS soft_start
+Xcore VIN VSS IBIAS EN MODE VREF_SS FB X FAST_AMP RET_AMP OVR SENSE READY core
+Xpass VIN VSS FAST_PASS RET_PASS X VOUT OVR SENSE pass_stage rz_l={rz_l}
 Xdiv VOUT FB VSS divider
 
 * output capacitor, 79 units of 25 um x 25 um, 100 pF
@@ -25,10 +27,13 @@ XCOUT VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=79
 
 * estimated wire loads
 CWX X VSS 20f
-CWG GATE_PASS VSS 100f
+CWG FAST_PASS VSS 100f
+CWR RET_PASS VSS 100f
 CWF FB VSS 20f
 CWV OVR VSS 20f
 CWS VREF_SS VSS 20f
+CWE SENSE VSS 20f
+CWY READY VSS 10f
 CWO VOUT VSS 200f
 
 .ends pandrop_loop

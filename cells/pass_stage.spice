@@ -1,11 +1,22 @@
-* Pandrop pass stage: PMOS pass device with Miller Cc and nulling Rz, output clamp sink
+* Pandrop pass stage: fast and retention pass devices, load sense, Miller Cc and nulling Rz, output clamp sink
 
-.subckt pass_stage VIN VSS GATE X VOUT OVR rz_l=1
+.subckt pass_stage VIN VSS GATE_FAST GATE_RET X VOUT OVR SENSE rz_l=1
 
-* pass device, 250 fingers of 10 um
+* fast pass device, 250 fingers of 10 um
 * 2.5 mm holds 5 mA at tt and 1.62 V; wider grows the gate pole's load
 * l=0.18 keeps the threshold roll-off of l=0.15 away from the ff leakage floor
-XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=250 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP VOUT GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=250 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* load sense beside the fast device, 1:400
+* Its drain current joins the pair's tail, so the first stage's gm, and the
+* supply rejection at 100 kHz, grow with the load. The gate is parked at VIN
+* in retention, so it carries nothing there.
+XMSN SENSE GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=6.25 l=0.18 ad=1.81 as=1.81 pd=13.08 ps=13.08
+
+* retention pass device, 500 fingers of 10 um at l=0.25
+* the longer channel leaks about ten times less per micron at ff_hot, so
+* the gate need not reach VIN at 1 uA; 5 mm still carries 200 uA at ss_cold
+XMR VOUT GATE_RET VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=500 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Miller capacitor, 2.5 pF
 XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=35 l=35

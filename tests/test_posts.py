@@ -89,7 +89,7 @@ def test_load_step_undershoot_and_release(tmp_path):
     assert figures["listed_5ma_10ns_undershoot_mv"] == pytest.approx(10 * math.exp(-0.25), rel=0.01)
 
 
-REGULATION_COLUMNS = ["i-sweep", "v(vout)", "v(xdut.xloop.x)", "v(xdut.xloop.xcore.xamp.cs)", "v(xdut.gate)",
+REGULATION_COLUMNS = ["i-sweep", "v(vout)", "v(xdut.xloop.x)", "v(xdut.xloop.sense)", "v(xdut.gate)",
                       "v(xdut.xloop.xcore.xamp.d1)"]
 
 
