@@ -76,9 +76,9 @@ XMFF3 pfol_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd
 XMFF4 pfol_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRET segment, one string of 9 series units for IBIAS/200
-* The retention follower keeps this current in both modes, so its V_SG does
-* not move when the bias drops after a MODE fall.
-XMRR1 pret_seg IBIAS pret_seg_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The retention follower keeps this current in retention; the boost below
+* adds three times as much under fast bias.
+XMRR1 pret_on IBIAS pret_seg_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR2 pret_seg_1 IBIAS pret_seg_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR3 pret_seg_2 IBIAS pret_seg_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR4 pret_seg_3 IBIAS pret_seg_4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -87,6 +87,13 @@ XMRR6 pret_seg_5 IBIAS pret_seg_6 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as
 XMRR7 pret_seg_6 IBIAS pret_seg_7 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR8 pret_seg_7 IBIAS pret_seg_8 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR9 pret_seg_8 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PRET boost segment, a string of 3 series units for IBIAS/60, under fast bias
+* only, so the retention follower runs at four times its current while the
+* paths swap and the fast loop rings no gate pole of its own
+XMRB1 pret_boost IBIAS pret_boost_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRB2 pret_boost_1 IBIAS pret_boost_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRB3 pret_boost_2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * segment switches, w=1 l=0.5
 * With the gate at VIN each drops only a few mV at 2 uA, even at ss_cold.
@@ -97,7 +104,8 @@ XSBF pbias_on mode_bias pbias_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29
 XSBR pbias_on mode_bias_n pbias_retention VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSFE PFOL EN pfol_on VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSFF pfol_on mode_bias pfol_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRE PRET EN pret_seg VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRE PRET EN pret_on VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRB pret_on mode_bias pret_boost VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS diodes, one amplifier unit each
 XMPB PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -164,13 +172,18 @@ XFN1 fast_on_n path VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 XFN2 fast_on_n READY VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN3 fast_on_n path nf1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN4 nf1 READY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFI1 FAST_ON fast_on_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFI2 FAST_ON fast_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak drivers into a MIM: each enable moves over about 0.2 us both ways,
+* so one follower's drain closes while the other's opens and the loop, still
+* on fast bias, follows the handover instead of a step
+XFI1 FAST_ON fast_on_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFI2 FAST_ON fast_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFC FAST_ON VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRN1 ret_on_n path_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN2 ret_on_n READY VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN3 ret_on_n path_n nr1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN4 nr1 READY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRI1 RET_ON ret_on_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRI2 RET_ON ret_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRI1 RET_ON ret_on_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRI2 RET_ON ret_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRCC RET_ON VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends bias_bank
