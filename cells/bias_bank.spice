@@ -131,7 +131,7 @@ XDSN1 mode_slow mode_inv ds1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0
 XDSN2 ds1 mode_inv ds2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDSN3 ds2 mode_inv ds3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDSN4 ds3 mode_inv VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDC mode_slow VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XDC mode_slow VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * fast bias while MODE or its delayed copy is high
 * so the bias rises at once with MODE and falls about 1 us after it
@@ -172,18 +172,23 @@ XFN1 fast_on_n path VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 XFN2 fast_on_n READY VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN3 fast_on_n path nf1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFN4 nf1 READY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* weak drivers into a MIM: each enable moves over about 0.2 us both ways,
-* so one follower's drain closes while the other's opens and the loop, still
-* on fast bias, follows the handover instead of a step
+* Each enable rises over about 0.2 us and falls over about 0.6 us, through
+* weak devices into a MIM, so the incoming follower's drain closes before
+* the outgoing one opens and each gate moves no faster than the loop
+* follows. With equal edges both switches were open together for about
+* 0.1 us, and with a fast closing edge the incoming gate snapped to its
+* level; either way VOUT fell, then surged.
 XFI1 FAST_ON fast_on_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFI2 FAST_ON fast_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFC FAST_ON VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XFI2 FAST_ON fast_on_n nfd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFI3 nfd fast_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFC FAST_ON VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XRN1 ret_on_n path_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN2 ret_on_n READY VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN3 ret_on_n path_n nr1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN4 nr1 READY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRI1 RET_ON ret_on_n VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRI2 RET_ON ret_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRCC RET_ON VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRI2 RET_ON ret_on_n nrd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRI3 nrd ret_on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRCC RET_ON VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 .ends bias_bank

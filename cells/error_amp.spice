@@ -31,7 +31,7 @@ XMF GATE_FAST PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=45 ad=0.58 as=0.58 
 * fast follower, 40 fingers of w=16 l=0.15, own n-well on the gate
 * l=0.22 puts the fast gate level at 150 uA within about 20 mV of the
 * retention path's, so the paths swap cleanly; the pull-down covers the floor
-XFF GATE_FAST X DF GATE_FAST sky130_fd_pr__pfet_01v8 w=16 l=0.22 m=40 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFF GATE_FAST X DF GATE_FAST sky130_fd_pr__pfet_01v8 w=16 l=0.15 m=40 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMM DF FAST_ON VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * retention follower source, 45 PRET units, 2.25 uA in both modes
