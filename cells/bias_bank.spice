@@ -124,9 +124,10 @@ XPUR PRET EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * A long inverter into a MIM; the edge is slow but the load is one gate.
 XDIP mode_inv MODE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDIN mode_inv MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDSP mode_slow mode_inv VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the NMOS side is four l=8 units in series, because the kit's nfet bin at
-* w=0.42 l=20 has a negative Pclm at ss and stops the simulation
+XDSP1 mode_slow mode_inv dp1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDSP2 dp1 mode_inv VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* each side is a string of l=8 units, because the kit's bins at w=0.42 l=20
+* have a negative Pclm at ss and stop the simulation
 XDSN1 mode_slow mode_inv ds1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDSN2 ds1 mode_inv ds2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDSN3 ds2 mode_inv ds3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
