@@ -1,7 +1,7 @@
 PYTHON ?= python3
 WORKERS ?= 8
 
-.PHONY: all check gmid size size-smoke test signoff pending wake clean
+.PHONY: all check gmid size size-smoke test signoff pending wake crossings clean
 
 all: test
 
@@ -22,6 +22,10 @@ test:
 
 wake:
 	signoff sim signoff/pandrop.toml wake --corner tt
+
+# block testbenches and the regulation bench at the crossings, outside CI
+crossings:
+	$(PYTHON) benches/blocks/crossings.py --out build/crossings --record runs/crossings
 
 signoff:
 	mkdir -p build; set -e; configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \

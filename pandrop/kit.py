@@ -1,5 +1,6 @@
 """SKY130 model headers for ngspice runs made outside signoff (gm/ID tables, sizing)."""
 
+import math
 import os
 import pathlib
 import tomllib
@@ -7,11 +8,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pandrop.limits.toml"
 
-RESCAP = {
-    (None, None): "res_typical__cap_typical",
-    ("high", "high"): "res_high__cap_high",
-    ("low", "low"): "res_low__cap_low",
-}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+LEVELS = (None, "low", "high")
 
 FET_MODELS = [
     "models_global", "models_fet", "models_bjt", "models_diodes",
@@ -46,33 +44,56 @@ def combined():
 
 
 def header(corner, vdd=None, temp=None):
-    """Include lines, temperature and supply for one corner, as signoff builds them."""
+    """Include lines, temperature and supply for one locked corner, as signoff builds them."""
     table = corners()
     if corner not in table:
         raise KitError(f"unknown corner {corner!r}; known: {', '.join(table)}")
     c = table[corner]
-    process = c["process"]
-    res, cap = c.get("res"), c.get("cap")
-    if (res, cap) not in RESCAP:
-        raise KitError(f"corner {corner}: res={res} cap={cap} not supported")
+    return build(c["process"], c["vdd"] if vdd is None else vdd, c["temp"] if temp is None else temp,
+                 c.get("res"), c.get("cap"), label=corner)
+
+
+def build(process, vdd, temp, res=None, cap=None, label=None):
+    """The same header for any process, supply, temperature and passives (None is typical)."""
+    if process not in PROCESSES:
+        raise KitError(f"unknown process {process!r}; known: {', '.join(PROCESSES)}")
+    for name, level in (("res", res), ("cap", cap)):
+        if level not in LEVELS:
+            raise KitError(f"{name}={level!r} is not low, high or typical")
+    for name, value in (("vdd", vdd), ("temp", temp)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise KitError(f"{name}={value!r} is not a number")
+    if vdd <= 0:
+        raise KitError(f"vdd={vdd} must be positive")
+
     base = combined()
     cont = base / "continuous"
+    rescap = f"res_{res or 'typical'}__cap_{cap or 'typical'}"
+    needed = [
+        cont / f"parameters_fet_{process}.spice",
+        cont / f"parameters_res_{res or 'nom'}.spice",
+        cont / f"parameters_cap_{cap or 'nom'}.spice",
+        base / "corners" / f"{process}.spice",
+        base / "rescap" / f"{rescap}.spice",
+        base / "rescap" / f"{rescap}__lin.spice",
+    ]
+    missing = [str(path) for path in needed if not path.is_file()]
+    if missing:
+        raise KitError(f"process {process}, res={res} cap={cap}: the kit has no {', '.join(missing)}")
+
     lines = [
-        f"* {corner}",
+        f"* {label or process}",
         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
         ".param process_mc_factor=1 mismatch_factor=1",
-        f".include {cont}/parameters_fet_{process}.spice",
-        f".include {cont}/parameters_res_{res or 'nom'}.spice",
-        f".include {cont}/parameters_cap_{cap or 'nom'}.spice",
+        *(f".include {path}" for path in needed[:3]),
     ]
     lines += [f".include {cont}/{name}.spice" for name in FET_MODELS]
-    lines.append(f".include {base}/corners/{process}.spice")
+    lines.append(f".include {needed[3]}")
     special = base / "corners" / process / "specialized_cells.spice"
     if special.is_file():
         lines.append(f".include {special}")
-    lines.append(f".include {base}/rescap/{RESCAP[(res, cap)]}.spice")
-    lines.append(f".include {base}/rescap/{RESCAP[(res, cap)]}__lin.spice")
+    lines += [f".include {needed[4]}", f".include {needed[5]}"]
     lines.append(".option seed=1")
-    lines.append(f".temp {c['temp'] if temp is None else temp}")
-    lines.append(f".param vdd={c['vdd'] if vdd is None else vdd}")
+    lines.append(f".temp {temp}")
+    lines.append(f".param vdd={vdd}")
     return "\n".join(lines) + "\n"

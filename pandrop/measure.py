@@ -128,3 +128,35 @@ def worst(values, pick):
     if any(math.isnan(number) for number in numbers):
         raise ValueError(f"NaN in {values!r}")
     return min(numbers) if pick == "min" else max(numbers)
+
+
+def first_crossing(axis, value, level, start=None):
+    """Where value first passes level, rising or falling, at or after start on the axis."""
+    axis = np.asarray(axis, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if axis.ndim != 1 or value.ndim != 1 or len(axis) != len(value):
+        raise ValueError("axis and value must be one-dimensional and of equal length")
+    if len(axis) < 2:
+        raise ValueError("a curve needs at least 2 points")
+    if not np.all(np.isfinite(axis)) or not np.all(np.isfinite(value)) or not math.isfinite(level):
+        raise ValueError("NaN or inf in the curve or level")
+    if np.any(np.diff(axis) <= 0):
+        raise ValueError("axis must be strictly increasing")
+    if start is None:
+        start = axis[0]
+    if not axis[0] <= start <= axis[-1]:
+        raise ValueError(f"start {start:g} is outside {axis[0]:g} to {axis[-1]:g}")
+
+    first = np.searchsorted(axis, start, side="right")
+    opening = np.interp(start, axis, value)
+    axis = np.concatenate(([start], axis[first:]))
+    value = np.concatenate(([opening], value[first:]))
+    if value[0] == level:
+        return float(start)
+    side = value > level
+    changed = np.nonzero(side[1:] != side[:-1])[0]
+    if not len(changed):
+        raise ValueError(f"never reaches {level:g} after {start:g} (from {value[0]:g} to {value[-1]:g})")
+    i = int(changed[0])
+    fraction = (level - value[i]) / (value[i + 1] - value[i])
+    return float(axis[i] + fraction * (axis[i + 1] - axis[i]))

@@ -294,3 +294,34 @@ def test_worst_errors():
         measure.worst([1.0, None], "max")
     with pytest.raises(ValueError):
         measure.worst([1.0, 2.0], "mean")
+
+
+def test_first_crossing_rising_and_falling():
+    axis = np.linspace(0.0, 10.0, 11)
+    assert measure.first_crossing(axis, axis, 3.3) == pytest.approx(3.3, abs=1e-12)
+    assert measure.first_crossing(axis, 10.0 - axis, 3.3) == pytest.approx(6.7, abs=1e-12)
+
+
+def test_first_crossing_after_start():
+    axis = np.linspace(0.0, 10.0, 11)
+    valley = np.abs(axis - 5.0)
+    assert measure.first_crossing(axis, valley, 2.0) == pytest.approx(3.0, abs=1e-12)
+    assert measure.first_crossing(axis, valley, 2.0, start=4.5) == pytest.approx(7.0, abs=1e-12)
+    # a start between samples opens on the interpolated value
+    assert measure.first_crossing(axis, valley, 0.25, start=4.5) == pytest.approx(4.75, abs=1e-12)
+
+
+def test_first_crossing_errors():
+    axis = np.linspace(0.0, 10.0, 11)
+    with pytest.raises(ValueError, match="never reaches"):
+        measure.first_crossing(axis, axis, 12.0)
+    with pytest.raises(ValueError, match="never reaches"):
+        measure.first_crossing(axis, np.abs(axis - 5.0), 2.0, start=8.0)
+    with pytest.raises(ValueError):
+        measure.first_crossing(axis, np.where(axis == 4.0, np.nan, axis), 3.3)
+    with pytest.raises(ValueError):
+        measure.first_crossing(axis[::-1], axis, 3.3)
+    with pytest.raises(ValueError):
+        measure.first_crossing(axis, axis[:-1], 3.3)
+    with pytest.raises(ValueError):
+        measure.first_crossing(axis, axis, 3.3, start=11.0)

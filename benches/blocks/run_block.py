@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Run a block testbench at the signoff corners and tabulate what it prints."""
+"""Run a block testbench at the signoff corners and tabulate its figures."""
 
 import argparse
 import concurrent.futures
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -12,10 +13,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from pandrop import kit  # noqa: E402
+from pandrop import kit, measure, waves  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RESULT = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+VREF = 0.6
 
 # (figure, corner, low, high); None leaves that side open
 LIMITS = {
@@ -37,6 +39,11 @@ LIMITS = {
     ] + [
         (f"phase_{band}_deg", corner, -10.0, 10.0) for band in ("1mhz", "5mhz") for corner in CORNERS
     ],
+    # the reference must reach 1 % within the 3 us that start-up is given
+    "soft_start": [("ramp_99_us", corner, None, 3.0) for corner in CORNERS],
+    # with the gate at VIN the pass device must leak less than the lightest
+    # retention load takes with the divider (1 uA + 2 uA)
+    "pass_stage": [("leakage_ua", corner, None, 3.0) for corner in CORNERS],
 }
 
 # Off-segment leakage must stay under a tenth of the retention diode current.
@@ -48,10 +55,93 @@ class BenchError(RuntimeError):
     pass
 
 
-def compose(deck, corner):
-    """Place the corner's model header right after the deck's title line."""
+def compose(deck, header, base=ROOT):
+    """Place a model header right after the deck's title line, with its includes made absolute.
+
+    base is the folder that the deck's relative includes start from.
+    """
     title, _, body = deck.read_text().partition("\n")
-    return f"{title}\n{kit.header(corner)}{body}"
+    lines = []
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and not os.path.isabs(fields[1]):
+            line = f".include {(base / fields[1]).resolve()}"
+        lines.append(line)
+    return f"{title}\n{header}" + "\n".join(lines) + "\n"
+
+
+def simulate(text, folder):
+    """Run one composed deck in its own folder and return its log."""
+    # Clear the folder first, so that a waveform left by an earlier run cannot
+    # stand in for one that this run failed to write.
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.iterdir():
+        if stale.is_file():
+            stale.unlink()
+    (folder / "run.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                              capture_output=True, text=True, timeout=600)
+    except FileNotFoundError as error:
+        raise BenchError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"ngspice timed out in {folder}") from error
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exit {done.returncode}, see {folder / 'run.log'}")
+    check_log(log, folder / "run.log")
+    return log
+
+
+def check_log(log, where):
+    for line in log.splitlines():
+        if re.search(r"\berror\b|measure.*failed|singular|timestep too small", line, re.I):
+            raise BenchError(f"'{line.strip()}' in {where}")
+
+
+def soft_start_figures(folder, vdd):
+    path = folder / "soft_start.txt"
+    table = waves.read(path)
+    time = waves.column(table, "time", path)
+    ramp = waves.column(table, "v(vref_ss)", path)
+    edge = measure.first_crossing(time, waves.column(table, "v(en)", path), vdd / 2)
+    return {
+        "ramp_63_us": (measure.first_crossing(time, ramp, VREF * (1 - math.exp(-1)), edge) - edge) * 1e6,
+        "ramp_99_us": (measure.first_crossing(time, ramp, VREF * 0.99, edge) - edge) * 1e6,
+        "reset_mv": waves.mean(time, ramp, edge - 0.5e-6, edge) * 1e3,
+    }
+
+
+def pass_stage_figures(folder, vdd):
+    path = folder / "pass.txt"
+    table = waves.read(path)
+    gate = waves.column(table, "v-sweep", path)
+    current = waves.column(table, "pass", path)
+    if abs(gate[0]) > 1e-6 or abs(gate[-1] - vdd) > 1e-3:
+        raise BenchError(f"{path}: gate sweep runs {gate[0]:g} V to {gate[-1]:g} V, not 0 V to {vdd:g} V")
+    clamp = folder / "clamp.txt"
+    sink = waves.read(clamp)
+    return {
+        "gate_for_5ma_v": measure.first_crossing(gate, current, 5e-3),
+        "leakage_ua": current[-1] * 1e6,
+        "clamp_at_0v7_ua": waves.at(waves.column(sink, "v-sweep", clamp),
+                                    waves.column(sink, "sink", clamp), 0.7) * 1e6,
+    }
+
+
+# blocks whose figures are taken from waveforms rather than printed by the deck
+WAVEFORMS = {"soft_start": soft_start_figures, "pass_stage": pass_stage_figures}
+
+
+def figures(block, log, folder, vdd):
+    where = folder / "run.log"
+    if block not in WAVEFORMS:
+        return parse(log, block, where)
+    try:
+        return WAVEFORMS[block](folder, vdd)
+    except (waves.WaveError, ValueError) as error:
+        raise BenchError(f"{block}: {error}") from error
 
 
 def run(block, corner, out):
@@ -59,33 +149,19 @@ def run(block, corner, out):
     if not deck.is_file():
         raise BenchError(f"no testbench {deck}")
     folder = out / block / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    composed = folder / "run.sp"
-    composed.write_text(compose(deck, corner))
-
-    # The deck includes cells/ by a path relative to the project root.
     try:
-        done = subprocess.run(["ngspice", "-b", str(composed)], cwd=ROOT,
-                              capture_output=True, text=True, timeout=600)
-    except FileNotFoundError as error:
-        raise BenchError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{block} at {corner}: ngspice timed out") from error
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"{block} at {corner}: ngspice exit {done.returncode}, see {folder / 'run.log'}")
-    return parse(log, block, corner, folder / "run.log")
+        log = simulate(compose(deck, kit.header(corner)), folder)
+        return figures(block, log, folder, float(kit.corners()[corner]["vdd"]))
+    except BenchError as error:
+        raise BenchError(f"{block} at {corner}: {error}") from error
 
 
-def parse(log, block, corner, where):
+def parse(log, block, where):
     lines = log.splitlines()
     marker = f"{block} results"
     if marker not in lines:
-        raise BenchError(f"{block} at {corner}: no '{marker}' block in {where}")
-    for line in lines:
-        if re.search(r"\berror\b|measure.*failed|singular|timestep too small", line, re.I):
-            raise BenchError(f"{block} at {corner}: '{line.strip()}' in {where}")
+        raise BenchError(f"{block}: no '{marker}' block in {where}")
+    check_log(log, where)
 
     figures = {}
     for line in lines[lines.index(marker) + 1:]:
@@ -94,16 +170,16 @@ def parse(log, block, corner, where):
             continue
         found = RESULT.match(line)
         if not found:
-            raise BenchError(f"{block} at {corner}: cannot read '{line}' in {where}")
+            raise BenchError(f"{block}: cannot read '{line}' in {where}")
         try:
             value = float(found.group(2))
         except ValueError:
-            raise BenchError(f"{block} at {corner}: '{line}' is not a number in {where}") from None
+            raise BenchError(f"{block}: '{line}' is not a number in {where}") from None
         if not math.isfinite(value):
-            raise BenchError(f"{block} at {corner}: {line} in {where}")
+            raise BenchError(f"{block}: {line} in {where}")
         figures[found.group(1)] = value
     if not figures:
-        raise BenchError(f"{block} at {corner}: empty results in {where}")
+        raise BenchError(f"{block}: empty results in {where}")
     return figures
 
 
@@ -119,11 +195,11 @@ def judge(block, results):
         if (low is not None and value < low) or (high is not None and value > high):
             failures.append(f"{name} at {corner}: {value:.4g} outside [{low}, {high}]")
     for leak, diode in LEAKAGE.get(block, []):
-        for corner, figures in results.items():
-            if leak not in figures or diode not in figures:
+        for corner, printed in results.items():
+            if leak not in printed or diode not in printed:
                 failures.append(f"{leak} or {diode} at {corner}: not printed")
-            elif abs(figures[leak]) > 0.1 * abs(figures[diode]):
-                failures.append(f"{leak} at {corner}: {figures[leak]:.4g} exceeds a tenth of {diode}")
+            elif abs(printed[leak]) > 0.1 * abs(printed[diode]):
+                failures.append(f"{leak} at {corner}: {printed[leak]:.4g} exceeds a tenth of {diode}")
     return failures
 
 

@@ -83,7 +83,7 @@ On a fresh machine, two commands do the whole set-up and run:
 
 `make wake` runs `signoff sim signoff/pandrop.toml wake --corner tt`. The test command of CI is `make check`: the pytest suite, a two-generation run of the sizing search, and `signoff run` on each configuration in `signoff/`.
 
-Other targets: `make gmid` writes the gm/ID tables to `build/gmid/`, `make size` runs the full sizing search and records it in `runs/sizing/`, and `python3 benches/blocks/run_block.py BLOCK` runs a block testbench at the three corners.
+Other targets: `make gmid` writes the gm/ID tables to `build/gmid/`, `make size` runs the full sizing search and records it in `runs/sizing/`, `python3 benches/blocks/run_block.py BLOCK` runs a block testbench at the three corners, and `make crossings` runs every block testbench and the regulation bench at the crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and each extreme with the passives at the other end) and records them in `runs/crossings/`.
 
 ## Layout of the repository
 
