@@ -115,17 +115,19 @@ def run_one(block, crossing, out):
 
 def limit_text(low, high):
     if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+        return f"{low:.4g} to {high:.4g}"
+    return f"at least {low:.4g}" if low is not None else f"at most {high:.4g}"
 
 
 def judge(block, crossing, figures, limits):
     """CSV rows for one run: every figure, with the limit and verdict where one applies."""
     rows = []
     bounds = dict(limits)
+    notes = {}
     for leak, diode in run_block.LEAKAGE.get(block, []):
         if diode in figures:
             bounds[leak] = (None, 0.1 * abs(figures[diode]))
+            notes[leak] = f" (a tenth of {diode})"
         else:
             bounds[leak] = None
     for name in [*figures, *(name for name in bounds if name not in figures)]:
@@ -140,7 +142,7 @@ def judge(block, crossing, figures, limits):
                 row.update(verdict="failed", reason="its limit's reference figure is not printed")
             elif name in bounds:
                 low, high = bounds[name]
-                row["limit"] = limit_text(low, high)
+                row["limit"] = limit_text(low, high) + notes.get(name, "")
                 inside = (low is None or value >= low) and (high is None or value <= high)
                 row["verdict"] = "met" if inside else "missed"
         rows.append(row)
