@@ -4,7 +4,7 @@ Pandrop start-up from power-down: EN rises with MODE high and the 5 mA RX load a
 VSUP vsup 0 {vdd}
 RSUP vsup vin 0.2
 VBS vbs 0 {vdd}
-IB vbs ibias 10u
+IB vbs ibias PWL(0 10u)
 RBS ibias 0 20meg
 VREFS vrefs 0 0.6
 RREF vrefs vref 1k
@@ -32,5 +32,11 @@ wrdata start_5ma.txt v(vout) v(en) i(VSUP)
 alter @ILREF[dc] = 100u
 tran 5n 8u
 wrdata start_100ua.txt v(vout) v(en) i(VSUP)
+
+* listed case: IBIAS arrives 2 us after EN, 5 mA
+alter @ILREF[dc] = 5m
+alter @IB[pwl] = [ 0 0 3u 0 3.1u 10u ]
+tran 5n 10u
+wrdata start_late_bias.txt v(vout) v(en) i(VSUP)
 .endc
 .end

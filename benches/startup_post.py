@@ -51,6 +51,7 @@ def figures(name, prefix):
 def main():
     figures("start_5ma.txt", "")
     figures("start_100ua.txt", "listed_100ua_")
+    figures("start_late_bias.txt", "listed_late_bias_")
 
 
 if __name__ == "__main__":
