@@ -52,6 +52,11 @@ def _at(values, i, fraction):
     return float(values[i] + fraction * (values[i + 1] - values[i]))
 
 
+def wrap_degrees(angle):
+    """An angle in degrees brought into (-180, 180]."""
+    return 180.0 - (180.0 - angle) % 360.0
+
+
 def loop_crossings(freq, loop):
     log_freq, magnitude, phase = _loop_data(freq, loop)
     if magnitude[0] <= 0:
@@ -59,8 +64,11 @@ def loop_crossings(freq, loop):
     found = _crossings(magnitude, 0.0)
     if not found:
         raise ValueError("|T| never crosses 1 in the sweep")
+
+    # The margin is the angle from -1 to T at the crossing, whatever number of
+    # turns the unwrapped phase has made on the way there.
     return [
-        {"freq": 10 ** _at(log_freq, i, fraction), "pm_deg": 180.0 + _at(phase, i, fraction)}
+        {"freq": 10 ** _at(log_freq, i, fraction), "pm_deg": wrap_degrees(180.0 + _at(phase, i, fraction))}
         for i, fraction in found
     ]
 
@@ -70,8 +78,19 @@ def phase_margin(freq, loop):
 
 
 def gain_margins(freq, loop):
+    """Gain margin at every frequency where T is negative real, in order of frequency.
+
+    T is negative real wherever the unwrapped phase passes an odd multiple of
+    180 degrees (-180, -540, -900, and +180 for a rising phase), so each of
+    those levels is searched.
+    """
     _, magnitude, phase = _loop_data(freq, loop)
-    return [-20.0 * _at(magnitude, i, fraction) for i, fraction in _crossings(phase, -180.0)]
+    lowest = math.floor((phase.min() - 180.0) / 360.0)
+    highest = math.ceil((phase.max() - 180.0) / 360.0)
+    found = []
+    for turn in range(lowest, highest + 1):
+        found += _crossings(phase, 180.0 + 360.0 * turn)
+    return [-20.0 * _at(magnitude, i, fraction) for i, fraction in sorted(found)]
 
 
 def settling_time(time, value, final, band, start):

@@ -133,6 +133,120 @@ def test_gain_margin_two_poles_is_empty():
     assert measure.gain_margins(FREQ, two_pole(FREQ, 1000.0, 1e3, 1e6)) == []
 
 
+# phase reference: margins in (-180, 180], gain margins at every odd multiple of 180
+
+@pytest.mark.parametrize("angle, wrapped", [
+    (0.0, 0.0), (4.7, 4.7), (364.7, 4.7), (-355.3, 4.7), (-715.3, 4.7),
+    (180.0, 180.0), (-180.0, 180.0), (540.0, 180.0), (-540.0, 180.0),
+    (-179.5, -179.5), (180.5, -179.5), (179.5, 179.5), (-180.5, 179.5),
+])
+def test_wrap_degrees(angle, wrapped):
+    assert measure.wrap_degrees(angle) == pytest.approx(wrapped, abs=1e-9)
+    assert -180.0 < measure.wrap_degrees(angle) <= 180.0
+
+
+def shaped_loop(freq, crossover, phase_at_crossover):
+    """|T| = crossover / f, phase linear in log f from 0 at the first sample.
+
+    Both are straight lines in log f, so the interpolated crossing is exact.
+    """
+    span = math.log10(crossover / freq[0])
+    phase = np.radians(phase_at_crossover * np.log10(freq / freq[0]) / span)
+    return crossover / freq * np.exp(1j * phase)
+
+
+@pytest.mark.parametrize("phase_at_crossover, margin", [
+    (-175.3, 4.7),
+    (184.7, 4.7),      # a rising phase once read 364.7
+    (-535.3, 4.7),
+    (-895.3, 4.7),     # past -540 before the crossing
+    (-184.7, -4.7),
+    (-544.7, -4.7),
+    (175.3, -4.7),
+    (-359.5, -179.5),
+    (-360.5, 179.5),
+    (-0.5, 179.5),
+    (0.5, -179.5),
+])
+def test_margin_is_the_angle_from_minus_one(phase_at_crossover, margin):
+    freq = np.logspace(1, 7, 6 * 100 + 1)
+    loop = shaped_loop(freq, 1.234e5, phase_at_crossover)
+    crossings = measure.loop_crossings(freq, loop)
+    assert len(crossings) == 1
+    assert crossings[0]["freq"] == pytest.approx(1.234e5, rel=1e-6)
+    assert crossings[0]["pm_deg"] == pytest.approx(margin, abs=1e-6)
+
+
+def test_poles_and_delay_past_minus_540():
+    gain, pole1, pole2, delay = 1000.0, 1e3, 1e7, 2.232e-6
+
+    def loop(f):
+        s = 1j * f
+        return gain * np.exp(-2j * math.pi * f * delay) / ((1 + s / pole1) * (1 + s / pole2))
+
+    def phase(f):
+        return -math.degrees(math.atan(f / pole1) + math.atan(f / pole2)) - 360 * f * delay
+
+    # |T| = 1 is a quadratic in f^2, as for the two-pole loop
+    a = 1 / (pole1 ** 2 * pole2 ** 2)
+    b = 1 / pole1 ** 2 + 1 / pole2 ** 2
+    c = 1 - gain ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    assert phase(crossover) < -540
+    margin = 180 + phase(crossover) + 720
+    assert 4 < margin < 6
+
+    freq = np.logspace(1, math.log10(2e6), 400 * 5 + 1)
+    crossings = measure.loop_crossings(freq, loop(freq))
+    assert len(crossings) == 1
+    assert crossings[0]["freq"] == pytest.approx(crossover, rel=1e-3)
+    assert crossings[0]["pm_deg"] == pytest.approx(margin, abs=0.2)
+
+    # T is negative real at -180, -540, -900, -1260 and -1620 degrees within the sweep
+    expected = []
+    for level in (-180, -540, -900, -1260, -1620):
+        where = brentq(lambda f: phase(f) - level, 1e3, 2e6, xtol=1e-6)
+        expected.append(-20 * math.log10(abs(loop(where))))
+    margins = measure.gain_margins(freq, loop(freq))
+    assert margins == pytest.approx(expected, abs=0.05)
+    assert margins[0] < 0 < margins[2]
+
+
+def test_nine_equal_poles():
+    # each pole gives 20 deg at -180 and 60 deg at -540, where |T| = gain / 2^9
+    gain, pole = 100.0, 1e5
+    freq = np.logspace(2, 8, 6 * 200 + 1)
+    loop = gain / (1 + 1j * freq / pole) ** 9
+    margins = measure.gain_margins(freq, loop)
+    assert margins == pytest.approx([
+        20 * math.log10(1 / math.cos(math.radians(20)) ** 9 / gain),
+        20 * math.log10(2 ** 9 / gain),
+    ], abs=0.02)
+    assert margins[1] == pytest.approx(14.19, abs=0.01)
+
+    # the crossing lies between -360 and -540
+    crossover = pole * math.sqrt(gain ** (2 / 9) - 1)
+    margin = 180 - 9 * math.degrees(math.atan(crossover / pole)) + 360
+    assert margin == pytest.approx(61.5, abs=0.1)
+    assert measure.phase_margin(freq, loop) == pytest.approx(margin, abs=0.05)
+
+
+def test_rising_phase_mirrors_the_falling_one():
+    # three equal poles with 184.7 deg at the crossing, and the same loop with its phase rising
+    per_pole = math.radians(184.7 / 3)
+    pole = 1e5
+    gain = (1 + math.tan(per_pole) ** 2) ** 1.5
+    freq = np.logspace(2, 8, 6 * 200 + 1)
+    falling = gain / (1 + 1j * freq / pole) ** 3
+    rising = np.conj(falling)
+    assert measure.phase_margin(freq, falling) == pytest.approx(-4.7, abs=0.02)
+    assert measure.phase_margin(freq, rising) == pytest.approx(4.7, abs=0.02)
+
+    # both are negative real at sqrt(3) * pole, where |T| = gain / 8
+    for loop in (falling, rising):
+        assert measure.gain_margins(freq, loop) == pytest.approx([20 * math.log10(8 / gain)], abs=0.02)
+
+
 # garbled loop data
 
 def test_loop_input_errors():
