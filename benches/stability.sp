@@ -32,16 +32,22 @@ set wr_singlescale
 set wr_vecnames
 save v(gate_pass) i(VI) v(vout) v(xdut.x) v(xdut.fb)
 
-* MODE level (share of vdd) and load current of each case, in the post script's order
-compose mode_level values 1 1 0 0 1 1 1 1 1
-compose load values 100u 5m 1u 200u 1u 10u 50u 100u 5m
+* case table, read back by the post script from each op file: MODE level (share
+* of vdd), load, and the nulling resistor as a multiple of Rz with its length
+* (l=1 is 1.0 kOhm, l=3.12 is 2.0 kOhm)
+compose mode_level values 1    1    1    1  1  1  0  0    1  1   1   1    1
+compose load       values 100u 200u 500u 1m 2m 5m 1u 200u 1u 10u 50u 100u 5m
+compose rz_scale   values 1    1    1    1  1  1  1  1    1  1   1   2    2
+compose rz_length  values 1    1    1    1  1  1  1  1    1  1   1   3.12 3.12
 let ncase = length(load)
+
+let rz_now = 1
 let k = 0
 while k < ncase
   let vm = mode_level[k] * vdd_level
-  if k = 7
-    * listed cases with twice the nulling resistor (l=1 is 1.0 kOhm, l=3.12 is 2.0 kOhm)
-    alterparam rz_bench=3.12
+  if rz_length[k] <> rz_now
+    let rz_now = rz_length[k]
+    alterparam rz_bench = $&rz_now
     reset
   end
   alter @VMODES[dc] = vm
@@ -56,7 +62,12 @@ while k < ncase
   ac dec 40 100 1g
   wrdata second{$tag}.txt v(gate_pass) i(VI)
   op
-  wrdata op{$tag}.txt v(vout)
+  let case_count = ncase
+  let case_mode = mode_level[k]
+  let case_load = load[k]
+  let case_rz = rz_scale[k]
+  let follower = @m.xdut.xcore.xamp.xmf.msky130_fd_pr__pfet_01v8[id]
+  wrdata op{$tag}.txt v(vout) case_count case_mode case_load case_rz follower
   let k = k + 1
 end
 .endc

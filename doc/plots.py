@@ -55,10 +55,11 @@ def loop_plot():
     import stability_post
 
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(7.5, 4.6), sharex=True)
-    for index, (name, mode) in enumerate(stability_post.CASES):
-        if mode is None:
+    for case in stability_post.cases():
+        if not case["in_range"]:
             continue
-        freq, ratio, _, _, _ = stability_post.case_loop(index)
+        name = case["name"]
+        freq, ratio, _, _, _ = stability_post.case_loop(case["index"])
         gain.semilogx(freq, [20 * math.log10(abs(value)) for value in ratio], label=name)
         unwrapped, last = [], 0.0
         for value in ratio:

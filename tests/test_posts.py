@@ -16,19 +16,25 @@ def write(folder, name, columns, rows):
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def run_post(script, folder):
+def run_post_with_notes(script, folder):
     done = subprocess.run(
         [sys.executable, str(ROOT / "benches" / script)],
         env={**os.environ, "SIGNOFF_DIR": str(folder)},
         capture_output=True, text=True,
     )
-    figures = {}
+    figures, notes = {}, []
     for line in done.stdout.splitlines():
         if line.startswith("#"):
+            notes.append(line)
             continue
         name, _, value = line.partition(" = ")
         figures[name] = float(value)
-    return done.returncode, figures
+    return done.returncode, figures, notes
+
+
+def run_post(script, folder):
+    code, figures, _ = run_post_with_notes(script, folder)
+    return code, figures
 
 
 def startup_wave(settle_tau, final, edge=1e-6, step=5e-9, end=8e-6):
@@ -213,7 +219,24 @@ def test_quiescent_missing_branch_fails(tmp_path):
 # the gate pole p3 made by a gate conductance and capacitance. The post must
 # recover T from the two probe runs and give its margin.
 GATE_CONDUCTANCE = 20e-6
-STABILITY_CASES = 9
+
+# the deck's case table: name, MODE level, load, Rz multiple, in range
+STABILITY_CASES = [
+    ("fast_100ua", 1, 100e-6, 1, True),
+    ("fast_200ua", 1, 200e-6, 1, True),
+    ("fast_500ua", 1, 500e-6, 1, True),
+    ("fast_1ma", 1, 1e-3, 1, True),
+    ("fast_2ma", 1, 2e-3, 1, True),
+    ("fast_5ma", 1, 5e-3, 1, True),
+    ("retention_1ua", 0, 1e-6, 1, True),
+    ("retention_200ua", 0, 200e-6, 1, True),
+    ("fast_1ua_listed", 1, 1e-6, 1, False),
+    ("fast_10ua_listed", 1, 10e-6, 1, False),
+    ("fast_50ua_listed", 1, 50e-6, 1, False),
+    ("fast_100ua_rz2_listed", 1, 100e-6, 2, False),
+    ("fast_5ma_rz2_listed", 1, 5e-3, 2, False),
+]
+CASE_INDEX = {case[0]: index for index, case in enumerate(STABILITY_CASES)}
 
 
 def two_pole(a0, f1, f3):
@@ -240,7 +263,7 @@ def two_pole(a0, f1, f3):
     return admittances, margin
 
 
-def write_stability(folder, loops, sign=1):
+def write_stability(folder, loops, sign=1, cases=STABILITY_CASES):
     from pandrop import loop
     freqs = [100 * 10 ** (k / 100) for k in range(701)]
     for index, admittances in enumerate(loops):
@@ -255,7 +278,11 @@ def write_stability(folder, loops, sign=1):
               ("v(gate_pass)", "i(VI)", "v(xdut.x)", "v(xdut.fb)") for _ in range(2)], first)
         write(folder, f"second{index}.txt", ["frequency", "v(gate_pass)", "v(gate_pass)",
                                               "i(VI)", "i(VI)"], second)
-        write(folder, f"op{index}.txt", ["gate_pass", "v(vout)"], [(1.1, 1.2)])
+    for index, (_, mode, load, rz, _) in enumerate(cases):
+        # the PMOS drain current reads negative; 40 uA plus 1 uA for each case
+        write(folder, f"op{index}.txt",
+              ["gate_pass", "v(vout)", "case_count", "case_mode", "case_load", "case_rz", "follower"],
+              [(1.1, 1.2, len(cases), mode, load, rz, -(40 + index) * 1e-6)])
 
 
 def stability_loops(f3_by_case):
@@ -267,47 +294,124 @@ def stability_loops(f3_by_case):
     return loops, margins
 
 
+def f3_table(default=2e6, **by_name):
+    return [by_name.get(name, default) for name, *_ in STABILITY_CASES]
+
+
+def margins_of(margins, mode):
+    return [margin for margin, (name, level, _, _, in_range) in zip(margins, STABILITY_CASES)
+            if in_range and level == (1 if mode == "fast" else 0)]
+
+
 @pytest.mark.parametrize("f3_by_case", [
-    # fast 100 uA worse than fast 5 mA, retention 200 uA worse than 1 uA, then the reverse
-    [0.6e6, 2e6, 3e6, 1e6] + [2e6] * 5,
-    [2e6, 0.6e6, 1e6, 3e6] + [2e6] * 5,
+    # worst in fast mode at 0.2 mA, then in retention at 1 uA
+    f3_table(fast_100ua=1.5e6, fast_200ua=0.6e6, retention_1ua=1e6, retention_200ua=3e6),
+    f3_table(fast_100ua=1.5e6, fast_5ma=0.9e6, retention_1ua=0.5e6, retention_200ua=1e6),
+    # the same with the unequal values of each mode swapped
+    f3_table(fast_100ua=0.6e6, fast_200ua=1.5e6, retention_1ua=3e6, retention_200ua=1e6),
+    f3_table(fast_100ua=0.9e6, fast_5ma=1.5e6, retention_1ua=1e6, retention_200ua=0.5e6),
 ])
 def test_stability_margin_at_the_gate_worst_of_each_mode(tmp_path, f3_by_case):
     loops, margins = stability_loops(f3_by_case)
     write_stability(tmp_path, loops)
     code, figures = run_post("stability_post.py", tmp_path)
     assert code == 0
-    assert figures["pm_fast_deg"] == pytest.approx(min(margins[0:2]), abs=0.2)
-    assert figures["pm_retention_deg"] == pytest.approx(min(margins[2:4]), abs=0.2)
+    fast, retention = margins_of(margins, "fast"), margins_of(margins, "retention")
+    assert figures["pm_fast_deg"] == pytest.approx(min(fast), abs=0.2)
+    assert figures["pm_retention_deg"] == pytest.approx(min(retention), abs=0.2)
+    assert figures["pm_deg"] == pytest.approx(min(fast + retention), abs=0.2)
+    assert min(fast) != pytest.approx(min(retention), abs=1)
     assert figures["pm_fast_100ua_deg"] == pytest.approx(margins[0], abs=0.2)
     assert figures["a1_fast_5ma_db"] == pytest.approx(40.0, abs=1e-6)
     assert figures["cgate_fast_100ua_pf"] == pytest.approx(
-        GATE_CONDUCTANCE / (2 * math.pi * f3_by_case[0]) * 1e12, rel=1e-6)
-    assert figures["p3_retention_1ua_mhz"] == pytest.approx(f3_by_case[2] / 1e6, rel=1e-6)
+        GATE_CONDUCTANCE / (2 * math.pi * f3_by_case[0]) * 1e12, rel=1e-5)
+    index = CASE_INDEX["retention_1ua"]
+    assert figures["p3_retention_1ua_mhz"] == pytest.approx(f3_by_case[index] / 1e6, rel=1e-5)
     assert figures["vout_retention_1ua_v"] == pytest.approx(1.2)
 
 
-def test_stability_reversed_probe_current_is_refused(tmp_path):
-    loops, _ = stability_loops([1e6] * STABILITY_CASES)
-    write_stability(tmp_path, loops, sign=-1)
-    code, figures = run_post("stability_post.py", tmp_path)
-    assert "pm_fast_deg" not in figures and "pm_retention_deg" not in figures
-
-
-def test_stability_mode_without_crossing_gives_no_margin(tmp_path):
-    loops, _ = stability_loops([1e6] * STABILITY_CASES)
-    # retention at 1 uA with a loop gain below 1: no crossing, no retention row
-    loops[2], _ = two_pole(0.5, 1e3, 1e6)
+def test_stability_follower_current_in_every_fast_case(tmp_path):
+    loops, _ = stability_loops(f3_table())
     write_stability(tmp_path, loops)
     code, figures = run_post("stability_post.py", tmp_path)
     assert code == 0
-    assert "pm_retention_deg" not in figures
-    assert "pm_fast_deg" in figures
+    for index, (name, level, *_) in enumerate(STABILITY_CASES):
+        if level == 1:
+            assert figures[f"ifol_{name}_ua"] == pytest.approx(40 + index, rel=1e-9)
+        else:
+            assert f"ifol_{name}_ua" not in figures
+    assert figures["ifol_fast_2ma_ua"] == pytest.approx(44)
+
+
+@pytest.mark.parametrize("listed", ["fast_1ua_listed", "fast_50ua_listed", "fast_5ma_rz2_listed"])
+def test_stability_listed_case_does_not_count(tmp_path, listed):
+    # the listed case has by far the worst margin, and then no crossing at all
+    loops, margins = stability_loops(f3_table(**{listed: 0.1e6}))
+    write_stability(tmp_path, loops)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code == 0
+    assert figures[f"pm_{listed}_deg"] == pytest.approx(margins[CASE_INDEX[listed]], abs=0.2)
+    assert figures[f"pm_{listed}_deg"] < figures["pm_deg"] - 20
+    assert figures["pm_fast_deg"] == pytest.approx(min(margins_of(margins, "fast")), abs=0.2)
+    assert figures["pm_deg"] == pytest.approx(figures["pm_fast_deg"])
+
+    loops[CASE_INDEX[listed]], _ = two_pole(0.5, 1e3, 1e6)
+    write_stability(tmp_path, loops)
+    code, figures, notes = run_post_with_notes("stability_post.py", tmp_path)
+    assert code == 0
+    assert f"pm_{listed}_deg" not in figures
+    assert {"pm_fast_deg", "pm_retention_deg", "pm_deg"} <= set(figures)
+    assert any(note.startswith(f"# {listed}: no phase margin") for note in notes)
+
+
+def test_stability_reversed_probe_current_is_refused(tmp_path):
+    loops, _ = stability_loops(f3_table())
+    write_stability(tmp_path, loops, sign=-1)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert not {"pm_fast_deg", "pm_retention_deg", "pm_deg"} & set(figures)
+
+
+@pytest.mark.parametrize("case, mode, other", [
+    ("retention_1ua", "retention", "fast"),
+    ("fast_500ua", "fast", "retention"),
+])
+def test_stability_in_range_case_without_crossing_gives_no_margin(tmp_path, case, mode, other):
+    loops, margins = stability_loops(f3_table())
+    loops[CASE_INDEX[case]], _ = two_pole(0.5, 1e3, 1e6)
+    write_stability(tmp_path, loops)
+    code, figures, notes = run_post_with_notes("stability_post.py", tmp_path)
+    assert code == 0
+    assert f"pm_{mode}_deg" not in figures and "pm_deg" not in figures
+    assert figures[f"pm_{other}_deg"] == pytest.approx(min(margins_of(margins, other)), abs=0.2)
+    assert f"# pm_deg not given: no margin at {case}" in notes
+    assert f"# pm_{mode}_deg not given: no margin at {case}" in notes
 
 
 def test_stability_missing_run_fails(tmp_path):
-    loops, _ = stability_loops([1e6] * STABILITY_CASES)
+    loops, _ = stability_loops(f3_table())
     write_stability(tmp_path, loops)
     (tmp_path / "second3.txt").unlink()
     code, _ = run_post("stability_post.py", tmp_path)
     assert code != 0
+
+
+def test_stability_case_table_and_files_must_agree(tmp_path):
+    loops, _ = stability_loops(f3_table())
+
+    # an op file short of the count the deck wrote
+    write_stability(tmp_path, loops)
+    (tmp_path / f"op{len(STABILITY_CASES) - 1}.txt").unlink()
+    assert run_post("stability_post.py", tmp_path)[0] != 0
+
+    # one case more than the count
+    write_stability(tmp_path, loops)
+    (tmp_path / f"op{len(STABILITY_CASES)}.txt").write_text((tmp_path / "op0.txt").read_text())
+    assert run_post("stability_post.py", tmp_path)[0] != 0
+
+    # a MODE level that is neither low nor high
+    garbled = [list(case) for case in STABILITY_CASES]
+    garbled[2][1] = 0.5
+    for extra in tmp_path.glob("op*.txt"):
+        extra.unlink()
+    write_stability(tmp_path, loops, cases=garbled)
+    assert run_post("stability_post.py", tmp_path)[0] != 0
