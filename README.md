@@ -51,7 +51,7 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 | output_retention | regulation | at most 4 % | 1.42 % | 1.34 % | 9.2 % at 1.98 V |
 | output_fast_mismatch, 3 sigma of 30 | regulation | at most 4 % | 2.56 % | 97.6 % at 1.62 V | 3.06 % |
 | output_retention_mismatch, 3 sigma of 30 | regulation | at most 4 % | 2.32 % | 2.26 % | 14.6 % at 1.98 V |
-| phase_margin_fast | stability | at least 45 deg | 47.9 deg | no margin at 5 mA (dropout) | 52.5 deg |
+| phase_margin_fast | stability | at least 45 deg | 47.9 deg | no margin from 1 mA up (dropout) | 52.5 deg |
 | phase_margin_retention | stability | at least 45 deg | 58.5 deg | 59.3 deg | no 0 dB crossing (loop saturated) |
 | startup_time | startup | at most 3 us | 1.89 us | no start at 5 mA | 1.55 us |
 | startup_peak | startup | at most 1.32 V | 1.19 V | 0.04 V | 1.86 V |
