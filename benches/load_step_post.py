@@ -1,4 +1,4 @@
-"""Undershoot for the load step, and the overshoot on release."""
+"""Undershoot for the load step, and the overshoot and peak on release."""
 
 import pathlib
 import sys
@@ -21,8 +21,9 @@ def figures(name, prefix):
     under = before - min(waves.window(time, vout, STEP_UP, STEP_DOWN))
     waves.emit(f"{prefix}undershoot_mv", abs(under) * 1e3)
     held = waves.at(time, vout, STEP_DOWN - 0.1e-6)
-    over = max(waves.window(time, vout, STEP_DOWN, END)) - held
-    waves.emit(f"{prefix}release_overshoot_mv", abs(over) * 1e3)
+    peak = max(waves.window(time, vout, STEP_DOWN, END))
+    waves.emit(f"{prefix}release_overshoot_mv", abs(peak - held) * 1e3)
+    waves.emit(f"{prefix}release_peak_v", peak)
 
 
 def main():

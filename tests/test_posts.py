@@ -93,6 +93,24 @@ def test_load_step_undershoot_and_release(tmp_path):
     assert figures["undershoot_mv"] == pytest.approx(dip * 1e3, rel=0.01)
     assert figures["release_overshoot_mv"] == pytest.approx(50 * math.exp(-0.25), rel=0.01)
     assert figures["listed_5ma_10ns_undershoot_mv"] == pytest.approx(10 * math.exp(-0.25), rel=0.01)
+    assert figures["release_peak_v"] == pytest.approx(1.2 + 0.050 * math.exp(-0.25), abs=0.5e-3)
+    assert figures["listed_5ma_10ns_release_peak_v"] == pytest.approx(1.2 + 0.030 * math.exp(-0.25), abs=0.5e-3)
+
+
+def test_load_step_release_peak_is_after_the_release(tmp_path):
+    # a start-up bump before the step must not count, and the peak is absolute, not the overshoot
+    rows = [(time, vout + (0.3 if time < 5e-6 else 0.0)) for time, vout in step_wave(0.120, 0.050)]
+    write(tmp_path, "step.txt", ["time", "v(vout)"], [(time, vout - 0.1) for time, vout in rows])
+    write(tmp_path, "step_fast_edge.txt", ["time", "v(vout)"], step_wave(0.010, 0.030))
+    code, figures = run_post("load_step_post.py", tmp_path)
+    assert code == 0
+    assert figures["release_peak_v"] == pytest.approx(1.1 + 0.050 * math.exp(-0.25), abs=0.5e-3)
+
+
+def test_load_step_missing_file_fails(tmp_path):
+    write(tmp_path, "step.txt", ["time", "v(vout)"], step_wave(0.120, 0.050))
+    code, figures = run_post("load_step_post.py", tmp_path)
+    assert code != 0
 
 
 REGULATION_COLUMNS = ["i-sweep", "v(vout)", "v(xdut.xloop.x)", "v(xdut.xloop.xcore.xamp.cs)", "v(xdut.gate)",

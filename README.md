@@ -62,6 +62,7 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 | startup_time_stretch | startup | at most 1 us | 1.89 us | no start | 1.55 us |
 | psrr_1m_stretch | psrr | at least 20 dB | 9.7 dB | 2.4 dB | 9.1 dB |
 | release_peak (project row) | wake | at most 1.32 V | 1.29 V | 1.31 V | 1.31 V |
+| fast_release_peak (project row) | load_step | at most 1.32 V | 1.24 V | 1.19 V | 1.27 V |
 | model_startup | model | at most 20 % | not built | | |
 
 The regulator meets every row at tt except supply rejection (24.1 dB against 26 dB). An output clamp holds the retention load release to 1.31 V or less at every corner (`doc/failures/retention-release.md`). At the two extreme corners the pass gate runs out of range: at ss_cold and 1.62 V the pfet_01v8 thresholds leave too little V_SG for more than a few hundred microamps, and at ff_hot and 1.98 V the gate cannot rise far enough to stop the pass device leaking into a light load. There the clamp takes the leakage and holds VOUT near 1.30 V instead of 1.88 V, still 9 % high, and the main loop is saturated, so no retention phase margin is given. `doc/sizing.md` and `doc/failures/gate-range-window.md` explain both. The start-up overshoot at ff_hot has the same cause.
