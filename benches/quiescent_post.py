@@ -1,4 +1,4 @@
-"""Supply current less load current in each mode, power-down current and branch currents."""
+"""Supply current less load current in each mode, branch currents, and power-down current."""
 
 import pathlib
 import sys
@@ -15,6 +15,8 @@ POINTS = [
     ("retention_1ua", 99.5e-6),
     ("retention_200ua", 149.5e-6),
 ]
+POWERDOWN = [("vout_zero", 0.0), ("vout_high", 1.2)]
+POWERDOWN_WINDOW = (10e-6, 20e-6)
 BRANCHES = ["tail", "follower", "diode_pbias", "diode_pfol", "clamp_tail"]
 WINDOW = 1e-6
 
@@ -39,14 +41,20 @@ def main():
     waves.emit("fast_ua", max(quiescent["fast_100ua"], quiescent["fast_5ma"]) * 1e6)
     waves.emit("retention_ua", max(quiescent["retention_1ua"], quiescent["retention_200ua"]) * 1e6)
 
-    # power-down just after EN falls with VOUT still near 1.2 V, and from cold;
-    # the supply current alternates from step to step there, so a window mean
-    waves.emit("powerdown_vout_high_ua", waves.mean(time, supply, 159e-6, 161e-6) * 1e6)
-    waves.emit("powerdown_vout_high_v", waves.at(time, waves.column(table, "v(vout)", path), 160e-6))
-    path = waves.run_dir() / "powerdown.txt"
-    table = waves.read(path)
-    time = waves.column(table, "time", path)
-    waves.emit("powerdown_vout_zero_ua", settled(time, waves.column(table, "supply", path), 9.5e-6) * 1e6)
+    # power-down with VOUT held low and high; the supply current alternates from
+    # step to step there, so a window mean over the settled end of each run
+    powerdown = {}
+    for name, held in POWERDOWN:
+        path = waves.run_dir() / f"powerdown_{name}.txt"
+        table = waves.read(path)
+        time = waves.column(table, "time", path)
+        vout = waves.window(time, waves.column(table, "v(vout)", path), *POWERDOWN_WINDOW)
+        if max(abs(value - held) for value in vout) > 0.01:
+            raise waves.WaveError(f"{path}: VOUT is not held at {held} V")
+        current = waves.mean(time, waves.column(table, "supply", path), *POWERDOWN_WINDOW)
+        powerdown[name] = abs(current)
+        waves.emit(f"powerdown_{name}_ua", powerdown[name] * 1e6)
+    waves.emit("powerdown_ua", max(powerdown.values()) * 1e6)
 
 
 if __name__ == "__main__":

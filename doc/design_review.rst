@@ -35,12 +35,13 @@ unless a corner is named, each from the command given in the last column.
        draws about 0.1 mA.
      - high
      - The NMOS load's sources open from VSS while EN is low (XMS in
-       error_amp). Power-down draws 0.07 uA just after EN falls and 0.07 uA
-       from cold at tt, each the mean over a window (a single sample there
-       read the step-to-step ringing of the supply current, see
-       ``doc/failures/powerdown-current-sample.md``).
-     - quiescent bench, figures powerdown_vout_high_ua and
-       powerdown_vout_zero_ua, at every corner
+       error_amp). With VOUT held at 0 V and at 1.2 V, power-down draws
+       0.07 uA at tt, under 1 nA at ss_cold and 17 uA at ff_hot, where the
+       follower fingers leak with the gate at VIN. Each is the mean over a
+       window (a single sample read the step-to-step ringing of the supply
+       current, see ``doc/failures/powerdown-current-sample.md``).
+     - quiescent bench, figures powerdown_vout_zero_ua,
+       powerdown_vout_high_ua and powerdown_ua, at every corner
    * - 3
      - Fast mode at 0.1 mA, retention at 1 uA. The pass gate is several pF,
        so a weak follower puts p3 near p2.

@@ -190,25 +190,32 @@ QUIESCENT_COLUMNS = ["time", "v(vout)", "supply", "load", "tail", "follower", "d
 
 
 def quiescent_rows(own):
-    """Supply = load + own current in four settled windows, then power-down at 160 us."""
-    # (end of window, load, own current) as in the deck's load schedule
+    """Supply = load + own current in four settled windows, as in the deck's load schedule."""
+    # (end of window, load, own current)
     schedule = [(20e-6, 100e-6, own[0]), (50e-6, 5e-3, own[1]), (100e-6, 1e-6, own[2]),
-                (150e-6, 200e-6, own[3]), (170e-6, 0.0, 0.3e-6)]
+                (150e-6, 200e-6, own[3])]
     rows = []
-    for index in range(341):
+    for index in range(301):
         time = index * 0.5e-6
         load, current = next((load, current) for end, load, current in schedule if time <= end)
         branches = (10e-6, 2.25e-6, 1e-6, 2e-6, 1.9e-6)
-        # after EN falls the supply current alternates by 2 uA from step to step
-        ringing = (1e-6 if index % 2 else -1e-6) if time > 150e-6 else 0.0
-        rows.append((time, 1.2, load + current + ringing, load, *branches))
+        rows.append((time, 1.2, load + current, load, *branches))
     return rows
 
 
-def run_quiescent(folder, own, columns=QUIESCENT_COLUMNS):
+def powerdown_rows(held, current):
+    """VOUT held, and a supply current that alternates by 2 uA from step to step."""
+    rows = []
+    for index in range(1001):
+        ringing = 1e-6 if index % 2 else -1e-6
+        rows.append((index * 20e-9, held, current + ringing))
+    return rows
+
+
+def run_quiescent(folder, own, columns=QUIESCENT_COLUMNS, powerdown=(0.05e-6, 0.3e-6), held=(0.0, 1.2)):
     write(folder, "quiescent.txt", columns, quiescent_rows(own))
-    write(folder, "powerdown.txt", ["time", "v(vout)", "supply", "load"],
-          [(k * 1e-6, 0.0, 0.05e-6, 0.0) for k in range(11)])
+    for name, vout, current in zip(("vout_zero", "vout_high"), held, powerdown):
+        write(folder, f"powerdown_{name}.txt", ["time", "v(vout)", "supply"], powerdown_rows(vout, current))
     return run_post("quiescent_post.py", folder)
 
 
@@ -223,13 +230,32 @@ def test_quiescent_is_supply_less_load_worst_of_each_mode(tmp_path, own, fast, r
     assert figures["retention_ua"] == pytest.approx(retention, rel=1e-6)
     assert figures["fast_5ma_ua"] == pytest.approx(own[1] * 1e6, rel=1e-6)
     assert figures["retention_1ua_clamp_tail_ua"] == pytest.approx(1.9, rel=1e-6)
-    assert figures["powerdown_vout_high_ua"] == pytest.approx(0.3, rel=1e-6)
-    assert figures["powerdown_vout_zero_ua"] == pytest.approx(0.05, rel=1e-6)
+
+
+@pytest.mark.parametrize("zero, high", [(0.05e-6, 0.3e-6), (0.4e-6, 0.1e-6), (-0.2e-6, 0.1e-6)])
+def test_quiescent_powerdown_with_vout_held(tmp_path, zero, high):
+    code, figures = run_quiescent(tmp_path, (104e-6, 98e-6, 6.0e-6, 6.5e-6), powerdown=(zero, high))
+    assert code == 0
+    assert figures["powerdown_vout_zero_ua"] == pytest.approx(abs(zero) * 1e6, rel=1e-4)
+    assert figures["powerdown_vout_high_ua"] == pytest.approx(abs(high) * 1e6, rel=1e-4)
+    assert figures["powerdown_ua"] == pytest.approx(max(abs(zero), abs(high)) * 1e6, rel=1e-4)
+
+
+def test_quiescent_powerdown_vout_not_held_fails(tmp_path):
+    code, _ = run_quiescent(tmp_path, (104e-6, 98e-6, 6.0e-6, 6.5e-6), held=(0.0, 1.1))
+    assert code != 0
 
 
 def test_quiescent_missing_branch_fails(tmp_path):
     columns = QUIESCENT_COLUMNS[:-1] + ["other"]
     code, _ = run_quiescent(tmp_path, (104e-6, 98e-6, 6.0e-6, 6.5e-6), columns)
+    assert code != 0
+
+
+def test_quiescent_missing_powerdown_run_fails(tmp_path):
+    run_quiescent(tmp_path, (104e-6, 98e-6, 6.0e-6, 6.5e-6))
+    (tmp_path / "powerdown_vout_high.txt").unlink()
+    code, _ = run_post("quiescent_post.py", tmp_path)
     assert code != 0
 
 
