@@ -104,10 +104,10 @@ unless a corner is named, each from the command given in the last column.
    * - 10
      - MODE falling at 0.1 mA to 0.2 mA. A drop in follower V_SG lifts VOUT.
      - medium
-     - One current density in the follower in both modes. The peak is 1.232 V
-       at tt.
-     - wake bench, figures mode_fall_peak_v and mode_fall_recovery_us, at every
-       corner
+     - One current density in the follower in both modes. The peak is 1.231 V
+       after MODE falls at 0.1 mA and 1.233 V at 0.2 mA, at tt.
+     - wake bench, figures mode_fall_100ua_peak_v, mode_fall_200ua_peak_v
+       and their recovery times, at every corner
    * - 11
      - EN rising at ff_hot. VOUT steps before the ramp takes over.
      - medium

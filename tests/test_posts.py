@@ -154,22 +154,83 @@ def test_psrr_reads_the_ratio_at_each_frequency(tmp_path):
     assert figures["db_1m"] == pytest.approx(30 - 10 * math.log10(1 + 400), abs=0.05)
 
 
-def test_wake_worst_settled_error(tmp_path):
+WAKE_COLUMNS = ["time", "v(vout)", "v(en)", "v(mode)", "i(VSUP)", "v(xdut.gate)", "v(xdut.xloop.x)"]
+WAKE_MODE_EDGES = [25e-6, 45e-6, 60e-6, 140e-6]
+
+# (name, edge, dip, bump): each MODE edge gets its own dip 0.1 us and bump 0.3 us after it
+WAKE_TRANSIENTS = [
+    ("mode_fall_100ua", 25e-6, 0.100, 0.020),
+    ("mode_rise_100ua", 45e-6, 0.010, 0.015),
+    ("mode_fall_200ua", 60e-6, 0.140, 0.030),
+    ("mode_rise_200ua", 140e-6, 0.020, 0.025),
+]
+
+
+def wake_vout(time, transients):
+    if time < 1e-6 or time > 160.05e-6:
+        return 0.0
+    vout = 1.2
+    if 100e-6 <= time < 120e-6:
+        vout += 0.03  # retention at 1 uA sits 2.5 % high
+    if 81e-6 <= time < 82e-6:
+        vout += 0.06  # release peak, 1.26 V
+    for _, edge, dip, bump in transients:
+        points = [(edge, 0.0), (edge + 0.1e-6, -dip), (edge + 0.3e-6, bump), (edge + 1e-6, 0.0)]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time < t1:
+                vout += v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return vout
+
+
+def wake_rows(mode_edges=WAKE_MODE_EDGES, transients=WAKE_TRANSIENTS):
     rows = []
-    for index in range(14501):
+    for index in range(16501):
         time = index * 10e-9
-        vout = 0.0 if time < 1e-6 or time > 140.05e-6 else 1.2
-        if 60e-6 <= time < 100e-6:
-            vout = 1.2 + 0.03  # retention at 1 uA sits 2.5 % high
-        rows.append((time, vout, 1.8, 1.8, -1e-3, 1.0, 0.6))
-    write(tmp_path, "wake.txt", ["time", "v(vout)", "v(en)", "v(mode)", "i(VSUP)", "v(xdut.gate)",
-                                 "v(xdut.xloop.x)"], rows)
+        high = sum(1 for edge in mode_edges if time >= edge + 5e-9) % 2 == 0
+        rows.append((time, wake_vout(time, transients), 1.8, 1.8 if high else 0.0, -1e-3, 1.0, 0.6))
+    return rows
+
+
+def test_wake_worst_settled_error_and_mode_edges(tmp_path):
+    write(tmp_path, "wake.txt", WAKE_COLUMNS, wake_rows())
     code, figures = run_post("wake_post.py", tmp_path)
     assert code == 0
     assert figures["error_pct"] == pytest.approx(2.5, rel=1e-6)
     assert figures["error_retention_1ua_pct"] == pytest.approx(2.5, rel=1e-6)
     assert figures["error_fast_rx_2ma_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["release_peak_v"] == pytest.approx(1.23)
+    assert figures["release_peak_v"] == pytest.approx(1.26)
+    for name, _, dip, bump in WAKE_TRANSIENTS:
+        assert figures[f"{name}_dip_v"] == pytest.approx(1.2 - dip, abs=1e-6)
+        assert figures[f"{name}_peak_v"] == pytest.approx(1.2 + bump, abs=1e-6)
+
+    # back within 4 % on the rise from the dip to the bump, or never left
+    assert figures["mode_fall_100ua_recovery_us"] == pytest.approx(0.1 + 0.2 * (0.100 - 0.048) / 0.120, rel=1e-5)
+    assert figures["mode_fall_200ua_recovery_us"] == pytest.approx(0.1 + 0.2 * (0.140 - 0.048) / 0.170, rel=1e-5)
+    assert figures["mode_rise_100ua_recovery_us"] == 0.0
+
+
+def test_wake_recovery_missing_when_vout_stays_out(tmp_path):
+    # after the 200 uA MODE fall VOUT stays 5 % low to the end of the phase
+    transients = WAKE_TRANSIENTS[:2] + [("mode_fall_200ua", 60e-6, 0.140, -0.060)] + WAKE_TRANSIENTS[3:]
+    rows = [(time, vout - (0.06 if 60.3e-6 <= time <= 80e-6 else 0.0), *rest)
+            for time, vout, *rest in wake_rows(transients=transients)]
+    write(tmp_path, "wake.txt", WAKE_COLUMNS, rows)
+    code, figures = run_post("wake_post.py", tmp_path)
+    assert code == 0
+    assert "mode_fall_200ua_recovery_us" not in figures
+    assert figures["mode_fall_200ua_dip_v"] == pytest.approx(1.06, abs=1e-6)
+    assert "mode_fall_100ua_recovery_us" in figures
+
+
+@pytest.mark.parametrize("mode_edges", [
+    [30e-6, 120e-6],                    # the earlier profile, one fall and one rise
+    [25e-6, 45e-6, 60e-6],              # a MODE edge short
+    [25e-6, 45e-6, 62e-6, 140e-6],      # one edge late
+])
+def test_wake_refuses_mode_edges_off_the_profile(tmp_path, mode_edges):
+    write(tmp_path, "wake.txt", WAKE_COLUMNS, wake_rows(mode_edges=mode_edges))
+    code, _ = run_post("wake_post.py", tmp_path)
+    assert code != 0
 
 
 def test_wake_missing_file_fails(tmp_path):
