@@ -26,16 +26,19 @@ XLO vout lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.xloop.x) v(xdut.xloop.xcore.xamp.cs) v(xdut.gate) v(xdut.xloop.xcore.xamp.d1)
+
+* the post script reads these vectors by name
+set probes = ( v(vout) v(xdut.xloop.x) v(xdut.xloop.xcore.xamp.cs) v(xdut.gate) v(xdut.xloop.xcore.xamp.d1) @m.xdut.xloop.xpass.xmc.msky130_fd_pr__nfet_01v8[id] )
+save $probes
 
 * fast mode, 0.1 mA to 5 mA
 alter @VMODES[dc] = vdd_level
 dc ILREF 100u 5m 98u
-wrdata fast.txt v(vout) v(xdut.xloop.x) v(xdut.xloop.xcore.xamp.cs) v(xdut.gate) v(xdut.xloop.xcore.xamp.d1)
+wrdata fast.txt $probes
 
 * retention, 1 uA to 200 uA
 alter @VMODES[dc] = 0
 dc ILREF 1u 200u 3.98u
-wrdata retention.txt v(vout) v(xdut.xloop.x) v(xdut.xloop.xcore.xamp.cs) v(xdut.gate) v(xdut.xloop.xcore.xamp.d1)
+wrdata retention.txt $probes
 .endc
 .end

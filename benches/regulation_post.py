@@ -1,4 +1,4 @@
-"""Worst output error of each mode over its load sweep, with the gate-range diagnostics."""
+"""Worst output error of each mode over its load sweep, with the gate-range and clamp diagnostics."""
 
 import pathlib
 import sys
@@ -9,7 +9,17 @@ from pandrop import waves  # noqa: E402
 
 TARGET = 1.2
 MODES = {"fast": (100e-6, 5e-3), "retention": (1e-6, 200e-6)}
-NODES = {"x": "v(xdut.xloop.x)", "cs": "v(xdut.xloop.xcore.xamp.cs)", "gate": "v(xdut.gate)"}
+
+# Vectors the deck writes, by the label used in the figures. The deck's save
+# and wrdata lines name the same vectors.
+PROBES = {
+    "x": "v(xdut.xloop.x)",
+    "cs": "v(xdut.xloop.xcore.xamp.cs)",
+    "gate": "v(xdut.gate)",
+    "diode": "v(xdut.xloop.xcore.xamp.d1)",
+    "clamp": "@m.xdut.xloop.xpass.xmc.msky130_fd_pr__nfet_01v8[id]",
+}
+ENDS = ["x", "cs", "gate"]
 
 
 def main():
@@ -20,17 +30,17 @@ def main():
         vout = waves.column(table, "v(vout)", path)
         if abs(load[0] - light) > 1e-9 or abs(load[-1] - heavy) > 0.01 * heavy:
             raise waves.WaveError(f"{path}: sweep runs {load[0]}..{load[-1]}, expected {light}..{heavy}")
+        probes = {label: waves.column(table, name, path) for label, name in PROBES.items()}
         errors = [abs(value - TARGET) / TARGET * 100 for value in vout]
         waves.emit(f"{mode}_error_pct", max(errors))
+        waves.emit(f"{mode}_clamp_ua", max(abs(value) for value in probes["clamp"]) * 1e6)
 
         # gate range at both load ends, and x against the load diode
-        diode = waves.column(table, "v(xdut.xloop.xcore.xamp.d1)", path)
         for end, index in (("light", 0), ("heavy", -1)):
             waves.emit(f"{mode}_{end}_vout_v", vout[index])
-            for label, node in NODES.items():
-                waves.emit(f"{mode}_{end}_{label}_v", waves.column(table, node, path)[index])
-            x = waves.column(table, NODES["x"], path)[index]
-            waves.emit(f"{mode}_{end}_x_minus_diode_v", x - diode[index])
+            for label in ENDS:
+                waves.emit(f"{mode}_{end}_{label}_v", probes[label][index])
+            waves.emit(f"{mode}_{end}_x_minus_diode_v", probes["x"][index] - probes["diode"][index])
 
 
 if __name__ == "__main__":

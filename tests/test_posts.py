@@ -1,5 +1,6 @@
 """Testbench post scripts on synthetic waveforms with known figures."""
 
+import importlib.util
 import math
 import os
 import pathlib
@@ -113,14 +114,28 @@ def test_load_step_missing_file_fails(tmp_path):
     assert code != 0
 
 
-REGULATION_COLUMNS = ["i-sweep", "v(vout)", "v(xdut.xloop.x)", "v(xdut.xloop.xcore.xamp.cs)", "v(xdut.gate)",
-                      "v(xdut.xloop.xcore.xamp.d1)"]
+def post_module(script):
+    spec = importlib.util.spec_from_file_location(script, ROOT / "benches" / f"{script}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# columns by the post's own probe names, so that a renamed net is one edit
+REGULATION_PROBES = post_module("regulation_post").PROBES
+REGULATION_COLUMNS = ["i-sweep", "v(vout)"] + [REGULATION_PROBES[label] for label in
+                                              ("x", "cs", "gate", "diode", "clamp")]
+
+
+def regulation_rows(first, step, count, vout, x, clamp):
+    """x and gate 0.5 V apart, diode 0.1 V under x; vout, x and clamp are functions of k."""
+    return [(first + k * step, vout(k), x(k), 1.5, x(k) + 0.5, x(k) - 0.1, clamp(k)) for k in range(count)]
 
 
 def test_regulation_worst_error_over_each_sweep(tmp_path):
     columns = REGULATION_COLUMNS
-    fast = [(100e-6 + k * 98e-6, 1.2 - 0.03 * k / 50, 0.6, 1.5, 1.1, 0.5) for k in range(51)]
-    retention = [(1e-6 + k * 3.98e-6, 1.21 - 0.005 * k / 50, 0.8, 1.3, 1.3, 0.45) for k in range(51)]
+    fast = regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2 - 0.03 * k / 50, lambda k: 0.6, lambda k: 1e-9)
+    retention = regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.21 - 0.005 * k / 50, lambda k: 0.8, lambda k: 0.0)
     write(tmp_path, "fast.txt", columns, fast)
     write(tmp_path, "retention.txt", columns, retention)
     code, figures = run_post("regulation_post.py", tmp_path)
@@ -128,13 +143,44 @@ def test_regulation_worst_error_over_each_sweep(tmp_path):
     assert figures["fast_error_pct"] == pytest.approx(2.5, rel=1e-6)
     assert figures["retention_error_pct"] == pytest.approx(100 * 0.01 / 1.2, rel=1e-6)
     assert figures["fast_light_x_minus_diode_v"] == pytest.approx(0.1)
+    assert figures["retention_heavy_gate_v"] == pytest.approx(1.3)
+    assert figures["fast_light_x_v"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("fast_sign, retention_sign", [(1, 1), (-1, -1), (1, -1)])
+def test_regulation_clamp_current_is_the_largest_magnitude(tmp_path, fast_sign, retention_sign):
+    # fast: 3 uA at the light end falling to zero; retention: a 40 uA bump in the middle
+    def fast_clamp(k):
+        return fast_sign * 3e-6 * max(0, 10 - k) / 10
+
+    def retention_clamp(k):
+        return retention_sign * 40e-6 * max(0.0, 1 - abs(k - 25) / 5)
+
+    write(tmp_path, "fast.txt", REGULATION_COLUMNS,
+          regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, fast_clamp))
+    write(tmp_path, "retention.txt", REGULATION_COLUMNS,
+          regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, retention_clamp))
+    code, figures = run_post("regulation_post.py", tmp_path)
+    assert code == 0
+    assert figures["fast_clamp_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["retention_clamp_ua"] == pytest.approx(40.0, rel=1e-6)
 
 
 def test_regulation_refuses_a_short_sweep(tmp_path):
     columns = REGULATION_COLUMNS
-    short = [(100e-6 + k * 49e-6, 1.2, 0.6, 1.5, 1.1, 0.5) for k in range(51)]
+    short = regulation_rows(100e-6, 49e-6, 51, lambda k: 1.2, lambda k: 0.6, lambda k: 0.0)
     write(tmp_path, "fast.txt", columns, short)
     write(tmp_path, "retention.txt", columns, short)
+    code, _ = run_post("regulation_post.py", tmp_path)
+    assert code != 0
+
+
+def test_regulation_missing_clamp_fails(tmp_path):
+    columns = REGULATION_COLUMNS[:-1] + ["other"]
+    write(tmp_path, "fast.txt", columns,
+          regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, lambda k: 0.0))
+    write(tmp_path, "retention.txt", columns,
+          regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, lambda k: 0.0))
     code, _ = run_post("regulation_post.py", tmp_path)
     assert code != 0
 
