@@ -93,7 +93,7 @@ Other targets: `make gmid` writes the gm/ID tables to `build/gmid/`, `make size`
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level |
 | `benches/` | one ngspice deck per testbench with its post script; `benches/blocks/` holds block testbenches |
 | `pandrop/` | gm/ID tables, the sizing search and its evaluation, loop and settling measurements |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the configurations of the regulator (`pandrop.toml`) and of the drawn core (`core.toml`), copies of their locked limits, and the pending list |
 | `tests/` | pytest; `cases/` for inputs we wrote, `faults/` for planted faults |
 | `runs/` | records of long make targets |
 | `doc/` | design review, sizing notes and design failure notes |
