@@ -1,5 +1,6 @@
 """Testbench post scripts on synthetic waveforms with known figures."""
 
+import importlib.util
 import math
 import os
 import pathlib
@@ -16,19 +17,25 @@ def write(folder, name, columns, rows):
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def run_post(script, folder):
+def run_post_with_notes(script, folder):
     done = subprocess.run(
         [sys.executable, str(ROOT / "benches" / script)],
         env={**os.environ, "SIGNOFF_DIR": str(folder)},
         capture_output=True, text=True,
     )
-    figures = {}
+    figures, notes = {}, []
     for line in done.stdout.splitlines():
         if line.startswith("#"):
+            notes.append(line)
             continue
         name, _, value = line.partition(" = ")
         figures[name] = float(value)
-    return done.returncode, figures
+    return done.returncode, figures, notes
+
+
+def run_post(script, folder):
+    code, figures, _ = run_post_with_notes(script, folder)
+    return code, figures
 
 
 def startup_wave(settle_tau, final, edge=1e-6, step=5e-9, end=8e-6):
@@ -43,10 +50,11 @@ def startup_wave(settle_tau, final, edge=1e-6, step=5e-9, end=8e-6):
 
 
 def run_startup(folder, tau_5ma, final_5ma):
-    """The startup post on a 5 mA start given here and a 0.15 us, 1.2 V start at 0.1 mA."""
+    """The startup post on a 5 mA start given here, a 0.15 us start at 0.1 mA and a 0.4 us late-bias start."""
     columns = ["time", "v(vout)", "v(en)", "i(VSUP)"]
     write(folder, "start_5ma.txt", columns, startup_wave(tau_5ma, final_5ma))
     write(folder, "start_100ua.txt", columns, startup_wave(0.15e-6, 1.2))
+    write(folder, "start_late_bias.txt", columns, startup_wave(0.4e-6, 1.2, end=10e-6))
     return run_post("startup_post.py", folder)
 
 
@@ -56,6 +64,7 @@ def test_startup_settles_against_the_settled_output(tmp_path):
     assert code == 0
     assert figures["settle_us"] == pytest.approx(4.605 * 0.3, rel=0.01)
     assert figures["listed_100ua_settle_us"] == pytest.approx(4.605 * 0.15, rel=0.01)
+    assert figures["listed_late_bias_settle_us"] == pytest.approx(4.605 * 0.4, rel=0.01)
     assert figures["peak_v"] == pytest.approx(1.19, abs=1e-4)
     assert figures["vout_100ns_v"] == pytest.approx(1.19 * (1 - math.exp(-1 / 3)), rel=0.01)
 
@@ -87,16 +96,48 @@ def test_load_step_undershoot_and_release(tmp_path):
     assert figures["undershoot_mv"] == pytest.approx(dip * 1e3, rel=0.01)
     assert figures["release_overshoot_mv"] == pytest.approx(50 * math.exp(-0.25), rel=0.01)
     assert figures["listed_5ma_10ns_undershoot_mv"] == pytest.approx(10 * math.exp(-0.25), rel=0.01)
+    assert figures["release_peak_v"] == pytest.approx(1.2 + 0.050 * math.exp(-0.25), abs=0.5e-3)
+    assert figures["listed_5ma_10ns_release_peak_v"] == pytest.approx(1.2 + 0.030 * math.exp(-0.25), abs=0.5e-3)
 
 
-REGULATION_COLUMNS = ["i-sweep", "v(vout)", "v(xdut.xloop.x)", "v(xdut.xloop.sense)", "v(xdut.gate)",
-                      "v(xdut.xloop.xcore.xamp.d1)"]
+def test_load_step_release_peak_is_after_the_release(tmp_path):
+    # a start-up bump before the step must not count, and the peak is absolute, not the overshoot
+    rows = [(time, vout + (0.3 if time < 5e-6 else 0.0)) for time, vout in step_wave(0.120, 0.050)]
+    write(tmp_path, "step.txt", ["time", "v(vout)"], [(time, vout - 0.1) for time, vout in rows])
+    write(tmp_path, "step_fast_edge.txt", ["time", "v(vout)"], step_wave(0.010, 0.030))
+    code, figures = run_post("load_step_post.py", tmp_path)
+    assert code == 0
+    assert figures["release_peak_v"] == pytest.approx(1.1 + 0.050 * math.exp(-0.25), abs=0.5e-3)
+
+
+def test_load_step_missing_file_fails(tmp_path):
+    write(tmp_path, "step.txt", ["time", "v(vout)"], step_wave(0.120, 0.050))
+    code, figures = run_post("load_step_post.py", tmp_path)
+    assert code != 0
+
+
+def post_module(script):
+    spec = importlib.util.spec_from_file_location(script, ROOT / "benches" / f"{script}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# columns by the post's own probe names, so that a renamed net is one edit
+REGULATION_PROBES = post_module("regulation_post").PROBES
+REGULATION_COLUMNS = ["i-sweep", "v(vout)"] + [REGULATION_PROBES[label] for label in
+                                              ("x", "cs", "gate_fast", "gate_ret", "diode", "clamp")]
+
+
+def regulation_rows(first, step, count, vout, x, clamp):
+    """Fast gate 0.5 V and retention gate 0.6 V over x, diode 0.1 V under it; vout, x and clamp are functions of k."""
+    return [(first + k * step, vout(k), x(k), 1.5, x(k) + 0.5, x(k) + 0.6, x(k) - 0.1, clamp(k)) for k in range(count)]
 
 
 def test_regulation_worst_error_over_each_sweep(tmp_path):
     columns = REGULATION_COLUMNS
-    fast = [(100e-6 + k * 98e-6, 1.2 - 0.03 * k / 50, 0.6, 1.5, 1.1, 0.5) for k in range(51)]
-    retention = [(1e-6 + k * 3.98e-6, 1.21 - 0.005 * k / 50, 0.8, 1.3, 1.3, 0.45) for k in range(51)]
+    fast = regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2 - 0.03 * k / 50, lambda k: 0.6, lambda k: 1e-9)
+    retention = regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.21 - 0.005 * k / 50, lambda k: 0.8, lambda k: 0.0)
     write(tmp_path, "fast.txt", columns, fast)
     write(tmp_path, "retention.txt", columns, retention)
     code, figures = run_post("regulation_post.py", tmp_path)
@@ -104,13 +145,45 @@ def test_regulation_worst_error_over_each_sweep(tmp_path):
     assert figures["fast_error_pct"] == pytest.approx(2.5, rel=1e-6)
     assert figures["retention_error_pct"] == pytest.approx(100 * 0.01 / 1.2, rel=1e-6)
     assert figures["fast_light_x_minus_diode_v"] == pytest.approx(0.1)
+    assert figures["retention_heavy_gate_fast_v"] == pytest.approx(1.3)
+    assert figures["retention_heavy_gate_ret_v"] == pytest.approx(1.4)
+    assert figures["fast_light_x_v"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("fast_sign, retention_sign", [(1, 1), (-1, -1), (1, -1)])
+def test_regulation_clamp_current_is_the_largest_magnitude(tmp_path, fast_sign, retention_sign):
+    # fast: 3 uA at the light end falling to zero; retention: a 40 uA bump in the middle
+    def fast_clamp(k):
+        return fast_sign * 3e-6 * max(0, 10 - k) / 10
+
+    def retention_clamp(k):
+        return retention_sign * 40e-6 * max(0.0, 1 - abs(k - 25) / 5)
+
+    write(tmp_path, "fast.txt", REGULATION_COLUMNS,
+          regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, fast_clamp))
+    write(tmp_path, "retention.txt", REGULATION_COLUMNS,
+          regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, retention_clamp))
+    code, figures = run_post("regulation_post.py", tmp_path)
+    assert code == 0
+    assert figures["fast_clamp_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["retention_clamp_ua"] == pytest.approx(40.0, rel=1e-6)
 
 
 def test_regulation_refuses_a_short_sweep(tmp_path):
     columns = REGULATION_COLUMNS
-    short = [(100e-6 + k * 49e-6, 1.2, 0.6, 1.5, 1.1, 0.5) for k in range(51)]
+    short = regulation_rows(100e-6, 49e-6, 51, lambda k: 1.2, lambda k: 0.6, lambda k: 0.0)
     write(tmp_path, "fast.txt", columns, short)
     write(tmp_path, "retention.txt", columns, short)
+    code, _ = run_post("regulation_post.py", tmp_path)
+    assert code != 0
+
+
+def test_regulation_missing_clamp_fails(tmp_path):
+    columns = REGULATION_COLUMNS[:-1] + ["other"]
+    write(tmp_path, "fast.txt", columns,
+          regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, lambda k: 0.0))
+    write(tmp_path, "retention.txt", columns,
+          regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, lambda k: 0.0))
     code, _ = run_post("regulation_post.py", tmp_path)
     assert code != 0
 
@@ -130,22 +203,83 @@ def test_psrr_reads_the_ratio_at_each_frequency(tmp_path):
     assert figures["db_1m"] == pytest.approx(30 - 10 * math.log10(1 + 400), abs=0.05)
 
 
-def test_wake_worst_settled_error(tmp_path):
+WAKE_COLUMNS = ["time", "v(vout)", "v(en)", "v(mode)", "i(VSUP)", "v(xdut.gate_fast)", "v(xdut.gate_ret)", "v(xdut.xloop.x)"]
+WAKE_MODE_EDGES = [25e-6, 45e-6, 60e-6, 140e-6]
+
+# (name, edge, dip, bump): each MODE edge gets its own dip 0.1 us and bump 0.3 us after it
+WAKE_TRANSIENTS = [
+    ("mode_fall_100ua", 25e-6, 0.100, 0.020),
+    ("mode_rise_100ua", 45e-6, 0.010, 0.015),
+    ("mode_fall_200ua", 60e-6, 0.140, 0.030),
+    ("mode_rise_200ua", 140e-6, 0.020, 0.025),
+]
+
+
+def wake_vout(time, transients):
+    if time < 1e-6 or time > 160.05e-6:
+        return 0.0
+    vout = 1.2
+    if 100e-6 <= time < 120e-6:
+        vout += 0.03  # retention at 1 uA sits 2.5 % high
+    if 81e-6 <= time < 82e-6:
+        vout += 0.06  # release peak, 1.26 V
+    for _, edge, dip, bump in transients:
+        points = [(edge, 0.0), (edge + 0.1e-6, -dip), (edge + 0.3e-6, bump), (edge + 1e-6, 0.0)]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time < t1:
+                vout += v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return vout
+
+
+def wake_rows(mode_edges=WAKE_MODE_EDGES, transients=WAKE_TRANSIENTS):
     rows = []
-    for index in range(14501):
+    for index in range(16501):
         time = index * 10e-9
-        vout = 0.0 if time < 1e-6 or time > 140.05e-6 else 1.2
-        if 60e-6 <= time < 100e-6:
-            vout = 1.2 + 0.03  # retention at 1 uA sits 2.5 % high
-        rows.append((time, vout, 1.8, 1.8, -1e-3, 1.0, 0.6))
-    write(tmp_path, "wake.txt", ["time", "v(vout)", "v(en)", "v(mode)", "i(VSUP)", "v(xdut.gate)",
-                                 "v(xdut.xloop.x)"], rows)
+        high = sum(1 for edge in mode_edges if time >= edge + 5e-9) % 2 == 0
+        rows.append((time, wake_vout(time, transients), 1.8, 1.8 if high else 0.0, -1e-3, 1.0, 1.8, 0.6))
+    return rows
+
+
+def test_wake_worst_settled_error_and_mode_edges(tmp_path):
+    write(tmp_path, "wake.txt", WAKE_COLUMNS, wake_rows())
     code, figures = run_post("wake_post.py", tmp_path)
     assert code == 0
     assert figures["error_pct"] == pytest.approx(2.5, rel=1e-6)
     assert figures["error_retention_1ua_pct"] == pytest.approx(2.5, rel=1e-6)
     assert figures["error_fast_rx_2ma_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["release_peak_v"] == pytest.approx(1.23)
+    assert figures["release_peak_v"] == pytest.approx(1.26)
+    for name, _, dip, bump in WAKE_TRANSIENTS:
+        assert figures[f"{name}_dip_v"] == pytest.approx(1.2 - dip, abs=1e-6)
+        assert figures[f"{name}_peak_v"] == pytest.approx(1.2 + bump, abs=1e-6)
+
+    # back within 4 % on the rise from the dip to the bump, or never left
+    assert figures["mode_fall_100ua_recovery_us"] == pytest.approx(0.1 + 0.2 * (0.100 - 0.048) / 0.120, rel=1e-5)
+    assert figures["mode_fall_200ua_recovery_us"] == pytest.approx(0.1 + 0.2 * (0.140 - 0.048) / 0.170, rel=1e-5)
+    assert figures["mode_rise_100ua_recovery_us"] == 0.0
+
+
+def test_wake_recovery_missing_when_vout_stays_out(tmp_path):
+    # after the 200 uA MODE fall VOUT stays 5 % low to the end of the phase
+    transients = WAKE_TRANSIENTS[:2] + [("mode_fall_200ua", 60e-6, 0.140, -0.060)] + WAKE_TRANSIENTS[3:]
+    rows = [(time, vout - (0.06 if 60.3e-6 <= time <= 80e-6 else 0.0), *rest)
+            for time, vout, *rest in wake_rows(transients=transients)]
+    write(tmp_path, "wake.txt", WAKE_COLUMNS, rows)
+    code, figures = run_post("wake_post.py", tmp_path)
+    assert code == 0
+    assert "mode_fall_200ua_recovery_us" not in figures
+    assert figures["mode_fall_200ua_dip_v"] == pytest.approx(1.06, abs=1e-6)
+    assert "mode_fall_100ua_recovery_us" in figures
+
+
+@pytest.mark.parametrize("mode_edges", [
+    [30e-6, 120e-6],                    # the earlier profile, one fall and one rise
+    [25e-6, 45e-6, 60e-6],              # a MODE edge short
+    [25e-6, 45e-6, 62e-6, 140e-6],      # one edge late
+])
+def test_wake_refuses_mode_edges_off_the_profile(tmp_path, mode_edges):
+    write(tmp_path, "wake.txt", WAKE_COLUMNS, wake_rows(mode_edges=mode_edges))
+    code, _ = run_post("wake_post.py", tmp_path)
+    assert code != 0
 
 
 def test_wake_missing_file_fails(tmp_path):
@@ -166,25 +300,32 @@ QUIESCENT_COLUMNS = ["time", "v(vout)", "supply", "load", "tail", "follower", "d
 
 
 def quiescent_rows(own):
-    """Supply = load + own current in four settled windows, then power-down at 160 us."""
-    # (end of window, load, own current) as in the deck's load schedule
+    """Supply = load + own current in four settled windows, as in the deck's load schedule."""
+    # (end of window, load, own current)
     schedule = [(20e-6, 100e-6, own[0]), (50e-6, 5e-3, own[1]), (100e-6, 1e-6, own[2]),
-                (150e-6, 200e-6, own[3]), (170e-6, 0.0, 0.3e-6)]
+                (150e-6, 200e-6, own[3])]
     rows = []
-    for index in range(341):
+    for index in range(301):
         time = index * 0.5e-6
         load, current = next((load, current) for end, load, current in schedule if time <= end)
         branches = (10e-6, 2.25e-6, 1e-6, 2e-6, 1.9e-6)
-        # after EN falls the supply current alternates by 2 uA from step to step
-        ringing = (1e-6 if index % 2 else -1e-6) if time > 150e-6 else 0.0
-        rows.append((time, 1.2, load + current + ringing, load, *branches))
+        rows.append((time, 1.2, load + current, load, *branches))
     return rows
 
 
-def run_quiescent(folder, own, columns=QUIESCENT_COLUMNS):
+def powerdown_rows(held, current):
+    """VOUT held, and a supply current that alternates by 2 uA from step to step."""
+    rows = []
+    for index in range(1001):
+        ringing = 1e-6 if index % 2 else -1e-6
+        rows.append((index * 20e-9, held, current + ringing))
+    return rows
+
+
+def run_quiescent(folder, own, columns=QUIESCENT_COLUMNS, powerdown=(0.05e-6, 0.3e-6), held=(0.0, 1.2)):
     write(folder, "quiescent.txt", columns, quiescent_rows(own))
-    write(folder, "powerdown.txt", ["time", "v(vout)", "supply", "load"],
-          [(k * 1e-6, 0.0, 0.05e-6, 0.0) for k in range(11)])
+    for name, vout, current in zip(("vout_zero", "vout_high"), held, powerdown):
+        write(folder, f"powerdown_{name}.txt", ["time", "v(vout)", "supply"], powerdown_rows(vout, current))
     return run_post("quiescent_post.py", folder)
 
 
@@ -199,8 +340,20 @@ def test_quiescent_is_supply_less_load_worst_of_each_mode(tmp_path, own, fast, r
     assert figures["retention_ua"] == pytest.approx(retention, rel=1e-6)
     assert figures["fast_5ma_ua"] == pytest.approx(own[1] * 1e6, rel=1e-6)
     assert figures["retention_1ua_clamp_tail_ua"] == pytest.approx(1.9, rel=1e-6)
-    assert figures["powerdown_vout_high_ua"] == pytest.approx(0.3, rel=1e-6)
-    assert figures["powerdown_vout_zero_ua"] == pytest.approx(0.05, rel=1e-6)
+
+
+@pytest.mark.parametrize("zero, high", [(0.05e-6, 0.3e-6), (0.4e-6, 0.1e-6), (-0.2e-6, 0.1e-6)])
+def test_quiescent_powerdown_with_vout_held(tmp_path, zero, high):
+    code, figures = run_quiescent(tmp_path, (104e-6, 98e-6, 6.0e-6, 6.5e-6), powerdown=(zero, high))
+    assert code == 0
+    assert figures["powerdown_vout_zero_ua"] == pytest.approx(abs(zero) * 1e6, rel=1e-4)
+    assert figures["powerdown_vout_high_ua"] == pytest.approx(abs(high) * 1e6, rel=1e-4)
+    assert figures["powerdown_ua"] == pytest.approx(max(abs(zero), abs(high)) * 1e6, rel=1e-4)
+
+
+def test_quiescent_powerdown_vout_not_held_fails(tmp_path):
+    code, _ = run_quiescent(tmp_path, (104e-6, 98e-6, 6.0e-6, 6.5e-6), held=(0.0, 1.1))
+    assert code != 0
 
 
 def test_quiescent_missing_branch_fails(tmp_path):
@@ -209,11 +362,35 @@ def test_quiescent_missing_branch_fails(tmp_path):
     assert code != 0
 
 
+def test_quiescent_missing_powerdown_run_fails(tmp_path):
+    run_quiescent(tmp_path, (104e-6, 98e-6, 6.0e-6, 6.5e-6))
+    (tmp_path / "powerdown_vout_high.txt").unlink()
+    code, _ = run_post("quiescent_post.py", tmp_path)
+    assert code != 0
+
+
 # Stability post: each case a two-pole loop T = A0 / ((1 + s/p1)(1 + s/p3)) with
 # the gate pole p3 made by a gate conductance and capacitance. The post must
 # recover T from the two probe runs and give its margin.
 GATE_CONDUCTANCE = 20e-6
-STABILITY_CASES = 9
+
+# the deck's case table: name, MODE level, load, Rz multiple, in range
+STABILITY_CASES = [
+    ("fast_100ua", 1, 100e-6, 1, True),
+    ("fast_200ua", 1, 200e-6, 1, True),
+    ("fast_500ua", 1, 500e-6, 1, True),
+    ("fast_1ma", 1, 1e-3, 1, True),
+    ("fast_2ma", 1, 2e-3, 1, True),
+    ("fast_5ma", 1, 5e-3, 1, True),
+    ("retention_1ua", 0, 1e-6, 1, True),
+    ("retention_200ua", 0, 200e-6, 1, True),
+    ("fast_1ua_listed", 1, 1e-6, 1, False),
+    ("fast_10ua_listed", 1, 10e-6, 1, False),
+    ("fast_50ua_listed", 1, 50e-6, 1, False),
+    ("fast_100ua_rz2_listed", 1, 100e-6, 2, False),
+    ("fast_5ma_rz2_listed", 1, 5e-3, 2, False),
+]
+CASE_INDEX = {case[0]: index for index, case in enumerate(STABILITY_CASES)}
 
 
 def two_pole(a0, f1, f3):
@@ -240,22 +417,26 @@ def two_pole(a0, f1, f3):
     return admittances, margin
 
 
-def write_stability(folder, loops, sign=1):
+def write_stability(folder, loops, sign=1, cases=STABILITY_CASES):
     from pandrop import loop
     freqs = [100 * 10 ** (k / 100) for k in range(701)]
     for index, admittances in enumerate(loops):
         first, second = [], []
         for f in freqs:
             v_r1, i_1, v_r2, i_2 = loop.two_runs(*admittances(f))
-            # i(VI) flows from the pass gate into the follower, against the wire current
+            # the probe current flows from the pass gate into the follower, against the wire current
             first.append((f, v_r1.real, v_r1.imag, -sign * i_1.real, -sign * i_1.imag,
                           -100.0, 0.0, -1.0, 0.0))
             second.append((f, v_r2.real, v_r2.imag, -sign * i_2.real, -sign * i_2.imag))
         write(folder, f"first{index}.txt", ["frequency"] + [name for name in
-              ("v(gate_pass)", "i(VI)", "v(xdut.x)", "v(xdut.fb)") for _ in range(2)], first)
-        write(folder, f"second{index}.txt", ["frequency", "v(gate_pass)", "v(gate_pass)",
-                                              "i(VI)", "i(VI)"], second)
-        write(folder, f"op{index}.txt", ["gate_pass", "v(vout)"], [(1.1, 1.2)])
+              ("probe_v", "probe_i", "v(xdut.x)", "v(xdut.fb)") for _ in range(2)], first)
+        write(folder, f"second{index}.txt", ["frequency", "probe_v", "probe_v",
+                                              "probe_i", "probe_i"], second)
+    for index, (_, mode, load, rz, _) in enumerate(cases):
+        # the PMOS drain current reads negative; 40 uA plus 1 uA for each case
+        write(folder, f"op{index}.txt",
+              ["gate_pass", "v(vout)", "case_count", "case_mode", "case_load", "case_rz", "follower"],
+              [(1.1, 1.2, len(cases), mode, load, rz, -(40 + index) * 1e-6)])
 
 
 def stability_loops(f3_by_case):
@@ -267,47 +448,124 @@ def stability_loops(f3_by_case):
     return loops, margins
 
 
+def f3_table(default=2e6, **by_name):
+    return [by_name.get(name, default) for name, *_ in STABILITY_CASES]
+
+
+def margins_of(margins, mode):
+    return [margin for margin, (name, level, _, _, in_range) in zip(margins, STABILITY_CASES)
+            if in_range and level == (1 if mode == "fast" else 0)]
+
+
 @pytest.mark.parametrize("f3_by_case", [
-    # fast 100 uA worse than fast 5 mA, retention 200 uA worse than 1 uA, then the reverse
-    [0.6e6, 2e6, 3e6, 1e6] + [2e6] * 5,
-    [2e6, 0.6e6, 1e6, 3e6] + [2e6] * 5,
+    # worst in fast mode at 0.2 mA, then in retention at 1 uA
+    f3_table(fast_100ua=1.5e6, fast_200ua=0.6e6, retention_1ua=1e6, retention_200ua=3e6),
+    f3_table(fast_100ua=1.5e6, fast_5ma=0.9e6, retention_1ua=0.5e6, retention_200ua=1e6),
+    # the same with the unequal values of each mode swapped
+    f3_table(fast_100ua=0.6e6, fast_200ua=1.5e6, retention_1ua=3e6, retention_200ua=1e6),
+    f3_table(fast_100ua=0.9e6, fast_5ma=1.5e6, retention_1ua=1e6, retention_200ua=0.5e6),
 ])
 def test_stability_margin_at_the_gate_worst_of_each_mode(tmp_path, f3_by_case):
     loops, margins = stability_loops(f3_by_case)
     write_stability(tmp_path, loops)
     code, figures = run_post("stability_post.py", tmp_path)
     assert code == 0
-    assert figures["pm_fast_deg"] == pytest.approx(min(margins[0:2]), abs=0.2)
-    assert figures["pm_retention_deg"] == pytest.approx(min(margins[2:4]), abs=0.2)
+    fast, retention = margins_of(margins, "fast"), margins_of(margins, "retention")
+    assert figures["pm_fast_deg"] == pytest.approx(min(fast), abs=0.2)
+    assert figures["pm_retention_deg"] == pytest.approx(min(retention), abs=0.2)
+    assert figures["pm_deg"] == pytest.approx(min(fast + retention), abs=0.2)
+    assert min(fast) != pytest.approx(min(retention), abs=1)
     assert figures["pm_fast_100ua_deg"] == pytest.approx(margins[0], abs=0.2)
     assert figures["a1_fast_5ma_db"] == pytest.approx(40.0, abs=1e-6)
     assert figures["cgate_fast_100ua_pf"] == pytest.approx(
-        GATE_CONDUCTANCE / (2 * math.pi * f3_by_case[0]) * 1e12, rel=1e-6)
-    assert figures["p3_retention_1ua_mhz"] == pytest.approx(f3_by_case[2] / 1e6, rel=1e-6)
+        GATE_CONDUCTANCE / (2 * math.pi * f3_by_case[0]) * 1e12, rel=1e-5)
+    index = CASE_INDEX["retention_1ua"]
+    assert figures["p3_retention_1ua_mhz"] == pytest.approx(f3_by_case[index] / 1e6, rel=1e-5)
     assert figures["vout_retention_1ua_v"] == pytest.approx(1.2)
 
 
-def test_stability_reversed_probe_current_is_refused(tmp_path):
-    loops, _ = stability_loops([1e6] * STABILITY_CASES)
-    write_stability(tmp_path, loops, sign=-1)
-    code, figures = run_post("stability_post.py", tmp_path)
-    assert "pm_fast_deg" not in figures and "pm_retention_deg" not in figures
-
-
-def test_stability_mode_without_crossing_gives_no_margin(tmp_path):
-    loops, _ = stability_loops([1e6] * STABILITY_CASES)
-    # retention at 1 uA with a loop gain below 1: no crossing, no retention row
-    loops[2], _ = two_pole(0.5, 1e3, 1e6)
+def test_stability_follower_current_in_every_fast_case(tmp_path):
+    loops, _ = stability_loops(f3_table())
     write_stability(tmp_path, loops)
     code, figures = run_post("stability_post.py", tmp_path)
     assert code == 0
-    assert "pm_retention_deg" not in figures
-    assert "pm_fast_deg" in figures
+    for index, (name, level, *_) in enumerate(STABILITY_CASES):
+        if level == 1:
+            assert figures[f"ifol_{name}_ua"] == pytest.approx(40 + index, rel=1e-9)
+        else:
+            assert f"ifol_{name}_ua" not in figures
+    assert figures["ifol_fast_2ma_ua"] == pytest.approx(44)
+
+
+@pytest.mark.parametrize("listed", ["fast_1ua_listed", "fast_50ua_listed", "fast_5ma_rz2_listed"])
+def test_stability_listed_case_does_not_count(tmp_path, listed):
+    # the listed case has by far the worst margin, and then no crossing at all
+    loops, margins = stability_loops(f3_table(**{listed: 0.1e6}))
+    write_stability(tmp_path, loops)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code == 0
+    assert figures[f"pm_{listed}_deg"] == pytest.approx(margins[CASE_INDEX[listed]], abs=0.2)
+    assert figures[f"pm_{listed}_deg"] < figures["pm_deg"] - 20
+    assert figures["pm_fast_deg"] == pytest.approx(min(margins_of(margins, "fast")), abs=0.2)
+    assert figures["pm_deg"] == pytest.approx(figures["pm_fast_deg"])
+
+    loops[CASE_INDEX[listed]], _ = two_pole(0.5, 1e3, 1e6)
+    write_stability(tmp_path, loops)
+    code, figures, notes = run_post_with_notes("stability_post.py", tmp_path)
+    assert code == 0
+    assert f"pm_{listed}_deg" not in figures
+    assert {"pm_fast_deg", "pm_retention_deg", "pm_deg"} <= set(figures)
+    assert any(note.startswith(f"# {listed}: no phase margin") for note in notes)
+
+
+def test_stability_reversed_probe_current_is_refused(tmp_path):
+    loops, _ = stability_loops(f3_table())
+    write_stability(tmp_path, loops, sign=-1)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert not {"pm_fast_deg", "pm_retention_deg", "pm_deg"} & set(figures)
+
+
+@pytest.mark.parametrize("case, mode, other", [
+    ("retention_1ua", "retention", "fast"),
+    ("fast_500ua", "fast", "retention"),
+])
+def test_stability_in_range_case_without_crossing_gives_no_margin(tmp_path, case, mode, other):
+    loops, margins = stability_loops(f3_table())
+    loops[CASE_INDEX[case]], _ = two_pole(0.5, 1e3, 1e6)
+    write_stability(tmp_path, loops)
+    code, figures, notes = run_post_with_notes("stability_post.py", tmp_path)
+    assert code == 0
+    assert f"pm_{mode}_deg" not in figures and "pm_deg" not in figures
+    assert figures[f"pm_{other}_deg"] == pytest.approx(min(margins_of(margins, other)), abs=0.2)
+    assert f"# pm_deg not given: no margin at {case}" in notes
+    assert f"# pm_{mode}_deg not given: no margin at {case}" in notes
 
 
 def test_stability_missing_run_fails(tmp_path):
-    loops, _ = stability_loops([1e6] * STABILITY_CASES)
+    loops, _ = stability_loops(f3_table())
     write_stability(tmp_path, loops)
     (tmp_path / "second3.txt").unlink()
     code, _ = run_post("stability_post.py", tmp_path)
     assert code != 0
+
+
+def test_stability_case_table_and_files_must_agree(tmp_path):
+    loops, _ = stability_loops(f3_table())
+
+    # an op file short of the count the deck wrote
+    write_stability(tmp_path, loops)
+    (tmp_path / f"op{len(STABILITY_CASES) - 1}.txt").unlink()
+    assert run_post("stability_post.py", tmp_path)[0] != 0
+
+    # one case more than the count
+    write_stability(tmp_path, loops)
+    (tmp_path / f"op{len(STABILITY_CASES)}.txt").write_text((tmp_path / "op0.txt").read_text())
+    assert run_post("stability_post.py", tmp_path)[0] != 0
+
+    # a MODE level that is neither low nor high
+    garbled = [list(case) for case in STABILITY_CASES]
+    garbled[2][1] = 0.5
+    for extra in tmp_path.glob("op*.txt"):
+        extra.unlink()
+    write_stability(tmp_path, loops, cases=garbled)
+    assert run_post("stability_post.py", tmp_path)[0] != 0

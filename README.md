@@ -51,7 +51,7 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 | output_retention | regulation | at most 4 % | 1.42 % | 1.34 % | 9.2 % at 1.98 V |
 | output_fast_mismatch, 3 sigma of 30 | regulation | at most 4 % | 2.56 % | 97.6 % at 1.62 V | 3.06 % |
 | output_retention_mismatch, 3 sigma of 30 | regulation | at most 4 % | 2.32 % | 2.26 % | 14.6 % at 1.98 V |
-| phase_margin_fast | stability | at least 45 deg | 47.9 deg | no margin at 5 mA (dropout) | 52.5 deg |
+| phase_margin_fast | stability | at least 45 deg | 47.9 deg | no margin from 1 mA up (dropout) | 52.5 deg |
 | phase_margin_retention | stability | at least 45 deg | 58.5 deg | 59.3 deg | no 0 dB crossing (loop saturated) |
 | startup_time | startup | at most 3 us | 1.89 us | no start at 5 mA | 1.55 us |
 | startup_peak | startup | at most 1.32 V | 1.19 V | 0.04 V | 1.86 V |
@@ -62,6 +62,7 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 | startup_time_stretch | startup | at most 1 us | 1.89 us | no start | 1.55 us |
 | psrr_1m_stretch | psrr | at least 20 dB | 9.7 dB | 2.4 dB | 9.1 dB |
 | release_peak (project row) | wake | at most 1.32 V | 1.29 V | 1.31 V | 1.31 V |
+| fast_release_peak (project row) | load_step | at most 1.32 V | 1.24 V | 1.19 V | 1.27 V |
 | model_startup | model | at most 20 % | not built | | |
 
 The regulator meets every row at tt except supply rejection (24.1 dB against 26 dB). An output clamp holds the retention load release to 1.31 V or less at every corner (`doc/failures/retention-release.md`). At the two extreme corners the pass gate runs out of range: at ss_cold and 1.62 V the pfet_01v8 thresholds leave too little V_SG for more than a few hundred microamps, and at ff_hot and 1.98 V the gate cannot rise far enough to stop the pass device leaking into a light load. There the clamp takes the leakage and holds VOUT near 1.30 V instead of 1.88 V, still 9 % high, and the main loop is saturated, so no retention phase margin is given. `doc/sizing.md` and `doc/failures/gate-range-window.md` explain both. The start-up overshoot at ff_hot has the same cause.
@@ -92,7 +93,7 @@ Other targets: `make gmid` writes the gm/ID tables to `build/gmid/`, `make size`
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level |
 | `benches/` | one ngspice deck per testbench with its post script; `benches/blocks/` holds block testbenches |
 | `pandrop/` | gm/ID tables, the sizing search and its evaluation, loop and settling measurements |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the configurations of the regulator (`pandrop.toml`) and of the drawn core (`core.toml`), copies of their locked limits, and the pending list |
 | `tests/` | pytest; `cases/` for inputs we wrote, `faults/` for planted faults |
 | `runs/` | records of long make targets |
 | `doc/` | design review, sizing notes and design failure notes |
