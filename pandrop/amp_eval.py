@@ -1,9 +1,9 @@
 """Loop figures of one error amplifier sizing, from ngspice, for pandrop.size.
 
 We write sized copies of error_amp and pass_stage, place them in the regulator with the
-loop broken at the pass gate and at the INN input, each by the two-run probe of
-benches/stability.sp, and read the margin at every crossing of the first, the crossover
-of the second and the saturation of every amplifying device, at tt and at ff_hot.
+loop broken at the active pass gate of each mode and at the INN input, each by the two-run
+probe of benches/stability.sp, and read the margin at every crossing of the first, the
+crossover of the second and the saturation of every amplifying device, at tt and at ff_hot.
 """
 
 import json
@@ -16,7 +16,7 @@ import subprocess
 from pandrop import kit, loop, measure, waves
 
 CELLS = kit.ROOT / "cells"
-CELL_NAMES = ("bias_bank", "error_amp", "pass_stage", "divider", "soft_start", "pandrop")
+CELL_NAMES = ("bias_bank", "error_amp", "core", "pass_stage", "divider", "soft_start", "pandrop")
 
 # name, lower, upper, bits, scale
 VARIABLES = [
@@ -29,6 +29,9 @@ VARIABLES = [
     ("tail_units", 6.0, 15.0, 6, "linear"),
     ("cc_pf", 1.0, 4.0, 7, "linear"),
     ("rz_kohm", 0.5, 5.0, 7, "log"),
+    ("retention_follower_fingers", 10.0, 40.0, 6, "linear"),
+    ("retention_follower_l_um", 0.18, 0.35, 5, "linear"),
+    ("retention_follower_units", 30.0, 60.0, 6, "linear"),
 ]
 
 CL_F = 100e-12
@@ -51,23 +54,38 @@ CHECKS = [
 SWEEP = "dec 40 10 1g"
 
 # Each break holds a series source V (driven side +) and a current source into the
-# driven side. The INN gate of a wide pair is no longer a high impedance against the
-# FB node above a few MHz, so the INN break takes two runs as the pass gate does.
-PROBES = {"gate": ("gate_pass", "VI"), "feedback": ("fb_amp", "VX")}
+# driven side. A gate break in the inactive mode is a plain wire. The INN gate of a wide
+# pair is no longer a high impedance against the FB node above a few MHz, so the INN
+# break takes two runs as the gate breaks do.
+PROBES = {
+    "fast": ("fast_pass", "VIF", "IIF"),
+    "retention": ("ret_pass", "VIR", "IIR"),
+    "feedback": ("fb_amp", "VX", "IX"),
+}
 
-# Devices held to |V_DS| > |V_DSAT|, with the modes in which they amplify. The switches
-# XMS and XMM work in triode and the pull-ups XPX and XPG are off, so they are left out,
-# as is XFB in retention, where XMM opens its drain.
+# bench nets of the ports of pandrop_loop_fb, by port name
+NETS = {
+    "VIN": "vin", "VSS": "0", "VREF": "vref", "IBIAS": "ibias", "EN": "en", "MODE": "mode",
+    "VOUT": "vout", "FAST_AMP": "fast_amp", "FAST_PASS": "fast_pass",
+    "RET_AMP": "ret_amp", "RET_PASS": "ret_pass",
+}
+
+# Devices held to |V_DS| > |V_DSAT|, with the modes in which they amplify. Each follower,
+# its source and its pass device are checked only in their own mode, because in the other
+# one the follower's drain is open and its gate is parked at VIN. Switches, pull-ups, the
+# load sense and the clamp are left out.
 AMPLIFYING = [
     ("error_amp", "XMT", ("fast", "retention")),
     ("error_amp", "XMN", ("fast", "retention")),
     ("error_amp", "XMP", ("fast", "retention")),
     ("error_amp", "XML1", ("fast", "retention")),
     ("error_amp", "XML2", ("fast", "retention")),
-    ("error_amp", "XMF", ("fast", "retention")),
-    ("error_amp", "XFA", ("fast", "retention")),
-    ("error_amp", "XFB", ("fast",)),
-    ("pass_stage", "XMP", ("fast", "retention")),
+    ("error_amp", "XMF", ("fast",)),
+    ("error_amp", "XFF", ("fast",)),
+    ("error_amp", "XMR", ("retention",)),
+    ("error_amp", "XFR", ("retention",)),
+    ("pass_stage", "XMP", ("fast",)),
+    ("pass_stage", "XMR", ("retention",)),
 ]
 CORE_FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 
@@ -151,6 +169,8 @@ def device_changes(values):
     pair = mosfet(value["pair_w_um"], value["pair_l_um"])
     load = mosfet(value["load_w_um"], value["load_l_um"])
     finger = mosfet(value["follower_w_um"])
+    retention_finger = {"l": snap(value["retention_follower_l_um"]),
+                        "m": count(value["retention_follower_fingers"])}
     side = mim_side(value["cc_pf"] * 1e-12)
     rz_length, rz_units = rz_geometry(value["rz_kohm"] * 1e3)
     return {
@@ -161,8 +181,9 @@ def device_changes(values):
             "XML1": load,
             "XML2": load,
             "XMF": {"m": count(value["follower_units"])},
-            "XFA": finger,
-            "XFB": finger,
+            "XFF": finger,
+            "XMR": {"m": count(value["retention_follower_units"])},
+            "XFR": retention_finger,
         },
         "pass_stage": {
             "XCC": {"w": side, "l": side},
@@ -246,52 +267,70 @@ def split_header(fields):
     return ports, []
 
 
-def subckt_ports(text, name):
-    for line in logical_lines(text):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
-            return split_header(fields)[0]
-    raise EvaluationError(f"no .subckt {name}")
-
-
-def feedback_break(top_text, amp_text):
-    """pandrop_loop as pandrop_loop_fb, with the amplifier's INN on its own port after FB.
-
-    Returns the subcircuit text and the instance names of the amplifier and the pass stage.
-    """
-    amp_ports = [port.upper() for port in subckt_ports(amp_text, "error_amp")]
-    if "INN" not in amp_ports:
-        raise EvaluationError("error_amp has no INN port")
-    inn = amp_ports.index("INN")
-
-    lines = logical_lines(top_text)
+def subckt(text, name, where):
+    """Ports, parameters and body lines of one .subckt in a cell's text."""
+    lines = logical_lines(text)
     start = next((i for i, line in enumerate(lines)
-                  if [field.lower() for field in line.split()[:2]] == [".subckt", "pandrop_loop"]), None)
+                  if [field.lower() for field in line.split()[:2]] == [".subckt", name.lower()]), None)
     if start is None:
-        raise EvaluationError("cells/pandrop.spice has no .subckt pandrop_loop")
+        raise EvaluationError(f"{where} has no .subckt {name}")
     end = next((i for i in range(start + 1, len(lines)) if first_field(lines[i]) == ".ends"), None)
     if end is None:
-        raise EvaluationError("pandrop_loop has no .ends")
+        raise EvaluationError(f"{where}: {name} has no .ends")
     ports, parameters = split_header(lines[start].split())
-    body = lines[start + 1:end]
+    return ports, parameters, lines[start + 1:end]
 
-    def instances(cell):
-        return [i for i, line in enumerate(body) if first_field(line).startswith("x") and instance_of(line) == cell]
 
-    amp, passing = instances("error_amp"), instances("pass_stage")
-    if len(amp) != 1 or len(passing) != 1:
-        raise EvaluationError("pandrop_loop must hold exactly one error_amp and one pass_stage")
+def instance(body, cell, parent):
+    """Index of the one instance of a subcircuit in a body."""
+    found = [i for i, line in enumerate(body) if first_field(line).startswith("x") and instance_of(line) == cell]
+    if len(found) != 1:
+        raise EvaluationError(f"{parent} must hold exactly one {cell}, found {len(found)}")
+    return found[0]
 
-    fields = body[amp[0]].split()
-    node = fields[1 + inn]
+
+def node_of(line, ports, port, where):
+    """Node on one port of an instance line, by the port's name in the subcircuit."""
+    names = [name.upper() for name in ports]
+    if port.upper() not in names:
+        raise EvaluationError(f"{where} has no port {port}")
+    nodes = [field for field in line.split() if "=" not in field][1:-1]
+    if len(nodes) != len(ports):
+        raise EvaluationError(f"{where}: {first_field(line)} has {len(nodes)} nodes for {len(ports)} ports")
+    return names.index(port.upper()), nodes[names.index(port.upper())]
+
+
+def feedback_break(top_text, core_text, amp_text):
+    """pandrop_loop as pandrop_loop_fb, with the amplifier's INN on its own port after FB.
+
+    The amplifier sits in core, so we follow INN from error_amp up through core's port to
+    the core instance of pandrop_loop and cut it there. Returns the subcircuit text, its
+    ports and the instance paths of the amplifier and the pass stage.
+    """
+    amp_ports = subckt(amp_text, "error_amp", "cells/error_amp.spice")[0]
+    core_ports, _, core_body = subckt(core_text, "core", "cells/core.spice")
+    amp = instance(core_body, "error_amp", "core")
+    _, inner = node_of(core_body[amp], amp_ports, "INN", "error_amp")
+    if inner.upper() not in (port.upper() for port in core_ports):
+        raise EvaluationError(f"core: the INN node {inner} of error_amp is not a port of core")
+
+    ports, parameters, body = subckt(top_text, "pandrop_loop", "cells/pandrop.spice")
+    core = instance(body, "core", "pandrop_loop")
+    passing = instance(body, "pass_stage", "pandrop_loop")
+    position, node = node_of(body[core], core_ports, inner, "core")
     if node.upper() in (port.upper() for port in ports):
         raise EvaluationError(f"the feedback node {node} is a port of pandrop_loop")
-    fields[1 + inn] = "FB_AMP"
-    body[amp[0]] = " ".join(fields)
 
-    header = " ".join([".subckt pandrop_loop_fb", *ports, node, "FB_AMP", *parameters])
+    fields = body[core].split()
+    fields[1 + position] = "FB_AMP"
+    body[core] = " ".join(fields)
+
+    ports = [*ports, node, "FB_AMP"]
+    header = " ".join([".subckt pandrop_loop_fb", *ports, *parameters])
     text = "\n".join([header, *body, ".ends pandrop_loop_fb"]) + "\n"
-    return text, first_field(body[amp[0]]), first_field(body[passing[0]])
+    paths = {"error_amp": f"{first_field(body[core])}.{first_field(core_body[amp])}",
+             "pass_stage": first_field(body[passing])}
+    return text, ports, paths
 
 
 # Testbench
@@ -318,12 +357,38 @@ def amplifying(mode):
     return [(cell, device) for cell, device, modes in AMPLIFYING if mode in modes]
 
 
-def bench(corner, cases, loops, instances, models, prefix):
+def dut_line(ports):
+    """The regulator instance, its ports tied to the bench nets by name, FB and FB_AMP last."""
+    unknown = [port for port in ports[:-2] if port.upper() not in NETS]
+    if unknown:
+        raise EvaluationError(f"pandrop_loop has ports the bench does not drive: {', '.join(unknown)}")
+    nets = [NETS[port.upper()] for port in ports[:-2]]
+    absent = sorted(set(NETS.values()) - set(nets))
+    if absent:
+        raise EvaluationError(f"pandrop_loop lacks the ports of the bench nets {', '.join(absent)}")
+    return " ".join(["XDUT", *nets, "fb", "fb_amp", "pandrop_loop_fb"])
+
+
+def probe_runs(wire, prefix, index):
+    """The two AC runs of one break, each written to its own file."""
+    node, series, shunt = PROBES[wire]
+    lines = []
+    for run, (on, off) in (("first", (series, shunt)), ("second", (shunt, series))):
+        lines += [
+            f"alter @{on}[acmag] = 1",
+            f"alter @{off}[acmag] = 0",
+            f"ac {SWEEP}",
+            f"wrdata {prefix}_{wire}_{run}{index}.txt v({node}) i({series})",
+        ]
+    return lines + [f"alter @{shunt}[acmag] = 0"]
+
+
+def bench(corner, cases, loops, ports, instances, models, prefix):
     """One deck for one corner: an operating point per case, and with loops four AC runs."""
+    saved = [f"v({node}) i({series})" for node, series, _ in PROBES.values()]
     lines = [
         f"Pandrop amplifier sizing at {corner}",
         kit.header(corner).rstrip("\n"),
-        *(f".include {name}.spice" for name in ("bias_bank", "error_amp", "pass_stage", "divider", "soft_start")),
         ".include loop.spice",
         "",
         "VSUP vsup 0 {vdd}",
@@ -338,10 +403,12 @@ def bench(corner, cases, loops, instances, models, prefix):
         "VMODES modes 0 {vdd}",
         "RMODE modes mode 1k",
         "",
-        "* loop broken at the pass gate and at INN",
-        "XDUT vin 0 vref ibias en mode vout gate_amp gate_pass fb fb_amp pandrop_loop_fb",
-        "VI gate_pass gate_amp DC 0 AC 0",
-        "II 0 gate_pass DC 0 AC 0",
+        "* loop broken at both gates and at INN",
+        dut_line(ports),
+        "VIF fast_pass fast_amp DC 0 AC 0",
+        "IIF 0 fast_pass DC 0 AC 0",
+        "VIR ret_pass ret_amp DC 0 AC 0",
+        "IIR 0 ret_pass DC 0 AC 0",
         "VX fb_amp fb DC 0 AC 0",
         "IX 0 fb_amp DC 0 AC 0",
         "",
@@ -357,47 +424,27 @@ def bench(corner, cases, loops, instances, models, prefix):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(gate_pass) i(VI) v(fb_amp) i(VX) v(vout) i(VSUP) i(VLOAD)",
+        f"save {' '.join(saved)} v(vout) v(xdut.x) i(VSUP) i(VLOAD)",
     ]
     for index, (_, fast, load) in enumerate(cases):
+        mode = "fast" if fast else "retention"
         lines += [
             "",
-            f"* case {index}",
+            f"* case {index}, {mode}",
             f"alter @VMODES[dc] = {'vdd_level' if fast else 0}",
             f"alter @ILREF[dc] = {load:g}",
             "op",
         ]
-        names = ["i(VSUP)", "i(VLOAD)", "v(vout)"]
-        for cell, device in amplifying("fast" if fast else "retention"):
+        names = ["i(VSUP)", "i(VLOAD)", "v(vout)", "v(xdut.x)", f"v({PROBES[mode][0]})"]
+        for cell, device in amplifying(mode):
             probe = f"@m.xdut.{instances[cell]}.{device.lower()}.m{models[(cell, device)]}"
             for parameter in ("vds", "vdsat"):
                 name = f"{label(cell, device)}_{parameter}"
                 lines.append(f"let {name} = {probe}[{parameter}]")
                 names.append(name)
         lines.append(f"wrdata {prefix}_op{index}.txt {' '.join(names)}")
-        if not loops:
-            continue
-        lines += [
-            "alter @VI[acmag] = 1",
-            "alter @II[acmag] = 0",
-            "alter @VX[acmag] = 0",
-            "alter @IX[acmag] = 0",
-            f"ac {SWEEP}",
-            f"wrdata {prefix}_gate_first{index}.txt v(gate_pass) i(VI)",
-            "alter @VI[acmag] = 0",
-            "alter @II[acmag] = 1",
-            f"ac {SWEEP}",
-            f"wrdata {prefix}_gate_second{index}.txt v(gate_pass) i(VI)",
-            "alter @II[acmag] = 0",
-            "alter @VX[acmag] = 1",
-            f"ac {SWEEP}",
-            f"wrdata {prefix}_feedback_first{index}.txt v(fb_amp) i(VX)",
-            "alter @VX[acmag] = 0",
-            "alter @IX[acmag] = 1",
-            f"ac {SWEEP}",
-            f"wrdata {prefix}_feedback_second{index}.txt v(fb_amp) i(VX)",
-            "alter @IX[acmag] = 0",
-        ]
+        if loops:
+            lines += probe_runs(mode, prefix, index) + probe_runs("feedback", prefix, index)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -470,7 +517,7 @@ def _frequency(table, path):
 
 def probe_loop(workdir, prefix, index, wire):
     """Return ratio of one broken wire from its two runs, as benches/stability_post.py takes it."""
-    node, source = PROBES[wire]
+    node, source, _ = PROBES[wire]
     first_path = workdir / f"{prefix}_{wire}_first{index}.txt"
     second_path = workdir / f"{prefix}_{wire}_second{index}.txt"
     first, second = waves.read(first_path), waves.read(second_path)
@@ -493,9 +540,9 @@ def read_point(workdir, prefix, index, mode):
     supply = -_value(table, "i(VSUP)", path)
     load = _value(table, "i(VLOAD)", path)
     try:
-        crossings = measure.loop_crossings(*probe_loop(workdir, prefix, index, "gate"))
+        crossings = measure.loop_crossings(*probe_loop(workdir, prefix, index, mode))
     except (ValueError, waves.WaveError) as error:
-        raise EvaluationError(f"{where}, loop at the pass gate: {error}") from None
+        raise EvaluationError(f"{where}, loop at the {mode} gate: {error}") from None
     try:
         outer = measure.loop_crossings(*probe_loop(workdir, prefix, index, "feedback"))
     except (ValueError, waves.WaveError) as error:
@@ -510,6 +557,8 @@ def read_point(workdir, prefix, index, mode):
         "crossings_hz": [crossing["freq"] for crossing in crossings],
         "load_a": load,
         "vout_v": _value(table, "v(vout)", path),
+        "x_v": _value(table, "v(xdut.x)", path),
+        "gate_v": _value(table, f"v({PROBES[mode][0]})", path),
     }
 
 
@@ -525,9 +574,12 @@ def collect_checks(workdir, prefix="checks"):
     for index, (name, fast, _) in enumerate(CHECKS):
         path = workdir / f"{prefix}_op{index}.txt"
         table = read_operating_point(path)
-        failing = saturation(table, "fast" if fast else "retention", path)
+        mode = "fast" if fast else "retention"
+        failing = saturation(table, mode, path)
         checks.append({"name": name, "saturated": not failing, "unsaturated": failing,
-                       "vout_v": _value(table, "v(vout)", path)})
+                       "vout_v": _value(table, "v(vout)", path),
+                       "x_v": _value(table, "v(xdut.x)", path),
+                       "gate_v": _value(table, f"v({PROBES[mode][0]})", path)})
     return checks
 
 
@@ -544,33 +596,38 @@ SNAPSHOT = read_cells()
 
 
 def write_cells(values, workdir, cells=None):
-    """Every cell of the regulator, the sized ones and the loop with the INN break, into workdir."""
+    """Every cell of the regulator, the sized ones and the loop with the INN break, into workdir.
+
+    Returns the sized texts, the ports of pandrop_loop_fb and the instance paths.
+    """
     cells = SNAPSHOT if cells is None else cells
     missing = [name for name in CELL_NAMES if name not in cells]
     if missing:
         raise EvaluationError(f"cell missing: {', '.join(f'cells/{name}.spice' for name in missing)}")
     changes = device_changes(values)
-    texts = {name: cells[name] for name in ("bias_bank", "divider", "soft_start")}
+    texts = {name: cells[name] for name in ("bias_bank", "core", "divider", "soft_start")}
     for name in ("error_amp", "pass_stage"):
         texts[name] = substitute(cells[name], changes[name], name)
     for name, text in texts.items():
         (workdir / f"{name}.spice").write_text(text)
-    text, amp, passing = feedback_break(cells["pandrop"], texts["error_amp"])
-    (workdir / "loop.spice").write_text(text)
-    return texts, {"error_amp": amp, "pass_stage": passing}
+
+    # The top's own text comes first for its includes, and the broken copy after it.
+    loop_text, ports, instances = feedback_break(cells["pandrop"], texts["core"], texts["error_amp"])
+    (workdir / "loop.spice").write_text(cells["pandrop"].rstrip("\n") + "\n\n" + loop_text)
+    return texts, ports, instances
 
 
 def evaluate(values, workdir):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    texts, instances = write_cells(values, workdir)
+    texts, ports, instances = write_cells(values, workdir)
     models = device_models(texts)
 
-    (workdir / "typical.sp").write_text(bench("tt", POINTS, True, instances, models, "typical"))
+    (workdir / "typical.sp").write_text(bench("tt", POINTS, True, ports, instances, models, "typical"))
     run_ngspice("typical.sp", workdir)
     result = collect_points(workdir)
 
-    (workdir / "checks.sp").write_text(bench(CHECK_CORNER, CHECKS, False, instances, models, "checks"))
+    (workdir / "checks.sp").write_text(bench(CHECK_CORNER, CHECKS, False, ports, instances, models, "checks"))
     run_ngspice("checks.sp", workdir)
     result["checks"] = collect_checks(workdir)
 
