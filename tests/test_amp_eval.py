@@ -2,6 +2,7 @@
 
 import math
 import os
+import pathlib
 import stat
 
 import numpy as np
@@ -19,43 +20,15 @@ VALUES = {
     "tail_units": 12.6,
     "cc_pf": 2.0,
     "rz_kohm": 2.0,
+    "retention_follower_fingers": 31.6,
+    "retention_follower_l_um": 0.301,
+    "retention_follower_units": 37.4,
 }
 
-AMP = """\
-* amplifier for the substitution tests
-.subckt error_amp VIN VSS PBIAS PFOL INP INN X GATE EN MODE
-XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN D1 INN CS VIN sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP X INP CS VIN sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XML1 D1 D1 NS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML2 X D1 NS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS NS EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMF GATE PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFA GATE X VSS GATE sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XFB GATE X DF GATE sky130_fd_pr__pfet_01v8 w=16 l=0.15 m=39 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMM DF MODE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-.ends error_amp
-"""
-
-PASS = """\
-* pass stage for the substitution tests
-.subckt pass_stage VIN VSS GATE X VOUT
-XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=250 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XRZ CZ X VSS sky130_fd_pr__res_high_po w=0.69 l=1
-.ends pass_stage
-"""
-
-TOP = """\
-* top for the substitution tests
-.subckt pandrop_loop VIN VSS VREF IBIAS EN MODE VOUT GATE_AMP GATE_PASS rz_l=1
-Xbias VIN VSS IBIAS EN MODE PBIAS PFOL bias_bank
-Xamp VIN VSS PBIAS PFOL VREF FB X GATE_AMP EN MODE error_amp
-Xpass VIN VSS GATE_PASS X VOUT pass_stage rz_l={rz_l}
-Xdiv VOUT FB VSS divider
-CWF FB VSS 20f
-.ends pandrop_loop
-"""
+CASES = pathlib.Path(__file__).parent / "cases" / "amp_eval"
+CELLS = {name: (CASES / f"{name}.spice").read_text() for name in ("error_amp", "core", "pass_stage", "pandrop")}
+CELLS.update({"bias_bank": "* bias\n", "divider": "* divider\n", "soft_start": "* soft-start\n"})
+AMP, PASS = CELLS["error_amp"], CELLS["pass_stage"]
 
 EXPECTED_AMP = {
     "XMT": "XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -63,18 +36,32 @@ EXPECTED_AMP = {
     "XMP": "XMP X INP CS VIN sky130_fd_pr__pfet_01v8 w=80 l=0.3 ad=23.2 as=23.2 pd=160.58 ps=160.58",
     "XML1": "XML1 D1 D1 NS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58",
     "XML2": "XML2 X D1 NS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58",
-    "XMS": "XMS NS EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-    "XMF": "XMF GATE PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    "XFA": "XFA GATE X VSS GATE sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-    "XFB": "XFB GATE X DF GATE sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=39 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-    "XMM": "XMM DF MODE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+    "XMS": "XMS NS RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "XMF": "XMF GATE_FAST PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "XFF": "XFF GATE_FAST X DF GATE_FAST sky130_fd_pr__pfet_01v8 w=8 l=0.15 m=40 "
+           "ad=2.32 as=2.32 pd=16.58 ps=16.58",
+    "XMM": "XMM DF FAST_ON VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+    "XMR": "XMR GATE_RET PRET VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=37 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "XFR": "XFR GATE_RET X DR GATE_RET sky130_fd_pr__pfet_01v8 w=16 l=0.3 m=32 "
+           "ad=4.64 as=4.64 pd=32.58 ps=32.58",
+    "XMMR": "XMMR DR RET_ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "XPG": "XPG GATE_FAST FAST_ON VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "XPGR": "XPGR GATE_RET RET_ON VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "XPD1": "XPD1 GATE_FAST PDG PDS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    "XPD2": "XPD2 PDS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=10",
 }
 
 EXPECTED_PASS = {
-    "XMP": "XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=250 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+    "XMP": "XMP VOUT GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=250 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+    "XMSN": "XMSN SENSE GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=6.25 l=0.18 "
+            "ad=1.81 as=1.81 pd=13.08 ps=13.08",
+    "XMR": "XMR VOUT GATE_RET VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=500 ad=2.9 as=2.9 pd=20.58 ps=20.58",
     "XCC": "XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47",
     "XRZ": "XRZ CZ X VSS sky130_fd_pr__res_high_po w=0.69 l=3.13",
+    "XMC": "XMC VOUT OVR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=200 ad=0.29 as=0.29 pd=2.58 ps=2.58",
 }
+
+INSTANCES = {"error_amp": "xcore.xamp", "pass_stage": "xpass"}
 
 
 def device_lines(text):
@@ -107,27 +94,32 @@ def test_substitution_keeps_everything_but_the_sized_fields():
 
 
 def test_substitution_into_the_cells(tmp_path):
-    texts, instances = amp_eval.write_cells(VALUES, tmp_path)
-    assert (tmp_path / "error_amp.spice").read_text() == texts["error_amp"]
-    assert (tmp_path / "pass_stage.spice").read_text() == texts["pass_stage"]
+    texts, ports, instances = amp_eval.write_cells(VALUES, tmp_path)
+    for name in ("error_amp", "pass_stage"):
+        assert (tmp_path / f"{name}.spice").read_text() == texts[name]
+    assert (tmp_path / "core.spice").read_text() == amp_eval.SNAPSHOT["core"]
     for cell, expected in (("error_amp", EXPECTED_AMP), ("pass_stage", EXPECTED_PASS)):
         source = device_lines(amp_eval.SNAPSHOT[cell])
         sized = device_lines(texts[cell])
         for name in amp_eval.device_changes(VALUES)[cell]:
             assert parameters(sized[name]) == parameters(expected[name]), name
             assert nodes(sized[name]) == nodes(source[name]), name
-    assert instances == {"error_amp": "xamp", "pass_stage": "xpass"}
+    assert instances == INSTANCES
+    assert ports[-2:] == ["FB", "FB_AMP"]
+    assert {"FAST_AMP", "FAST_PASS", "RET_AMP", "RET_PASS"} <= set(ports)
 
 
 def test_cells_come_from_the_snapshot(tmp_path):
-    cells = {"bias_bank": "* bias\n", "divider": "* divider\n", "soft_start": "* soft-start\n",
-             "error_amp": AMP, "pass_stage": PASS, "pandrop": TOP}
+    cells = dict(CELLS)
     amp_eval.write_cells(VALUES, tmp_path, cells)
     assert (tmp_path / "divider.spice").read_text() == "* divider\n"
+    assert (tmp_path / "core.spice").read_text() == CELLS["core"]
     assert device_lines((tmp_path / "error_amp.spice").read_text()) == EXPECTED_AMP
-    assert (tmp_path / "loop.spice").read_text().startswith(".subckt pandrop_loop_fb ")
-    del cells["soft_start"]
-    with pytest.raises(amp_eval.EvaluationError, match="cells/soft_start.spice"):
+    loop_text = (tmp_path / "loop.spice").read_text()
+    assert loop_text.startswith(CELLS["pandrop"])
+    assert ".subckt pandrop_loop_fb " in loop_text
+    del cells["core"]
+    with pytest.raises(amp_eval.EvaluationError, match="cells/core.spice"):
         amp_eval.write_cells(VALUES, tmp_path, cells)
 
 
@@ -139,39 +131,118 @@ def test_present_pass_stage_values_give_the_drawn_geometry():
 def test_small_rz_is_split_into_parallel_units():
     assert amp_eval.rz_geometry(500.0) == (1.01, 2)
     changes = amp_eval.device_changes(dict(VALUES, rz_kohm=0.5))
-    line = amp_eval.substitute(PASS, changes["pass_stage"]).splitlines()[-2]
+    line = device_lines(amp_eval.substitute(PASS, changes["pass_stage"]))["XRZ"]
     assert line == "XRZ CZ X VSS sky130_fd_pr__res_high_po w=0.69 l=1.01 m=2"
 
 
 def test_missing_device_or_value_raises():
     changes = amp_eval.device_changes(VALUES)
-    with pytest.raises(amp_eval.EvaluationError, match="no device XFB"):
-        amp_eval.substitute(AMP.replace("XFB ", "XFC "), changes["error_amp"], "error_amp")
-    with pytest.raises(amp_eval.EvaluationError, match="cc_pf"):
-        amp_eval.device_changes({key: value for key, value in VALUES.items() if key != "cc_pf"})
+    with pytest.raises(amp_eval.EvaluationError, match="no device XFR"):
+        amp_eval.substitute(AMP.replace("XFR ", "XFQ "), changes["error_amp"], "error_amp")
+    with pytest.raises(amp_eval.EvaluationError, match="retention_follower_l_um"):
+        amp_eval.device_changes({key: value for key, value in VALUES.items() if key != "retention_follower_l_um"})
 
 
-def test_feedback_break_moves_inn_to_its_own_port():
-    text, amp, passing = amp_eval.feedback_break(TOP, AMP)
+# Hierarchy and breaks
+
+def test_feedback_break_follows_inn_through_core():
+    text, ports, instances = amp_eval.feedback_break(CELLS["pandrop"], CELLS["core"], AMP)
     lines = text.splitlines()
-    assert lines[0] == \
-        ".subckt pandrop_loop_fb VIN VSS VREF IBIAS EN MODE VOUT GATE_AMP GATE_PASS FB FB_AMP rz_l=1"
-    assert "Xamp VIN VSS PBIAS PFOL VREF FB_AMP X GATE_AMP EN MODE error_amp" in lines
+    assert lines[0] == (".subckt pandrop_loop_fb VIN VSS VREF IBIAS EN MODE VOUT "
+                        "RET_AMP RET_PASS FAST_AMP FAST_PASS FB FB_AMP rz_l=1")
+    assert "Xcore VIN VSS IBIAS EN MODE VREF_SS FB_AMP X FAST_AMP RET_AMP OVR SENSE READY core" in lines
     assert "Xdiv VOUT FB VSS divider" in lines
+    assert "CWF FB VSS 20f" in lines
     assert lines[-1] == ".ends pandrop_loop_fb"
-    assert (amp, passing) == ("xamp", "xpass")
+    assert ports[-2:] == ["FB", "FB_AMP"]
+    assert instances == INSTANCES
 
 
-def test_bench_reads_every_amplifying_device():
+def test_feedback_break_refuses_a_broken_hierarchy():
+    top, core = CELLS["pandrop"], CELLS["core"]
+    with pytest.raises(amp_eval.EvaluationError, match="not a port of core"):
+        amp_eval.feedback_break(top, core.replace("INP FBK X", "INP FBQ X", 1), AMP)
+    with pytest.raises(amp_eval.EvaluationError, match="is a port of pandrop_loop"):
+        amp_eval.feedback_break(top.replace("FAST_PASS rz_l=1", "FAST_PASS FB rz_l=1"), core, AMP)
+    with pytest.raises(amp_eval.EvaluationError, match="exactly one core"):
+        amp_eval.feedback_break(top.replace(" core\n", " core_x\n"), core, AMP)
+    with pytest.raises(amp_eval.EvaluationError, match="no .subckt core"):
+        amp_eval.feedback_break(top, "* empty\n", AMP)
+
+
+def test_bench_ties_the_ports_by_name():
+    _, ports, _ = amp_eval.feedback_break(CELLS["pandrop"], CELLS["core"], AMP)
+    assert amp_eval.dut_line(ports) == ("XDUT vin 0 vref ibias en mode vout ret_amp ret_pass "
+                                        "fast_amp fast_pass fb fb_amp pandrop_loop_fb")
+    with pytest.raises(amp_eval.EvaluationError, match="does not drive: CLAMP"):
+        amp_eval.dut_line(ports[:-2] + ["CLAMP", "FB", "FB_AMP"])
+    with pytest.raises(amp_eval.EvaluationError, match="ret_pass"):
+        amp_eval.dut_line([port for port in ports if port != "RET_PASS"])
+
+
+def deck_for(cases, loops=True):
     texts = {"error_amp": AMP, "pass_stage": PASS}
     models = amp_eval.device_models(texts)
-    instances = {"error_amp": "xamp", "pass_stage": "xpass"}
-    deck = amp_eval.bench("tt", amp_eval.POINTS, True, instances, models, "typical")
-    assert deck.splitlines()[0] == "Pandrop amplifier sizing at tt"
-    assert "set num_threads=1" in deck.splitlines()
-    assert "let pass_xmp_vdsat = @m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[vdsat]" in deck
-    assert "let amp_xml2_vds = @m.xdut.xamp.xml2.msky130_fd_pr__nfet_01v8[vds]" in deck
-    assert deck.count("ac dec") == 4 * len(amp_eval.POINTS)
+    _, ports, instances = amp_eval.feedback_break(CELLS["pandrop"], CELLS["core"], AMP)
+    return amp_eval.bench("tt", cases, loops, ports, instances, models, "typical").splitlines()
+
+
+def case_lines(deck, index):
+    start = deck.index(next(line for line in deck if line.startswith(f"* case {index},")))
+    end = next((i for i in range(start + 1, len(deck)) if deck[i].startswith("* case ")), len(deck))
+    return deck[start:end]
+
+
+def test_bench_breaks_the_active_gate_of_each_mode():
+    deck = deck_for(amp_eval.POINTS)
+    assert deck[0] == "Pandrop amplifier sizing at tt"
+    assert "set num_threads=1" in deck
+    assert sum(line.startswith("ac dec") for line in deck) == 4 * len(amp_eval.POINTS)
+    fast, retention = case_lines(deck, 1), case_lines(deck, 3)
+    assert fast[1:3] == ["alter @VMODES[dc] = vdd_level", "alter @ILREF[dc] = 0.005"]
+    assert retention[1:3] == ["alter @VMODES[dc] = 0", "alter @ILREF[dc] = 0.0002"]
+    assert [line for line in fast if line.startswith("wrdata typical_fast")] == [
+        "wrdata typical_fast_first1.txt v(fast_pass) i(VIF)",
+        "wrdata typical_fast_second1.txt v(fast_pass) i(VIF)"]
+    assert [line for line in retention if line.startswith("wrdata typical_retention")] == [
+        "wrdata typical_retention_first3.txt v(ret_pass) i(VIR)",
+        "wrdata typical_retention_second3.txt v(ret_pass) i(VIR)"]
+    assert not any("VIR" in line for line in fast) and not any("VIF" in line for line in retention)
+
+    # the first run drives the series source, the second the current source
+    first = fast.index("wrdata typical_fast_first1.txt v(fast_pass) i(VIF)")
+    assert fast[first - 3:first] == ["alter @VIF[acmag] = 1", "alter @IIF[acmag] = 0", "ac dec 40 10 1g"]
+    second = fast.index("wrdata typical_fast_second1.txt v(fast_pass) i(VIF)")
+    assert fast[second - 3:second] == ["alter @IIF[acmag] = 1", "alter @VIF[acmag] = 0", "ac dec 40 10 1g"]
+    assert "wrdata typical_feedback_second1.txt v(fb_amp) i(VX)" in fast
+
+
+def test_bench_reads_the_amplifying_devices_of_each_mode():
+    deck = deck_for(amp_eval.POINTS)
+    fast, retention = "\n".join(case_lines(deck, 0)), "\n".join(case_lines(deck, 2))
+    assert "let amp_xff_vds = @m.xdut.xcore.xamp.xff.msky130_fd_pr__pfet_01v8[vds]" in fast
+    assert "let pass_xmp_vdsat = @m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[vdsat]" in fast
+    assert "let amp_xml2_vds = @m.xdut.xcore.xamp.xml2.msky130_fd_pr__nfet_01v8[vds]" in retention
+    assert "let amp_xfr_vdsat = @m.xdut.xcore.xamp.xfr.msky130_fd_pr__pfet_01v8[vdsat]" in retention
+    assert "let pass_xmr_vds = @m.xdut.xpass.xmr.msky130_fd_pr__pfet_01v8[vds]" in retention
+    for name in ("amp_xfr", "amp_xmr", "pass_xmr"):
+        assert name not in fast
+    for name in ("amp_xff", "amp_xmf", "pass_xmp"):
+        assert name not in retention
+    assert "xpd1" not in fast + retention
+
+
+def test_checks_take_operating_points_only():
+    deck = deck_for(amp_eval.CHECKS, loops=False)
+    assert not any(line.startswith("ac ") for line in deck)
+    assert sum(line == "op" for line in deck) == 2
+    assert "wrdata typical_op1.txt" in "\n".join(case_lines(deck, 1))
+
+
+def test_a_follower_that_is_not_a_core_mosfet_raises():
+    with pytest.raises(amp_eval.EvaluationError, match="XFR is"):
+        lvt = AMP.replace("sky130_fd_pr__pfet_01v8 w=16 l=0.25", "sky130_fd_pr__pfet_01v8_lvt w=16 l=0.25")
+        amp_eval.device_models({"error_amp": lvt, "pass_stage": PASS})
 
 
 # Reading the results
@@ -199,29 +270,32 @@ def write_wrdata(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
 
 
-def write_operating_point(path, mode, vdsat=0.05):
-    names = ["v1#branch", "i(VSUP)", "i(VLOAD)", "v(vout)"]
-    values = [-1e-4, -1.6e-4, 1e-4, 1.2]
+def write_operating_point(path, mode, vdsat=None):
+    """An operating point file with every device at |V_DS| 0.3 V, vdsat 0.05 V unless given by label."""
+    vdsat = vdsat or {}
+    names = ["fast_pass", "i(VSUP)", "i(VLOAD)", "v(vout)", "v(xdut.x)", f"v({amp_eval.PROBES[mode][0]})"]
+    values = [1.1, -1.6e-4, 1e-4, 1.2, 0.6, 1.1]
     for cell, device in amp_eval.amplifying(mode):
-        names += [f"{amp_eval.label(cell, device)}_vds", f"{amp_eval.label(cell, device)}_vdsat"]
-        values += [-0.3, vdsat]
+        name = amp_eval.label(cell, device)
+        names += [f"{name}_vds", f"{name}_vdsat"]
+        values += [-0.3, vdsat.get(name, 0.05)]
     path.write_text(" ".join(names) + "\n" + " ".join(f"{value: .8e}" for value in values) + "\n")
 
 
-def write_probe(folder, wire, index, ratio):
+def write_probe(folder, wire, index, ratio, prefix="typical"):
     """The two runs of a Norton probe model whose return ratio is ratio."""
-    node, source = amp_eval.PROBES[wire]
+    node, source, _ = amp_eval.PROBES[wire]
     y_left = np.full(len(FREQ), 1e-5 + 0j)
     y_right = 1e-5 + 2j * math.pi * FREQ * 1e-12
     gain = -ratio * (y_left + y_right)
     v_r1, i_1, v_r2, i_2 = loop.two_runs(y_left, y_right, gain)
-    write_wrdata(folder / f"typical_{wire}_first{index}.txt", {f"v({node})": v_r1, f"i({source})": -i_1})
-    write_wrdata(folder / f"typical_{wire}_second{index}.txt", {f"v({node})": v_r2, f"i({source})": -i_2})
+    write_wrdata(folder / f"{prefix}_{wire}_first{index}.txt", {f"v({node})": v_r1, f"i({source})": -i_1})
+    write_wrdata(folder / f"{prefix}_{wire}_second{index}.txt", {f"v({node})": v_r2, f"i({source})": -i_2})
 
 
 def write_case(folder, index, mode, gate_loop, feedback_loop):
     write_operating_point(folder / f"typical_op{index}.txt", mode)
-    write_probe(folder, "gate", index, gate_loop)
+    write_probe(folder, mode, index, gate_loop)
     write_probe(folder, "feedback", index, feedback_loop)
 
 
@@ -241,15 +315,61 @@ def test_reading_a_good_run(tmp_path):
     assert abs(two_pole(point["ugb_hz"], 200.0, 1e4, 2e7)) == pytest.approx(1.0, rel=0.02)
     assert point["itotal_a"] == pytest.approx(60e-6)
     assert point["saturated"] and point["cl_f"] == 100e-12
+    assert (point["x_v"], point["gate_v"]) == (0.6, 1.1)
+
+
+def test_each_mode_reads_its_own_gate(tmp_path):
+    # The fast gate crosses near 790 kHz with 52 deg, the retention gate near 60 kHz with
+    # 90 deg, so a swap or a shared file shows in both figures.
+    write_typical(tmp_path)
+    poles = {"fast": (1e4, 1e2, 1e6), "retention": (600.0, 1e2, 1e7)}
+    write_probe(tmp_path, "fast", 0, two_pole(FREQ, *poles["fast"]))
+    write_probe(tmp_path, "retention", 2, two_pole(FREQ, *poles["retention"]))
+    result = amp_eval.collect_points(tmp_path)
+    for mode, crossover, margin in (("fast", 7.86e5, 51.8), ("retention", 6.0e4, 89.6)):
+        point = result[mode]["light"]
+        assert point["crossings_hz"] == [pytest.approx(crossover, rel=0.01)]
+        assert point["pm_deg"] == [pytest.approx(margin, abs=0.5)]
+        assert abs(two_pole(point["crossings_hz"][0], *poles[mode])) == pytest.approx(1.0, rel=0.01)
 
 
 def test_unsaturated_devices_are_named(tmp_path):
     write_typical(tmp_path)
-    write_operating_point(tmp_path / "typical_op2.txt", "retention", vdsat=0.4)
+    write_operating_point(tmp_path / "typical_op2.txt", "retention", {"amp_xfr": 0.4, "pass_xmr": 0.3})
     point = amp_eval.collect_points(tmp_path)["retention"]["light"]
     assert not point["saturated"]
-    assert "error_amp.XMT |vds| 0.300 V, vdsat 0.400 V" in point["unsaturated"]
-    assert not any("XFB" in name for name in point["unsaturated"])
+    assert point["unsaturated"] == ["error_amp.XFR |vds| 0.300 V, vdsat 0.400 V",
+                                    "pass_stage.XMR |vds| 0.300 V, vdsat 0.300 V"]
+    assert amp_eval.collect_points(tmp_path)["fast"]["light"]["saturated"]
+
+
+def test_saturation_names_the_pair_side_and_the_cell():
+    # XMP is both the pair's X side and the fast pass device; the label keeps them apart.
+    table = {f"{amp_eval.label(cell, device)}_{key}": value
+             for cell, device in amp_eval.amplifying("fast")
+             for key, value in (("vds", -0.3), ("vdsat", 0.05))}
+    table["amp_xmp_vdsat"] = -0.31
+    assert amp_eval.saturation(table, "fast", "op") == ["error_amp.XMP |vds| 0.300 V, vdsat 0.310 V"]
+    table["amp_xmp_vdsat"], table["pass_xmp_vds"] = 0.05, 0.04
+    assert amp_eval.saturation(table, "fast", "op") == ["pass_stage.XMP |vds| 0.040 V, vdsat 0.050 V"]
+    del table["amp_xff_vds"]
+    with pytest.raises(amp_eval.EvaluationError, match="no vector amp_xff_vds"):
+        amp_eval.saturation(table, "fast", "op")
+
+
+def test_checks_are_read_in_their_own_mode(tmp_path):
+    write_operating_point(tmp_path / "checks_op0.txt", "fast", {"amp_xff": 0.5})
+    write_operating_point(tmp_path / "checks_op1.txt", "retention")
+    checks = amp_eval.collect_checks(tmp_path)
+    assert [check["name"] for check in checks] == ["ff_hot_1v98_fast_100ua", "ff_hot_1v98_retention_1ua"]
+    assert [check["saturated"] for check in checks] == [False, True]
+    assert checks[0]["unsaturated"] == ["error_amp.XFF |vds| 0.300 V, vdsat 0.500 V"]
+    write_operating_point(tmp_path / "checks_op0.txt", "fast")
+    write_operating_point(tmp_path / "checks_op1.txt", "retention", {"pass_xmr": 0.5})
+    assert [check["saturated"] for check in amp_eval.collect_checks(tmp_path)] == [True, False]
+    write_operating_point(tmp_path / "checks_op1.txt", "fast")
+    with pytest.raises(amp_eval.EvaluationError, match="no vector"):
+        amp_eval.collect_checks(tmp_path)
 
 
 def garble(path, line, text):
@@ -261,8 +381,9 @@ def garble(path, line, text):
 @pytest.mark.parametrize("name, line, text", [
     ("typical_op1.txt", 1, "Error: no such vector"),
     ("typical_op1.txt", 1, " nan " * 3),
-    ("typical_gate_first2.txt", 40, "1.0e+03 garbage 2.0e-01"),
-    ("typical_gate_second0.txt", 5, "1.0e+01 nan nan nan nan"),
+    ("typical_retention_first2.txt", 40, "1.0e+03 garbage 2.0e-01"),
+    ("typical_fast_second0.txt", 5, "1.0e+01 nan nan nan nan"),
+    ("typical_fast_first1.txt", 0, "frequency v(ret_pass) v(ret_pass) i(VIR) i(VIR)"),
     ("typical_feedback_first3.txt", 0, "frequency v(inn) v(inn) i(VX) i(VX)"),
 ])
 def test_garbled_output_raises(tmp_path, name, line, text):
@@ -282,7 +403,7 @@ def test_missing_output_raises(tmp_path):
 def test_loop_that_never_crosses_raises(tmp_path):
     write_typical(tmp_path)
     write_case(tmp_path, 0, "fast", two_pole(FREQ, 0.5, 1e4, 5e6), two_pole(FREQ, 200.0, 1e4, 2e7))
-    with pytest.raises(amp_eval.EvaluationError, match="pass gate"):
+    with pytest.raises(amp_eval.EvaluationError, match="fast gate"):
         amp_eval.collect_points(tmp_path)
 
 
@@ -294,14 +415,18 @@ def test_ngspice_error_lines_raise():
         amp_eval.check_log("", 1, "log")
 
 
-def test_garbled_simulator_output_fails_the_evaluation(tmp_path, monkeypatch):
-    # A stand-in for ngspice that exits cleanly but writes nonsense.
+@pytest.mark.parametrize("script, match", [
+    ("echo 'x y z' > typical_op0.txt", "typical_op0.txt: expected a header and one row"),
+    ("true", "typical_op0.txt: no such file"),
+])
+def test_bad_simulator_output_fails_the_evaluation(tmp_path, monkeypatch, script, match):
+    # A stand-in for ngspice that exits cleanly but writes nonsense or nothing.
     tools = tmp_path / "bin"
     tools.mkdir()
     fake = tools / "ngspice"
-    fake.write_text("#!/bin/sh\necho 'Circuit: garbled'\necho 'x y z' > typical_op0.txt\n")
+    fake.write_text(f"#!/bin/sh\necho 'Circuit: garbled'\n{script}\n")
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ.get('PATH', '')}")
     monkeypatch.setattr(amp_eval.kit, "header", lambda corner: f"* {corner}\n")
-    with pytest.raises(amp_eval.EvaluationError, match="typical_op0.txt"):
+    with pytest.raises(amp_eval.EvaluationError, match=match):
         amp_eval.evaluate(VALUES, tmp_path / "work")
