@@ -25,12 +25,12 @@ VARIABLES = [
     ("load_w_um", 2.5, 40.0, 7, "log"),
     ("load_l_um", 0.5, 8.0, 7, "log"),
     ("follower_w_um", 4.0, 64.0, 7, "log"),
-    ("follower_units", 30.0, 55.0, 6, "linear"),
+    ("follower_units", 30.0, 48.0, 6, "linear"),
     ("tail_units", 6.0, 15.0, 6, "linear"),
     ("cc_pf", 1.0, 4.0, 7, "linear"),
     ("rz_kohm", 0.5, 5.0, 7, "log"),
-    ("retention_follower_fingers", 10.0, 40.0, 6, "linear"),
-    ("retention_follower_l_um", 0.18, 0.35, 5, "linear"),
+    ("retention_follower_fingers", 15.0, 40.0, 6, "linear"),
+    ("retention_follower_l_um", 0.18, 0.30, 5, "linear"),
     ("retention_follower_units", 30.0, 60.0, 6, "linear"),
 ]
 
