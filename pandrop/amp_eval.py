@@ -24,7 +24,7 @@ VARIABLES = [
     ("pair_l_um", 0.18, 0.5, 6, "linear"),
     ("load_w_um", 2.5, 40.0, 7, "log"),
     ("load_l_um", 0.5, 8.0, 7, "log"),
-    ("follower_w_um", 4.0, 64.0, 7, "log"),
+    ("follower_w_um", 4.0, 32.0, 7, "log"),
     ("follower_units", 30.0, 48.0, 6, "linear"),
     ("tail_units", 6.0, 15.0, 6, "linear"),
     ("cc_pf", 1.0, 4.0, 7, "linear"),
