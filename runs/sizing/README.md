@@ -4,14 +4,26 @@ This folder holds the record of `make size`, the search over the error amplifier
 
 ## Evaluation
 
-Every design is written into sized copies of `error_amp` and `pass_stage`. The bias bank, divider, soft-start, output capacitor and pass device come from `cells/` unchanged. Two ngspice runs, one thread each, measure it:
+Every design is written into sized copies of `error_amp` and `pass_stage`. The bias bank, core, divider, soft-start, output capacitor and both pass devices come from `cells/` unchanged, and devices the search does not size (switches, pull-ups, the clamp and any later pull-down) are copied as they are. The amplifier is found through the hierarchy, as `Xamp` inside `Xcore`, and the pass stage as `Xpass`. Two ngspice runs, one thread each, measure the design:
 
-- At tt (1.8 V, 27 C) with four loads: fast mode at 0.1 mA and 5 mA, retention at 1 uA and 200 uA. Each load gets an operating point and four AC sweeps from 10 Hz to 1 GHz. Two sweeps break the loop at the pass gate, as `benches/stability.sp` does, and give the phase margin at every 0 dB crossing. The other two break it at INN, and the first crossing there is the unity-gain frequency (UGB). Itotal is the supply current less the load current.
-- At ff_hot (1.98 V, 85 C) with the lightest load of each mode, where the pass gate sits at the top of its range. Only the operating point is taken.
+- At tt (1.8 V, 27 C) with four loads: fast mode at 0.1 mA and 5 mA, retention at 1 uA and 200 uA. Each load gets an operating point and four AC sweeps from 10 Hz to 1 GHz. Two sweeps break the loop at the active gate of the mode (FAST_AMP to FAST_PASS in fast mode, RET_AMP to RET_PASS in retention), as the stability testbench does, and give the phase margin at every 0 dB crossing. The other gate's break stays a plain wire. The other two sweeps break the loop at INN, and the first crossing there is the unity-gain frequency (UGB). Itotal is the supply current less the load current.
+- At ff_hot (1.98 V, 85 C) with the lightest load of each mode, where each gate sits at the top of its range. Only the operating point is taken.
 
-A device counts as saturated when |V_DS| > |V_DSAT| at the operating point. We check XMT, XMN, XMP, XML1, XML2, XMF, XFA, XFB and the pass device. XFB is checked only in fast mode, because MODE opens its drain in retention. The switches XMS and XMM work in triode and the pull-ups XPX and XPG are off, so they are left out.
+We cut INN where it leaves `core` in `pandrop_loop`, following the amplifier's INN port up through the core's ports, so the break also opens the clamp comparator's FB input. The comparator is off in regulation, so this does not change the loop. The INN break uses the same two-run probe as the gates, because a plain series injection at INN reads the crossover up to 7 % off with a wide pair, whose gate capacitance is no longer small against the 0.25 pF feed-forward capacitor on FB.
 
-The INN break uses the same two-run probe as the pass gate. A plain series injection at INN reads the crossover up to 7 % off with the 120 um pair, because the pair's gate capacitance is no longer small against the 0.25 pF feed-forward capacitor on FB.
+A device counts as saturated when |V_DS| > |V_DSAT| at the operating point. Each device is checked in the mode in which it amplifies:
+
+| Devices | Fast | Retention |
+|---|---|---|
+| Tail XMT, pair XMN and XMP, load XML1 and XML2 | yes | yes |
+| Fast follower XFF and its source XMF | yes | no |
+| Retention follower XFR and its source XMR | no | yes |
+| Fast pass device XMP (pass_stage) | yes | no |
+| Retention pass device XMR (pass_stage) | no | yes |
+
+In the other mode a follower's drain switch is open and its gate is parked at VIN, so it carries nothing. The switches XMS, XMM and XMMR work in triode and the pull-ups are off, so they are left out, as are the load sense XMSN and the clamp.
+
+Note that the search sees neither the bottom of the gate range (ss_cold at 1.62 V) nor the handover between the paths at 150 uA. The retention follower sets both: at 20 fingers and l = 0.30 um the regulator drops out at ss_cold with 200 uA in retention (1.087 V), and the follower sizes move the retention gate level away from the fast one. A design from the search must therefore be checked on the regulation and wake testbenches before it is typed into the cells.
 
 ## Variables
 
@@ -21,13 +33,40 @@ The INN break uses the same two-run probe as the pass gate. A plain series injec
 | pair_l_um | XMN, XMP length | 0.18 um to 0.5 um | linear | 6 |
 | load_w_um | XML1, XML2 width | 2.5 um to 40 um | log | 7 |
 | load_l_um | XML1, XML2 length | 0.5 um to 8 um | log | 7 |
-| follower_w_um | XFA, XFB finger width, l = 0.15 um | 4 um to 64 um | log | 7 |
-| follower_units | XMF count | 30 to 55 | linear | 6 |
-| tail_units | XMT count | 6 to 15 | linear | 6 |
+| follower_w_um | XFF finger width, 40 fingers at l = 0.15 um | 4 um to 32 um | log | 7 |
+| follower_units | XMF count, 2 uA each in fast mode | 30 to 48 | linear | 6 |
+| tail_units | XMT count, 1 uA each in fast mode | 6 to 15 | linear | 6 |
 | cc_pf | XCC, square cap_mim_m3_1 | 1 pF to 4 pF | linear | 7 |
 | rz_kohm | XRZ, res_high_po w = 0.69 um | 0.5 kOhm to 5 kOhm | log | 7 |
+| retention_follower_fingers | XFR count, w = 16 um | 15 to 40 | linear | 6 |
+| retention_follower_l_um | XFR length | 0.18 um to 0.30 um | linear | 5 |
+| retention_follower_units | XMR count, 50 nA each | 30 to 60 | linear | 6 |
+
+The bounds come from the gm/ID tables of `doc/sizing.md` and from single evaluations of the hand sizes with one variable moved to its bound (tt unless named).
+
+- The pair stays in weak inversion, where pfet_01v8 tops out near 15 /V to 17 /V. Four times narrower than the present 120 um raises V_SG by about n V_T ln 4 (50 mV) and eats half the tail's 0.1 V at 1.62 V, and four times wider only adds gate capacitance at INN and INP. Its length stops at 0.5 um, above which the threshold climbs (1.043 V at ss and 0 C, 1.076 V at l = 1 um) without much more gain, and at 0.18 um, below which the threshold rolls off.
+- The load is kept at least as long as the pair, because its output conductance adds to the pair's at x and the accuracy budget needs 40 dB of first-stage gain. At 40 um by 8 um the two load gates (about 5 pF of oxide) bring the mirror pole to within a few times the fast crossover, so the length stops at 8 um. The widths give x0 room of about a factor of 4 in current density either side of the present 10 um.
+- A wider fast follower lowers its V_SG, and with it the top of the fast gate range. At 28 um the pair's X side has 63 mV of V_DS against 64 mV of V_DSAT at ff_hot and 0.1 mA, so the range stops at 32 um. At 4 um x at 5 mA falls from 0.33 V to 0.24 V, which the class-AB pull-down must then make up at ss_cold.
+- Each follower source unit adds 2 uA in fast mode. At 48 units the fast current at 5 mA reaches 120.0 uA, the specification's limit (114.0 uA at 45). At 30 units the inner loop keeps 42 degrees at 5 mA, which the margin limit rejects.
+- The tail sets f_u = beta gm1 / (2 pi Cc) together with Cc. Over 6 to 15 units and 1 pF to 4 pF the ratio of tail to Cc, and with it f_u, runs from 0.37 to 3.7 times that of the hand sizes, so both the 2.3 MHz floor at 5 mA and the margin at 0.1 mA lie inside the range.
+- Rz must stay above 1/gm_pass at 0.1 mA (about 400 Ohm) for a left half-plane zero. beta gm1 Rz reaches 0.5 near 3.6 kOhm at 5 mA (weak inversion estimate), where the load sense doubles the tail, so 5 kOhm lets the search find the second crossing.
+- The retention follower needs a large V_SG at ff_hot for the ceiling and a small one at ss_cold for the floor. At l = 0.18 um the pair's X side leaves saturation at ff_hot and 1 uA (gate 1.52 V, VOUT 1.254 V), which the fitness rejects. At l = 0.30 um and 40 fingers VOUT is 1.173 V at ss_cold and 200 uA, and at 0.35 um even 40 fingers leave 1.116 V, so the length stops at 0.30 um. Fewer fingers raise V_SG in the same way: 10 fingers gave 1.154 V at ss_cold and 15 gave 1.177 V. More fingers load x in both modes through the follower's gate, so the fast margin at 0.1 mA falls from 45.2 to 42.8 degrees at 40 fingers, and the search sees that cost.
+- The retention follower's current sets its gate pole p3 = gm / (2 pi C_gate), with gm = I / (n V_T) in weak inversion. At 30 units (1.5 uA) the margin at 200 uA falls from 49.0 to 47.5 degrees, and at 60 units (3 uA) the retention current reaches 7.16 uA at tt against the 8 uA of the specification. In fast mode the retention gate is parked at VIN, so these units cost no fast current.
 
 Widths and lengths are drawn on a 0.01 um grid and counts are rounded to whole units. The MIM side is found from 2.0 fF/um2 of area plus 0.151 fF/um of edge, and the resistor length from 410 Ohm of heads plus 325 Ohm per square. Both fits agree with ngspice at tt within 0.1 % over the ranges above, before rounding to the grid. Below about 760 Ohm a single resistor would need a body shorter than 0.5 um, so Rz is built from two longer units in parallel there.
+
+## Hand sizes
+
+The sizes now in the cells (pair 120 um by 0.5 um, load 10 um by 2 um, 16 um fast fingers, 45 follower units, 10 tail units, 2.47 pF, 1.0 kOhm, 20 retention fingers at 0.25 um and 45 retention units) score 0.578 on this evaluation, limited by retention at 200 uA:
+
+| Point | UGB | Crossings at the gate | Itotal | Merit |
+|---|---|---|---|---|
+| fast, 0.1 mA | 1.78 MHz | 2.53 MHz, 45.2 deg | 103.5 uA | 1.00 |
+| fast, 5 mA | 4.66 MHz | 52.2 MHz, 46.2 deg | 114.0 uA | 2.46 |
+| retention, 1 uA | 49.6 kHz | 96.6 kHz, 56.9 deg | 6.38 uA | 0.69 |
+| retention, 200 uA | 55.6 kHz | 1.83 MHz, 49.0 deg | 6.39 uA | 0.58 |
+
+Both ff_hot checks pass, with the fast gate at 1.553 V and the retention gate at 1.627 V. VOUT is 1.227 V and 1.225 V there. One evaluation takes about 6 s.
 
 ## Settings and record
 
@@ -40,9 +79,9 @@ The run used a population of 16, 100 generations, a crossover rate of 0.8, a mut
 | evaluations.csv | every design with its values, fitness, reason and evaluation time |
 | best.json | the best design with its genes and per-mode figures |
 
-## This run
+## Run on the first-release topology
 
-The command was `make size`, which runs
+This run was made on the first-release topology, with one follower (XFA and XFB) and one pass device on a single gate, and with the nine variables of that evaluation (follower_units up to 55 and follower_w_um up to 64 um). It is kept as the record of that run. The command was `make size`, which runs
 
     python3 -m pandrop.size --workers 8 --population 16 --generations 100 --seed 1 --record runs/sizing
 
