@@ -29,8 +29,8 @@ VARIABLES = [
     ("tail_units", 6.0, 15.0, 6, "linear"),
     ("cc_pf", 1.0, 4.0, 7, "linear"),
     ("rz_kohm", 0.5, 5.0, 7, "log"),
-    ("retention_follower_fingers", 15.0, 40.0, 6, "linear"),
-    ("retention_follower_l_um", 0.18, 0.30, 5, "linear"),
+    ("retention_follower_fingers", 20.0, 40.0, 5, "linear"),
+    ("retention_follower_l_um", 0.20, 0.25, 4, "linear"),
     ("retention_follower_units", 30.0, 60.0, 6, "linear"),
 ]
 

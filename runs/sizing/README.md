@@ -38,8 +38,8 @@ Note that the search sees neither the bottom of the gate range (ss_cold at 1.62 
 | tail_units | XMT count, 1 uA each in fast mode | 6 to 15 | linear | 6 |
 | cc_pf | XCC, square cap_mim_m3_1 | 1 pF to 4 pF | linear | 7 |
 | rz_kohm | XRZ, res_high_po w = 0.69 um | 0.5 kOhm to 5 kOhm | log | 7 |
-| retention_follower_fingers | XFR count, w = 16 um | 15 to 40 | linear | 6 |
-| retention_follower_l_um | XFR length | 0.18 um to 0.30 um | linear | 5 |
+| retention_follower_fingers | XFR count, w = 16 um | 20 to 40 | linear | 5 |
+| retention_follower_l_um | XFR length | 0.20 um to 0.25 um | linear | 4 |
 | retention_follower_units | XMR count, 50 nA each | 30 to 60 | linear | 6 |
 
 The bounds come from the gm/ID tables of `doc/sizing.md` and from single evaluations of the hand sizes with one variable moved to its bound (tt unless named).
@@ -50,7 +50,7 @@ The bounds come from the gm/ID tables of `doc/sizing.md` and from single evaluat
 - Each follower source unit adds 2 uA in fast mode. At 48 units the fast current at 5 mA reaches 120.0 uA, the specification's limit (114.0 uA at 45). At 30 units the inner loop keeps 42 degrees at 5 mA, which the margin limit rejects.
 - The tail sets f_u = beta gm1 / (2 pi Cc) together with Cc. Over 6 to 15 units and 1 pF to 4 pF the ratio of tail to Cc, and with it f_u, runs from 0.37 to 3.7 times that of the hand sizes, so both the 2.3 MHz floor at 5 mA and the margin at 0.1 mA lie inside the range.
 - Rz must stay above 1/gm_pass at 0.1 mA (about 400 Ohm) for a left half-plane zero. beta gm1 Rz reaches 0.5 near 3.6 kOhm at 5 mA (weak inversion estimate), where the load sense doubles the tail, so 5 kOhm lets the search find the second crossing.
-- The retention follower needs a large V_SG at ff_hot for the ceiling and a small one at ss_cold for the floor. At l = 0.18 um the pair's X side leaves saturation at ff_hot and 1 uA (gate 1.52 V, VOUT 1.254 V), which the fitness rejects. At l = 0.30 um and 40 fingers VOUT is 1.173 V at ss_cold and 200 uA, and at 0.35 um even 40 fingers leave 1.116 V, so the length stops at 0.30 um. Fewer fingers raise V_SG in the same way: 10 fingers gave 1.154 V at ss_cold and 15 gave 1.177 V. More fingers load x in both modes through the follower's gate, so the fast margin at 0.1 mA falls from 45.2 to 42.8 degrees at 40 fingers, and the search sees that cost.
+- The retention follower needs a large V_SG at ff_hot for the ceiling and a small one at ss_cold for the floor. At l = 0.18 um the pair's X side leaves saturation at ff_hot and 1 uA (gate 1.52 V, VOUT 1.254 V), which the fitness rejects. At l = 0.30 um and 40 fingers VOUT is 1.173 V at ss_cold and 200 uA, and at 0.35 um even 40 fingers leave 1.116 V, and at 20 fingers and 0.30 um it drops out (1.087 V). The search does not look at ss_cold, so we keep the length between 0.20 um and 0.25 um and the fingers at 20 or more, where the hand sizes (20 fingers at 0.25 um) hold 1.174 V at ss_cold and 200 uA. Fewer fingers raise V_SG in the same way: 10 fingers gave 1.154 V at ss_cold and 15 gave 1.177 V. More fingers load x in both modes through the follower's gate, so the fast margin at 0.1 mA falls from 45.2 to 42.8 degrees at 40 fingers, and the search sees that cost.
 - The retention follower's current sets its gate pole p3 = gm / (2 pi C_gate), with gm = I / (n V_T) in weak inversion. At 30 units (1.5 uA) the margin at 200 uA falls from 49.0 to 47.5 degrees, and at 60 units (3 uA) the retention current reaches 7.16 uA at tt against the 8 uA of the specification. In fast mode the retention gate is parked at VIN, so these units cost no fast current.
 
 Widths and lengths are drawn on a 0.01 um grid and counts are rounded to whole units. The MIM side is found from 2.0 fF/um2 of area plus 0.151 fF/um of edge, and the resistor length from 410 Ohm of heads plus 325 Ohm per square. Both fits agree with ngspice at tt within 0.1 % over the ranges above, before rounding to the grid. Below about 760 Ohm a single resistor would need a body shorter than 0.5 um, so Rz is built from two longer units in parallel there.
