@@ -17,6 +17,8 @@ XDUT vin 0 vref ibias en mode vout pandrop
 
 * NMOS mirror sink
 ILREF vbs lref 100u
+* small retention step for the transient at the end, zero in the sweeps
+ISTEP vbs lref PWL(0 0 10u 0 11u 10u 40u 10u 41u 0)
 XLD lref lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XLO vout lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
@@ -40,5 +42,10 @@ wrdata fast.txt $probes
 alter @VMODES[dc] = 0
 dc ILREF 1u 200u 3.98u
 wrdata retention.txt $probes
+
+* small retention step, 1 uA to 11 uA and back with 1 us edges
+alter @ILREF[dc] = 1u
+tran 20n 70u
+wrdata step.txt v(vout)
 .endc
 .end

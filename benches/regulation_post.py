@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from pandrop import waves  # noqa: E402
+from pandrop import measure, waves  # noqa: E402
 
 TARGET = 1.2
 MODES = {"fast": (100e-6, 5e-3), "retention": (1e-6, 200e-6)}
@@ -21,6 +21,9 @@ PROBES = {
     "clamp": "@m.xdut.xloop.xpass.xmc.msky130_fd_pr__nfet_01v8[id]",
 }
 ENDS = ["x", "cs", "gate_fast", "gate_ret"]
+
+# retention step edges, from the edge to the end of its window
+STEPS = {"up": (10e-6, 40e-6), "down": (40e-6, 70e-6)}
 
 
 def main():
@@ -42,6 +45,18 @@ def main():
             for label in ENDS:
                 waves.emit(f"{mode}_{end}_{label}_v", probes[label][index])
             waves.emit(f"{mode}_{end}_x_minus_diode_v", probes["x"][index] - probes["diode"][index])
+
+    # A small retention step must settle without ringing, on the clamp's loop
+    # as well as the main one, in every mismatch sample.
+    path = waves.run_dir() / "step.txt"
+    table = waves.read(path)
+    time = waves.column(table, "time", path)
+    vout = waves.column(table, "v(vout)", path)
+    for edge, (start, end) in STEPS.items():
+        waves.emit(f"retention_step_{edge}_ring_pct", measure.ringing(time, vout, start, end, 2e-6))
+        before = waves.at(time, vout, start)
+        waves.emit(f"retention_step_{edge}_excursion_mv",
+                   max(abs(value - before) for t, value in zip(time, vout) if start <= t <= end) * 1e3)
 
 
 if __name__ == "__main__":

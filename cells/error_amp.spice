@@ -62,14 +62,19 @@ XPX X READY VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 XOI ret_off RET_ON VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOJ ret_off RET_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOE OV ret_off VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOT OCS PRET OV VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pair, n-well on VIN; the FB side is three units against two, so the
-* excess current starts at FB = INP + n V_T ln 1.5
+XOT OCS PRET OV VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=60 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair, n-well on VIN; the FB side is four units against two, so the
+* excess current starts at FB = INP + n V_T ln 2, about 27 mV at 85 C.
+* With 3:2 the ff_hot retention error plus the offsets reached the trip and
+* one sample of 30 regulated on the clamp.
 XOR1 OVR INP OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XOR2 OVR INP OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOR3 OVR INP OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XOF1 OA INN OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XOF2 OA INN OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XOF3 OA INN OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOF4 OA INN OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XOF5 OA INN OCS VIN sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * mirror from the FB side takes the INP side's current first
 XOLA OA OA OS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOLB OVR OA OS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -179,3 +179,37 @@ def first_crossing(axis, value, level, start=None):
     i = int(changed[0])
     fraction = (level - value[i]) / (value[i + 1] - value[i])
     return float(axis[i] + fraction * (axis[i + 1] - axis[i]))
+
+
+def ringing(time, value, start, end, final_span):
+    """Second excursion against the first, in percent, after a step at start.
+
+    The final value is the mean of the last final_span of the window. The first
+    excursion is the largest deviation from it; the second is the largest
+    deviation of the opposite sign after that. A response that never crosses
+    its final value gives 0.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.ndim != 1 or len(time) != len(value):
+        raise ValueError("time and value must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise ValueError("NaN or inf in the waveform")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must be strictly increasing")
+    if not (time[0] <= start < end - final_span <= time[-1]) or final_span <= 0:
+        raise ValueError(f"window {start:g} s to {end:g} s with a final span of {final_span:g} s "
+                         f"does not fit the record {time[0]:g} s to {time[-1]:g} s")
+
+    inside = (time >= start) & (time <= end)
+    tail = (time >= end - final_span) & (time <= end)
+    if np.count_nonzero(inside) < 3 or np.count_nonzero(tail) < 2:
+        raise ValueError("too few samples in the window")
+    final = float(np.mean(value[tail]))
+    deviation = value[inside] - final
+    first = int(np.argmax(np.abs(deviation)))
+    main = deviation[first]
+    if main == 0:
+        return 0.0
+    opposite = -np.sign(main) * deviation[first:]
+    return float(max(0.0, opposite.max()) / abs(main) * 100)

@@ -439,3 +439,48 @@ def test_first_crossing_errors():
         measure.first_crossing(axis, axis[:-1], 3.3)
     with pytest.raises(ValueError):
         measure.first_crossing(axis, axis, 3.3, start=11.0)
+
+
+# Ringing after a step
+
+def damped_step(decay, omega, sign=1.0, end=40e-6):
+    """Deviation sign * 10 mV * exp(-t / decay) * cos(omega t) from 1.2 V after 10 us."""
+    time = np.linspace(0, end, 8001)
+    value = np.where(time < 10e-6, 1.2, 1.2 + sign * 0.01 * np.exp(-(time - 10e-6) / decay)
+                     * np.cos(omega * (time - 10e-6)))
+    return time, value
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_ringing_of_a_damped_cosine(sign):
+    # extremes at 0 and pi / omega: the second is exp(-pi / (omega decay)) of the first
+    decay, omega = 2e-6, 2 * math.pi * 0.5e6
+    time, value = damped_step(decay, omega, sign)
+    expected = 100 * math.exp(-math.pi / (omega * decay))
+    assert measure.ringing(time, value, 10e-6, 40e-6, 2e-6) == pytest.approx(expected, rel=0.02)
+
+
+def test_ringing_of_a_first_order_recovery_is_zero():
+    time = np.linspace(0, 40e-6, 4001)
+    value = np.where(time < 10e-6, 1.2, 1.2 - 0.02 * np.exp(-(time - 10e-6) / 1e-6))
+    assert measure.ringing(time, value, 10e-6, 40e-6, 2e-6) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ringing_grows_with_less_damping():
+    light = measure.ringing(*damped_step(4e-6, 2 * math.pi * 0.5e6), 10e-6, 40e-6, 2e-6)
+    heavy = measure.ringing(*damped_step(1e-6, 2 * math.pi * 0.5e6), 10e-6, 40e-6, 2e-6)
+    assert light > 2 * heavy > 0
+
+
+@pytest.mark.parametrize("start, end", [(10e-6, 50e-6), (-1e-6, 30e-6), (30e-6, 20e-6)])
+def test_ringing_window_outside_the_record_fails(start, end):
+    time, value = damped_step(2e-6, 1e6)
+    with pytest.raises(ValueError):
+        measure.ringing(time, value, start, end, 2e-6)
+
+
+def test_ringing_refuses_nan():
+    time, value = damped_step(2e-6, 1e6)
+    value[100] = float("nan")
+    with pytest.raises(ValueError):
+        measure.ringing(time, value, 10e-6, 40e-6, 2e-6)

@@ -134,12 +134,48 @@ def regulation_rows(first, step, count, vout, x, clamp):
     return [(first + k * step, vout(k), x(k), 1.5, x(k) + 0.5, x(k) + 0.6, x(k) - 0.1, clamp(k)) for k in range(count)]
 
 
+def write_regulation_step(folder, decay=2e-6):
+    """A retention step response that rings at 0.5 MHz: up at 10 us, down at 40 us."""
+    rows = []
+    omega = 2 * math.pi * 0.5e6
+    for index in range(7001):
+        time = index * 10e-9
+        vout = 1.2
+        for edge, sign in ((10e-6, -1.0), (40e-6, 1.0)):
+            if time > edge:
+                vout += sign * 0.01 * math.exp(-(time - edge) / decay) * math.cos(omega * (time - edge))
+        rows.append((time, vout))
+    write(folder, "step.txt", ["time", "v(vout)"], rows)
+
+
+def test_regulation_step_ringing(tmp_path):
+    columns = REGULATION_COLUMNS
+    write(tmp_path, "fast.txt", columns, regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, lambda k: 0.0))
+    write(tmp_path, "retention.txt", columns, regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, lambda k: 0.0))
+    write_regulation_step(tmp_path)
+    code, figures = run_post("regulation_post.py", tmp_path)
+    assert code == 0
+    expected = 100 * math.exp(-math.pi / (2 * math.pi * 0.5e6 * 2e-6))
+    assert figures["retention_step_up_ring_pct"] == pytest.approx(expected, rel=0.03)
+    assert figures["retention_step_down_ring_pct"] == pytest.approx(expected, rel=0.03)
+    assert figures["retention_step_up_excursion_mv"] == pytest.approx(10, rel=0.01)
+
+
+def test_regulation_without_the_step_fails(tmp_path):
+    columns = REGULATION_COLUMNS
+    write(tmp_path, "fast.txt", columns, regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, lambda k: 0.0))
+    write(tmp_path, "retention.txt", columns, regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, lambda k: 0.0))
+    code, _ = run_post("regulation_post.py", tmp_path)
+    assert code != 0
+
+
 def test_regulation_worst_error_over_each_sweep(tmp_path):
     columns = REGULATION_COLUMNS
     fast = regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2 - 0.03 * k / 50, lambda k: 0.6, lambda k: 1e-9)
     retention = regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.21 - 0.005 * k / 50, lambda k: 0.8, lambda k: 0.0)
     write(tmp_path, "fast.txt", columns, fast)
     write(tmp_path, "retention.txt", columns, retention)
+    write_regulation_step(tmp_path)
     code, figures = run_post("regulation_post.py", tmp_path)
     assert code == 0
     assert figures["fast_error_pct"] == pytest.approx(2.5, rel=1e-6)
@@ -163,6 +199,7 @@ def test_regulation_clamp_current_is_the_largest_magnitude(tmp_path, fast_sign, 
           regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, fast_clamp))
     write(tmp_path, "retention.txt", REGULATION_COLUMNS,
           regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, retention_clamp))
+    write_regulation_step(tmp_path)
     code, figures = run_post("regulation_post.py", tmp_path)
     assert code == 0
     assert figures["fast_clamp_ua"] == pytest.approx(3.0, rel=1e-6)
