@@ -6,16 +6,18 @@
 XIP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ramp resistor, five 35 kOhm units
-XR1 VREF S1 VSS sky130_fd_pr__res_high_po w=0.69 l=73.2
-XR2 S1 S2 VSS sky130_fd_pr__res_high_po w=0.69 l=73.2
-XR3 S2 S3 VSS sky130_fd_pr__res_high_po w=0.69 l=73.2
-XR4 S3 S4 VSS sky130_fd_pr__res_high_po w=0.69 l=73.2
-XR5 S4 VREF_SS VSS sky130_fd_pr__res_high_po w=0.69 l=73.2
+* ramp resistor, five 17.5 kOhm units
+* half the resistance behind twice the capacitance keeps tau and stiffens
+* VREF_SS against the supply ripple that the pair's gate capacitance couples
+XR1 VREF S1 VSS sky130_fd_pr__res_high_po w=0.69 l=36.3
+XR2 S1 S2 VSS sky130_fd_pr__res_high_po w=0.69 l=36.3
+XR3 S2 S3 VSS sky130_fd_pr__res_high_po w=0.69 l=36.3
+XR4 S3 S4 VSS sky130_fd_pr__res_high_po w=0.69 l=36.3
+XR5 S4 VREF_SS VSS sky130_fd_pr__res_high_po w=0.69 l=36.3
 
-* ramp capacitor, 2 pF
-* with 175 kOhm tau is 0.35 us, and the INP gate adds a little
-XC VREF_SS VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* ramp capacitor, 4 pF
+* with 88 kOhm tau is 0.35 us, and the INP gate adds a little
+XC VREF_SS VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * reset while EN is low
 XMR VREF_SS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
