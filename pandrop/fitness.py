@@ -19,6 +19,9 @@ PM_CAP_DEG = 70.0
 PM_MIN_DEG = 45.0
 UGB_MIN_FAST_HEAVY_HZ = 2.3e6
 
+# the specification's quiescent rows at tt, divider included and IBIAS excluded
+ITOTAL_MAX_A = {"fast": 120e-6, "retention": 8e-6}
+
 
 @dataclasses.dataclass
 class Score:
@@ -107,7 +110,8 @@ def score(result):
     PM above 70 deg taken as 70 deg so that a sluggish, over-compensated loop earns nothing
     for its extra margin. A mode scores its worse end and the design its worse mode. The
     score is zero when any device leaves saturation at any point or check, when any crossing
-    has less than 45 deg, or when the fast mode's 5 mA end crosses below 2.3 MHz.
+    has less than 45 deg, when the fast mode's 5 mA end crosses below 2.3 MHz, or when a
+    point draws more than its mode's quiescent limit (120 uA fast, 8 uA retention).
     Garbled input raises ValueError.
     """
     if not isinstance(result, dict):
@@ -154,5 +158,10 @@ def score(result):
     ugb = points["fast.heavy"]["ugb_hz"]
     if ugb < UGB_MIN_FAST_HEAVY_HZ:
         return Score(0.0, f"bandwidth: fast.heavy {ugb / 1e6:.3g} MHz", modes)
+
+    over = [f"{where} {point['itotal_a'] * 1e6:.4g} uA" for where, point in points.items()
+            if point["itotal_a"] > ITOTAL_MAX_A[where.split(".")[0]]]
+    if over:
+        return Score(0.0, "current: " + ", ".join(over), modes)
 
     return Score(min(modes[mode]["merit"] for mode in MODES), "", modes)

@@ -273,7 +273,7 @@ def stand_in_amplifier(values, workdir):
     if gm > 95e-6:
         raise RuntimeError("ngspice exited with status 1")
     ugb = 0.5 * gm / (2 * math.pi * cc)
-    point = {"ugb_hz": ugb, "cl_f": 100e-12, "itotal_a": 2.0 * gm * 0.1,
+    point = {"ugb_hz": ugb, "cl_f": 100e-12, "itotal_a": 0.05 * gm,
              "pm_deg": [90.0 - math.degrees(math.atan(ugb / 2.5e6))], "saturated": True}
     if cc > 7e-12:
         point["pm_deg"] = []

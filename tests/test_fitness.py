@@ -23,7 +23,10 @@ def design(fast_light, fast_heavy, retention_light, retention_heavy, checks=()):
 
 
 def uniform(ugb_hz=3e6, itotal_a=60e-6, pm_deg=(60.0,), checks=()):
-    return design(*(point(ugb_hz, itotal_a, pm_deg) for _ in range(4)), checks=checks)
+    """Four points of one merit; retention runs at a fifteenth of the fast bandwidth and current."""
+    fast = point(ugb_hz, itotal_a, pm_deg)
+    retention = point(ugb_hz / 15, itotal_a / 15, pm_deg)
+    return design(fast, copy.deepcopy(fast), retention, copy.deepcopy(retention), checks=checks)
 
 
 # Compensation capacitor from the loop budget
@@ -71,7 +74,8 @@ def test_worst_crossing_counts():
 
 def test_worse_end_and_worse_mode_count():
     good = point(3e6, 60e-6, [60.0])
-    result = design(good, good, point(3e6, 120e-6, [60.0]), good)
+    retention = point(0.2e6, 4e-6, [60.0])
+    result = design(good, good, point(0.2e6, 8e-6, [60.0]), retention)
     score = fitness.score(result)
     assert score.modes["fast"]["merit"] == pytest.approx(5.0)
     assert score.modes["retention"]["merit"] == pytest.approx(2.5)
@@ -149,3 +153,31 @@ def test_garbled_input_raises(edit):
 def test_not_a_dict_raises():
     with pytest.raises(ValueError):
         fitness.score(None)
+
+
+@pytest.mark.parametrize("mode, end, current, limit", [
+    ("fast", "heavy", 121e-6, 120e-6),
+    ("fast", "light", 121e-6, 120e-6),
+    ("retention", "light", 8.1e-6, 8e-6),
+    ("retention", "heavy", 8.1e-6, 8e-6),
+])
+def test_current_over_the_quiescent_limit_scores_zero(mode, end, current, limit):
+    result = uniform()
+    result[mode][end]["itotal_a"] = current
+    score = fitness.score(result)
+    assert score.fitness == 0.0 and score.category == "current"
+    assert f"{mode}.{end}" in score.reason
+
+    # at the limit itself the design still scores
+    result[mode][end]["itotal_a"] = limit
+    assert fitness.score(result).fitness > 0
+
+
+def test_current_is_judged_per_mode():
+    # 100 uA is within the fast limit but twelve times the retention one
+    result = uniform()
+    result["retention"]["heavy"]["itotal_a"] = 100e-6
+    assert fitness.score(result).category == "current"
+    result = uniform()
+    result["fast"]["light"]["itotal_a"] = 100e-6
+    assert fitness.score(result).fitness > 0
