@@ -1,4 +1,4 @@
-* Pandrop error amplifier: PMOS pair, NMOS mirror load, a follower onto each pass gate, output clamp sense
+* Pandrop error amplifier: PMOS pair, NMOS mirror load, a follower onto each pass gate, fast gate floor, output clamp sense
 
 .subckt error_amp VIN VSS PBIAS PFOL PRET INP INN X GATE_FAST GATE_RET FAST_ON RET_ON RAMP READY OVR CS
 
@@ -29,8 +29,8 @@ XMS NS RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XMF GATE_FAST PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fast follower, 40 fingers of w=16 l=0.15, own n-well on the gate
-* l=0.22 puts the fast gate level at 150 uA within about 20 mV of the
-* retention path's, so the paths swap cleanly; the pull-down covers the floor
+* wide and short for a low V_SG; a longer finger would match the
+* retention path's gate level at the handover but costs supply rejection
 XFF GATE_FAST X DF GATE_FAST sky130_fd_pr__pfet_01v8 w=16 l=0.15 m=40 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMM DF FAST_ON VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -42,6 +42,9 @@ XMR GATE_RET PRET VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=45 ad=0.58 as=0.58 p
 * the retention gate reaches close to VIN
 XFR GATE_RET X DR GATE_RET sky130_fd_pr__pfet_01v8 w=16 l=0.25 m=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMMR DR RET_ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* fast gate floor, a class-AB pull-down below the follower's reach
+Xfloor VIN VSS PFOL X GATE_FAST FAST_ON gate_floor
 
 * unused gate parked at VIN
 XPG GATE_FAST FAST_ON VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -84,3 +87,79 @@ XOS OS READY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XOC OVR OVR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends error_amp
+
+* Fast gate floor. At ss_cold the follower cannot take the gate below
+* X + V_SG(follower), about 0.81 V, while 5 mA needs about 0.62 V. A small
+* pair compares X with LEVEL and, once X falls towards it, a 1:37 mirror
+* sinks up to about 185 uA from GATE, so the loop then holds X near LEVEL
+* and the gate goes where the load needs it. A capacitor from GATE to LEVEL
+* closes a local loop that keeps the gate a low-impedance node once the
+* follower has let go. It runs only while the fast path is enabled.
+.subckt gate_floor VIN VSS PFOL X GATE FAST_ON
+
+* enable
+XNP OFF FAST_ON VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNN OFF FAST_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* supply switch of the three bias branches, a few mV at 6 uA
+XSW SUP OFF VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail, 3 follower-bias units (5.5 uA at tt)
+* the pair and mirror sit inside the gate's local loop while the floor acts,
+* and their poles need this current
+XT S PFOL SUP VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* level, 0.12 V at tt and 0.13 V at ss_cold
+* 0.4 uA into 210 kOhm. Below about 0.1 V at X the first stage has lost
+* most of its gain, and at tt, 1.8 V and 5 mA X still sits at 0.33 V, where
+* the floor must be off.
+XL LEVEL PFOL SUP VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRL LEVEL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=440
+
+* pair, n-well on the common source
+* short and wide for a steep turn-off at small capacitance
+XPA DA X S S sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB VSS LEVEL S S sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dead zone, 0.3 uA taken from the mirror input
+* The pair still passes 0.1 uA at tt, 1.8 V and 5 mA. Without this the sink
+* copies it 37 times, and more through the short sinks' DIBL, into the gate.
+XDP DZ PFOL SUP VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN DZ DZ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDC DA DZ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* mirror, about 1:37 at ss_cold, held off by OFF
+* Short sinks keep the mirror pole well above the inner-loop crossing
+* (34 MHz at ss_cold and 5 mA). At l=0.15 throughout, mismatch dropped a
+* third of the regulation samples out at ss_cold; the longer diode matches
+* better, and the sinks' lower threshold at l=0.3 makes up the ratio. The
+* sinks are separate instances because copies made with m share one
+* mismatch draw. They give about 185 uA at most, against 85 uA at 5 mA.
+XND DA DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSINK1 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK2 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK3 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK4 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK5 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK6 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK7 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK8 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK9 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK10 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK11 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK12 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK13 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSINK14 GATE DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNO DA OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* gate feedback, 1 pF from GATE to LEVEL
+* Once the follower has let go, the gate would be a high-impedance node
+* driven by the floor's full gain from X, a third gain stage in the loop.
+* Above 0.75 MHz (210 kOhm and 1 pF) LEVEL follows the gate, so the floor
+* then holds the gate at X plus a constant, like a follower of about 1 mS.
+* With the floor off the pair ignores LEVEL and the gate only sees 1 pF.
+* Feedback into S through a resistor did the same, but the gate's fall at
+* start-up dragged S down through the capacitor and starved the pair.
+XCF GATE LEVEL sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+.ends gate_floor

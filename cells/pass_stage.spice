@@ -21,6 +21,12 @@ XMR VOUT GATE_RET VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=500 ad=2.9 as=2.
 * Miller capacitor, 2.5 pF
 XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
+* gate Miller capacitor, 1 pF from VOUT to the fast gate beside Cgd
+* At ss_cold and 5 mA the pass device's gm puts the inner-loop crossing
+* near 40 MHz, where the gate floor's local loop adds phase: 38 deg without
+* it, 48 deg with it. At tt it costs 2 deg at 0.1 mA and adds 10 deg at 5 mA.
+XCM VOUT GATE_FAST sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * nulling resistor, about 1 kOhm
 * kept small because Rz with the X node capacitance adds a pole to the
 * inner loop through Cc, which rings at 5 mA with a larger value
