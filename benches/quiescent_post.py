@@ -17,7 +17,7 @@ POINTS = [
 ]
 POWERDOWN = [("vout_zero", 0.0), ("vout_high", 1.2)]
 POWERDOWN_WINDOW = (10e-6, 20e-6)
-BRANCHES = ["tail", "follower", "diode_pbias", "diode_pfol", "clamp_tail"]
+BRANCHES = ["tail", "follower", "diode_pbias", "diode_pfol", "clamp_tail", "floor_bias"]
 WINDOW = 1e-6
 
 

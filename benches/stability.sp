@@ -93,7 +93,16 @@ while k < ncase
   else
     let follower = @m.xdut.xcore.xamp.xmr.msky130_fd_pr__pfet_01v8[id]
   end
-  wrdata op{$tag}.txt v(vout) case_count case_mode case_load case_rz follower
+
+  * fast gate floor current, summed over its 14 sinks
+  let floor = 0
+  let sink = 1
+  while sink <= 14
+    set index = "$&sink"
+    let floor = floor + @m.xdut.xcore.xamp.xfloor.xsink{$index}.msky130_fd_pr__nfet_01v8[id]
+    let sink = sink + 1
+  end
+  wrdata op{$tag}.txt v(vout) case_count case_mode case_load case_rz follower floor
   let k = k + 1
 end
 .endc

@@ -129,6 +129,89 @@ unless a corner is named, each from the command given in the last column.
        runs the known-answer tests and a two-generation smoke run.
      - ``runs/sizing/README.md`` records the time of one evaluation and of the
        run; ``make size-smoke`` in CI
+   * - 14
+     - ss_cold, 1.62 V, fast mode at 5 mA, and ff_hot, 1.98 V, retention at
+       1 uA. One follower and one pass device cannot cover both ends of the
+       gate range: the regulator dropped out above about 200 uA at ss_cold and
+       leaked into the light load at ff_hot.
+     - high
+     - Gate range split. Retention has its own long follower (20 fingers of
+       w = 16 um, l = 0.25 um) onto its own pass device (5 mm at
+       l = 0.25 um), and a class-AB pull-down (``gate_floor``) takes the fast
+       gate below the follower's reach. The worst settled errors over line and
+       load are FAST_SS and RET_FF.
+     - regulation bench at every corner and both line ends, printing x, the
+       common source and both gates at both load ends; rows output_fast,
+       output_retention and their mismatch rows
+   * - 15
+     - EN rising at ff_hot, fast mode at 5 mA. The mirror load's switch
+       dragged x and the common source down in 10 ns and the follower pulled
+       the gate down before its bias existed: VOUT reached 1.86 V.
+     - high
+     - An enable ramp charged by one tail unit once PBIAS exists asserts READY,
+       which releases the pull-ups, the path enables and the soft-start; the
+       ramp closes the load's source switch over about a microsecond. Peak
+       PEAK_FF at ff_hot; a listed case with IBIAS 2 us after EN keeps the
+       order (``doc/failures/enable-order.md``).
+     - startup bench at every corner (startup_peak, startup_time,
+       vout_100ns_v, listed_late_bias_*); quiescent bench, project row
+       powerdown
+   * - 16
+     - ss_cold, fast mode from 0.3 mA to 5 mA with the pull-down acting. The
+       gate becomes a high-impedance gain stage inside the Cc loop.
+     - high
+     - The pull-down compares x with a level near 0.12 V in its own pair, sinks
+       through a mirror limited to about 185 uA, and a 1 pF capacitor from the
+       gate to its level node makes its output a low-impedance node once the
+       follower lets go. A 1 pF MIM from VOUT to the fast gate (``XCM``) adds
+       margin at 5 mA. Margins at ss_cold from 0.1 mA to 5 mA: SS_MARGINS.
+       Start-up at 5 mA at ss_cold SS_START, load-step undershoot SS_STEP.
+     - stability bench at every corner with fast points at 0.2, 0.5, 1 and
+       2 mA printing the follower current; startup and load_step at ss_cold
+   * - 17
+     - MODE falling at 150 uA at ff_hot: the retention path lands 0.2 V off
+       the fast path's gate level and VOUT dips for microseconds.
+     - high
+     - The handover is made under fast bias in both directions: MODE falling
+       swaps the paths at once and drops the bias about 1 us later, MODE
+       rising raises the bias first. The retention follower runs four times
+       its current under fast bias, and the path enables close the incoming
+       follower's drain before opening the outgoing one. The level mismatch
+       itself remains with the short fast follower, which supply rejection
+       needs (``doc/failures/mode-handover.md``). Worst dip and peak at tt:
+       HANDOVER.
+     - wake bench, dip and peak after each MODE edge at 0.1 mA and 0.2 mA, at
+       every corner (printed, no row)
+   * - 18
+     - ss_cold, fast mode at 0.1 mA, with a MODE switch in series with a pass
+       gate: a pole near 3 MHz on the fast gate.
+     - medium
+     - No switch in series with a gate. Each pass device has its own follower,
+       MODE switches the followers' drains and bias, and the unused gate is
+       parked at VIN by a PMOS pull-up.
+     - stability bench at every corner, broken at the active gate of each
+       mode
+   * - 19
+     - psrr_100k at every corner. 1 + f_u / f read 4 dB high, and a MIM from
+       VIN to x costs margin.
+     - high
+     - No MIM. A 1:400 sense device beside the fast pass device feeds its
+       drain current into the pair's common source, so the tail grows with the
+       load. The soft-start now has half the resistance behind twice the
+       capacitance, which stiffens VREF_SS at mid frequencies. PSRR_FIGURES.
+     - psrr bench at every corner; quiescent bench at 5 mA; stability bench
+       at 5 mA
+   * - 20
+     - ff_hot, retention at 1 uA, with mismatch: the regulation point sat
+       within one sigma of the output clamp's trip.
+     - medium
+     - The clamp pair is 5:3 (trip at n V_T ln 5/3, about 40 mV on VOUT at
+       85 C) on a 3 uA tail. 2:1 took the release peak at ss_cold to 1.34 V.
+       Over 30 samples at ff_hot and 1.98 V the largest clamp current in
+       regulation is CLAMP_MM. A 10 uA retention step rings by at most
+       RING_MAX.
+     - regulation bench, clamp current and step ringing in every mismatch
+       sample; wake bench release_peak at every corner
    * - A
      - Retention at 200 uA (and fast mode at 5 mA). A margin taken at FB hides
        a ringing inner loop through Cc, the follower and the pass device.

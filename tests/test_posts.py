@@ -333,7 +333,7 @@ def test_startup_gives_no_time_for_an_output_in_dropout(tmp_path):
 
 
 QUIESCENT_COLUMNS = ["time", "v(vout)", "supply", "load", "tail", "follower", "diode_pbias",
-                     "diode_pfol", "clamp_tail"]
+                     "diode_pfol", "clamp_tail", "floor_bias"]
 
 
 def quiescent_rows(own):
@@ -345,7 +345,7 @@ def quiescent_rows(own):
     for index in range(301):
         time = index * 0.5e-6
         load, current = next((load, current) for end, load, current in schedule if time <= end)
-        branches = (10e-6, 2.25e-6, 1e-6, 2e-6, 1.9e-6)
+        branches = (10e-6, 2.25e-6, 1e-6, 2e-6, 1.9e-6, 6.2e-6)
         rows.append((time, 1.2, load + current, load, *branches))
     return rows
 
@@ -377,6 +377,7 @@ def test_quiescent_is_supply_less_load_worst_of_each_mode(tmp_path, own, fast, r
     assert figures["retention_ua"] == pytest.approx(retention, rel=1e-6)
     assert figures["fast_5ma_ua"] == pytest.approx(own[1] * 1e6, rel=1e-6)
     assert figures["retention_1ua_clamp_tail_ua"] == pytest.approx(1.9, rel=1e-6)
+    assert figures["fast_100ua_floor_bias_ua"] == pytest.approx(6.2, rel=1e-6)
 
 
 @pytest.mark.parametrize("zero, high", [(0.05e-6, 0.3e-6), (0.4e-6, 0.1e-6), (-0.2e-6, 0.1e-6)])
@@ -472,8 +473,8 @@ def write_stability(folder, loops, sign=1, cases=STABILITY_CASES):
     for index, (_, mode, load, rz, _) in enumerate(cases):
         # the PMOS drain current reads negative; 40 uA plus 1 uA for each case
         write(folder, f"op{index}.txt",
-              ["gate_pass", "v(vout)", "case_count", "case_mode", "case_load", "case_rz", "follower"],
-              [(1.1, 1.2, len(cases), mode, load, rz, -(40 + index) * 1e-6)])
+              ["gate_pass", "v(vout)", "case_count", "case_mode", "case_load", "case_rz", "follower", "floor"],
+              [(1.1, 1.2, len(cases), mode, load, rz, -(40 + index) * 1e-6, 2 * index * 1e-6)])
 
 
 def stability_loops(f3_by_case):
@@ -529,8 +530,10 @@ def test_stability_follower_current_in_every_fast_case(tmp_path):
     for index, (name, level, *_) in enumerate(STABILITY_CASES):
         if level == 1:
             assert figures[f"ifol_{name}_ua"] == pytest.approx(40 + index, rel=1e-9)
+            assert figures[f"ifloor_{name}_ua"] == pytest.approx(2 * index, abs=1e-9)
         else:
             assert f"ifol_{name}_ua" not in figures
+            assert f"ifloor_{name}_ua" not in figures
     assert figures["ifol_fast_2ma_ua"] == pytest.approx(44)
 
 
