@@ -1,6 +1,7 @@
 import math
 import pathlib
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -55,10 +56,13 @@ def test_soft_start_garbled(tmp_path):
 
 
 def test_pass_stage_figures(tmp_path):
-    # 10 mA at gate 0 falling linearly to 1 uA at gate 1.8 V; sink 1 mA/V
+    # fast 10 mA at gate 0 falling linearly to 1 uA at 1.8 V; retention 1 mA
+    # falling to 0.5 uA, its own device 0.4 uA at VIN; sink 1 mA/V
     figures = run_block.figures("pass_stage", "", copy_case("pass_stage", tmp_path), 1.8)
     assert figures["gate_for_5ma_v"] == pytest.approx(1.8 * (1 - 4.999e-3 / 10e-3), abs=1e-6)
     assert figures["leakage_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["retention_gate_for_200ua_v"] == pytest.approx(1.8 * 0.8005, abs=1e-6)
+    assert figures["retention_leakage_ua"] == pytest.approx(0.4, rel=1e-6)
     assert figures["clamp_at_0v7_ua"] == pytest.approx(700.0, rel=1e-6)
 
 
@@ -67,9 +71,90 @@ def test_pass_stage_sweep_must_end_at_vin(tmp_path):
         run_block.figures("pass_stage", "", copy_case("pass_stage", tmp_path), 1.98)
 
 
-def test_pass_stage_missing_clamp(tmp_path):
-    with pytest.raises(run_block.BenchError, match="clamp.txt"):
-        run_block.figures("pass_stage", "", copy_case("pass_stage", tmp_path, ["clamp.txt"]), 1.8)
+@pytest.mark.parametrize("missing", ["fast.txt", "retention.txt", "clamp.txt"])
+def test_pass_stage_missing_sweep(tmp_path, missing):
+    with pytest.raises(run_block.BenchError, match=missing):
+        run_block.figures("pass_stage", "", copy_case("pass_stage", tmp_path, [missing]), 1.8)
+
+
+BIAS_LOG = "bias_bank results\npbias_diode_fast_ua = 1.0\n"
+
+
+def test_bias_bank_timing(tmp_path):
+    # EN and MODE cross half of 1.8 V at 5.005 us and 20.005 us, MODE rises
+    # at 55.005 us; see the breakpoints in the case file
+    figures = run_block.figures("bias_bank", BIAS_LOG, copy_case("bias_bank", tmp_path), 1.8)
+    assert figures["pbias_diode_fast_ua"] == 1.0
+    assert figures["ready_us"] == pytest.approx(5.4 - 5.005, abs=1e-6)
+    assert figures["ready_after_ibias_us"] == pytest.approx(7.4 - 7.005, abs=1e-6)
+    assert figures["fast_on_before_ready_v"] == pytest.approx(0.02, abs=1e-9)
+    assert figures["ret_on_before_ready_v"] == pytest.approx(0.01, abs=1e-9)
+    assert figures["fast_on_before_late_ready_v"] == pytest.approx(0.03, abs=1e-9)
+    assert figures["fast_off_us"] == pytest.approx(20.64 - 20.005, abs=1e-6)
+    assert figures["ret_on_us"] == pytest.approx(20.38 - 20.005, abs=1e-6)
+
+    # the tail falls from 10 uA to 0.15 uA over 21.3 us to 21.5 us
+    drop = 21.3 + 0.2 * 5 / 9.85
+    assert figures["pbias_drop_us"] == pytest.approx(drop - 20.005, abs=1e-6)
+    assert figures["pbias_hold_us"] == pytest.approx(drop - 20.64, abs=1e-6)
+    assert figures["pret_boost_held"] == pytest.approx(0.93, abs=1e-6)
+
+    # the follower settles at 55.31 us, after the tail at 55.15 us
+    assert figures["fast_on_delay_us"] == pytest.approx(57.6 - 55.005, abs=1e-6)
+    assert figures["fast_on_wait_us"] == pytest.approx(57.52 - 55.31, abs=1e-6)
+
+
+def test_bias_bank_timing_takes_the_later_edge(tmp_path):
+    # RET_ON now closes after FAST_ON opens, and the tail settles after the
+    # follower (at 55.5 us)
+    figures = run_block.figures("bias_bank", BIAS_LOG, copy_case("bias_bank_late_swap", tmp_path), 1.8)
+    drop = 21.3 + 0.2 * 5 / 9.85
+    assert figures["ret_on_us"] == pytest.approx(20.86 - 20.005, abs=1e-6)
+    assert figures["pbias_hold_us"] == pytest.approx(drop - 20.86, abs=1e-6)
+    assert figures["fast_on_wait_us"] == pytest.approx(57.52 - 55.5, abs=1e-6)
+
+
+def test_bias_bank_needs_both_parts(tmp_path):
+    copy_case("bias_bank", tmp_path)
+    with pytest.raises(run_block.BenchError, match="no 'bias_bank results'"):
+        run_block.figures("bias_bank", "pbias_diode_fast_ua = 1.0\n", tmp_path, 1.8)
+    (tmp_path / "bias_bank.txt").unlink()
+    with pytest.raises(run_block.BenchError, match="bias_bank.txt"):
+        run_block.figures("bias_bank", BIAS_LOG, tmp_path, 1.8)
+
+
+def test_bias_bank_without_mode_rise(tmp_path):
+    copy_case("bias_bank", tmp_path)
+    lines = (tmp_path / "bias_bank.txt").read_text().splitlines()
+    names = lines[0].split()
+    mode = names.index("v(mode)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if float(row[0]) > 30e-6:
+            row[mode] = "0"
+    (tmp_path / "bias_bank.txt").write_text("\n".join([lines[0], *(" ".join(row) for row in rows)]) + "\n")
+    with pytest.raises(run_block.BenchError, match="never reaches"):
+        run_block.figures("bias_bank", BIAS_LOG, tmp_path, 1.8)
+
+
+def test_results_come_from_standard_output(tmp_path, monkeypatch):
+    # model warnings arrive on standard error after the results
+    def fake(command, **options):
+        return subprocess.CompletedProcess(command, 0, "divider results\nratio_1khz = 0.5\n",
+                                           "Checking parameters for BSIM 4.5 model\nWarning: Eta0 is negative.\n")
+
+    monkeypatch.setattr(run_block.subprocess, "run", fake)
+    log = run_block.simulate("title\n.end\n", tmp_path / "run")
+    assert run_block.figures("divider", log, tmp_path, 1.8) == {"ratio_1khz": 0.5}
+    assert "Eta0" in (tmp_path / "run" / "run.log").read_text()
+
+    def failing(command, **options):
+        return subprocess.CompletedProcess(command, 0, "divider results\nratio_1khz = 0.5\n",
+                                           "Error: no such vector\n")
+
+    monkeypatch.setattr(run_block.subprocess, "run", failing)
+    with pytest.raises(run_block.BenchError, match="no such vector"):
+        run_block.simulate("title\n.end\n", tmp_path / "run")
 
 
 def test_printed_results_and_log_errors(tmp_path):

@@ -57,13 +57,13 @@ def test_judge_limited_figure_not_printed():
 
 def test_judge_leakage_against_a_tenth_of_the_diode():
     figures = {"pbias_leak_na": 2.0, "pbias_diode_retention_na": 15.0,
-               "pfol_leak_na": 1.0, "pfol_diode_retention_na": 50.0}
+               "pret_leak_na": 1.0, "pret_diode_retention_na": 50.0}
     rows = by_figure(crossings.judge("bias_bank", "x", figures, {}))
     assert rows["pbias_leak_na"]["verdict"] == "missed" and rows["pbias_leak_na"]["limit"] == "at most 1.5 (a tenth of pbias_diode_retention_na)"
-    assert rows["pfol_leak_na"]["verdict"] == "met"
-    del figures["pfol_diode_retention_na"]
+    assert rows["pret_leak_na"]["verdict"] == "met"
+    del figures["pret_diode_retention_na"]
     rows = by_figure(crossings.judge("bias_bank", "x", figures, {}))
-    assert rows["pfol_leak_na"]["verdict"] == "failed"
+    assert rows["pret_leak_na"]["verdict"] == "failed"
 
 
 def test_post_output():

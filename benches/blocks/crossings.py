@@ -28,14 +28,17 @@ COLUMNS = ["block", "crossing", "figure", "value", "limit", "verdict", "reason"]
 COMMAND = "make crossings"
 
 BENCHES = {
-    "bias_bank": "PBIAS and PFOL diode currents, load currents, margins and settling in each mode and in "
-                 "power-down, over an 80 us transient",
+    "bias_bank": "PBIAS, PFOL and PRET diode currents, load currents and margins in each mode and in "
+                 "power-down, the PRET boost and the handover timing after each MODE edge, and the time "
+                 "from EN to READY, with a second bank whose IBIAS arrives 2 us after EN, over an 80 us "
+                 "transient",
     "divider": "FB over VOUT at 1 kHz, 1 MHz and 5 MHz with the INN gate as its load",
     "soft_start": "time from EN (1 kOhm, 10 ns edge) to 63 % and 99 % of VREF at VREF_SS, and VREF_SS "
                   "while EN is low; a fixed 0.25 pF MIM stands in for the INP gates (0.20 pF for the pair, "
                   "0.05 pF for the clamp comparator, 20 fF of wire, at tt)",
-    "pass_stage": "gate voltage for 5 mA and drain current with the gate at VIN (VOUT at 1.2 V, sweep of "
-                  "the gate), and the clamp sink's current with OVR at 0.7 V",
+    "pass_stage": "gate voltage for 5 mA on the fast device and for 200 uA on the retention device, each "
+                  "swept with the other gate at VIN (VOUT at 1.2 V, SENSE held at 1.2 V), leakage with both "
+                  "gates at VIN and the retention device's own, and the clamp sink's current with OVR at 0.7 V",
     "core": "the first stage open loop in each mode: tail current, balance point of X, and gain X/INN",
     REGULATION: "worst output error in each mode over its load range, with the gate-range diagnostics, at "
                 "the crossing's VIN",

@@ -3,14 +3,18 @@ pass_stage block testbench
 
 .include cells/pass_stage.spice
 
-* VIN feeds only the pass device, so -i(vvin) is its drain current into VOUT
+* VIN feeds the pass devices and the sense device. SENSE sits on its own
+* source near the common source level, so -i(vvin) - i(vsense) is the pass
+* current into VOUT.
 Vvin vin 0 {vdd}
 Vout vout 0 1.2
-Vgate gate 0 0
+Vsense sense 0 1.2
+Vgate_fast gate_fast 0 0
+Vgate_ret gate_ret 0 {vdd}
 Vx x 0 0.6
 Vovr ovr 0 0
 
-Xpass vin 0 gate x vout ovr pass_stage
+Xpass vin 0 gate_fast gate_ret x vout ovr sense pass_stage
 
 .csparam vdd_level={vdd}
 
@@ -18,16 +22,27 @@ Xpass vin 0 gate x vout ovr pass_stage
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save all @m.xpass.xmr.msky130_fd_pr__pfet_01v8[id]
 
-* pass device against its gate, clamp sink off
-dc Vgate 0 $&vdd_level 2m
-let pass = -i(vvin)
-wrdata pass.txt pass
+* fast device against its gate, retention gate at VIN, clamp sink off
+dc Vgate_fast 0 $&vdd_level 2m
+let pass = -i(vvin) - i(vsense)
+let sense = i(vsense)
+wrdata fast.txt pass sense
 
-* clamp sink against OVR, pass device off
-alter @Vgate[dc] = vdd_level
+* retention device against its gate, fast gate at VIN
+* The device's own drain current gives its leakage apart from the fast
+* device's.
+alter @Vgate_fast[dc] = vdd_level
+dc Vgate_ret 0 $&vdd_level 2m
+let pass = -i(vvin) - i(vsense)
+let retention = @m.xpass.xmr.msky130_fd_pr__pfet_01v8[id]
+wrdata retention.txt pass retention
+
+* clamp sink against OVR, both pass devices off
+alter @Vgate_ret[dc] = vdd_level
 dc Vovr 0 0.9 5m
-let sink = -i(vvin) - i(vout)
+let sink = -i(vvin) - i(vsense) - i(vout)
 wrdata clamp.txt sink
 .endc
 

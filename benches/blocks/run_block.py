@@ -22,15 +22,50 @@ VREF = 0.6
 # (figure, corner, low, high); None leaves that side open
 LIMITS = {
     "bias_bank": [
+        # mirror ratios at tt, within 10 % of IBIAS/10, IBIAS/5, IBIAS/200 with
+        # the IBIAS/60 boost, IBIAS/667 and IBIAS/200
         ("pbias_diode_fast_ua", "tt", 0.9, 1.1),
         ("pfol_diode_fast_ua", "tt", 1.8, 2.2),
+        ("pret_diode_fast_na", "tt", 195.0, 238.0),
         ("pbias_diode_retention_na", "tt", 13.5, 16.5),
-        ("pfol_diode_retention_na", "tt", 45.0, 55.0),
+        ("pret_diode_retention_na", "tt", 45.0, 55.0),
         ("supply_off_na", "tt", None, 50.0),
     ] + [
-        (f"{node}_{mode}_margin_mv", corner, 0.0, None)
-        for node in ("pbias", "pfol")
-        for mode in ("fast", "retention")
+        (f"{node}_margin_mv", corner, 0.0, None)
+        for node in ("pbias_fast", "pfol_fast", "pret_fast", "pret_boost", "pbias_retention",
+                     "pret_retention")
+        for corner in CORNERS
+    ] + [
+        # PFOL is pulled up in retention. Its 45 follower units must stay under
+        # a hundredth of the specification's 8 uA retention current.
+        ("follower_retention_ua", corner, None, 0.08) for corner in CORNERS
+    ] + [
+        # After MODE falls the fast bias must outlast the path swap by the time
+        # x takes to re-centre, about five time constants of the 2.3 MHz fast
+        # crossover. The retention follower must still have its boost then.
+        ("pbias_hold_us", corner, 0.35, None) for corner in CORNERS
+    ] + [
+        ("pret_boost_held", corner, 0.9, None) for corner in CORNERS
+    ] + [
+        # After MODE rises FAST_ON may start only once the tail and the fast
+        # follower have settled, or the fast gate drops with a starved follower.
+        ("fast_on_wait_us", corner, 0.0, None) for corner in CORNERS
+    ] + [
+        # The wake testbench moves the load 10 us after a MODE edge. The swap
+        # may take half of that, so the loop has the other half to settle.
+        (name, corner, None, 5.0) for name in ("pbias_drop_us", "fast_on_delay_us") for corner in CORNERS
+    ] + [
+        # Start-up must reach 1 % within the specification's 3 us. After READY
+        # the soft-start takes about 1.6 us and the loop a few time constants.
+        ("ready_us", corner, None, 1.0) for corner in CORNERS
+    ] + [
+        # With IBIAS late, READY must wait for it.
+        ("ready_after_ibias_us", corner, 0.0, None) for corner in CORNERS
+    ] + [
+        # Neither path enable may rise before READY. 0.1 V keeps the drain
+        # switches far below their threshold.
+        (name, corner, None, 0.1)
+        for name in ("fast_on_before_ready_v", "ret_on_before_ready_v", "fast_on_before_late_ready_v")
         for corner in CORNERS
     ],
     # feed-forward across the upper string keeps the FB pole out of the loop
@@ -48,7 +83,7 @@ LIMITS = {
 
 # Off-segment leakage must stay under a tenth of the retention diode current.
 LEAKAGE = {"bias_bank": [("pbias_leak_na", "pbias_diode_retention_na"),
-                         ("pfol_leak_na", "pfol_diode_retention_na")]}
+                         ("pret_leak_na", "pret_diode_retention_na")]}
 
 
 class BenchError(RuntimeError):
@@ -71,7 +106,11 @@ def compose(deck, header, base=ROOT):
 
 
 def simulate(text, folder):
-    """Run one composed deck in its own folder and return its log."""
+    """Run one composed deck in its own folder and return its standard output.
+
+    Model warnings come on standard error after the results. They stay in the
+    run log and are checked for errors, but are not read as results.
+    """
     # Clear the folder first, so that a waveform left by an earlier run cannot
     # stand in for one that this run failed to write.
     folder.mkdir(parents=True, exist_ok=True)
@@ -91,7 +130,7 @@ def simulate(text, folder):
     if done.returncode != 0:
         raise BenchError(f"ngspice exit {done.returncode}, see {folder / 'run.log'}")
     check_log(log, folder / "run.log")
-    return log
+    return done.stdout
 
 
 def check_log(log, where):
@@ -113,35 +152,110 @@ def soft_start_figures(folder, vdd):
     }
 
 
-def pass_stage_figures(folder, vdd):
-    path = folder / "pass.txt"
+def gate_sweep(path, vdd):
     table = waves.read(path)
     gate = waves.column(table, "v-sweep", path)
-    current = waves.column(table, "pass", path)
     if abs(gate[0]) > 1e-6 or abs(gate[-1] - vdd) > 1e-3:
         raise BenchError(f"{path}: gate sweep runs {gate[0]:g} V to {gate[-1]:g} V, not 0 V to {vdd:g} V")
+    return table, gate
+
+
+def pass_stage_figures(folder, vdd):
+    path = folder / "fast.txt"
+    fast, gate = gate_sweep(path, vdd)
+    current = waves.column(fast, "pass", path)
+
+    path = folder / "retention.txt"
+    retention, retention_gate = gate_sweep(path, vdd)
+    retention_current = waves.column(retention, "pass", path)
+    retention_device = waves.column(retention, "retention", path)
+
     clamp = folder / "clamp.txt"
     sink = waves.read(clamp)
     return {
         "gate_for_5ma_v": measure.first_crossing(gate, current, 5e-3),
         "leakage_ua": current[-1] * 1e6,
+        "retention_gate_for_200ua_v": measure.first_crossing(retention_gate, retention_current, 200e-6),
+        "retention_leakage_ua": retention_device[-1] * 1e6,
         "clamp_at_0v7_ua": waves.at(waves.column(sink, "v-sweep", clamp),
                                     waves.column(sink, "sink", clamp), 0.7) * 1e6,
     }
 
 
+def bias_bank_figures(folder, vdd):
+    """Enable order and handover timing from the bias bank's waveforms."""
+    path = folder / "bias_bank.txt"
+    table = waves.read(path)
+    time = waves.column(table, "time", path)
+    signal = {name: waves.column(table, name, path) for name in (
+        "v(en)", "v(mode)", "v(ready)", "v(fast_on)", "v(ret_on)", "tail", "follower", "pret_diode",
+        "i(vlate_probe)", "v(ready_late)", "v(fast_on_late)")}
+
+    def crossing(name, level, start=None):
+        return measure.first_crossing(time, signal[name], level, start)
+
+    def highest(name, start, end):
+        return max(waves.window(time, signal[name], start, end))
+
+    def settled(name, start, end):
+        # settled within 1 % of the mean over the last 1.9 us before end
+        final = waves.mean(time, signal[name], end - 1.9e-6, end)
+        last = sum(moment <= end for moment in time)
+        return start + measure.settling_time(time[:last], signal[name][:last], final, 0.01, start)
+
+    # enable, READY and the late bank
+    enable = crossing("v(en)", vdd / 2)
+    ready = crossing("v(ready)", vdd / 2, enable)
+    arrival = crossing("i(vlate_probe)", 5e-6)
+    ready_late = crossing("v(ready_late)", vdd / 2, enable)
+
+    # MODE falling: paths swap at once, the fast bias and PRET boost hold
+    mode_fall = crossing("v(mode)", vdd / 2, enable)
+    tail_fast = waves.mean(time, signal["tail"], mode_fall - 2e-6, mode_fall - 0.1e-6)
+    pret_fast = waves.mean(time, signal["pret_diode"], mode_fall - 2e-6, mode_fall - 0.1e-6)
+    fast_off = crossing("v(fast_on)", 0.1 * vdd, mode_fall)
+    ret_on = crossing("v(ret_on)", 0.9 * vdd, mode_fall)
+    drop = crossing("tail", tail_fast / 2, mode_fall)
+
+    # MODE rising: fast bias first, then the paths
+    mode_rise = crossing("v(mode)", vdd / 2, drop)
+    disable = crossing("v(en)", vdd / 2, mode_rise)
+    bias_ready = max(settled("tail", mode_rise, disable - 0.1e-6),
+                     settled("follower", mode_rise, disable - 0.1e-6))
+
+    return {
+        "ready_us": (ready - enable) * 1e6,
+        "fast_on_before_ready_v": highest("v(fast_on)", time[0], ready),
+        "ret_on_before_ready_v": highest("v(ret_on)", time[0], ready),
+        "ready_after_ibias_us": (ready_late - arrival) * 1e6,
+        "fast_on_before_late_ready_v": highest("v(fast_on_late)", time[0], ready_late),
+        "fast_off_us": (fast_off - mode_fall) * 1e6,
+        "ret_on_us": (ret_on - mode_fall) * 1e6,
+        "pbias_drop_us": (drop - mode_fall) * 1e6,
+        "pbias_hold_us": (drop - max(fast_off, ret_on)) * 1e6,
+        "pret_boost_held": waves.at(time, signal["pret_diode"], fast_off) / pret_fast,
+        "fast_on_delay_us": (crossing("v(fast_on)", vdd / 2, mode_rise) - mode_rise) * 1e6,
+        "fast_on_wait_us": (crossing("v(fast_on)", 0.1 * vdd, mode_rise) - bias_ready) * 1e6,
+    }
+
+
 # blocks whose figures are taken from waveforms rather than printed by the deck
-WAVEFORMS = {"soft_start": soft_start_figures, "pass_stage": pass_stage_figures}
+WAVEFORMS = {"soft_start": soft_start_figures, "pass_stage": pass_stage_figures,
+             "bias_bank": bias_bank_figures}
+# blocks that print results as well
+PRINTED = {"bias_bank"}
 
 
 def figures(block, log, folder, vdd):
     where = folder / "run.log"
     if block not in WAVEFORMS:
         return parse(log, block, where)
+    found = parse(log, block, where) if block in PRINTED else {}
     try:
-        return WAVEFORMS[block](folder, vdd)
+        found.update(WAVEFORMS[block](folder, vdd))
     except (waves.WaveError, ValueError) as error:
         raise BenchError(f"{block}: {error}") from error
+    return found
 
 
 def run(block, corner, out):
