@@ -32,6 +32,9 @@ def test_only_limits_of_every_corner_apply():
     assert "pbias_diode_fast_ua" not in limits
     assert crossings.block_limits("divider")["ratio_1khz"] == (0.49, 0.51)
     assert crossings.block_limits("pass_stage") == {"leakage_ua": (None, 3.0)}
+    limits = crossings.block_limits("core")
+    assert limits["gain_fast_1khz_db"] == (40.0, None) and "tail_fast_ua" not in limits
+    assert "core" in crossings.BLOCKS
 
 
 def test_regulation_limits_from_the_specification():

@@ -22,7 +22,7 @@ CROSSINGS = [
     ("ss_cold_low_rc", "ss", 1.62, 0, "low", "ss_cold"),
     ("ff_hot_high_rc", "ff", 1.98, 85, "high", "ff_hot"),
 ]
-BLOCKS = ["bias_bank", "divider", "soft_start", "pass_stage"]
+BLOCKS = ["bias_bank", "divider", "soft_start", "pass_stage", "core"]
 REGULATION = "regulation"
 COLUMNS = ["block", "crossing", "figure", "value", "limit", "verdict", "reason"]
 COMMAND = "make crossings"
@@ -39,7 +39,9 @@ BENCHES = {
     "pass_stage": "gate voltage for 5 mA on the fast device and for 200 uA on the retention device, each "
                   "swept with the other gate at VIN (VOUT at 1.2 V, SENSE held at 1.2 V), leakage with both "
                   "gates at VIN and the retention device's own, and the clamp sink's current with OVR at 0.7 V",
-    "core": "the first stage open loop in each mode: tail current, balance point of X, and gain X/INN",
+    "core": "the core open loop in each mode with INN on INP (0.6 V), X loaded by 2.5 pF and both gates "
+            "by 5 pF: tail current, X and the common source at balance, gain X/INN at 10 Hz and 1 kHz, "
+            "and the active follower's source current",
     REGULATION: "worst output error in each mode over its load range, with the gate-range diagnostics, at "
                 "the crossing's VIN",
 }
@@ -270,11 +272,10 @@ def main():
                         help="folder for results.csv and README.md")
     args = parser.parse_args()
 
-    blocks = BLOCKS + (["core"] if (ROOT / "benches" / "blocks" / "core_tb.sp").is_file() else [])
-    rows = run_all(args.out.resolve(), blocks)
+    rows = run_all(args.out.resolve(), BLOCKS)
     args.record.mkdir(parents=True, exist_ok=True)
     write_csv(rows, args.record / "results.csv")
-    (args.record / "README.md").write_text(readme(rows, blocks))
+    (args.record / "README.md").write_text(readme(rows, BLOCKS))
 
     missed = sum(row["verdict"] == "missed" for row in rows)
     failed = sum(row["verdict"] == "failed" for row in rows)

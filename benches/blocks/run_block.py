@@ -68,6 +68,20 @@ LIMITS = {
         for name in ("fast_on_before_ready_v", "ret_on_before_ready_v", "fast_on_before_late_ready_v")
         for corner in CORNERS
     ],
+    "core": [
+        # tail and follower sources at tt, within 10 % of 10 and 45 bias units
+        ("tail_fast_ua", "tt", 9.0, 11.0),
+        ("tail_retention_ua", "tt", 0.135, 0.165),
+        ("follower_fast_ua", "tt", 81.0, 99.0),
+        ("follower_retention_ua", "tt", 2.03, 2.48),
+    ] + [
+        # The accuracy budget of the architecture gives line and load 0.8 % of
+        # the output through the first stage, which needs 40 dB in fast mode.
+        ("gain_fast_1khz_db", corner, 40.0, None) for corner in CORNERS
+    ] + [
+        # the operating point must be the enabled one, READY high
+        (f"ready_{mode}_v", corner, 1.4, None) for mode in ("fast", "retention") for corner in CORNERS
+    ],
     # feed-forward across the upper string keeps the FB pole out of the loop
     "divider": [
         ("ratio_1khz", corner, 0.49, 0.51) for corner in CORNERS
