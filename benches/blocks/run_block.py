@@ -43,9 +43,9 @@ LIMITS = {
         # After MODE falls the fast bias must outlast the path swap by the time
         # x takes to re-centre, about five time constants of the 2.3 MHz fast
         # crossover. The retention follower must still have its boost then.
-        ("pbias_hold_us", corner, 0.35, None) for corner in CORNERS
-    ] + [
-        ("pret_boost_held", corner, 0.9, None) for corner in CORNERS
+        (name, corner, low, None)
+        for name, low in (("pbias_hold_us", 0.35), ("pret_boost_held", 0.9))
+        for corner in CORNERS
     ] + [
         # After MODE rises FAST_ON may start only once the tail and the fast
         # follower have settled, or the fast gate drops with a starved follower.
