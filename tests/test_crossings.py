@@ -32,6 +32,9 @@ def test_only_limits_of_every_corner_apply():
     assert "pbias_diode_fast_ua" not in limits
     assert crossings.block_limits("divider")["ratio_1khz"] == (0.49, 0.51)
     assert crossings.block_limits("pass_stage") == {"leakage_ua": (None, 3.0)}
+    limits = crossings.block_limits("core")
+    assert limits["gain_fast_1khz_db"] == (40.0, None) and "tail_fast_ua" not in limits
+    assert "core" in crossings.BLOCKS
 
 
 def test_regulation_limits_from_the_specification():
@@ -57,13 +60,13 @@ def test_judge_limited_figure_not_printed():
 
 def test_judge_leakage_against_a_tenth_of_the_diode():
     figures = {"pbias_leak_na": 2.0, "pbias_diode_retention_na": 15.0,
-               "pfol_leak_na": 1.0, "pfol_diode_retention_na": 50.0}
+               "pret_leak_na": 1.0, "pret_diode_retention_na": 50.0}
     rows = by_figure(crossings.judge("bias_bank", "x", figures, {}))
     assert rows["pbias_leak_na"]["verdict"] == "missed" and rows["pbias_leak_na"]["limit"] == "at most 1.5 (a tenth of pbias_diode_retention_na)"
-    assert rows["pfol_leak_na"]["verdict"] == "met"
-    del figures["pfol_diode_retention_na"]
+    assert rows["pret_leak_na"]["verdict"] == "met"
+    del figures["pret_diode_retention_na"]
     rows = by_figure(crossings.judge("bias_bank", "x", figures, {}))
-    assert rows["pfol_leak_na"]["verdict"] == "failed"
+    assert rows["pret_leak_na"]["verdict"] == "failed"
 
 
 def test_post_output():
