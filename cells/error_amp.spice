@@ -2,10 +2,11 @@
 
 .subckt error_amp VIN VSS PBIAS PFOL PRET INP INN X GATE_FAST GATE_RET FAST_ON RET_ON RAMP READY OVR CS
 
-* tail, 10 bias units
-* ten copies of the bank's w=2 l=1 diode, so 1 uA there gives 10 uA here;
-* the pass stage's sense device adds about load/400 at CS in fast mode
-XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail, 8 bias units
+* eight copies of the bank's w=2 l=1 diode, so 1 uA there gives 8 uA here;
+* the pass stage's sense device adds about load/400 at CS in fast mode, so
+* f_u at 0.1 mA stays under the output pole while 5 mA gets its rejection
+XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, n-well on VIN
 * INN drives the diode side, so a rising FB raises X
