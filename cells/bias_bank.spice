@@ -88,12 +88,17 @@ XMRR7 pret_seg_6 IBIAS pret_seg_7 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as
 XMRR8 pret_seg_7 IBIAS pret_seg_8 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRR9 pret_seg_8 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PRET boost segment, a string of 3 series units for IBIAS/60, under fast bias
-* only, so the retention follower runs at four times its current while the
-* paths swap and the fast loop rings no gate pole of its own
+* PRET boost segment, a string of 6 series units for IBIAS/120, only while
+* the fast bias holds after MODE falls (MODE low, its delayed copy still
+* high), so the retention follower's gate pole keeps up with the fast loop
+* during the handover. Before MODE rises the retention path must still carry
+* its whole load at ss_cold, where a boost would push x below its floor.
 XMRB1 pret_boost IBIAS pret_boost_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRB2 pret_boost_1 IBIAS pret_boost_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRB3 pret_boost_2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRB3 pret_boost_2 IBIAS pret_boost_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRB4 pret_boost_3 IBIAS pret_boost_4 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRB5 pret_boost_4 IBIAS pret_boost_5 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRB6 pret_boost_5 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * segment switches, w=1 l=0.5
 * With the gate at VIN each drops only a few mV at 2 uA, even at ss_cold.
@@ -105,7 +110,8 @@ XSBR pbias_on mode_bias_n pbias_retention VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 
 XSFE PFOL EN pfol_on VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSFF pfol_on mode_bias pfol_fast VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRE PRET EN pret_on VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSRB pret_on mode_bias pret_boost VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRB1 pret_on mode_inv pret_hold VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSRB2 pret_hold mode_slow pret_boost VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS diodes, one amplifier unit each
 XMPB PBIAS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -124,8 +130,7 @@ XPUR PRET EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * A long inverter into a MIM; the edge is slow but the load is one gate.
 XDIP mode_inv MODE VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDIN mode_inv MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDSP1 mode_slow mode_inv dp1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDSP2 dp1 mode_inv VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDSP mode_slow mode_inv VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * each side is a string of l=8 units, because the kit's bins at w=0.42 l=20
 * have a negative Pclm at ss and stop the simulation
 XDSN1 mode_slow mode_inv ds1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
