@@ -23,4 +23,12 @@
 
 All figures are at tt on the schematic. The first six rows come from the wake testbench of the first release, whose MODE edges were at 150 uA and which printed no dip after MODE fell. The seventh comes from a scratch deck with MODE edges at 150 uA. The last row comes from the present wake testbench, worst of its edges at 0.1 mA and 0.2 mA (`signoff sim signoff/pandrop.toml wake --corner tt --samples 0`). The longer fast follower closes fault 3, but it also raises the floor of the fast gate, so on its own it drops out at tt, 1.62 V and 5 mA (87.8 %) and leaves only 7.3 dB of supply rejection at 100 kHz. It waits for the class-AB pull-down, which extends the floor.
 
-**Status.** Faults 1 and 2 are fixed. The retention follower gets a boost segment under fast bias, and the path enables now close the incoming drain before the outgoing one opens. Fault 3 remains with the l = 0.15 um fast follower. The wake testbench prints the dip and peak after every MODE edge at 0.1 mA and 0.2 mA at each corner. No limit of the specification applies to them, because the function rows judge the settled error.
+A fourth fault appeared once the fast floor let ss_cold run the whole wake cycle. At ss_cold, 1.62 V and 200 uA the retention path already holds x at about 0.04 V. The boost of fault 1 raised the retention follower's V_SG by about 45 mV and pushed the path below its floor, so when MODE rose at 200 uA VOUT fell to 0.03 V for the 4.8 us before the fast path took over. After MODE fell it sagged to 0.48 V, and the cycle's settled error reached 6.5 %, against the 4 % of the function row (`signoff sim signoff/pandrop.toml wake --corner ss_cold --samples 0`). Without any boost ss_cold settled within 2.6 %, but the ringing of fault 1 came back, with MODE-fall peaks of 1.35 V at tt and 1.40 V at ff_hot. The boost now comes from a string of six units (about 2.7 times the retention current) and only in the hold after MODE falls. Before MODE rises the retention path carries its load on its own bias. The MODE delay's PMOS is one l = 8 um unit instead of two, which halves the wait before the fast path closes.
+
+| ss_cold, 200 uA | MODE fall, dip | MODE rise, dip | settled error |
+|---|---|---|---|
+| boost four times, with MODE and after it | 0.48 V | 0.03 V | 6.5 % |
+| no boost | 0.78 V | 1.01 V | 2.6 % |
+| boost 2.7 times, only after MODE falls (as built) | 0.77 V | 1.01 V | 2.6 % |
+
+**Status.** Faults 1, 2 and 4 are fixed. The retention follower gets a boost segment under fast bias, and the path enables now close the incoming drain before the outgoing one opens. Fault 3 remains with the l = 0.15 um fast follower. The wake testbench prints the dip and peak after every MODE edge at 0.1 mA and 0.2 mA at each corner. No limit of the specification applies to them, because the function rows judge the settled error.
