@@ -2,28 +2,31 @@
 
 Pandrop is a capacitor-less LDO for SKY130 that makes a 1.2 V radio rail from a 1.62 V to 1.98 V input over 0 C to 85 C. The 100 pF output capacitor is a cap_mim_m3_1 on the die. One pin (MODE) selects a fast mode for active receive (0.1 mA to 5 mA) or a retention mode (1 uA to 200 uA) that holds the rail on a few microamps, and EN brings the rail up from power-down through a soft-start. The 0.6 V reference and the 10 uA bias current come from outside.
 
-This is the first release: every block is first-cut transistors, the whole regulator runs its wake cycle at the typical corner, and every row of the specification has its testbench. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`).
+This is the first half of the second release. Each pass device has its own gate path, so the regulator covers the whole gate range at ss_cold and ff_hot, and a class-AB pull-down extends the fast gate below its follower's reach. EN now brings the bias up before anything else moves. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`). The core is not drawn yet, so every figure below comes from the schematic.
 
 ## Block diagram
 
 ```
-            VIN ─────────┬────────────────────┬──────────────────────┐
-                         │                    │                      │
- IBIAS, MODE, EN ─► bias_bank ─PBIAS,PFOL─► error_amp ──GATE──► pass_stage ──┬── VOUT
-                                              ▲    ▲   X ◄──Cc,Rz──┘         │
- VREF, EN ──────► soft_start ──VREF_SS────────┘    │                      100 pF
-                                                  FB ◄──── divider ◄─────────┤
- VSS ────────────────────────────────────────────────────────────────────────┘
+            VIN ──────────┬─────────────────────────┬───────────────────────────┐
+                          │                         │                           │
+ IBIAS, MODE, EN ─► bias_bank ─PBIAS,PFOL,PRET─► error_amp ─GATE_FAST─► pass_stage ─┬── VOUT
+                     │  FAST_ON, RET_ON, RAMP ──►  ▲  ▲  X ─GATE_RET──►  │  │       │
+                     └─ READY ─┐                   │  │  ▲◄──Cc,Rz────────┘  │    100 pF
+ VREF ─────────────► soft_start ──VREF_SS─────────┘  │  CS ◄──SENSE─────────┘       │
+                                                    FB ◄──── divider ◄──────────────┤
+ VSS ───────────────────────────────────────────────────────────────────────────────┘
 ```
+
+The bias bank and the error amplifier form one cell, `core` (`cells/core.spice`), which is the part that will be drawn.
 
 | Block | File | Contents |
 |---|---|---|
-| bias_bank | `cells/bias_bank.spice` | NMOS diode for IBIAS, MODE- and EN-switched NMOS segments, PMOS diodes for PBIAS (tail) and PFOL (follower source), power-down pull-ups |
-| error_amp | `cells/error_amp.spice` | PMOS pair (n-well on VIN), NMOS mirror load with its sources opened in power-down, PMOS follower in 40 fingers (one kept in retention) onto the pass gate, and the output clamp's sense comparator (2 uA, retention only) |
-| pass_stage | `cells/pass_stage.spice` | 2.5 mm PMOS pass device at l = 0.18 um, 2.5 pF Cc with 1 kOhm Rz from VOUT to X, and the output clamp's 200-finger NMOS sink on VOUT |
+| bias_bank | `cells/bias_bank.spice` | NMOS diode for IBIAS and switched NMOS segments into three PMOS diodes: PBIAS (tail), PFOL (fast follower) and PRET (retention follower, boosted in the hold after MODE falls); the MODE delay that raises the fast bias before the paths swap on MODE rising and holds it for about a microsecond after they swap on MODE falling; the path enables FAST_ON and RET_ON, which close the incoming follower's drain before opening the outgoing one; the enable ramp and READY |
+| error_amp | `cells/error_amp.spice` | PMOS pair (n-well on VIN) on an 8-unit tail that the load sense adds to, NMOS mirror load whose sources close slowly with the enable ramp, a short fast follower (40 fingers, l = 0.15 um) onto GATE_FAST and a long retention follower (20 fingers, l = 0.25 um) onto GATE_RET, each selected by its drain switch, with the unused gate parked at VIN; the fast gate floor (`gate_floor`, a class-AB pull-down that acts only near the follower's floor); the output clamp's 5:3 comparator (3 uA, retention only) |
+| pass_stage | `cells/pass_stage.spice` | 2.5 mm fast pass device at l = 0.18 um with a 1:400 sense copy, 5 mm retention pass device at l = 0.25 um, 2.5 pF Cc with 1 kOhm Rz from VOUT to X, 1 pF from VOUT to GATE_FAST, and the output clamp's 200-finger NMOS sink on VOUT |
 | divider | `cells/divider.spice` | two 300 kOhm res_high_po strings and a feed-forward MIM across the upper one |
-| soft_start | `cells/soft_start.spice` | 175 kOhm and 2 pF from VREF, reset while EN is low |
-| top level | `cells/pandrop.spice` | the five blocks, the 100 pF output capacitor and estimated wire loads |
+| soft_start | `cells/soft_start.spice` | 88 kOhm and 4 pF from VREF, reset until READY |
+| top level | `cells/pandrop.spice` | the core and the other three blocks, the 100 pF output capacitor and estimated wire loads |
 
 ## Pins
 
