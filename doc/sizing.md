@@ -19,24 +19,30 @@ At ss and 0 C the threshold is 0.86 V even at minimum length and close to 1.1 V 
 Three consequences follow, and they are the reason for most sizes in `cells/`:
 
 1. Every PMOS in the signal path is either short (follower and pass device, where V_SG must be small) or sits deep in weak inversion (the input pair, l = 0.5 um and w = 120 um, so that V_SG stays near 0.9 V at 5 uA).
-2. The pass gate cannot go low enough at ss_cold and 1.62 V. The lowest gate voltage is x_min + V_SG(follower), about 0.1 V + 0.8 V there, which leaves the pass device about 0.7 V of V_SG, below its threshold at l = 0.18 um. The regulator drops out above a few hundred microamps at that corner.
-3. At ff_hot and 1.98 V the short follower's V_SG collapses to about 0.15 V (DIBL at 1.7 V of V_DS), so the gate ceiling is about 1.72 V and the pass device leaks more than a 1 uA retention load takes.
+2. A follower cannot take the pass gate low enough at ss_cold and 1.62 V. The lowest gate voltage is x_min + V_SG(follower), about 0.1 V + 0.8 V there, which leaves the pass device about 0.7 V of V_SG, below its threshold at l = 0.18 um. With a follower alone the regulator dropped out above a few hundred microamps at that corner.
+3. At ff_hot and 1.98 V the short follower's V_SG collapses to about 0.15 V (DIBL at 1.7 V of V_DS), so its gate ceiling is about 1.72 V and a short pass device leaks more than a 1 uA retention load takes.
 
-Items 2 and 3 pull the follower and pass lengths in opposite directions. The attempts so far are recorded in `doc/failures/gate-range-window.md`.
+Items 2 and 3 pull the follower and pass lengths in opposite directions, which is why each mode now has its own path. The fast path keeps a short follower and pass device and gets a class-AB pull-down (the gate floor) for the bottom of its range. The retention path has a long follower and a long pass device for the top of its range. The attempts are recorded in `doc/failures/gate-range-window.md`.
 
 ## Devices as sized
 
 | Device | Size | Reason |
 |---|---|---|
-| Pass device | 250 x (w = 10, l = 0.18) | 5 mA at tt and 1.62 V; longer lengths drop out at tt, shorter ones leak at ff_hot |
+| Fast pass device | 250 x (w = 10, l = 0.18) | 5 mA at tt and 1.62 V with the gate floor's help at ss_cold; shorter lengths leak at ff_hot |
+| Sense device | w = 6.25, l = 0.18, beside the fast pass device | 1:400 of the load current into the pair's tail, about 12 uA at 5 mA, for supply rejection at heavy load |
+| Retention pass device | 500 x (w = 10, l = 0.25) | the longer channel leaks about ten times less per micron at ff_hot, and 5 mm still carries 200 uA at ss_cold |
 | Input pair | w = 120, l = 0.5 | gm/gds near 120 (32 at l = 0.25), tail headroom of 0.1 V at tt and 1.62 V |
-| NMOS load | w = 10, l = 2 | balance point near 0.63 V at 5 uA |
-| Follower | 40 x (w = 16, l = 0.15), one finger kept in retention | low V_SG for the dropout limit, one current density in both modes |
-| Follower source | 45 bias units, 90 uA fast, 2.3 uA retention | gate pole above the inner-loop crossover at 5 mA |
-| Tail | 10 bias units, 10 uA fast, 0.15 uA retention | |
+| NMOS load | w = 10, l = 2 | balance point near 0.6 V at 4 uA |
+| Fast follower | 40 x (w = 16, l = 0.15) | low V_SG for the floor at 5 mA and for supply rejection |
+| Retention follower | 20 x (w = 16, l = 0.25) | large V_SG at ff_hot for the ceiling at 1 uA; 40 fingers cost fast margin through the gate load on x, and fewer drop out at ss_cold and 200 uA |
+| Follower sources | 45 PFOL units (90 uA, fast) and 45 PRET units (2.25 uA in retention, about 6 uA in the hold after MODE falls) | fast gate pole above the inner-loop crossover at 5 mA; retention gate pole above 600 kHz |
+| Tail | 8 bias units, 8 uA fast and 0.12 uA in retention, plus the sense current | f_u at 0.1 mA under the output pole with the gate Miller capacitor in place |
 | Cc, Rz | 2.5 pF MIM, 1 kOhm res_high_po | margin at 0.1 mA; small Rz keeps the inner loop from ringing at 5 mA |
-| Clamp sense | tail 40 bias units (2 uA, retention only), pair 3 x (w = 10, l = 0.5) against 2, NMOS mirror w = 2, l = 2 | trips about 14 mV above the reference at FB; 1 uA of tail gave a 1.31 V release peak at tt |
+| Gate Miller capacitor | 1 pF MIM from VOUT to GATE_FAST | 48 degrees at ss_cold and 5 mA with the floor acting, against 38 without |
+| Gate floor | pair of w = 4, l = 0.25 on 3 PFOL units, level 0.12 V, dead zone 0.3 uA, 1:37 mirror (diode l = 0.5, 14 sinks of w = 0.84, l = 0.3), 1 pF from the gate to its level | off above x of about 0.3 V, up to about 185 uA of sink; the long diode keeps the ratio under mismatch (`doc/failures/gate-range-window.md`) |
+| Clamp sense | tail 60 PRET units (3 uA, retention only), pair 5 x (w = 10, l = 0.5) against 3, NMOS mirror w = 2, l = 2 | trips about 40 mV above 1.2 V at 85 C, clear of the ff_hot retention error with mismatch, and holds the release peak at ss_cold to 1.32 V |
 | Clamp sink | 200 x (w = 1, l = 0.15) on VOUT, mirrored from a w = 1, l = 0.15 diode | up to 0.4 mA; 300 copies loaded OVR and gave 1.32 V at ss_cold |
+| Soft-start | 5 x 17.5 kOhm and 4 pF | tau of 0.35 us with half the resistance of the first release, for a stiffer VREF_SS at mid frequencies |
 
 The bias unit is pfet_01v8 w = 2, l = 1, the same device as the PMOS diodes of the bias bank.
 
