@@ -110,12 +110,13 @@ XSW SUP OFF VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * and their poles need this current
 XT S PFOL SUP VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* level, 0.12 V at tt and 0.13 V at ss_cold
-* 0.4 uA into 210 kOhm. Below about 0.1 V at X the first stage has lost
-* most of its gain, and at tt, 1.8 V and 5 mA X still sits at 0.33 V, where
-* the floor must be off.
+* level, about 0.19 V at tt and 0.21 V at ss_cold
+* 0.4 uA into 330 kOhm. Below about 0.15 V at X the mirror load leaves
+* saturation and the first stage loses its gain; with a level of 0.13 V the
+* ss_cold samples reached 4.4 % at 3 sigma. At tt, 1.8 V and 5 mA the floor
+* now takes about 5 uA.
 XL LEVEL PFOL SUP VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRL LEVEL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=440
+XRL LEVEL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=700
 
 * pair, n-well on the common source
 * short and wide for a steep turn-off at small capacitance
@@ -156,7 +157,7 @@ XNO DA OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * gate feedback, 1 pF from GATE to LEVEL
 * Once the follower has let go, the gate would be a high-impedance node
 * driven by the floor's full gain from X, a third gain stage in the loop.
-* Above 0.75 MHz (210 kOhm and 1 pF) LEVEL follows the gate, so the floor
+* Above 0.5 MHz (330 kOhm and 1 pF) LEVEL follows the gate, so the floor
 * then holds the gate at X plus a constant, like a follower of about 1 mS.
 * With the floor off the pair ignores LEVEL and the gate only sees 1 pF.
 * Feedback into S through a resistor did the same, but the gate's fall at
