@@ -21,27 +21,24 @@ unless a corner is named, each from the command given in the last column.
        common source, so the gate tops out below what the pass device needs
        and the pass device leaks into the light load.
      - high
-     - Pair n-well on VIN, follower in MODE-selected fingers with one current
-       density, pass device at l = 0.18 um. Not enough with this PDK: the
-       short follower's V_SG collapses at ff and 85 C and VOUT reached 1.90 V.
-       The output clamp of case B now takes the leakage and holds VOUT near
-       1.31 V (9.2 % high at 1.98 V). Still open, see
-       ``doc/failures/gate-range-window.md``.
+     - Pair n-well on VIN and a longer pass device were not enough with this
+       PDK (VOUT reached 1.90 V). Closed by the split of finding 14: retention
+       has its own long follower and pass device, and the worst retention
+       error at ff_hot and 1.98 V is RET_FF.
      - regulation bench at every corner and at 1.62 V and 1.98 V, printing
-       VOUT, X, the common source and the gate at both load ends of each mode
+       VOUT, X, the common source and both gates at both load ends of each mode
        (rows output_fast, output_retention)
    * - 2
      - EN low. The pulled-up X feeds the pair backwards and the load diode
        draws about 0.1 mA.
      - high
-     - The NMOS load's sources open from VSS while EN is low (XMS in
-       error_amp). With VOUT held at 0 V and at 1.2 V, power-down draws
-       0.07 uA at tt, under 1 nA at ss_cold and 17 uA at ff_hot, where the
-       follower fingers leak with the gate at VIN. Each is the mean over a
-       window (a single sample read the step-to-step ringing of the supply
-       current, see ``doc/failures/powerdown-current-sample.md``).
+     - The NMOS load's sources open from VSS while EN is low, and both
+       followers' drains open too, because the short fingers leaked 17 uA at
+       ff_hot with the gate at VIN. With VOUT held at 0 V and at 1.2 V
+       power-down draws at most PD_FF at ff_hot.
      - quiescent bench, figures powerdown_vout_zero_ua,
-       powerdown_vout_high_ua and powerdown_ua, at every corner
+       powerdown_vout_high_ua and powerdown_ua, at every corner, held to
+       1 uA by the project row powerdown
    * - 3
      - Fast mode at 0.1 mA, retention at 1 uA. The pass gate is several pF,
        so a weak follower puts p3 near p2.
@@ -237,10 +234,12 @@ unless a corner is named, each from the command given in the last column.
      - The phase-margin rows could pass on the schematic although the
        specification binds them to the extracted core.
      - high
-     - Not built yet. From the second release the stability bench must run on
-       the whole regulator with the extracted core in place of error_amp and
-       bias_bank, and both 45 degree rows are judged on that result.
-     - ``signoff/pending`` item extracted_stability
+     - ``signoff/core.toml`` (kind analog) holds the locked row
+       phase_margin_extracted on the stability bench's pm_deg, the worst
+       margin over both modes within their load ranges. Until the core is
+       drawn its schematic item is judged and the row stands pending.
+     - ``signoff/core.toml``; ``signoff/pending`` items
+       core:spec:phase_margin_extracted and extracted_stability
 
 The pfet_01v8 threshold flag raised in the first review was checked first in
 the gm/ID tables. It holds, and more strongly than feared (0.86 V at l = 0.15 um
