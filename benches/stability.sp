@@ -16,7 +16,7 @@ RMODE modes mode 1k
 * each gate broken between its follower and its pass device; a case drives
 * the break of its own mode and leaves the other at zero
 XDUT vin 0 vref ibias en mode vout fast_amp fast_pass ret_amp ret_pass pandrop_loop rz_l={rz_bench}
-.param rz_bench=1
+.param rz_bench=0.74
 VIF fast_pass fast_amp DC 0 AC 0
 IIF 0 fast_pass DC 0 AC 0
 VIR ret_pass ret_amp DC 0 AC 0
@@ -37,14 +37,14 @@ save v(fast_pass) i(VIF) v(ret_pass) i(VIR) v(vout) v(xdut.x) v(xdut.fb)
 
 * case table, read back by the post script from each op file: MODE level (share
 * of vdd), load, and the nulling resistor as a multiple of Rz with its length
-* (l=1 is 1.0 kOhm, l=3.12 is 2.0 kOhm)
+* (l=0.74 is 873 Ohm, l=2.59 is 1.75 kOhm)
 compose mode_level values 1    1    1    1  1  1  0  0    1  1   1   1    1
 compose load       values 100u 200u 500u 1m 2m 5m 1u 200u 1u 10u 50u 100u 5m
 compose rz_scale   values 1    1    1    1  1  1  1  1    1  1   1   2    2
-compose rz_length  values 1    1    1    1  1  1  1  1    1  1   1   3.12 3.12
+compose rz_length  values 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 2.59 2.59
 let ncase = length(load)
 
-let rz_now = 1
+let rz_now = 0.74
 let k = 0
 while k < ncase
   let vm = mode_level[k] * vdd_level

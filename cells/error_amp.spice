@@ -2,46 +2,46 @@
 
 .subckt error_amp VIN VSS PBIAS PFOL PRET INP INN X GATE_FAST GATE_RET FAST_ON RET_ON RAMP READY OVR CS
 
-* tail, 8 bias units
-* eight copies of the bank's w=2 l=1 diode, so 1 uA there gives 8 uA here;
-* the pass stage's sense device adds about load/400 at CS in fast mode, so
-* f_u at 0.1 mA stays under the output pole while 5 mA gets its rejection
-XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail, 10 bias units (runs/sizing, make size, seed 1, best of generation 100)
+* ten copies of the bank's w=2 l=1 diode, so 1 uA there gives 10 uA here;
+* the pass stage's sense device adds about load/400 at CS in fast mode
+XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, n-well on VIN
 * INN drives the diode side, so a rising FB raises X
 * body on VIN lifts V_SG at high VIN, which raises the ceiling of X
-* l=0.5 for gain (gm/gds near 120, against 32 at l=0.25); wide for weak
-* inversion, so V_SG stays near 0.9 V and the tail keeps 0.1 V at 1.62 V
-XMN D1 INN CS VIN sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMP X INP CS VIN sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* w=234.86 l=0.48 (runs/sizing, make size, seed 1, best of generation 100); long for gain, wide for weak inversion,
+* so V_SG stays near 0.9 V and the tail keeps its headroom at 1.62 V
+XMN D1 INN CS VIN sky130_fd_pr__pfet_01v8 w=234.86 l=0.48 ad=68.1094 as=68.1094 pd=470.3 ps=470.3
+XMP X INP CS VIN sky130_fd_pr__pfet_01v8 w=234.86 l=0.48 ad=68.1094 as=68.1094 pd=470.3 ps=470.3
 
-* mirror load
-* long channel for gain; balance point near 0.6 V at 5 uA
-XML1 D1 D1 NS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML2 X D1 NS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror load, w=27.68 l=4.65 (runs/sizing, make size, seed 1, best of generation 100)
+* long channel for gain
+XML1 D1 D1 NS VSS sky130_fd_pr__nfet_01v8 w=27.68 l=4.65 ad=8.0272 as=8.0272 pd=55.94 ps=55.94
+XML2 X D1 NS VSS sky130_fd_pr__nfet_01v8 w=27.68 l=4.65 ad=8.0272 as=8.0272 pd=55.94 ps=55.94
 
 * load sources, open in power-down and closed slowly by the enable ramp
 * Without it the pulled-up X feeds the pair backwards into the load diode.
 XMS NS RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* fast follower source, 45 bias units
-* 90 uA puts the gate pole above the inner-loop crossover at 5 mA
-XMF GATE_FAST PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fast follower source, 42 bias units (runs/sizing, make size, seed 1, best of generation 100)
+* 84 uA puts the gate pole above the inner-loop crossover at 5 mA
+XMF GATE_FAST PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=42 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fast follower, 40 fingers of w=16 l=0.15, own n-well on the gate
+* fast follower, 40 fingers of w=8.45 l=0.15 (runs/sizing, make size, seed 1, best of generation 100), own n-well on the gate
 * wide and short for a low V_SG; a longer finger would match the
 * retention path's gate level at the handover but costs supply rejection
-XFF GATE_FAST X DF GATE_FAST sky130_fd_pr__pfet_01v8 w=16 l=0.15 m=40 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFF GATE_FAST X DF GATE_FAST sky130_fd_pr__pfet_01v8 w=8.45 l=0.15 m=40 ad=2.4505 as=2.4505 pd=17.48 ps=17.48
 XMM DF FAST_ON VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* retention follower source, 45 PRET units, 2.25 uA in both modes
-XMR GATE_RET PRET VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* retention follower source, 50 PRET units (runs/sizing, make size, seed 1, best of generation 100)
+* 2.5 uA in retention, more in the hold after MODE falls
+XMR GATE_RET PRET VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* retention follower, 40 fingers of w=16 l=0.25, own n-well on the gate
+* retention follower, 39 fingers of w=16 l=0.24 (runs/sizing, make size, seed 1, best of generation 100), own n-well on the gate
 * longer than the fast one, so DIBL leaves it a large V_SG at ff_hot and
 * the retention gate reaches close to VIN
-XFR GATE_RET X DR GATE_RET sky130_fd_pr__pfet_01v8 w=16 l=0.25 m=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFR GATE_RET X DR GATE_RET sky130_fd_pr__pfet_01v8 w=16 l=0.24 m=39 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMMR DR RET_ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fast gate floor, a class-AB pull-down below the follower's reach

@@ -14,7 +14,7 @@ Xloop VIN VSS VREF IBIAS EN MODE VOUT GATE_FAST GATE_FAST GATE_RET GATE_RET pand
 * breaks the loop at the active one, so every test sees the same netlist.
 * rz_l is the length of the nulling resistor, changed only for the listed
 * twice-Rz stability case.
-.subckt pandrop_loop VIN VSS VREF IBIAS EN MODE VOUT FAST_AMP FAST_PASS RET_AMP RET_PASS rz_l=1
+.subckt pandrop_loop VIN VSS VREF IBIAS EN MODE VOUT FAST_AMP FAST_PASS RET_AMP RET_PASS rz_l=0.74
 
 * the soft-start ramp waits for the bias, not for EN alone
 Xss VIN VSS VREF READY VREF_SS soft_start

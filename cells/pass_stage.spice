@@ -1,6 +1,6 @@
 * Pandrop pass stage: fast and retention pass devices, load sense, Miller Cc and nulling Rz, output clamp sink
 
-.subckt pass_stage VIN VSS GATE_FAST GATE_RET X VOUT OVR SENSE rz_l=1
+.subckt pass_stage VIN VSS GATE_FAST GATE_RET X VOUT OVR SENSE rz_l=0.74
 
 * fast pass device, 250 fingers of 10 um
 * 2.5 mm holds 5 mA at tt and 1.62 V; wider grows the gate pole's load
@@ -18,8 +18,8 @@ XMSN SENSE GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=6.25 l=0.18 ad=1.81 as=1.
 * the gate need not reach VIN at 1 uA; 5 mm still carries 200 uA at ss_cold
 XMR VOUT GATE_RET VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=500 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Miller capacitor, 2.5 pF
-XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* Miller capacitor, 3.7 pF (runs/sizing, make size, seed 1, best of generation 100)
+XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=42.7 l=42.7
 
 * gate Miller capacitor, 1 pF from VOUT to the fast gate beside Cgd
 * At ss_cold and 5 mA the pass device's gm puts the inner-loop crossing
@@ -27,7 +27,7 @@ XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * it, 48 deg with it. At tt it costs 2 deg at 0.1 mA and adds 10 deg at 5 mA.
 XCM VOUT GATE_FAST sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* nulling resistor, about 1 kOhm
+* nulling resistor, 873 Ohm (runs/sizing, make size, seed 1, best of generation 100)
 * kept small because Rz with the X node capacitance adds a pole to the
 * inner loop through Cc, which rings at 5 mA with a larger value
 XRZ CZ X VSS sky130_fd_pr__res_high_po w=0.69 l={rz_l}

@@ -23,6 +23,8 @@ A device counts as saturated when |V_DS| > |V_DSAT| at the operating point. Each
 
 In the other mode a follower's drain switch is open and its gate is parked at VIN, so it carries nothing. The switches XMS, XMM and XMMR work in triode and the pull-ups are off, so they are left out, as are the load sense XMSN and the clamp.
 
+The fitness is zero for a device out of saturation at any checked point, a crossing below 45 degrees, or f_u below 2.3 MHz at 5 mA, and also for a point whose Itotal at tt exceeds its mode's quiescent limit (120 uA fast, 8 uA retention). The last condition came in after a first run on this topology, whose best design drew 122.5 uA at 5 mA because the merit only divides by the current.
+
 Note that the search sees neither the bottom of the gate range (ss_cold at 1.62 V) nor the handover between the paths at 150 uA. The retention follower sets both: at 20 fingers and l = 0.30 um the regulator drops out at ss_cold with 200 uA in retention (1.087 V), and the follower sizes move the retention gate level away from the fast one. A design from the search must therefore be checked on the regulation and wake testbenches before it is typed into the cells.
 
 ## Variables
