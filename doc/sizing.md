@@ -31,13 +31,13 @@ Items 2 and 3 pull the follower and pass lengths in opposite directions, which i
 | Fast pass device | 250 x (w = 10, l = 0.18) | 5 mA at tt and 1.62 V with the gate floor's help at ss_cold; shorter lengths leak at ff_hot |
 | Sense device | w = 6.25, l = 0.18, beside the fast pass device | 1:400 of the load current into the pair's tail, about 12 uA at 5 mA, for supply rejection at heavy load |
 | Retention pass device | 500 x (w = 10, l = 0.25) | the longer channel leaks about ten times less per micron at ff_hot, and 5 mm still carries 200 uA at ss_cold |
-| Input pair | w = 120, l = 0.5 | gm/gds near 120 (32 at l = 0.25), tail headroom of 0.1 V at tt and 1.62 V |
-| NMOS load | w = 10, l = 2 | balance point near 0.6 V at 4 uA |
-| Fast follower | 40 x (w = 16, l = 0.15) | low V_SG for the floor at 5 mA and for supply rejection |
-| Retention follower | 20 x (w = 16, l = 0.25) | large V_SG at ff_hot for the ceiling at 1 uA; 40 fingers cost fast margin through the gate load on x, and fewer drop out at ss_cold and 200 uA |
-| Follower sources | 45 PFOL units (90 uA, fast) and 45 PRET units (2.25 uA in retention, about 6 uA in the hold after MODE falls) | fast gate pole above the inner-loop crossover at 5 mA; retention gate pole above 600 kHz |
-| Tail | 8 bias units, 8 uA fast and 0.12 uA in retention, plus the sense current | f_u at 0.1 mA under the output pole with the gate Miller capacitor in place |
-| Cc, Rz | 2.5 pF MIM, 1 kOhm res_high_po | margin at 0.1 mA; small Rz keeps the inner loop from ringing at 5 mA |
+| Input pair | w = 234.86, l = 0.48 | from the search; long for gain, wide for weak inversion and tail headroom at 1.62 V |
+| NMOS load | w = 27.68, l = 4.65 | from the search; long for gain |
+| Fast follower | 40 x (w = 8.45, l = 0.15) | width from the search; short for a low V_SG at the floor and for supply rejection |
+| Retention follower | 39 x (w = 16, l = 0.24) | from the search, within bounds that keep ss_cold at 200 uA out of dropout; a large V_SG at ff_hot sets the ceiling at 1 uA |
+| Follower sources | 42 PFOL units (84 uA, fast) and 50 PRET units (2.5 uA in retention, about 6.7 uA in the hold after MODE falls) | from the search; fast gate pole above the inner-loop crossover at 5 mA, retention gate pole above 600 kHz |
+| Tail | 10 bias units, 10 uA fast and 0.15 uA in retention, plus the sense current | from the search |
+| Cc, Rz | 3.7 pF MIM, 873 Ohm res_high_po | from the search; small Rz keeps the inner loop from ringing at 5 mA |
 | Gate Miller capacitor | 1 pF MIM from VOUT to GATE_FAST | 48 degrees at ss_cold and 5 mA with the floor acting, against 38 without |
 | Gate floor | pair of w = 4, l = 0.25 on 3 PFOL units, level 0.12 V, dead zone 0.3 uA, 1:37 mirror (diode l = 0.5, 14 sinks of w = 0.84, l = 0.3), 1 pF from the gate to its level | off above x of about 0.3 V, up to about 185 uA of sink; the long diode keeps the ratio under mismatch (`doc/failures/gate-range-window.md`) |
 | Clamp sense | tail 60 PRET units (3 uA, retention only), pair 5 x (w = 10, l = 0.5) against 3, NMOS mirror w = 2, l = 2 | trips about 40 mV above 1.2 V at 85 C, clear of the ff_hot retention error with mismatch, and holds the release peak at ss_cold to 1.32 V |
@@ -50,4 +50,6 @@ The bias unit is pfet_01v8 w = 2, l = 1, the same device as the PMOS diodes of t
 
 The amplifier sizes are searched by `make size`, the auto-adjusting hybrid quantum genetic algorithm of "An Auto-Adjusting Hybrid Quantum Genetic Algorithm-Spectre Platform for the Multi-objective Optimization of Analog Circuit Sizing" (sections 3.1 to 3.8, with the fitness of section 5.3). The fitness is UGB x CL / Itotal x tan(PM) / tan(60 deg), the worse of the two modes, each taken at both ends of its load range. It is zero when a device leaves saturation (both load ends of each mode at tt, and the lightest load of each mode at ff_hot and 1.98 V), when any crossing has less than 45 degrees, or when the outer-loop crossover at 5 mA is below 2.3 MHz. Margins above 70 degrees count as 70 degrees in the tangent. The runner, its settings and its record are described in `runs/sizing/README.md`.
 
-The full search has been run once (`runs/sizing/`, 100 generations of 16, 12 minutes on 8 workers). Every one of its 1600 designs scored zero, all for the saturation check at ff_hot and 1.98 V with the lightest retention load. No amplifier size within the bounds lifts the gate above about 1.76 V there, while the pass device needs about 1.79 V, so the search has nothing to rank until the gate-range window of `doc/failures/gate-range-window.md` is closed. The sizes in `cells/error_amp.spice` and `cells/pass_stage.spice` are therefore still the hand-derived ones in the table above, checked on the stability, regulation and wake testbenches, and not a result of the search.
+On the first-release topology every one of the 1600 designs of the full search scored zero, all for the saturation check at ff_hot and 1.98 V with the lightest retention load, because no amplifier size could lift a single gate high enough there. With the gate range split into two paths the search has something to rank. It also zeroes a design that draws more than the quiescent limits at tt, because the merit alone divides by the current and the first run on the new topology picked a design that drew 122.5 uA at 5 mA.
+
+The present run (`runs/sizing/`, 100 generations of 16, 35 minutes on 6 workers) found three feasible designs, and its best, with a fitness of 0.357, is typed into `cells/error_amp.spice` and `cells/pass_stage.spice` with the run named beside each device. Most of the space fails the saturation checks at the top of the gate range. The search sees neither ss_cold nor supply rejection nor the MODE handover, so the chosen design is judged on every testbench by `signoff run`. The gate floor, the bias bank, the clamp and the pass devices remain hand sizes (table above), because the search evaluates only tt and ff_hot, where the floor is off.

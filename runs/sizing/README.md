@@ -59,20 +59,11 @@ Widths and lengths are drawn on a 0.01 um grid and counts are rounded to whole u
 
 ## Hand sizes
 
-The sizes now in the cells (pair 120 um by 0.5 um, load 10 um by 2 um, 16 um fast fingers, 45 follower units, 10 tail units, 2.47 pF, 1.0 kOhm, 20 retention fingers at 0.25 um and 45 retention units) score 0.578 on this evaluation, limited by retention at 200 uA:
-
-| Point | UGB | Crossings at the gate | Itotal | Merit |
-|---|---|---|---|---|
-| fast, 0.1 mA | 1.78 MHz | 2.53 MHz, 45.2 deg | 103.5 uA | 1.00 |
-| fast, 5 mA | 4.66 MHz | 52.2 MHz, 46.2 deg | 114.0 uA | 2.46 |
-| retention, 1 uA | 49.6 kHz | 96.6 kHz, 56.9 deg | 6.38 uA | 0.69 |
-| retention, 200 uA | 55.6 kHz | 1.83 MHz, 49.0 deg | 6.39 uA | 0.58 |
-
-Both ff_hot checks pass, with the fast gate at 1.553 V and the retention gate at 1.627 V. VOUT is 1.227 V and 1.225 V there. One evaluation takes about 6 s.
+Before this run the cells held hand sizes (pair 120 um by 0.5 um, load 10 um by 2 um, 16 um fast fingers, 45 follower units, 2.47 pF, 1.0 kOhm, 20 retention fingers at 0.25 um and 45 retention units). With 10 tail units and before the gate floor they scored 0.578 on this evaluation. The floor's 1 pF gate Miller capacitor then took the fast margin at 0.1 mA below 45 degrees at tt, and 8 tail units brought it back to 47.5 degrees.
 
 ## Settings and record
 
-The run used a population of 16, 100 generations, a crossover rate of 0.8, a mutation rate of 0.05, dtheta0 = 0.005 pi, tournaments of 2, seed 1 and 8 workers.
+The run used a population of 16, 100 generations, a crossover rate of 0.8, a mutation rate of 0.05, dtheta0 = 0.005 pi, tournaments of 2, seed 1 and 6 workers.
 
 | File | Contents |
 |---|---|
@@ -80,6 +71,46 @@ The run used a population of 16, 100 generations, a crossover rate of 0.8, a mut
 | history.csv | one row per generation with the best so far, the best, mean and worst fitness, the zero count by reason and the time |
 | evaluations.csv | every design with its values, fitness, reason and evaluation time |
 | best.json | the best design with its genes and per-mode figures |
+
+## This run
+
+The command was `make size WORKERS=6`, which runs
+
+    python3 -m pandrop.size --workers 6 --population 16 --generations 100 --seed 1 --record runs/sizing
+
+It started from the cells of commit 383a28e, read once when the search started. All 100 generations ran, 1600 evaluations in 35 min of wall time, with none failing. One evaluation took 6.8 s on average with six running at once.
+
+Three designs scored above zero, the first in generation 83. The zero counts by reason over the whole run are:
+
+| Reason | Designs |
+|---|---|
+| saturation, the pair's X side or a follower at ff_hot and 1.98 V (1183 at 0.1 mA fast, 803 at 1 uA retention, many at both) | 1304 |
+| phase margin below 45 degrees | 282 |
+| current above the quiescent limit | 11 |
+
+The saturation checks at the top of the gate range reject most of the space: any pair narrower or shorter than the best, or a wider fast finger, lets x run into the common source at ff_hot. The best design has a fitness of 0.357, from generation 100 (index 99 of the record), and it is the one typed into `cells/error_amp.spice` and `cells/pass_stage.spice`, each device with this run named beside it:
+
+| Variable | Value | Drawn as |
+|---|---|---|
+| pair_w_um, pair_l_um | 234.9, 0.485 | w = 234.86, l = 0.48 |
+| load_w_um, load_l_um | 27.68, 4.655 | w = 27.68, l = 4.65 |
+| follower_w_um | 8.445 | 40 fingers of w = 8.45 |
+| follower_units, tail_units | 42.09, 10.36 | m = 42, m = 10 |
+| cc_pf | 3.672 | 42.7 um square |
+| rz_kohm | 0.873 | l = 0.74 (the default of rz_l) |
+| retention_follower_fingers, retention_follower_l_um | 39.38, 0.244 | m = 39, l = 0.24 |
+| retention_follower_units | 50.16 | m = 50 |
+
+| Point | UGB | Worst crossing at the gate | Itotal | Merit |
+|---|---|---|---|---|
+| fast, 0.1 mA | 1.27 MHz | 47.5 deg | 103.9 uA | 0.77 |
+| fast, 5 mA | 2.68 MHz | 54.2 deg | 114.6 uA | 1.88 |
+| retention, 1 uA | 38.0 kHz | 65.1 deg | 7.50 uA | 0.63 |
+| retention, 200 uA | 40.1 kHz | 49.1 deg | 7.50 uA | 0.36 |
+
+The design scores below the first hand sizes (0.578), because it spends more current in retention for a lower UGB there, but those hand sizes are no longer feasible on this evaluation. The search does not see ss_cold, supply rejection or the MODE handover, so the design was checked on every testbench at the three corners by `signoff run signoff/pandrop.toml`, with the results in the README of the project.
+
+Two earlier runs on this topology are not kept. The first, made before the current limit existed, picked a design that drew 122.5 uA at 5 mA, which led to the limit, and its record was overwritten by the second. The second, with the limit but before the gate floor's level was raised, lost the rows of its generations 31 to 100, because the working tree was stashed and restored while the search was still appending and those rows went to the replaced files. Its best design was the same as this run's.
 
 ## Run on the first-release topology
 
