@@ -38,10 +38,14 @@ XMM DF FAST_ON VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.5
 * 2.5 uA in retention, more in the hold after MODE falls
 XMR GATE_RET PRET VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* retention follower, 39 fingers of w=16 l=0.24 (runs/sizing, make size, seed 1, best of generation 100), own n-well on the gate
+* retention follower, 30 fingers of w=16 l=0.25, own n-well on the gate
+* Set by hand between the search's 39 fingers at l=0.24 and the earlier 20,
+* because the search sees neither end of the retention range. With 39, four
+* of 30 samples at ff_hot, 1.98 V and 1 uA regulated with the clamp
+* conducting 0.38 uA; with 20, ss_cold at 200 uA reached 4.1 % at 3 sigma.
 * longer than the fast one, so DIBL leaves it a large V_SG at ff_hot and
 * the retention gate reaches close to VIN
-XFR GATE_RET X DR GATE_RET sky130_fd_pr__pfet_01v8 w=16 l=0.24 m=39 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFR GATE_RET X DR GATE_RET sky130_fd_pr__pfet_01v8 w=16 l=0.25 m=30 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMMR DR RET_ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fast gate floor, a class-AB pull-down below the follower's reach

@@ -18,3 +18,5 @@ The attempts below were made before the output clamp was added; with it the same
 | 0.05 pF to 0.13 pF from VIN to X | 24.0 dB | 47.3 deg | 1.60 % |
 
 **Status.** Open and on the pending list. A pair long enough for the gain (l = 1 um, gm/gds near 390) leaves the tail no headroom at 1.62 V.
+
+**Fix.** A 1:400 sense device beside the fast pass device now feeds its drain current into the pair's common source, so the tail grows with the load (about 12 uA more at 5 mA), and the soft-start has half the resistance behind twice the capacitance, which keeps VREF_SS stiffer at mid frequencies. At tt with the hand sizes the sense device gave 26.8 dB and the stiffer soft-start 28.5 dB. With the searched amplifier and the raised gate floor level the row is met at every corner: 31.3 dB at tt, 30.6 dB at ss_cold and 27.2 dB at ff_hot (`signoff run signoff/pandrop.toml`, psrr testbench, schematic). Rejection at 1 MHz, a stretch row, is 17.0 dB, 8.6 dB and 15.4 dB in the same run.
