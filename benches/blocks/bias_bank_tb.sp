@@ -69,12 +69,11 @@ set wr_vecnames
 save all
 + @m.xbank.xmpb.msky130_fd_pr__pfet_01v8[id] @m.xbank.xmpf.msky130_fd_pr__pfet_01v8[id]
 + @m.xbank.xmpr.msky130_fd_pr__pfet_01v8[id]
-+ @m.xbank.xsbf.msky130_fd_pr__nfet_01v8[id] @m.xbank.xsrb.msky130_fd_pr__nfet_01v8[id]
++ @m.xbank.xsbf.msky130_fd_pr__nfet_01v8[id] @m.xbank.xsrb2.msky130_fd_pr__nfet_01v8[id]
 + @m.xbank.xmbf1.msky130_fd_pr__nfet_01v8[vds] @m.xbank.xmbf1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xbank.xmff1.msky130_fd_pr__nfet_01v8[vds] @m.xbank.xmff1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xbank.xmbr1.msky130_fd_pr__nfet_01v8[vds] @m.xbank.xmbr1.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xbank.xmrr1.msky130_fd_pr__nfet_01v8[vds] @m.xbank.xmrr1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xbank.xmrb1.msky130_fd_pr__nfet_01v8[vds] @m.xbank.xmrb1.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10n 80u 0 20n
 
 let tail = i(vtail)
@@ -85,12 +84,11 @@ let pbias_diode = @m.xbank.xmpb.msky130_fd_pr__pfet_01v8[id]
 let pfol_diode = @m.xbank.xmpf.msky130_fd_pr__pfet_01v8[id]
 let pret_diode = @m.xbank.xmpr.msky130_fd_pr__pfet_01v8[id]
 let pbias_leak = @m.xbank.xsbf.msky130_fd_pr__nfet_01v8[id]
-let pret_leak = @m.xbank.xsrb.msky130_fd_pr__nfet_01v8[id]
+let pret_leak = @m.xbank.xsrb2.msky130_fd_pr__nfet_01v8[id]
 let pbias_fast_margin = @m.xbank.xmbf1.msky130_fd_pr__nfet_01v8[vds] - @m.xbank.xmbf1.msky130_fd_pr__nfet_01v8[vdsat]
 let pfol_fast_margin = @m.xbank.xmff1.msky130_fd_pr__nfet_01v8[vds] - @m.xbank.xmff1.msky130_fd_pr__nfet_01v8[vdsat]
 let pbias_retention_margin = @m.xbank.xmbr1.msky130_fd_pr__nfet_01v8[vds] - @m.xbank.xmbr1.msky130_fd_pr__nfet_01v8[vdsat]
 let pret_margin = @m.xbank.xmrr1.msky130_fd_pr__nfet_01v8[vds] - @m.xbank.xmrr1.msky130_fd_pr__nfet_01v8[vdsat]
-let pret_boost_margin = @m.xbank.xmrb1.msky130_fd_pr__nfet_01v8[vds] - @m.xbank.xmrb1.msky130_fd_pr__nfet_01v8[vdsat]
 
 * fast, first window
 meas tran m_tail_fast avg tail from=18u to=19.9u
@@ -107,7 +105,6 @@ meas tran m_ibias avg v(ibias) from=18u to=19.9u
 meas tran m_pbias_fast_margin min pbias_fast_margin from=18u to=19.9u
 meas tran m_pfol_fast_margin min pfol_fast_margin from=18u to=19.9u
 meas tran m_pret_fast_margin min pret_margin from=18u to=19.9u
-meas tran m_pret_boost_margin min pret_boost_margin from=18u to=19.9u
 
 * retention
 meas tran m_tail_retention avg tail from=53u to=54.9u
@@ -181,7 +178,6 @@ let ibias_v = m_ibias
 let pbias_fast_margin_mv = m_pbias_fast_margin * 1e3
 let pfol_fast_margin_mv = m_pfol_fast_margin * 1e3
 let pret_fast_margin_mv = m_pret_fast_margin * 1e3
-let pret_boost_margin_mv = m_pret_boost_margin * 1e3
 let pbias_diode_retention_na = m_pbias_diode_retention * 1e9
 let pfol_diode_retention_na = m_pfol_diode_retention * 1e9
 let pret_diode_retention_na = m_pret_diode_retention * 1e9
@@ -231,7 +227,6 @@ echo "ibias_v = $&ibias_v"
 echo "pbias_fast_margin_mv = $&pbias_fast_margin_mv"
 echo "pfol_fast_margin_mv = $&pfol_fast_margin_mv"
 echo "pret_fast_margin_mv = $&pret_fast_margin_mv"
-echo "pret_boost_margin_mv = $&pret_boost_margin_mv"
 echo "pbias_diode_retention_na = $&pbias_diode_retention_na"
 echo "pfol_diode_retention_na = $&pfol_diode_retention_na"
 echo "pret_diode_retention_na = $&pret_diode_retention_na"

@@ -22,18 +22,18 @@ VREF = 0.6
 # (figure, corner, low, high); None leaves that side open
 LIMITS = {
     "bias_bank": [
-        # mirror ratios at tt, within 10 % of IBIAS/10, IBIAS/5, IBIAS/200 with
-        # the IBIAS/60 boost, IBIAS/667 and IBIAS/200
+        # mirror ratios at tt, within 10 % of IBIAS/10, IBIAS/5, IBIAS/200,
+        # IBIAS/667 and IBIAS/200; PRET has its boost only in the hold after
+        # MODE falls, so in steady fast mode it is at its retention level
         ("pbias_diode_fast_ua", "tt", 0.9, 1.1),
         ("pfol_diode_fast_ua", "tt", 1.8, 2.2),
-        ("pret_diode_fast_na", "tt", 195.0, 238.0),
+        ("pret_diode_fast_na", "tt", 45.0, 55.0),
         ("pbias_diode_retention_na", "tt", 13.5, 16.5),
         ("pret_diode_retention_na", "tt", 45.0, 55.0),
         ("supply_off_na", "tt", None, 50.0),
     ] + [
         (f"{node}_margin_mv", corner, 0.0, None)
-        for node in ("pbias_fast", "pfol_fast", "pret_fast", "pret_boost", "pbias_retention",
-                     "pret_retention")
+        for node in ("pbias_fast", "pfol_fast", "pret_fast", "pbias_retention", "pret_retention")
         for corner in CORNERS
     ] + [
         # PFOL is pulled up in retention. Its 45 follower units must stay under
@@ -42,9 +42,10 @@ LIMITS = {
     ] + [
         # After MODE falls the fast bias must outlast the path swap by the time
         # x takes to re-centre, about five time constants of the 2.3 MHz fast
-        # crossover. The retention follower must still have its boost then.
+        # crossover. The retention follower must have its boost then, about
+        # 2.7 times its retention current, and at least twice it.
         (name, corner, low, None)
-        for name, low in (("pbias_hold_us", 0.35), ("pret_boost_held", 0.9))
+        for name, low in (("pbias_hold_us", 0.35), ("pret_boost_held", 2.0))
         for corner in CORNERS
     ] + [
         # After MODE rises FAST_ON may start only once the tail and the fast
@@ -69,11 +70,12 @@ LIMITS = {
         for corner in CORNERS
     ],
     "core": [
-        # tail and follower sources at tt, within 10 % of 10 and 45 bias units
+        # tail and follower sources at tt, within 10 % of 10 tail units, 42
+        # PFOL units and 50 PRET units
         ("tail_fast_ua", "tt", 9.0, 11.0),
         ("tail_retention_ua", "tt", 0.135, 0.165),
-        ("follower_fast_ua", "tt", 81.0, 99.0),
-        ("follower_retention_ua", "tt", 2.03, 2.48),
+        ("follower_fast_ua", "tt", 75.6, 92.4),
+        ("follower_retention_ua", "tt", 2.25, 2.75),
     ] + [
         # The accuracy budget of the architecture gives line and load 0.8 % of
         # the output through the first stage, which needs 40 dB in fast mode.

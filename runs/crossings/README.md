@@ -40,63 +40,62 @@ Each figure's unit is the last part of its name. A limit is given where one appl
 |---|---|---|---|---|---|
 | pbias_diode_fast_ua |  | 1.011 | 1.003 | 0.9875 | 1.022 |
 | pfol_diode_fast_ua |  | 2.014 | 1.997 | 1.966 | 2.036 |
-| pret_diode_fast_na |  | 209.6 | 209.1 | 207.6 | 210.7 |
+| pret_diode_fast_na |  | 51.89 | 52 | 51.64 | 52.2 |
 | tail_fast_ua |  | 10.1 | 9.95 | 9.759 | 10.25 |
 | follower_fast_ua |  | 90.4 | 89 | 87.31 | 91.72 |
-| retention_follower_fast_ua |  | 9.442 | 9.366 | 9.247 | 9.545 |
-| supply_fast_ua |  | 3.235 | 3.209 | 3.161 | 3.269 |
+| retention_follower_fast_ua |  | 2.344 | 2.336 | 2.304 | 2.374 |
+| supply_fast_ua |  | 3.077 | 3.052 | 3.005 | 3.11 |
 | pbias_fast_v |  | 0.848 | 0.6486 | 0.4897 | 1.007 |
 | pfol_fast_v |  | 0.7919 | 0.584 | 0.4341 | 0.942 |
-| pret_fast_v |  | 0.9445 | 0.765 | 0.585 | 1.124 |
+| pret_fast_v |  | 1.019 | 0.8564 | 0.6588 | 1.216 |
 | ibias_v |  | 0.6614 | 0.5775 | 0.6614 | 0.5775 |
 | pbias_fast_margin_mv | at least 0 | 744.5 | 517 | 388.6 | 870 |
 | pfol_fast_margin_mv | at least 0 | 679.9 | 442.1 | 325.4 | 794 |
-| pret_fast_margin_mv | at least 0 | 811.1 | 598.3 | 453.1 | 954.3 |
-| pret_boost_margin_mv | at least 0 | 833.3 | 624.9 | 475.2 | 979.6 |
+| pret_fast_margin_mv | at least 0 | 886.3 | 690.7 | 527.8 | 1046 |
 | pbias_diode_retention_na |  | 15.04 | 15.14 | 15.02 | 15.16 |
-| pfol_diode_retention_na |  | 3.029e-17 | 3.475e-12 | 3.755e-17 | 2.904e-12 |
+| pfol_diode_retention_na |  | 3.023e-17 | 3.475e-12 | 3.747e-17 | 2.904e-12 |
 | pret_diode_retention_na |  | 51.89 | 52 | 51.64 | 52.2 |
 | tail_retention_ua |  | 0.1514 | 0.1516 | 0.1492 | 0.1538 |
 | follower_retention_ua | at most 0.08 | 4.86e-05 | 6.391e-05 | 3.24e-05 | 8.011e-05 |
 | retention_follower_retention_ua |  | 2.344 | 2.336 | 2.304 | 2.374 |
-| supply_retention_na |  | 66.99 | 67.23 | 66.7 | 67.47 |
+| supply_retention_na |  | 67 | 67.23 | 66.7 | 67.47 |
 | pbias_retention_v |  | 1.085 | 0.9331 | 0.7248 | 1.293 |
 | pfol_retention_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
 | pret_retention_v |  | 1.019 | 0.8564 | 0.6588 | 1.216 |
 | pbias_retention_margin_mv | at least 0 | 919.2 | 722 | 561.3 | 1070 |
 | pret_retention_margin_mv | at least 0 | 886.3 | 690.7 | 527.8 | 1046 |
 | pbias_leak_na | at most 1.504 (a tenth of pbias_diode_retention_na) | 7.236e-06 | 0.004664 | 6.694e-06 | 0.004986 |
-| pret_leak_na | at most 5.189 (a tenth of pret_diode_retention_na) | 7.136e-06 | 0.004593 | 6.593e-06 | 0.004919 |
+| pret_leak_na | at most 5.189 (a tenth of pret_diode_retention_na) | 7.136e-06 | 0.004593 | 6.593e-06 | 0.004918 |
 | pbias_diode_off_na |  | 1.152e-17 | 2.39e-12 | 1.381e-17 | 1.96e-12 |
 | pfol_diode_off_na |  | 1.152e-17 | 2.39e-12 | 1.381e-17 | 1.96e-12 |
-| pret_diode_off_na |  | 1.152e-17 | 2.39e-12 | 1.381e-17 | 1.96e-12 |
+| pret_diode_off_na |  | 1.152e-17 | 2.39e-12 | 1.381e-17 | 1.959e-12 |
 | tail_off_na |  | 0.0108 | 0.0142 | 0.0072 | 0.0178 |
 | follower_off_na |  | 0.0486 | 0.06391 | 0.0324 | 0.08011 |
 | retention_follower_off_na |  | 0.0486 | 0.06391 | 0.0324 | 0.08011 |
-| supply_off_na |  | 0.1015 | 0.1117 | 0.07734 | 0.1295 |
+| supply_off_na |  | 0.1002 | 0.1109 | 0.07213 | 0.1289 |
 | pbias_off_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
 | pfol_off_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
 | pret_off_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
-| pbias_enable_settle_us |  | 0.1778 | 0.1732 | 0.1848 | 0.1707 |
-| pfol_enable_settle_us |  | 0.2481 | 0.2377 | 0.2561 | 0.2323 |
-| pret_enable_settle_us |  | 1.726 | 1.558 | 1.758 | 1.537 |
-| pbias_to_retention_settle_us |  | 8.701 | 9.963 | 8.902 | 9.893 |
-| pret_to_retention_settle_us |  | 3.201 | 3.517 | 3.394 | 3.46 |
-| pbias_to_fast_settle_us |  | 0.08999 | 0.1122 | 0.07504 | 0.1157 |
-| pfol_to_fast_settle_us |  | 0.2667 | 0.2589 | 0.2748 | 0.2544 |
-| pret_to_fast_settle_us |  | 0.6018 | 0.6921 | 0.6169 | 0.6797 |
-| ready_us | at most 1 | 0.4933 | 0.3388 | 0.3965 | 0.4383 |
-| fast_on_before_ready_v | at most 0.1 | 1.533e-06 | 3.786e-07 | 4.392e-07 | 5.657e-07 |
-| ret_on_before_ready_v | at most 0.1 | 6.627e-05 | 3.215e-05 | 6.542e-05 | 4.839e-05 |
-| ready_after_ibias_us | at least 0 | 0.5423 | 0.391 | 0.4441 | 0.4881 |
-| fast_on_before_late_ready_v | at most 0.1 | 1.469e-06 | 8.291e-07 | 1.944e-05 | 5.031e-06 |
-| fast_off_us |  | 0.7118 | 0.762 | 0.762 | 0.7452 |
-| ret_on_us |  | 0.7214 | 0.8242 | 1.055 | 0.6454 |
-| pbias_drop_us | at most 5 | 1.411 | 1.504 | 1.595 | 1.458 |
-| pbias_hold_us | at least 0.35 | 0.6897 | 0.6797 | 0.5399 | 0.7126 |
-| pret_boost_held | at least 0.9 | 1 | 1 | 1 | 1 |
-| fast_on_delay_us | at most 5 | 2.424 | 2.859 | 3.86 | 2.093 |
-| fast_on_wait_us | at least 0 | 1.895 | 2.297 | 3.177 | 1.613 |
+| pbias_enable_settle_us |  | 0.1786 | 0.1741 | 0.1856 | 0.1717 |
+| pfol_enable_settle_us |  | 0.2488 | 0.2384 | 0.2568 | 0.2331 |
+| pret_enable_settle_us |  | 6.323 | 5.403 | 6.371 | 5.377 |
+| pbias_to_retention_settle_us |  | 8.699 | 9.964 | 8.901 | 9.893 |
+| pret_to_retention_settle_us |  | 3.356 | 3.807 | 3.365 | 3.889 |
+| pbias_to_fast_settle_us |  | 0.09432 | 0.1148 | 0.07449 | 0.1142 |
+| pfol_to_fast_settle_us |  | 0.2661 | 0.2605 | 0.274 | 0.2531 |
+| pret_to_fast_settle_us |  | 0.6958 | 0.6566 | 0.7266 | 0.6412 |
+| ready_us | at most 1 | 0.4939 | 0.3394 | 0.397 | 0.4391 |
+| fast_on_before_ready_v | at most 0.1 | 1.633e-06 | 3.757e-07 | 4.462e-07 | 5.704e-07 |
+| ret_on_before_ready_v | at most 0.1 | 6.018e-05 | 3.225e-05 | 5.978e-05 | 5.083e-05 |
+| ready_after_ibias_us | at least 0 | 0.5494 | 0.3956 | 0.4471 | 0.4922 |
+| fast_on_before_late_ready_v | at most 0.1 | 4.141e-06 | 4.298e-06 | 4.392e-07 | 1.101e-06 |
+| fast_off_us |  | 0.712 | 0.762 | 0.7623 | 0.7451 |
+| ret_on_us |  | 0.7213 | 0.8242 | 1.056 | 0.6454 |
+| pbias_drop_us | at most 5 | 1.412 | 1.505 | 1.596 | 1.458 |
+| pbias_hold_us | at least 0.35 | 0.6907 | 0.6812 | 0.5406 | 0.7125 |
+| pret_boost_held | at least 2 | 2.478 | 2.484 | 2.488 | 2.483 |
+| fast_on_delay_us | at most 5 | 1.387 | 1.616 | 2.216 | 1.185 |
+| fast_on_wait_us | at least 0 | 0.8588 | 1.052 | 1.534 | 0.7072 |
 
 ### divider
 
@@ -130,61 +129,61 @@ Each figure's unit is the last part of its name. A limit is given where one appl
 
 | Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| tail_fast_ua |  | 9.805 | 9.603 | 6.855 | 10.05 |
-| x_fast_v |  | 0.6649 | 0.5854 | 0.6459 | 0.5872 |
-| cs_fast_v |  | 1.637 | 1.398 | 1.552 | 1.468 |
-| gain_fast_10hz_db |  | 39.01 | 37.44 | 38.34 | 37.59 |
-| gain_fast_1khz_db | at least 40 | 39.01 (missed) | 37.44 (missed) | 38.34 (missed) | 37.59 (missed) |
-| follower_fast_ua |  | 89.13 | 89.05 | 85 | 91.75 |
+| tail_fast_ua |  | 9.829 | 9.668 | 8.082 | 10.07 |
+| x_fast_v |  | 0.6381 | 0.5609 | 0.6283 | 0.5623 |
+| cs_fast_v |  | 1.605 | 1.361 | 1.527 | 1.431 |
+| gain_fast_10hz_db |  | 39.62 | 38.39 | 39.3 | 38.48 |
+| gain_fast_1khz_db | at least 40 | 39.62 (missed) | 38.38 (missed) | 39.3 (missed) | 38.47 (missed) |
+| follower_fast_ua |  | 83.17 | 83.07 | 79.18 | 85.6 |
 | ready_fast_v | at least 1.4 | 1.98 | 1.62 | 1.62 | 1.98 |
-| tail_retention_ua |  | 0.148 | 0.1492 | 0.1447 | 0.1517 |
-| x_retention_v |  | 0.485 | 0.3596 | 0.4842 | 0.3604 |
-| cs_retention_v |  | 1.47 | 1.225 | 1.403 | 1.292 |
-| gain_retention_10hz_db |  | 37.4 | 36.84 | 37.38 | 36.95 |
-| gain_retention_1khz_db |  | 34.95 | 34.39 | 34.92 | 34.54 |
-| follower_retention_ua |  | 2.32 | 2.342 | 2.271 | 2.379 |
+| tail_retention_ua |  | 0.1481 | 0.1495 | 0.145 | 0.1518 |
+| x_retention_v |  | 0.4608 | 0.3379 | 0.46 | 0.3386 |
+| cs_retention_v |  | 1.445 | 1.198 | 1.379 | 1.264 |
+| gain_retention_10hz_db |  | 39.25 | 38.38 | 39.22 | 38.49 |
+| gain_retention_1khz_db |  | 36.67 | 35.78 | 36.59 | 35.94 |
+| follower_retention_ua |  | 2.581 | 2.606 | 2.529 | 2.646 |
 | ready_retention_v | at least 1.4 | 1.98 | 1.62 | 1.62 | 1.98 |
 
 ### regulation
 
 | Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| fast_error_pct | at most 4 | 0.7895 | 0.7698 | 2.788 | 2.285 |
-| fast_clamp_ua |  | 6.224e-07 | 0.008557 | 5.381e-07 | 0.0145 |
-| fast_light_vout_v |  | 1.197 | 1.209 | 1.186 | 1.227 |
-| fast_light_x_v |  | 0.5277 | 0.9238 | 0.1529 | 1.38 |
-| fast_light_cs_v |  | 1.637 | 1.402 | 1.55 | 1.479 |
-| fast_light_gate_fast_v |  | 1.228 | 1.169 | 0.8537 | 1.554 |
+| fast_error_pct | at most 4 | 0.6747 | 0.6703 | 1.125 | 2.064 |
+| fast_clamp_ua |  | 6.242e-07 | 0.008367 | 5.612e-07 | 0.01253 |
+| fast_light_vout_v |  | 1.197 | 1.208 | 1.189 | 1.225 |
+| fast_light_x_v |  | 0.496 | 0.8826 | 0.1716 | 1.339 |
+| fast_light_cs_v |  | 1.605 | 1.365 | 1.525 | 1.441 |
+| fast_light_gate_fast_v |  | 1.228 | 1.169 | 0.8535 | 1.554 |
 | fast_light_gate_ret_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
-| fast_light_x_minus_diode_v |  | -0.1387 | 0.3378 | -0.4973 | 0.793 |
-| fast_heavy_vout_v |  | 1.191 | 1.198 | 1.167 | 1.21 |
-| fast_heavy_x_v |  | 0.2783 | 0.5713 | 0.08025 | 1.027 |
-| fast_heavy_cs_v |  | 1.665 | 1.434 | 1.568 | 1.508 |
-| fast_heavy_gate_fast_v |  | 0.9975 | 0.8727 | 0.6247 | 1.258 |
+| fast_light_x_minus_diode_v |  | -0.1434 | 0.3206 | -0.4595 | 0.7762 |
+| fast_heavy_vout_v |  | 1.192 | 1.198 | 1.187 | 1.209 |
+| fast_heavy_x_v |  | 0.2758 | 0.53 | 0.1403 | 0.986 |
+| fast_heavy_cs_v |  | 1.633 | 1.397 | 1.549 | 1.47 |
+| fast_heavy_gate_fast_v |  | 0.9975 | 0.8727 | 0.6238 | 1.258 |
 | fast_heavy_gate_ret_v |  | 1.979 | 1.619 | 1.619 | 1.979 |
-| fast_heavy_x_minus_diode_v |  | -0.4348 | -0.07435 | -0.6051 | 0.384 |
-| retention_error_pct | at most 4 | 0.3741 | 1.043 | 1.493 | 2.115 |
-| retention_clamp_ua |  | 2.115e-06 | 0.02165 | 1.569e-06 | 0.02975 |
-| retention_light_vout_v |  | 1.204 | 1.213 | 1.194 | 1.225 |
-| retention_light_x_v |  | 0.6531 | 0.8014 | 0.2672 | 1.184 |
-| retention_light_cs_v |  | 1.471 | 1.229 | 1.402 | 1.3 |
+| fast_heavy_x_minus_diode_v |  | -0.4091 | -0.09173 | -0.5265 | 0.3675 |
+| retention_error_pct | at most 4 | 0.376 | 0.9836 | 0.9441 | 2.264 |
+| retention_clamp_ua |  | 2.116e-06 | 0.02135 | 1.638e-06 | 0.03138 |
+| retention_light_vout_v |  | 1.205 | 1.212 | 1.196 | 1.227 |
+| retention_light_x_v |  | 0.6673 | 0.817 | 0.2816 | 1.199 |
+| retention_light_cs_v |  | 1.447 | 1.202 | 1.378 | 1.274 |
 | retention_light_gate_fast_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
-| retention_light_gate_ret_v |  | 1.363 | 1.259 | 0.9868 | 1.635 |
-| retention_light_x_minus_diode_v |  | 0.1689 | 0.4437 | -0.2177 | 0.8271 |
-| retention_heavy_vout_v |  | 1.199 | 1.206 | 1.182 | 1.217 |
-| retention_heavy_x_v |  | 0.4416 | 0.5719 | 0.05765 | 0.9503 |
-| retention_heavy_cs_v |  | 1.47 | 1.227 | 1.399 | 1.297 |
+| retention_light_gate_ret_v |  | 1.363 | 1.259 | 0.9867 | 1.635 |
+| retention_light_x_minus_diode_v |  | 0.2072 | 0.4805 | -0.1787 | 0.8631 |
+| retention_heavy_vout_v |  | 1.2 | 1.206 | 1.189 | 1.216 |
+| retention_heavy_x_v |  | 0.456 | 0.5876 | 0.07204 | 0.9658 |
+| retention_heavy_cs_v |  | 1.445 | 1.2 | 1.376 | 1.269 |
 | retention_heavy_gate_fast_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
-| retention_heavy_gate_ret_v |  | 1.157 | 1.035 | 0.7837 | 1.406 |
-| retention_heavy_x_minus_diode_v |  | -0.04338 | 0.2133 | -0.4294 | 0.5923 |
-| retention_step_up_ring_pct |  | 0.0008445 | 6.226e-05 | 0.0001633 | 0.0005454 |
-| retention_step_up_excursion_mv |  | 68.6 | 78.09 | 70.19 | 78.39 |
-| retention_step_down_ring_pct |  | 9.01 | 7.33 | 8.49 | 7.119 |
-| retention_step_down_excursion_mv |  | 55 | 53.9 | 60.55 | 44.07 |
+| retention_heavy_gate_ret_v |  | 1.157 | 1.035 | 0.7833 | 1.406 |
+| retention_heavy_x_minus_diode_v |  | -0.004618 | 0.2505 | -0.3894 | 0.6288 |
+| retention_step_up_ring_pct |  | 0.0118 | 0.002298 | 0.002471 | 0.01334 |
+| retention_step_up_excursion_mv |  | 64.36 | 72.7 | 64.17 | 75.22 |
+| retention_step_down_ring_pct |  | 4.372 | 3.597 | 3.389 | 1.51 |
+| retention_step_down_excursion_mv |  | 53.43 | 52.77 | 56.66 | 44.41 |
 
 ## Misses and failures
 
-- core gain_fast_1khz_db at ss_cold_1v98 is 39.01, against at least 40.
-- core gain_fast_1khz_db at ff_hot_1v62 is 37.44, against at least 40.
-- core gain_fast_1khz_db at ss_cold_low_rc is 38.34, against at least 40.
-- core gain_fast_1khz_db at ff_hot_high_rc is 37.59, against at least 40.
+- core gain_fast_1khz_db at ss_cold_1v98 is 39.62, against at least 40.
+- core gain_fast_1khz_db at ff_hot_1v62 is 38.38, against at least 40.
+- core gain_fast_1khz_db at ss_cold_low_rc is 39.3, against at least 40.
+- core gain_fast_1khz_db at ff_hot_high_rc is 38.47, against at least 40.
