@@ -79,7 +79,7 @@ def loop_plot():
     gain.legend(fontsize=7)
     for axis in (gain, phase):
         axis.grid(alpha=0.3)
-    gain.set_title("Return ratio at the pass gate, tt, schematic (stability bench)", fontsize=8)
+    gain.set_title("Return ratio at the active pass gate, tt, schematic (stability bench)", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "loop_tt.png", dpi=80)
 
