@@ -24,7 +24,7 @@ unless a corner is named, each from the command given in the last column.
      - Pair n-well on VIN and a longer pass device were not enough with this
        PDK (VOUT reached 1.90 V). Closed by the split of finding 14: retention
        has its own long follower and pass device, and the worst retention
-       error at ff_hot and 1.98 V is RET_FF.
+       error at ff_hot and 1.98 V is 2.48 %.
      - regulation bench at every corner and at 1.62 V and 1.98 V, printing
        VOUT, X, the common source and both gates at both load ends of each mode
        (rows output_fast, output_retention)
@@ -35,7 +35,7 @@ unless a corner is named, each from the command given in the last column.
      - The NMOS load's sources open from VSS while EN is low, and both
        followers' drains open too, because the short fingers leaked 17 uA at
        ff_hot with the gate at VIN. With VOUT held at 0 V and at 1.2 V
-       power-down draws at most PD_FF at ff_hot.
+       power-down draws at most 0.39 uA at ff_hot.
      - quiescent bench, figures powerdown_vout_zero_ua,
        powerdown_vout_high_ua and powerdown_ua, at every corner, held to
        1 uA by the project row powerdown
@@ -43,17 +43,18 @@ unless a corner is named, each from the command given in the last column.
      - Fast mode at 0.1 mA, retention at 1 uA. The pass gate is several pF,
        so a weak follower puts p3 near p2.
      - high
-     - Follower source of 90 uA in fast mode and 2.3 uA in retention. The gate
-       capacitance and p3 are printed for every case (4.7 pF and 50 MHz at
-       0.1 mA).
+     - Follower source of 84 uA in fast mode and 2.5 uA in retention. The gate
+       capacitance and p3 are printed for every case (21 pF, with the 1 pF
+       gate Miller capacitor multiplied by the pass stage's gain, and 10.6 MHz
+       at 0.1 mA).
      - stability bench, figures cgate_*_pf and p3_*_mhz, at every corner
    * - 4
      - Fast mode at 5 mA, ss_cold. A Miller zero below the crossover keeps the
        loop gain near 1 up to p2 and a second crossing has little margin.
      - high
-     - Rz is 1 kOhm, so beta gm1 Rz is about 0.05. Every crossing and the gain
-       margin are printed. Twice Rz gives 37 degrees at 5 mA and is kept as a
-       listed miss.
+     - Rz is 873 Ohm, so beta gm1 Rz stays far below 0.5. Every crossing and
+       the gain margin are printed. Twice Rz gives 39.8 degrees at 5 mA at
+       ss_cold and 45.0 at tt, kept as listed cases.
      - stability bench with the listed cases fast_100ua_rz2_listed and
        fast_5ma_rz2_listed; load_step bench listed case 4.5 mA to 5 mA with a
        10 ns edge
@@ -136,7 +137,8 @@ unless a corner is named, each from the command given in the last column.
        w = 16 um, l = 0.25 um) onto its own pass device (5 mm at
        l = 0.25 um), and a class-AB pull-down (``gate_floor``) takes the fast
        gate below the follower's reach. The worst settled errors over line and
-       load are FAST_SS and RET_FF.
+       load are 0.88 % in fast mode at ss_cold and 2.48 % in retention at
+       ff_hot, and 1.52 % and 3.32 % at three sigma of 30 samples.
      - regulation bench at every corner and both line ends, printing x, the
        common source and both gates at both load ends; rows output_fast,
        output_retention and their mismatch rows
@@ -148,7 +150,7 @@ unless a corner is named, each from the command given in the last column.
      - An enable ramp charged by one tail unit once PBIAS exists asserts READY,
        which releases the pull-ups, the path enables and the soft-start; the
        ramp closes the load's source switch over about a microsecond. Peak
-       PEAK_FF at ff_hot; a listed case with IBIAS 2 us after EN keeps the
+       1.21 V at ff_hot; a listed case with IBIAS 2 us after EN keeps the
        order (``doc/failures/enable-order.md``).
      - startup bench at every corner (startup_peak, startup_time,
        vout_100ns_v, listed_late_bias_*); quiescent bench, project row
@@ -161,8 +163,10 @@ unless a corner is named, each from the command given in the last column.
        through a mirror limited to about 185 uA, and a 1 pF capacitor from the
        gate to its level node makes its output a low-impedance node once the
        follower lets go. A 1 pF MIM from VOUT to the fast gate (``XCM``) adds
-       margin at 5 mA. Margins at ss_cold from 0.1 mA to 5 mA: SS_MARGINS.
-       Start-up at 5 mA at ss_cold SS_START, load-step undershoot SS_STEP.
+       margin at 5 mA. Margins at ss_cold are 46.8, 63.6, 70.4, 64.5, 55.5 and 47.9 degrees at
+       0.1, 0.2, 0.5, 1, 2 and 5 mA.
+       Start-up at 5 mA at ss_cold takes 2.82 us, and the load step undershoots
+       by 60 mV.
      - stability bench at every corner with fast points at 0.2, 0.5, 1 and
        2 mA printing the follower current; startup and load_step at ss_cold
    * - 17
@@ -175,8 +179,9 @@ unless a corner is named, each from the command given in the last column.
        its current under fast bias, and the path enables close the incoming
        follower's drain before opening the outgoing one. The level mismatch
        itself remains with the short fast follower, which supply rejection
-       needs (``doc/failures/mode-handover.md``). Worst dip and peak at tt:
-       HANDOVER.
+       needs (``doc/failures/mode-handover.md``). The worst dip is 0.77 V
+       (ss_cold, MODE falling at 0.2 mA) and the worst peak 1.51 V (ff_hot,
+       MODE rising at 0.2 mA); at tt they are 1.06 V and 1.35 V.
      - wake bench, dip and peak after each MODE edge at 0.1 mA and 0.2 mA, at
        every corner (printed, no row)
    * - 18
@@ -195,7 +200,9 @@ unless a corner is named, each from the command given in the last column.
      - No MIM. A 1:400 sense device beside the fast pass device feeds its
        drain current into the pair's common source, so the tail grows with the
        load. The soft-start now has half the resistance behind twice the
-       capacitance, which stiffens VREF_SS at mid frequencies. PSRR_FIGURES.
+       capacitance, which stiffens VREF_SS at mid frequencies. 31.2 dB, 31.3 dB and
+       27.3 dB at tt, ss_cold and ff_hot, with 114.6 uA in fast mode at tt and
+       47.9 degrees or more at 5 mA.
      - psrr bench at every corner; quiescent bench at 5 mA; stability bench
        at 5 mA
    * - 20
@@ -205,29 +212,32 @@ unless a corner is named, each from the command given in the last column.
      - The clamp pair is 5:3 (trip at n V_T ln 5/3, about 40 mV on VOUT at
        85 C) on a 3 uA tail. 2:1 took the release peak at ss_cold to 1.34 V.
        Over 30 samples at ff_hot and 1.98 V the largest clamp current in
-       regulation is CLAMP_MM. A 10 uA retention step rings by at most
-       RING_MAX.
+       regulation is 0.13 uA, so the one-sigma margin of the plan is not met
+       (``signoff/pending`` item clamp_margin,
+       ``doc/failures/retention-range.md``). A 10 uA retention step rings by at most
+       7.5 % in any sample at any corner.
      - regulation bench, clamp current and step ringing in every mismatch
        sample; wake bench release_peak at every corner
    * - A
      - Retention at 200 uA (and fast mode at 5 mA). A margin taken at FB hides
        a ringing inner loop through Cc, the follower and the pass device.
      - high
-     - The stability bench breaks the loop at the pass gate, which both loops
-       cross, with a two-run probe (``pandrop/loop.py``). The top level has the
-       gate net in two pieces (``pandrop_loop``) so that the bench sees the
-       product netlist. 47.9 degrees at 5 mA and 58.5 degrees in retention, at tt.
+     - The stability bench breaks the loop at the active pass gate, which both
+       loops cross, with a two-run probe (``pandrop/loop.py``). The top level
+       has each gate net in two pieces (``pandrop_loop``) so that the bench
+       sees the product netlist. The worst margins are 46.8 degrees in fast
+       mode (ss_cold, 0.1 mA) and 48.4 degrees in retention (tt, 200 uA).
      - stability bench, rows phase_margin_fast and phase_margin_retention
    * - B
      - Retention load release from 200 uA to 1 uA in 1 us lifts VOUT to about
        1.45 V.
      - high
      - Shown: 1.42 V at tt before the fix. Fixed with an output clamp: a
-       comparator of FB against the reference (2 uA, retention only) drives a
-       200-finger NMOS sink on VOUT once FB is about 14 mV high. Peaks 1.29 V,
-       1.31 V and 1.31 V at tt, ss_cold and ff_hot; the retention quiescent
-       current rises to 6.4 uA. Gate pull-ups that were tried first fought the
-       loop; see ``doc/failures/retention-release.md``.
+       comparator of FB against the reference (3 uA, retention only, pair
+       5:3, see row 20) drives a 200-finger NMOS sink on VOUT once FB is
+       about 17 mV high at tt. Peaks 1.30 V, 1.31 V and 1.29 V at tt, ss_cold
+       and ff_hot. Gate pull-ups that were tried first fought the loop; see
+       ``doc/failures/retention-release.md``.
      - wake bench figure release_peak_v at every corner, held to 1.32 V by the
        project row release_peak in ``signoff/pandrop.toml``
    * - C

@@ -44,37 +44,42 @@ The radio must keep three rules: MODE is high only while at least 0.1 mA is draw
 
 ## Results
 
-Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) on the schematic netlist with estimated wire loads, at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Where a row also names 1.62 V and 1.98 V, the worse of the two is given. The verdict is SIGNOFF OPEN: every row that is missed is on the pending list with its reason.
+Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) on the schematic netlist with estimated wire loads, at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The core is not drawn yet, so no figure is extracted. The verdict is SIGNOFF OPEN: the one row not met is model_startup, which waits for the model.
 
 | Row | Testbench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_typical | wake | at most 4 % | 0.94 % | | |
-| function | wake | at most 4 % | 0.94 % | 96 % (dropout) | 9.2 % (leakage) |
-| output_fast | regulation | at most 4 % | 1.60 % | 96 % at 1.62 V | 2.10 % |
-| output_retention | regulation | at most 4 % | 1.42 % | 1.34 % | 9.2 % at 1.98 V |
-| output_fast_mismatch, 3 sigma of 30 | regulation | at most 4 % | 2.56 % | 97.6 % at 1.62 V | 3.06 % |
-| output_retention_mismatch, 3 sigma of 30 | regulation | at most 4 % | 2.32 % | 2.26 % | 14.6 % at 1.98 V |
-| phase_margin_fast | stability | at least 45 deg | 47.9 deg | no margin from 1 mA up (dropout) | 52.5 deg |
-| phase_margin_retention | stability | at least 45 deg | 58.5 deg | 59.3 deg | no 0 dB crossing (loop saturated) |
-| startup_time | startup | at most 3 us | 1.89 us | no start at 5 mA | 1.55 us |
-| startup_peak | startup | at most 1.32 V | 1.19 V | 0.04 V | 1.86 V |
-| load_step_undershoot | load_step | at most 300 mV | 45 mV | 1094 mV | 56 mV |
-| quiescent_fast | quiescent | at most 120 uA | 103.9 uA | | |
-| quiescent_retention | quiescent | at most 8 uA | 6.39 uA | | |
-| psrr_100k | psrr | at least 26 dB | 24.1 dB | 2.2 dB | 24.5 dB |
-| startup_time_stretch | startup | at most 1 us | 1.89 us | no start | 1.55 us |
-| psrr_1m_stretch | psrr | at least 20 dB | 9.7 dB | 2.4 dB | 9.1 dB |
-| release_peak (project row) | wake | at most 1.32 V | 1.29 V | 1.31 V | 1.31 V |
-| fast_release_peak (project row) | load_step | at most 1.32 V | 1.24 V | 1.19 V | 1.27 V |
+| function_typical | wake | at most 4 % | 0.65 % | | |
+| function | wake | at most 4 % | 0.65 % | 1.64 % | 2.48 % |
+| output_fast | regulation | at most 4 % | 0.98 % | 0.88 % | 2.04 % |
+| output_retention | regulation | at most 4 % | 0.83 % | 1.20 % | 2.48 % |
+| output_fast_mismatch | regulation | at most 4 % | 1.60 % | 1.52 % | 2.63 % |
+| output_retention_mismatch | regulation | at most 4 % | 1.42 % | 1.97 % | 3.32 % |
+| phase_margin_fast | stability | at least 45 deg | 48.5 deg | 46.8 deg | 49.3 deg |
+| phase_margin_retention | stability | at least 45 deg | 48.4 deg | 49.0 deg | 48.9 deg |
+| startup_time | startup | at most 3 us | 2.28 us | 2.82 us | 1.90 us |
+| startup_peak | startup | at most 1.32 V | 1.19 V | 1.21 V | 1.21 V |
+| load_step_undershoot | load_step | at most 300 mV | 72 mV | 60 mV | 84 mV |
+| quiescent_fast | quiescent | at most 120 uA | 114.6 uA | | |
+| quiescent_retention | quiescent | at most 8 uA | 7.49 uA | | |
+| psrr_100k | psrr | at least 26 dB | 31.2 dB | 31.3 dB | 27.3 dB |
+| startup_time_stretch | startup | at most 1 us | 2.28 us | 2.82 us | 1.90 us |
+| psrr_1m_stretch | psrr | at least 20 dB | 17.2 dB | 8.8 dB | 15.7 dB |
 | model_startup | model | at most 20 % | not built | | |
+| release_peak (project row) | wake | at most 1.32 V | 1.30 V | 1.31 V | 1.29 V |
+| fast_release_peak (project row) | load_step | at most 1.32 V | 1.27 V | 1.23 V | 1.29 V |
+| powerdown (project row) | quiescent | at most 1 uA | 0.002 uA | 0.001 uA | 0.39 uA |
 
-The regulator meets every row at tt except supply rejection (24.1 dB against 26 dB). An output clamp holds the retention load release to 1.31 V or less at every corner (`doc/failures/retention-release.md`). At the two extreme corners the pass gate runs out of range: at ss_cold and 1.62 V the pfet_01v8 thresholds leave too little V_SG for more than a few hundred microamps, and at ff_hot and 1.98 V the gate cannot rise far enough to stop the pass device leaking into a light load. There the clamp takes the leakage and holds VOUT near 1.30 V instead of 1.88 V, still 9 % high, and the main loop is saturated, so no retention phase margin is given. `doc/sizing.md` and `doc/failures/gate-range-window.md` explain both. The start-up overshoot at ff_hot has the same cause.
+`signoff run signoff/core.toml` judges the core's own row, phase_margin_extracted, which reads the stability testbench's worst margin over both modes (pm_deg). On the schematic it is 48.4 deg at tt, 46.8 deg at ss_cold and 48.9 deg at ff_hot. The row itself stays open until the core is drawn and extracted.
+
+The margins are thinnest at 0.1 mA in fast mode, where the output pole sits close to the crossover, and at 200 uA in retention. At ss_cold the gate floor carries 71 uA to 82 uA of the fast follower's current over the whole fast range, and the fast loop is then a three-stage loop, whose margins from 0.2 mA to 2 mA run from 55.5 deg to 70.4 deg. The retention rows set the retention follower's width, which trades the floor at ss_cold against the output clamp's margin at ff_hot (`doc/failures/retention-range.md`). The MODE edges are printed by the wake testbench but have no limit of their own. The worst dip is 0.77 V (ss_cold, MODE falling at 0.2 mA) and the worst peak 1.51 V (ff_hot, MODE rising at 0.2 mA), because the two paths still need x about 0.2 V apart for the same current (`doc/failures/mode-handover.md`).
+
+Before the corners counted as closed, `make crossings` ran each block's testbench and the regulation testbench at ss with 1.98 V, ff with 1.62 V, and each with the passives at the opposite extreme (`runs/crossings/`). The regulation rows hold at all four. The core's fast first-stage gain is 38.4 dB to 39.6 dB there, short of the 40 dB of the accuracy budget, and stands on the pending list.
 
 ![Wake cycle at tt](doc/wake_tt.png)
 
-![Return ratio at the pass gate at tt](doc/loop_tt.png)
+![Return ratio at the active pass gate at tt](doc/loop_tt.png)
 
-The two plots are made by `python3 doc/plots.py` from `signoff sim` runs of the wake and stability testbenches at tt on the schematic.
+The two plots are made by `python3 doc/plots.py` from `signoff sim` runs of the wake and stability testbenches at tt on the schematic, with the cells as committed.
 
 ## Tools and set-up
 
