@@ -8,9 +8,10 @@
 
 | Start-up at 5 mA | First release | Now |
 |---|---|---|
-| tt, peak / time to 1 % | 1.19 V / 1.89 us | 1.19 V / 2.23 us |
+| tt, peak / time to 1 % | 1.19 V / 1.89 us | 1.19 V / 2.28 us |
 | ff_hot, peak / time to 1 % | 1.86 V / 1.55 us | 1.21 V / 1.90 us |
 | ff_hot, IBIAS 2 us after EN (listed case), peak / time to 1 % | not run | 1.21 V / 4.05 us |
+| ss_cold, peak / time to 1 % | no start (dropout) | 1.21 V / 2.82 us |
 | ff_hot, power-down current, larger of VOUT at 0 V and 1.2 V | 17.3 uA | 0.39 uA |
 
-The figures come from `signoff sim signoff/pandrop.toml startup --corner C --samples 0` and `... quiescent ...`, schematic. The ramp costs about 0.3 us of start-up time. The time of the late-bias case counts from EN, so it includes the 2 us wait for IBIAS.
+The figures of the last column come from `signoff run signoff/pandrop.toml` on the cells as committed (startup and quiescent testbenches, schematic). The ramp costs about 0.3 us of start-up time. The time of the late-bias case counts from EN, so it includes the 2 us wait for IBIAS.

@@ -37,7 +37,7 @@ Without the dead zone the floor still took 3 uA to 9 uA at tt, 1.8 V and 5 mA, b
 
 A mirror of minimum devices (w = 0.42 um, l = 0.15 um, the 38 sinks as one instance with m=38) met every nominal figure, but 10 of 30 mismatch samples of the regulation bench dropped out at ss_cold and 1.62 V (`signoff sim signoff/pandrop.toml regulation --corner ss_cold`). In weak inversion a threshold step between diode and sinks scales the ratio exponentially, and one sample kept 7 uA of sink for 4.3 uA in the diode. With l = 1 um the mismatch was gone but the mirror pole left 9 degrees at 5 mA. The diode is now l = 0.5 um and the sinks are 14 separate devices of w = 0.84 um and l = 0.3 um.
 
-**Result.** The figures below are from `signoff sim signoff/pandrop.toml BENCH --corner CORNER` on the schematic. Phase margins are in fast mode, with one 0 dB crossing in every case. The follower source carries 87 uA to 90 uA in every case, and the floor current is given beside it.
+**Result.** The figures below were taken when the floor was first built, on the regulator with one gate for both modes, from `signoff sim signoff/pandrop.toml BENCH --corner CORNER` on the schematic. Phase margins are in fast mode, with one 0 dB crossing in every case. The follower source carries 87 uA to 90 uA in every case, and the floor current is given beside it.
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -54,3 +54,5 @@ A mirror of minimum devices (w = 0.42 um, l = 0.15 um, the 38 sinks as one insta
 | supply rejection at 100 kHz | 32.7 dB | 24.1 dB | 24.5 dB |
 
 At ss_cold and 1.98 V (`--at vdd=1.98`) the fast margins are 47.8 degrees to 67.4 degrees, with 5 uA of floor current at 5 mA. At tt the Miller capacitor costs 1.9 degrees at 0.1 mA (49.2 degrees before) and adds 10 degrees at 5 mA (47.9 before). Because fast and retention share one gate in this release, the 1 pF to LEVEL and the Miller capacitor also load the retention gate: the retention margin at 1 uA went from 58.5 to 55.6 degrees at tt. Once the fast path has its own gate, the floor and the Miller capacitor move there and retention is left as it was.
+
+**In the two-path regulator.** The floor moved onto GATE_FAST unchanged, enabled by FAST_ON. Its level was then raised from about 0.12 V to about 0.19 V (level resistor l = 700 um), because at ss_cold x ran down to 0.07 V at 5 mA, where the mirror load leaves saturation, and the fast error reached 4.36 % at 3 sigma. With the higher level it is 1.98 % (`signoff sim signoff/pandrop.toml regulation --corner ss_cold`). With the amplifier from the sizing search the full run (`signoff run signoff/pandrop.toml`, schematic) gives a fast error of 0.88 % at ss_cold (1.52 % at 3 sigma), margins of 46.8 to 70.4 degrees over 0.1 mA to 5 mA at ss_cold with 71 uA to 82 uA in the floor, a 5 mA start in 2.82 us and 114.6 uA in fast mode at tt. At tt and 5 mA the floor now takes about 12 uA, and at ff_hot it stays below 0.1 nA. The gate range window is closed at all three corners.
