@@ -174,10 +174,11 @@ unless a corner is named, each from the command given in the last column.
        the fast path's gate level and VOUT dips for microseconds.
      - high
      - The handover is made under fast bias in both directions: MODE falling
-       swaps the paths at once and drops the bias about 1 us later, MODE
-       rising raises the bias first. The retention follower runs four times
-       its current under fast bias, and the path enables close the incoming
-       follower's drain before opening the outgoing one. The level mismatch
+       swaps the paths at once and drops the bias 1.2 us to 2.0 us later,
+       MODE rising raises the bias first. In that hold after MODE falls the
+       retention follower runs at about 2.7 times its current, and the path
+       enables close the incoming follower's drain before opening the
+       outgoing one. The level mismatch
        itself remains with the short fast follower, which supply rejection
        needs (``doc/failures/mode-handover.md``). The worst dip is 0.77 V
        (ss_cold, MODE falling at 0.2 mA) and the worst peak 1.51 V (ff_hot,

@@ -21,7 +21,7 @@ The bias bank and the error amplifier form one cell, `core` (`cells/core.spice`)
 
 | Block | File | Contents |
 |---|---|---|
-| bias_bank | `cells/bias_bank.spice` | NMOS diode for IBIAS and switched NMOS segments into three PMOS diodes: PBIAS (tail), PFOL (fast follower) and PRET (retention follower, boosted in the hold after MODE falls); the MODE delay that raises the fast bias before the paths swap on MODE rising and holds it for about a microsecond after they swap on MODE falling; the path enables FAST_ON and RET_ON, which close the incoming follower's drain before opening the outgoing one; the enable ramp and READY |
+| bias_bank | `cells/bias_bank.spice` | NMOS diode for IBIAS and switched NMOS segments into three PMOS diodes: PBIAS (tail), PFOL (fast follower) and PRET (retention follower, boosted in the hold after MODE falls); the MODE delay that raises the fast bias before the paths swap on MODE rising and, on MODE falling, swaps the paths at once and drops the bias 1.2 us to 2.0 us later (bias_bank block testbench); the path enables FAST_ON and RET_ON, which close the incoming follower's drain before opening the outgoing one; the enable ramp and READY |
 | error_amp | `cells/error_amp.spice` | PMOS pair (n-well on VIN) on a 10-unit tail that the load sense adds to, NMOS mirror load whose sources close slowly with the enable ramp, a short fast follower (40 fingers, l = 0.15 um) onto GATE_FAST and a long retention follower (39 fingers, l = 0.24 um) onto GATE_RET, each selected by its drain switch, with the unused gate parked at VIN; the fast gate floor (`gate_floor`, a class-AB pull-down that acts only near the follower's floor); the output clamp's 5:3 comparator (3 uA, retention only) |
 | pass_stage | `cells/pass_stage.spice` | 2.5 mm fast pass device at l = 0.18 um with a 1:400 sense copy, 5 mm retention pass device at l = 0.25 um, 3.7 pF Cc with 873 Ohm Rz from VOUT to X, 1 pF from VOUT to GATE_FAST, and the output clamp's 200-finger NMOS sink on VOUT |
 | divider | `cells/divider.spice` | two 300 kOhm res_high_po strings and a feed-forward MIM across the upper one |

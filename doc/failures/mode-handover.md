@@ -32,4 +32,4 @@ A fourth fault appeared once the fast floor let ss_cold run the whole wake cycle
 | no boost | 0.78 V | 1.01 V | 2.6 % |
 | boost 2.7 times, only after MODE falls (as built) | 0.77 V | 1.01 V | 2.6 % |
 
-**Status.** Faults 1, 2 and 4 are fixed. The retention follower gets a boost segment under fast bias, and the path enables now close the incoming drain before the outgoing one opens. Fault 3 remains with the l = 0.15 um fast follower. The wake testbench prints the dip and peak after every MODE edge at 0.1 mA and 0.2 mA at each corner. No limit of the specification applies to them, because the function rows judge the settled error.
+**Status.** Faults 1, 2 and 4 are fixed. The retention follower gets a boost segment of about 2.7 times its current in the hold after MODE falls, and the path enables now close the incoming drain before the outgoing one opens. Fault 3 remains with the l = 0.15 um fast follower. The wake testbench prints the dip and peak after every MODE edge at 0.1 mA and 0.2 mA at each corner. No limit of the specification applies to them, because the function rows judge the settled error.

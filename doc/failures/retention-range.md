@@ -10,7 +10,9 @@
 |---|---|---|---|---|
 | 39 x (16 um, l = 0.24 um), 5:3 (from the search) | 1.37 % | 3.88 % | 0.38 uA, four samples above 0.2 uA | 1.31 V |
 | 39 fingers, 2:1 | not run | not run | 0.02 uA (nominal run) | 1.34 V at ss_cold, 1.32 V at tt |
-| 20 x (16 um, l = 0.25 um), 5:3 | 4.11 % (missed) | 2.6 % | 0.07 uA | 1.32 V |
+| 20 x (16 um, l = 0.25 um), 5:3 | 4.11 % (missed) | not kept | not kept | 1.32 V |
 | 30 x (16 um, l = 0.25 um), 5:3 (as built) | 1.97 % | 3.32 % | 0.13 uA | see the README |
+
+With the hand-sized amplifier of the first cut, the same 20 fingers had given 2.63 % at ff_hot (3:2 clamp pair, 2 uA clamp tail) and at most 0.07 uA in the clamp sink over the ff_hot samples (5:3 pair, 3 uA tail). The ff_hot figures of the 20-finger run with the searched amplifier were not kept.
 
 **Status.** 30 fingers meet both mismatch rows and the release peak. The plan asks for the ff_hot error plus three sigma to stay one sigma below the clamp's trip (about 3.4 % at 85 C). That is not met: 3.32 % at 3 sigma leaves less than one sigma, and the worst sample puts 0.13 uA into the sink, against a 1 uA load. Its small retention step still rings by under 0.6 %, so the clamp's own loop does not show. The item stands as clamp_margin in `signoff/pending`. A larger trip needs a faster clamp to keep the release peak, and the 8 uA retention budget leaves about 0.5 uA for that.

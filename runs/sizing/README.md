@@ -59,7 +59,7 @@ Widths and lengths are drawn on a 0.01 um grid and counts are rounded to whole u
 
 ## Hand sizes
 
-Before this run the cells held hand sizes (pair 120 um by 0.5 um, load 10 um by 2 um, 16 um fast fingers, 45 follower units, 2.47 pF, 1.0 kOhm, 20 retention fingers at 0.25 um and 45 retention units). With 10 tail units and before the gate floor they scored 0.578 on this evaluation. The floor's 1 pF gate Miller capacitor then took the fast margin at 0.1 mA below 45 degrees at tt, and 8 tail units brought it back to 47.5 degrees.
+Before this run the cells held hand sizes (pair 120 um by 0.5 um, load 10 um by 2 um, 16 um fast fingers, 45 follower units, 2.47 pF, 1.0 kOhm, 20 retention fingers at 0.25 um and 45 retention units). With 10 tail units and before the gate floor they scored 0.578 on this evaluation. The floor's 1 pF gate Miller capacitor then took the fast margin at 0.1 mA below 45 degrees at tt, and 8 tail units brought it back to 47.5 degrees (`signoff sim signoff/pandrop.toml stability --corner tt --samples 0`, schematic).
 
 ## Settings and record
 
