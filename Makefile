@@ -1,12 +1,15 @@
 PYTHON ?= python3
 WORKERS ?= 8
 
-.PHONY: all check gmid size size-smoke test signoff pending wake crossings clean
+.PHONY: all check gmid layout size size-smoke test signoff pending wake crossings clean
 
 all: test
 
 # the test command of the README and of CI
-check: test size-smoke signoff pending
+check: test size-smoke layout signoff pending
+
+layout:
+	$(PYTHON) layout/core.py --out build/gds/core.gds
 
 gmid:
 	$(PYTHON) -m pandrop.gmid --out build/gmid

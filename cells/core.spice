@@ -8,12 +8,5 @@
 Xbias VIN VSS IBIAS EN MODE PBIAS PFOL PRET FAST_ON RET_ON RAMP READY bias_bank
 Xamp VIN VSS PBIAS PFOL PRET INP INN X GATE_FAST GATE_RET FAST_ON RET_ON RAMP READY OVR SENSE error_amp
 
-* estimated wire loads of the inner lines
-CWB PBIAS VSS 20f
-CWP PFOL VSS 40f
-CWR PRET VSS 40f
-CWN FAST_ON VSS 10f
-CWM RET_ON VSS 10f
-CWA RAMP VSS 10f
 
 .ends core
