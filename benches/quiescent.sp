@@ -29,23 +29,12 @@ RHOLD hold vout 1e12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the core is probed at its pins only, because this deck also runs on its extracted netlist
 save v(vout) i(VSUP) i(VLOAD)
-+ @m.xdut.xloop.xcore.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xcore.xamp.xmf.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xcore.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xcore.xbias.xmpf.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xcore.xamp.xot.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xloop.xcore.xamp.xfloor.xsw.msky130_fd_pr__pfet_01v8[id]
 tran 20n 150u
-let tail = @m.xdut.xloop.xcore.xamp.xmt.msky130_fd_pr__pfet_01v8[id]
-let follower = @m.xdut.xloop.xcore.xamp.xmf.msky130_fd_pr__pfet_01v8[id]
-let diode_pbias = @m.xdut.xloop.xcore.xbias.xmpb.msky130_fd_pr__pfet_01v8[id]
-let diode_pfol = @m.xdut.xloop.xcore.xbias.xmpf.msky130_fd_pr__pfet_01v8[id]
-let clamp_tail = @m.xdut.xloop.xcore.xamp.xot.msky130_fd_pr__pfet_01v8[id]
-let floor_bias = @m.xdut.xloop.xcore.xamp.xfloor.xsw.msky130_fd_pr__pfet_01v8[id]
 let supply = -i(VSUP)
 let load = i(VLOAD)
-wrdata quiescent.txt v(vout) supply load tail follower diode_pbias diode_pfol clamp_tail floor_bias
+wrdata quiescent.txt v(vout) supply load
 
 * power-down from the start, no load, VOUT held through 10 Ohm
 alter @VENS[dc] = 0

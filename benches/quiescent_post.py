@@ -1,4 +1,4 @@
-"""Supply current less load current in each mode, branch currents, and power-down current."""
+"""Supply current less load current in each mode, and power-down current."""
 
 import pathlib
 import sys
@@ -17,7 +17,6 @@ POINTS = [
 ]
 POWERDOWN = [("vout_zero", 0.0), ("vout_high", 1.2)]
 POWERDOWN_WINDOW = (10e-6, 20e-6)
-BRANCHES = ["tail", "follower", "diode_pbias", "diode_pfol", "clamp_tail", "floor_bias"]
 WINDOW = 1e-6
 
 
@@ -35,9 +34,6 @@ def main():
     for name, when in POINTS:
         quiescent[name] = settled(time, supply, when) - settled(time, load, when)
         waves.emit(f"{name}_ua", quiescent[name] * 1e6)
-        for branch in BRANCHES:
-            current = settled(time, waves.column(table, branch, path), when)
-            waves.emit(f"{name}_{branch}_ua", abs(current) * 1e6)
     waves.emit("fast_ua", max(quiescent["fast_100ua"], quiescent["fast_5ma"]) * 1e6)
     waves.emit("retention_ua", max(quiescent["retention_1ua"], quiescent["retention_200ua"]) * 1e6)
 

@@ -29,8 +29,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* the core is probed at its pins only, because this deck also runs on its extracted netlist
 * the post script reads these vectors by name
-set probes = ( v(vout) v(xdut.xloop.x) v(xdut.xloop.sense) v(xdut.gate_fast) v(xdut.gate_ret) v(xdut.xloop.xcore.xamp.d1) @m.xdut.xloop.xpass.xmc.msky130_fd_pr__nfet_01v8[id] )
+set probes = ( v(vout) v(xdut.xloop.x) v(xdut.xloop.sense) v(xdut.gate_fast) v(xdut.gate_ret) @m.xdut.xloop.xpass.xmc.msky130_fd_pr__nfet_01v8[id] )
 save $probes
 
 * fast mode, 0.1 mA to 5 mA

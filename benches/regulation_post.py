@@ -17,7 +17,6 @@ PROBES = {
     "cs": "v(xdut.xloop.sense)",
     "gate_fast": "v(xdut.gate_fast)",
     "gate_ret": "v(xdut.gate_ret)",
-    "diode": "v(xdut.xloop.xcore.xamp.d1)",
     "clamp": "@m.xdut.xloop.xpass.xmc.msky130_fd_pr__nfet_01v8[id]",
 }
 ENDS = ["x", "cs", "gate_fast", "gate_ret"]
@@ -39,12 +38,11 @@ def main():
         waves.emit(f"{mode}_error_pct", max(errors))
         waves.emit(f"{mode}_clamp_ua", max(abs(value) for value in probes["clamp"]) * 1e6)
 
-        # gate range at both load ends, and x against the load diode
+        # gate range at both load ends
         for end, index in (("light", 0), ("heavy", -1)):
             waves.emit(f"{mode}_{end}_vout_v", vout[index])
             for label in ENDS:
                 waves.emit(f"{mode}_{end}_{label}_v", probes[label][index])
-            waves.emit(f"{mode}_{end}_x_minus_diode_v", probes["x"][index] - probes["diode"][index])
 
     # A small retention step must settle without ringing, on the clamp's loop
     # as well as the main one, in every mismatch sample.

@@ -33,6 +33,7 @@ XLO vout lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the core is probed at its pins only, because this deck also runs on its extracted netlist
 save v(fast_pass) i(VIF) v(ret_pass) i(VIR) v(vout) v(xdut.x) v(xdut.fb)
 
 * case table, read back by the post script from each op file: MODE level (share
@@ -88,21 +89,7 @@ while k < ncase
   let case_mode = mode_level[k]
   let case_load = load[k]
   let case_rz = rz_scale[k]
-  if mode_level[k] > 0.5
-    let follower = @m.xdut.xcore.xamp.xmf.msky130_fd_pr__pfet_01v8[id]
-  else
-    let follower = @m.xdut.xcore.xamp.xmr.msky130_fd_pr__pfet_01v8[id]
-  end
-
-  * fast gate floor current, summed over its 14 sinks
-  let floor = 0
-  let sink = 1
-  while sink <= 14
-    set index = "$&sink"
-    let floor = floor + @m.xdut.xcore.xamp.xfloor.xsink{$index}.msky130_fd_pr__nfet_01v8[id]
-    let sink = sink + 1
-  end
-  wrdata op{$tag}.txt v(vout) case_count case_mode case_load case_rz follower floor
+  wrdata op{$tag}.txt v(vout) case_count case_mode case_load case_rz
   let k = k + 1
 end
 .endc

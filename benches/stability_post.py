@@ -86,9 +86,6 @@ def case_margin(case):
     """Print the figures of one case; its worst margin, or None without a crossing."""
     name, table, path = case["name"], case["op"], case["path"]
     waves.emit(f"vout_{name}_v", waves.column(table, "v(vout)", path)[0])
-    if case["mode"] == "fast":
-        waves.emit(f"ifol_{name}_ua", abs(waves.column(table, "follower", path)[0]) * 1e6)
-        waves.emit(f"ifloor_{name}_ua", abs(waves.column(table, "floor", path)[0]) * 1e6)
     freq, ratio, left, right, gain = case_loop(case["index"])
     waves.emit(f"a1_{name}_db", 20 * math.log10(gain))
     try:

@@ -126,12 +126,12 @@ def post_module(script):
 # columns by the post's own probe names, so that a renamed net is one edit
 REGULATION_PROBES = post_module("regulation_post").PROBES
 REGULATION_COLUMNS = ["i-sweep", "v(vout)"] + [REGULATION_PROBES[label] for label in
-                                              ("x", "cs", "gate_fast", "gate_ret", "diode", "clamp")]
+                                              ("x", "cs", "gate_fast", "gate_ret", "clamp")]
 
 
 def regulation_rows(first, step, count, vout, x, clamp):
-    """Fast gate 0.5 V and retention gate 0.6 V over x, diode 0.1 V under it; vout, x and clamp are functions of k."""
-    return [(first + k * step, vout(k), x(k), 1.5, x(k) + 0.5, x(k) + 0.6, x(k) - 0.1, clamp(k)) for k in range(count)]
+    """Fast gate 0.5 V and retention gate 0.6 V over x; vout, x and clamp are functions of k."""
+    return [(first + k * step, vout(k), x(k), 1.5, x(k) + 0.5, x(k) + 0.6, clamp(k)) for k in range(count)]
 
 
 def write_regulation_step(folder, decay=2e-6):
@@ -180,7 +180,6 @@ def test_regulation_worst_error_over_each_sweep(tmp_path):
     assert code == 0
     assert figures["fast_error_pct"] == pytest.approx(2.5, rel=1e-6)
     assert figures["retention_error_pct"] == pytest.approx(100 * 0.01 / 1.2, rel=1e-6)
-    assert figures["fast_light_x_minus_diode_v"] == pytest.approx(0.1)
     assert figures["retention_heavy_gate_fast_v"] == pytest.approx(1.3)
     assert figures["retention_heavy_gate_ret_v"] == pytest.approx(1.4)
     assert figures["fast_light_x_v"] == pytest.approx(0.6)
@@ -332,8 +331,7 @@ def test_startup_gives_no_time_for_an_output_in_dropout(tmp_path):
     assert figures["listed_100ua_settle_us"] == pytest.approx(4.605 * 0.15, rel=0.01)
 
 
-QUIESCENT_COLUMNS = ["time", "v(vout)", "supply", "load", "tail", "follower", "diode_pbias",
-                     "diode_pfol", "clamp_tail", "floor_bias"]
+QUIESCENT_COLUMNS = ["time", "v(vout)", "supply", "load"]
 
 
 def quiescent_rows(own):
@@ -345,8 +343,7 @@ def quiescent_rows(own):
     for index in range(301):
         time = index * 0.5e-6
         load, current = next((load, current) for end, load, current in schedule if time <= end)
-        branches = (10e-6, 2.25e-6, 1e-6, 2e-6, 1.9e-6, 6.2e-6)
-        rows.append((time, 1.2, load + current, load, *branches))
+        rows.append((time, 1.2, load + current, load))
     return rows
 
 
@@ -376,8 +373,6 @@ def test_quiescent_is_supply_less_load_worst_of_each_mode(tmp_path, own, fast, r
     assert figures["fast_ua"] == pytest.approx(fast, rel=1e-6)
     assert figures["retention_ua"] == pytest.approx(retention, rel=1e-6)
     assert figures["fast_5ma_ua"] == pytest.approx(own[1] * 1e6, rel=1e-6)
-    assert figures["retention_1ua_clamp_tail_ua"] == pytest.approx(1.9, rel=1e-6)
-    assert figures["fast_100ua_floor_bias_ua"] == pytest.approx(6.2, rel=1e-6)
 
 
 @pytest.mark.parametrize("zero, high", [(0.05e-6, 0.3e-6), (0.4e-6, 0.1e-6), (-0.2e-6, 0.1e-6)])
@@ -394,8 +389,9 @@ def test_quiescent_powerdown_vout_not_held_fails(tmp_path):
     assert code != 0
 
 
-def test_quiescent_missing_branch_fails(tmp_path):
-    columns = QUIESCENT_COLUMNS[:-1] + ["other"]
+@pytest.mark.parametrize("missing", ["supply", "load"])
+def test_quiescent_missing_current_fails(tmp_path, missing):
+    columns = [("other" if name == missing else name) for name in QUIESCENT_COLUMNS]
     code, _ = run_quiescent(tmp_path, (104e-6, 98e-6, 6.0e-6, 6.5e-6), columns)
     assert code != 0
 
@@ -471,10 +467,9 @@ def write_stability(folder, loops, sign=1, cases=STABILITY_CASES):
         write(folder, f"second{index}.txt", ["frequency", "probe_v", "probe_v",
                                               "probe_i", "probe_i"], second)
     for index, (_, mode, load, rz, _) in enumerate(cases):
-        # the PMOS drain current reads negative; 40 uA plus 1 uA for each case
         write(folder, f"op{index}.txt",
-              ["gate_pass", "v(vout)", "case_count", "case_mode", "case_load", "case_rz", "follower", "floor"],
-              [(1.1, 1.2, len(cases), mode, load, rz, -(40 + index) * 1e-6, 2 * index * 1e-6)])
+              ["gate_pass", "v(vout)", "case_count", "case_mode", "case_load", "case_rz"],
+              [(1.1, 1.2, len(cases), mode, load, rz)])
 
 
 def stability_loops(f3_by_case):
@@ -520,21 +515,6 @@ def test_stability_margin_at_the_gate_worst_of_each_mode(tmp_path, f3_by_case):
     index = CASE_INDEX["retention_1ua"]
     assert figures["p3_retention_1ua_mhz"] == pytest.approx(f3_by_case[index] / 1e6, rel=1e-5)
     assert figures["vout_retention_1ua_v"] == pytest.approx(1.2)
-
-
-def test_stability_follower_current_in_every_fast_case(tmp_path):
-    loops, _ = stability_loops(f3_table())
-    write_stability(tmp_path, loops)
-    code, figures = run_post("stability_post.py", tmp_path)
-    assert code == 0
-    for index, (name, level, *_) in enumerate(STABILITY_CASES):
-        if level == 1:
-            assert figures[f"ifol_{name}_ua"] == pytest.approx(40 + index, rel=1e-9)
-            assert figures[f"ifloor_{name}_ua"] == pytest.approx(2 * index, abs=1e-9)
-        else:
-            assert f"ifol_{name}_ua" not in figures
-            assert f"ifloor_{name}_ua" not in figures
-    assert figures["ifol_fast_2ma_ua"] == pytest.approx(44)
 
 
 @pytest.mark.parametrize("listed", ["fast_1ua_listed", "fast_50ua_listed", "fast_5ma_rz2_listed"])
