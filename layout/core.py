@@ -263,25 +263,12 @@ class Passives:
         self.caps, self.resistor = caps, resistor
 
     def build(self, d, x_start):
-        x = x_start
         pins = []
-        for top_net, bottom_net, size in self.caps:
-            d.rect("capm", x, 0, x + size, size)
-            d.rect("met3", x - MIM_PAD, -MIM_PAD, x + size + MIM_PAD, size + MIM_PAD)
-            d.rect("met4", x + 0.2, 0.2, x + size - 0.2, size - 0.2)
-            n = int((size - 1.0) / 1.0) + 1
-            step = (size - 1.0) / (n - 1)
-            for i in range(n):
-                for j in range(n):
-                    d.square("via3", x + 0.5 + i * step, 0.5 + j * step, 0.2)
-            # bottom plate stub at the left, top plate stub at the right
-            pins.append(("m3", snap(x + 0.3), bottom_net, size + MIM_PAD))
-            pins.append(("m4", snap(x + size - 0.6), top_net, size - 0.2))
-            x += size + 2 * MIM_PAD + 1.4   # bottom plates 1.2 apart (capm.2b), capm 1.34 from other met3
+
+        # level resistor first, at the left under the gate floor
         net_a, net_b, segments, seg_l = self.resistor
         pitch = 1.2
-        x += 1.0
-        rx0 = x
+        rx0 = x_start + 0.3
         total = seg_l + 4.16
         for i in range(segments):
             sx = rx0 + i * pitch
@@ -298,9 +285,25 @@ class Passives:
         d.rect("rpm", rx0 - 0.29, -0.2, rx1 + 0.29, total + 0.2)
         d.rect("psdm", rx0 - 0.11, -0.11, rx1 + 0.11, total + 0.11)
         d.rect("npc", rx0 - 0.095, -0.095, rx1 + 0.095, total + 0.095)
-        pins.append(("li", snap(rx0 + 0.345), net_a, total))
-        pins.append(("li", snap(rx1 - 0.345), net_b, total))
-        self.x_end = rx1 + 0.3
+        pins.append(("li", snap(rx1 - 0.345), net_a, total))
+        pins.append(("li", snap(rx0 + 0.345), net_b, total))
+
+        # capacitors, each with its bottom plate stub at the left and top plate stub at the right
+        x = rx1 + 1.5
+        for top_net, bottom_net, size in self.caps:
+            d.rect("capm", x, 0, x + size, size)
+            d.rect("met3", x - MIM_PAD, -MIM_PAD, x + size + MIM_PAD, size + MIM_PAD)
+            d.rect("met4", x + 0.2, 0.2, x + size - 0.2, size - 0.2)
+            n = int((size - 1.0) / 1.0) + 1
+            step = (size - 1.0) / (n - 1)
+            for i in range(n):
+                for j in range(n):
+                    d.square("via3", x + 0.5 + i * step, 0.5 + j * step, 0.2)
+            pins.append(("m3", snap(x + 0.3), bottom_net, size + MIM_PAD))
+            pins.append(("m4", snap(x + size - 0.6), top_net, size - 0.2))
+            x += size + 2 * MIM_PAD + 1.4   # bottom plates 1.2 apart (capm.2b), capm 1.34 from other met3
+        rx1 = x
+        self.x_end = rx1
         self.top = max(total, max(size for _, _, size in self.caps) + MIM_PAD)
         self.ceiling = self.top
         self.bottom = -MIM_PAD
@@ -345,11 +348,11 @@ def P(w, l, strips, gates, well="VIN", name=""):
 def rows():
     """The core's devices, row by row from the top (names from cells/*.spice)."""
     passives = Passives(
-        caps=[("mode_slow", "VSS", 32.0),      # XDC, MODE delay
-              ("RAMP", "VSS", 16.0),           # XRC, enable ramp
+        caps=[("LEVEL", "GATE_FAST", 22.0),    # XCF, gate floor feedback, bottom plate on the driven side
               ("FAST_ON", "VSS", 24.0),        # XFC, fast path enable edge
               ("RET_ON", "VSS", 24.0),         # XRCC, retention path enable edge
-              ("GATE_FAST", "LEVEL", 22.0)],   # XCF, gate floor feedback
+              ("RAMP", "VSS", 16.0),           # XRC, enable ramp
+              ("mode_slow", "VSS", 32.0)],     # XDC, MODE delay
         resistor=("LEVEL", "VSS", 24, 28.115))  # XRL: 24 x 28.115 um has the resistance of one 700 um strip (tt, 0 C to 85 C, within 0.1 %), each extra pair of heads adding about 0.5 kOhm
 
     # P1: bias bank logic and the small PMOS of the amplifier
@@ -372,8 +375,6 @@ def rows():
         P(0.42, 4, ["RET_ON", "VIN"], ["ret_on_n"], name="XRI1"),
         P(1, 0.5, ["ret_off", "VIN"], ["RET_ON"], name="XOI"),
         P(2, 0.15, ["OV", "VIN"], ["ret_off"], name="XOE"),
-        P(1, 0.15, ["OFF", "VIN"], ["FAST_ON"], name="XNP"),
-        P(4, 0.15, ["SUP", "VIN"], ["OFF"], name="XSW"),
     ])
 
     # N1: bias bank switches and logic, amplifier switches
@@ -395,8 +396,6 @@ def rows():
         N(1, 0.5, ["fast_on_n", None, "VSS"], ["path", "READY"], name="XFN3 XFN4"),
         N(1, 0.5, ["ret_on_n", None, "VSS"], ["path_n", "READY"], name="XRN3 XRN4"),
         N(1, 0.5, ["ret_off", "VSS"], ["RET_ON"], name="XOJ"),
-        N(1, 0.15, ["OFF", "VSS"], ["FAST_ON"], name="XNN"),
-        N(0.42, 0.15, ["DA", "VSS"], ["OFF"], name="XNO"),
         N(1, 0.15, ["OS", "VSS"], ["READY"], name="XOS"),
         N(1, 0.15, ["OVR", "VSS"], ["OVR"], name="XOC"),
         N(4, 0.5, ["NS", "VSS"], ["RAMP"], name="XMS"),
@@ -408,7 +407,6 @@ def rows():
         N(0.42, 8, *stack(2, "ds2", "VSS", "mode_inv"), name="XDSN3 XDSN4"),
         N(0.42, 8, *stack(2, "FAST_ON", "VSS", "fast_on_n"), name="XFI2 XFI3"),
         N(0.42, 8, *stack(2, "RET_ON", "VSS", "ret_on_n"), name="XRI2 XRI3"),
-        N(1, 1, ["DZ", "VSS", "DA"], ["DZ", "DZ"], name="XDN XDC"),
         N(2, 2, ["OA", "OS", "OVR"], ["OA", "OA"], name="XOLA XOLB"),
     ])
 
@@ -458,9 +456,6 @@ def rows():
         P(2, 1, ["PBIAS", "VIN"], ["PBIAS"], name="XMPB"),
         P(2, 1, *half(5, "SENSE", "PBIAS", False), name="XMT right"),
         P(2, 1, ["RAMP", "VIN"], ["PBIAS"], name="XRU"),
-        P(2, 1, *fingers(3, "SUP", "S", "PFOL"), name="XT"),
-        P(1, 2, ["LEVEL", "SUP"], ["PFOL"], name="XL"),
-        P(1, 4, ["DZ", "SUP"], ["PFOL"], name="XDP"),
     ])
 
     # P3: PRET mirrors; the retention follower's source in quarters around
@@ -485,7 +480,8 @@ def rows():
     p6 = Row("p", [P(5.87, 0.48, *pairs("BAABBAABBA", "SENSE", pair_drain, pair_gate), name="pair 3"),
                    P(5.87, 0.48, *pairs("ABBAABBAAB", "SENSE", pair_drain, pair_gate), name="pair 4")])
 
-    # N6: mirror load, ABBA in two halves with dummies at the outer ends
+    # N6: mirror load, ABBA in two halves with dummies at the outer ends, and
+    # the followers' drain switches
     load_drain = {"A": "D1", "B": "X"}
     load_gate = {"A": "D1", "B": "D1"}
     left = pairs("AB", "NS", load_drain, load_gate, dummy=False)
@@ -493,21 +489,31 @@ def rows():
     n6 = Row("n", [
         N(6.92, 4.65, ["NS"] + left[0], ["NS"] + left[1], name="XML 1"),
         N(6.92, 4.65, right[0] + ["NS"], right[1] + ["NS"], name="XML 2"),
+        N(5, 0.15, *fingers(4, "VSS", "DF", "FAST_ON"), name="XMM"),
+        N(4, 0.15, ["DR", "VSS"], ["RET_ON"], name="XMMR"),
     ])
 
     # P7: followers in their own wells, the floor pair, the clamp pair
     p7 = Row("p", [
         P(8.45, 0.15, *fingers(40, "GATE_FAST", "DF", "X"), well="GATE_FAST", name="XFF"),
         P(16, 0.25, *fingers(30, "GATE_RET", "DR", "X"), well="GATE_RET", name="XFR"),
-        P(4, 0.25, ["DA", "S"], ["X"], well="S", name="XPA"),
-        P(4, 0.25, ["S", "VSS"], ["LEVEL"], well="S", name="XPB"),
         P(10, 0.5, ["OVR", "OCS", "OA", "OCS", "OVR", "OCS", "OA", "OCS", "OA"],
           ["INP", "INN", "INN", "INP", "INP", "INN", "INN", "INN"], name="XOR XOF"),
         P(1, 0.5, ["X", "VIN"], ["READY"], name="XPX"),
     ])
     # P8: the followers' sources, each diode between the halves of its
     # outputs, and the pull-ups that park the unused gate
+    # The gate floor sits at the left of P8 and N7, above its capacitor, so
+    # that its mirror node DA stays short: 34 fF of wiring on DA took 16
+    # degrees off the 5 mA margin at ss_cold.
     p8 = Row("p", [
+        P(4, 0.25, ["DA", "S"], ["X"], well="S", name="XPA"),
+        P(4, 0.25, ["S", "VSS"], ["LEVEL"], well="S", name="XPB"),
+        P(2, 1, *fingers(3, "SUP", "S", "PFOL"), name="XT"),
+        P(1, 2, ["LEVEL", "SUP"], ["PFOL"], name="XL"),
+        P(1, 4, ["DZ", "SUP"], ["PFOL"], name="XDP"),
+        P(4, 0.15, ["SUP", "VIN"], ["OFF"], name="XSW"),
+        P(1, 0.15, ["OFF", "VIN"], ["FAST_ON"], name="XNP"),
         P(2, 1, *half(21, "GATE_FAST", "PFOL", True), name="XMF left"),
         P(2, 1, ["PFOL", "VIN"], ["PFOL"], name="XMPF"),
         P(2, 1, *half(21, "GATE_FAST", "PFOL", False), name="XMF right"),
@@ -520,12 +526,14 @@ def rows():
         P(2, 1, ret_d[0] + ["VIN"], ret_d[1] + ["VIN"], name="XMR 4"),
     ])
 
-    # N7: the followers' drain switches and the gate floor's sinks
+    # N7: the gate floor's mirror and sinks, kept low so that the sinks'
+    # gate fingers are short
     n7 = Row("n", [
-        N(5, 0.15, *fingers(4, "VSS", "DF", "FAST_ON"), name="XMM"),
+        N(0.42, 0.15, ["DA", "VSS"], ["OFF"], name="XNO"),
+        N(1, 1, ["DA", "VSS", "DZ"], ["DZ", "DZ"], name="XDC XDN"),
         N(0.42, 0.5, ["DA", "VSS"], ["DA"], name="XND"),
         N(0.84, 0.3, *fingers(14, "VSS", "GATE_FAST", "DA"), name="XSINK1-14"),
-        N(4, 0.15, ["DR", "VSS"], ["RET_ON"], name="XMMR"),
+        N(1, 0.15, ["OFF", "VSS"], ["FAST_ON"], name="XNN"),
     ])
     return [p1, n1, n2, n3, n4, n5, p2, p3, p5, p6, n6, p7, p8, n7, passives]
 
