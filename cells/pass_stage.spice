@@ -21,11 +21,13 @@ XMR VOUT GATE_RET VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=500 ad=2.9 as=2.
 * Miller capacitor, 3.7 pF (runs/sizing, make size, seed 1, best of generation 100)
 XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=42.7 l=42.7
 
-* gate Miller capacitor, 1 pF from VOUT to the fast gate beside Cgd
+* gate Miller capacitor, 1.2 pF from VOUT to the fast gate beside Cgd
 * At ss_cold and 5 mA the pass device's gm puts the inner-loop crossing
 * near 40 MHz, where the gate floor's local loop adds phase: 38 deg without
-* it, 48 deg with it. At tt it costs 2 deg at 0.1 mA and adds 10 deg at 5 mA.
-XCM VOUT GATE_FAST sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* it, 48 deg with 1 pF on the schematic. The drawn core's wiring on the
+* floor's mirror node takes 3 deg of that back, and 1.2 pF returns them at a
+* cost of 0.4 deg at 0.1 mA.
+XCM VOUT GATE_FAST sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * nulling resistor, 873 Ohm (runs/sizing, make size, seed 1, best of generation 100)
 * kept small because Rz with the X node capacitance adds a pole to the

@@ -72,7 +72,8 @@ unless a corner is named, each from the command given in the last column.
      - high
      - Pair at l = 0.5 um. A1 is 37 dB to 38 dB at tt, short of the 40 dB
        target, and the worst static error at tt is 1.6 %.
-     - regulation bench (x_minus_diode figures at both ends) with the
+     - core block testbench (gain_fast_1khz_db at every corner, by
+       ``python3 benches/blocks/run_block.py core``); regulation bench with the
        30-sample mismatch rows; stability bench prints a1_*_db for every case
    * - 7
      - Fast mode at 0.1 mA, ff_hot. The 150 kOhm at FB and its capacitance
@@ -89,8 +90,8 @@ unless a corner is named, each from the command given in the last column.
      - medium
      - PBIAS has one ratio for its diode and the tail (10 uA and 0.15 uA);
        PFOL has its own segments and the follower keeps one finger of 40.
-     - quiescent bench prints every branch current in both modes; stability
-       bench in retention at 1 uA at every corner
+     - core block testbench prints the tail and follower currents in both
+       modes; stability bench in retention at 1 uA at every corner
    * - 9
      - Fast mode at 1 uA to 50 uA has too little margin.
      - medium
@@ -168,7 +169,7 @@ unless a corner is named, each from the command given in the last column.
        Start-up at 5 mA at ss_cold takes 2.82 us, and the load step undershoots
        by 60 mV.
      - stability bench at every corner with fast points at 0.2, 0.5, 1 and
-       2 mA printing the follower current; startup and load_step at ss_cold
+       2 mA; startup and load_step at ss_cold
    * - 17
      - MODE falling at 150 uA at ff_hot: the retention path lands 0.2 V off
        the fast path's gate level and VOUT dips for microseconds.
@@ -251,6 +252,44 @@ unless a corner is named, each from the command given in the last column.
        drawn its schematic item is judged and the row stands pending.
      - ``signoff/core.toml``; ``signoff/pending`` items
        core:spec:phase_margin_extracted and extracted_stability
+   * - 21
+     - The drawn core at ss_cold, fast mode at 5 mA. The gate floor's mirror
+       node DA had 34 fF of wiring, because its devices were spread over four
+       rows, and its pole sits next to the inner loop's crossing.
+     - high
+     - Found on the first extraction (31.2 degrees against 47.9 on the
+       schematic). Every device on DA sits at the left end of two adjacent
+       rows over the floor's capacitor and resistor, and the sinks' row is
+       1 um tall. DA now carries 8.7 fF and the margin is 45.3 degrees
+       (``doc/failures/extracted-floor-margin.md``).
+     - ``signoff run signoff/core.toml`` (phase_margin_extracted) and the
+       stability bench on the extracted core at every corner
+   * - 22
+     - The floor's feedback capacitor had its bottom plate on LEVEL, the
+       resistor's high-impedance node, which took 24 fF to the substrate.
+     - low
+     - The bottom plate is on the fast gate, which the follower drives, and
+       the schematic shows the same orientation.
+     - stability bench on the extracted core (1.3 degrees at ss_cold, 5 mA)
+   * - 23
+     - A planted circuit fault or an in-core probe written against the
+       schematic does nothing, or fails, once the benches simulate the
+       extracted core.
+     - medium
+     - The top-level benches observe the core at its pins only; its branch
+       currents and gain come from the core's block testbench on the
+       schematic. The circuit fault patches the layout script as well as the
+       schematic, and its fault entry rebuilds the GDS.
+     - ``signoff run signoff/pandrop.toml``, faults check; pytest
+       ``tests/test_posts.py``
+   * - 24
+     - LVS compares a resistor's length. A 700 um level resistor drawn as 24
+       straight segments has 23 more pairs of contact heads, 3.6 % more
+       resistance at the same total length.
+     - low
+     - The schematic holds the 24 segments as drawn, each 28.115 um, which
+       matches one 700 um strip within 0.1 % from 0 C to 85 C at tt.
+     - lvs in ``signoff run signoff/core.toml``
 
 The pfet_01v8 threshold flag raised in the first review was checked first in
 the gm/ID tables. It holds, and more strongly than feared (0.86 V at l = 0.15 um

@@ -351,11 +351,11 @@ def rows():
         caps=[("LEVEL", "GATE_FAST", 22.0),    # XCF, gate floor feedback, bottom plate on the driven side
               ("FAST_ON", "VSS", 24.0),        # XFC, fast path enable edge
               ("RET_ON", "VSS", 24.0),         # XRCC, retention path enable edge
-              ("RAMP", "VSS", 16.0),           # XRC, enable ramp
+              ("RAMP", "VSS", 15.0),           # XRC, enable ramp
               ("mode_slow", "VSS", 32.0)],     # XDC, MODE delay
         resistor=("LEVEL", "VSS", 24, 28.115))  # XRL: 24 x 28.115 um has the resistance of one 700 um strip (tt, 0 C to 85 C, within 0.1 %), each extra pair of heads adding about 0.5 kOhm
 
-    # P1: bias bank logic and the small PMOS of the amplifier
+    # P1: bias bank logic
     p1 = Row("p", [
         P(1, 0.5, ["PBIAS", "VIN"], ["EN"], name="XPUB"),
         P(1, 0.5, ["VIN", "PFOL", "VIN"], ["EN", "mode_bias"], name="XPUF XPUM"),
@@ -373,11 +373,9 @@ def rows():
         P(0.42, 4, ["FAST_ON", "VIN"], ["fast_on_n"], name="XFI1"),
         P(1, 0.5, ["VIN", "ret_on_n", "VIN"], ["path_n", "READY"], name="XRN1 XRN2"),
         P(0.42, 4, ["RET_ON", "VIN"], ["ret_on_n"], name="XRI1"),
-        P(1, 0.5, ["ret_off", "VIN"], ["RET_ON"], name="XOI"),
-        P(2, 0.15, ["OV", "VIN"], ["ret_off"], name="XOE"),
     ])
 
-    # N1: bias bank switches and logic, amplifier switches
+    # N1: bias bank switches, logic and delay stacks, and the load switch
     n1 = Row("n", [
         N(1, 0.5, ["PBIAS", "pbias_on"], ["EN"], name="XSBE"),
         N(1, 0.5, ["pbias_fast", "pbias_on", "pbias_retention"], ["mode_bias", "mode_bias_n"], name="XSBF XSBR"),
@@ -395,19 +393,11 @@ def rows():
         N(1, 0.5, ["READY", "VSS"], ["ready_n"], name="XYIN"),
         N(1, 0.5, ["fast_on_n", None, "VSS"], ["path", "READY"], name="XFN3 XFN4"),
         N(1, 0.5, ["ret_on_n", None, "VSS"], ["path_n", "READY"], name="XRN3 XRN4"),
-        N(1, 0.5, ["ret_off", "VSS"], ["RET_ON"], name="XOJ"),
-        N(1, 0.15, ["OS", "VSS"], ["READY"], name="XOS"),
-        N(1, 0.15, ["OVR", "VSS"], ["OVR"], name="XOC"),
         N(4, 0.5, ["NS", "VSS"], ["RAMP"], name="XMS"),
-    ])
-
-    # N2: long-channel delay stacks, the gate floor's mirrors, the clamp mirror
-    n2 = Row("n", [
         N(0.42, 8, *stack(2, "mode_slow", "ds2", "mode_inv"), name="XDSN1 XDSN2"),
         N(0.42, 8, *stack(2, "ds2", "VSS", "mode_inv"), name="XDSN3 XDSN4"),
         N(0.42, 8, *stack(2, "FAST_ON", "VSS", "fast_on_n"), name="XFI2 XFI3"),
         N(0.42, 8, *stack(2, "RET_ON", "VSS", "ret_on_n"), name="XRI2 XRI3"),
-        N(2, 2, ["OA", "OS", "OVR"], ["OA", "OA"], name="XOLA XOLB"),
     ])
 
     # N3: IBIAS mirror, diode pairs (D) around the outputs, dummies at the
@@ -444,44 +434,41 @@ def rows():
         string(1, 6, "pret_boost", "VSS", "XMRB"),
     ])
 
-    # P2: PBIAS and PFOL mirrors, each diode between the halves of its outputs
+    # P5, P6: the input pair, common centroid over two rows and two halves
+    # (A = INN side), dummies at the outer ends of each half; the tail
+    # mirror with its diode between its halves beside the first row, so
+    # that SENSE stays short, and the output clamp's tail in three pieces
+    # beside the second, near the clamp pair
     def half(count, drain, gate, left):
         strips, gates = fingers(count, "VIN", drain, gate)
         if left:
             return ["VIN"] + strips, ["VIN"] + gates
         return strips[::-1] + ["VIN"], gates + ["VIN"]
 
-    p2 = Row("p", [
+    pair_drain = {"A": "D1", "B": "X"}
+    pair_gate = {"A": "INN", "B": "INP"}
+    tail = pairs("A" * 10, "OV", {"A": "OCS"}, {"A": "PRET"}, dummy=False)
+    p5 = Row("p", [
+        P(5.87, 0.48, *pairs("ABBAABBAAB", "SENSE", pair_drain, pair_gate), name="pair 1"),
+        P(5.87, 0.48, *pairs("BAABBAABBA", "SENSE", pair_drain, pair_gate), name="pair 2"),
         P(2, 1, *half(5, "SENSE", "PBIAS", True), name="XMT left"),
         P(2, 1, ["PBIAS", "VIN"], ["PBIAS"], name="XMPB"),
         P(2, 1, *half(5, "SENSE", "PBIAS", False), name="XMT right"),
         P(2, 1, ["RAMP", "VIN"], ["PBIAS"], name="XRU"),
     ])
-
-    # P3: PRET mirrors; the retention follower's source in quarters around
-    # its diode, the clamp tail in three pieces
-    ret_a = fingers(13, "VIN", "GATE_RET", "PRET")
-    ret_b = fingers(12, "VIN", "GATE_RET", "PRET", start="d")
-    ret_c = fingers(12, "VIN", "GATE_RET", "PRET")
-    ret_d = fingers(13, "VIN", "GATE_RET", "PRET", start="d")
-    tail = pairs("A" * 10, "OV", {"A": "OCS"}, {"A": "PRET"}, dummy=False)
-    p3 = Row("p", [
+    p6 = Row("p", [
+        P(5.87, 0.48, *pairs("BAABBAABBA", "SENSE", pair_drain, pair_gate), name="pair 3"),
+        P(5.87, 0.48, *pairs("ABBAABBAAB", "SENSE", pair_drain, pair_gate), name="pair 4"),
         P(2, 1, ["OV"] + tail[0], ["OV"] + tail[1], name="XOT 1"),
         P(2, 1, *tail, name="XOT 2"),
         P(2, 1, tail[0] + ["OV"], tail[1] + ["OV"], name="XOT 3"),
+        P(1, 0.5, ["ret_off", "VIN"], ["RET_ON"], name="XOI"),
+        P(2, 0.15, ["OV", "VIN"], ["ret_off"], name="XOE"),
     ])
 
-    # P5, P6: the input pair, common centroid over two rows and two halves
-    # (A = INN side), dummies at the outer ends of each half
-    pair_drain = {"A": "D1", "B": "X"}
-    pair_gate = {"A": "INN", "B": "INP"}
-    p5 = Row("p", [P(5.87, 0.48, *pairs("ABBAABBAAB", "SENSE", pair_drain, pair_gate), name="pair 1"),
-                   P(5.87, 0.48, *pairs("BAABBAABBA", "SENSE", pair_drain, pair_gate), name="pair 2")])
-    p6 = Row("p", [P(5.87, 0.48, *pairs("BAABBAABBA", "SENSE", pair_drain, pair_gate), name="pair 3"),
-                   P(5.87, 0.48, *pairs("ABBAABBAAB", "SENSE", pair_drain, pair_gate), name="pair 4")])
-
-    # N6: mirror load, ABBA in two halves with dummies at the outer ends, and
-    # the followers' drain switches
+    # N6: mirror load, ABBA in two halves with dummies at the outer ends, the
+    # followers' drain switches, and the clamp's mirror and switches, next
+    # to the clamp pair
     load_drain = {"A": "D1", "B": "X"}
     load_gate = {"A": "D1", "B": "D1"}
     left = pairs("AB", "NS", load_drain, load_gate, dummy=False)
@@ -491,18 +478,33 @@ def rows():
         N(6.92, 4.65, right[0] + ["NS"], right[1] + ["NS"], name="XML 2"),
         N(5, 0.15, *fingers(4, "VSS", "DF", "FAST_ON"), name="XMM"),
         N(4, 0.15, ["DR", "VSS"], ["RET_ON"], name="XMMR"),
+        N(2, 2, ["OA", "OS", "OVR"], ["OA", "OA"], name="XOLA XOLB"),
+        N(1, 0.5, ["ret_off", "VSS"], ["RET_ON"], name="XOJ"),
+        N(1, 0.15, ["OS", "VSS"], ["READY"], name="XOS"),
+        N(1, 0.15, ["OVR", "VSS"], ["OVR"], name="XOC"),
     ])
 
-    # P7: followers in their own wells, the floor pair, the clamp pair
+    # P7: followers in their own wells, the clamp pair, and the retention
+    # follower's source in quarters around its diode
+    ret_a = fingers(13, "VIN", "GATE_RET", "PRET")
+    ret_b = fingers(12, "VIN", "GATE_RET", "PRET", start="d")
+    ret_c = fingers(12, "VIN", "GATE_RET", "PRET")
+    ret_d = fingers(13, "VIN", "GATE_RET", "PRET", start="d")
     p7 = Row("p", [
         P(8.45, 0.15, *fingers(40, "GATE_FAST", "DF", "X"), well="GATE_FAST", name="XFF"),
         P(16, 0.25, *fingers(30, "GATE_RET", "DR", "X"), well="GATE_RET", name="XFR"),
         P(10, 0.5, ["OVR", "OCS", "OA", "OCS", "OVR", "OCS", "OA", "OCS", "OA"],
           ["INP", "INN", "INN", "INP", "INP", "INN", "INN", "INN"], name="XOR XOF"),
         P(1, 0.5, ["X", "VIN"], ["READY"], name="XPX"),
+        P(2, 1, ["VIN"] + ret_a[0], ["VIN"] + ret_a[1], name="XMR 1"),
+        P(2, 1, *ret_b, name="XMR 2"),
+        P(2, 1, ["PRET", "VIN"], ["PRET"], name="XMPR"),
+        P(2, 1, *ret_c, name="XMR 3"),
+        P(2, 1, ret_d[0] + ["VIN"], ret_d[1] + ["VIN"], name="XMR 4"),
     ])
-    # P8: the followers' sources, each diode between the halves of its
-    # outputs, and the pull-ups that park the unused gate
+
+    # P8: the fast follower's source with its diode between the halves,
+    # and the pull-ups that park the unused gate
     # The gate floor sits at the left of P8 and N7, above its capacitor, so
     # that its mirror node DA stays short: 34 fF of wiring on DA took 16
     # degrees off the 5 mA margin at ss_cold.
@@ -519,11 +521,6 @@ def rows():
         P(2, 1, *half(21, "GATE_FAST", "PFOL", False), name="XMF right"),
         P(4, 0.5, ["GATE_FAST", "VIN"], ["FAST_ON"], name="XPG"),
         P(4, 0.5, ["GATE_RET", "VIN"], ["RET_ON"], name="XPGR"),
-        P(2, 1, ["VIN"] + ret_a[0], ["VIN"] + ret_a[1], name="XMR 1"),
-        P(2, 1, *ret_b, name="XMR 2"),
-        P(2, 1, ["PRET", "VIN"], ["PRET"], name="XMPR"),
-        P(2, 1, *ret_c, name="XMR 3"),
-        P(2, 1, ret_d[0] + ["VIN"], ret_d[1] + ["VIN"], name="XMR 4"),
     ])
 
     # N7: the gate floor's mirror and sinks, kept low so that the sinks'
@@ -535,7 +532,7 @@ def rows():
         N(0.84, 0.3, *fingers(14, "VSS", "GATE_FAST", "DA"), name="XSINK1-14"),
         N(1, 0.15, ["OFF", "VSS"], ["FAST_ON"], name="XNN"),
     ])
-    return [p1, n1, n2, n3, n4, n5, p2, p3, p5, p6, n6, p7, p8, n7, passives]
+    return [p1, n1, n3, n4, n5, p5, p6, n6, p7, p8, n7, passives]
 
 
 PORTS = ["VIN", "VSS", "IBIAS", "EN", "MODE", "INP", "INN", "X", "GATE_FAST",
