@@ -23,7 +23,7 @@ size-smoke:
 test:
 	$(PYTHON) -m pytest -q tests
 
-wake:
+wake: layout
 	signoff sim signoff/pandrop.toml wake --corner tt
 
 # block testbenches and the regulation bench at the crossings, outside CI

@@ -2,13 +2,13 @@
 """Pandrop core (bias bank and error amplifier) drawn in gdstk.
 
 Devices sit in rows. Each row holds diffusion islands side by side, all with
-their bottoms on one line. Source and drain strips leave the row downwards
-as li1 stubs into the row's own channel below; gate contacts leave it
-upwards into its own channel above. A channel holds one horizontal met1
-track for each net that has a stub in it, and a net found in more than one
-channel is joined by one vertical met2 trunk. The capacitors and the level
-resistor form the top row; their terminals come down into their channel as
-via stacks. Every coordinate is in um on the 5 nm grid.
+their tops on one line. Source and drain strips leave the row downwards as
+li1 stubs into the row's own channel below; gate contacts leave it upwards
+into its own channel above. A channel packs its nets' horizontal met1
+tracks into lanes, and a net found in more than one channel is joined by
+one vertical met2 trunk near the middle of its pins. The capacitors and the
+level resistor form the bottom row; their terminals come up into their
+channel as via stacks. Every coordinate is in um on the 5 nm grid.
 
     python3 layout/core.py --out build/gds/core.gds
 """
@@ -100,11 +100,16 @@ class Island:
         self.width = snap(sum(widths) + len(gates) * l)
 
     def draw(self, d, x0, top, pins):
-        """Draw at x0 with the diffusion bottom on y = 0; top is the row's top."""
+        """Draw at x0 with the diffusion's top on the row's top.
+
+        A narrower island hangs from the top, so that its gate fingers stay
+        short and its source and drain strips reach the row's bottom on li1.
+        """
         w, l = self.w, self.l
-        d.rect("diff", x0, 0, x0 + self.width, w)
+        base = top - w
+        d.rect("diff", x0, base, x0 + self.width, top)
         implant = "nsdm" if self.kind == "n" else "psdm"
-        d.rect(implant, x0 - IMPLANT_SIDE, -0.125, x0 + self.width + IMPLANT_SIDE, w + 0.125)
+        d.rect(implant, x0 - IMPLANT_SIDE, base - 0.125, x0 + self.width + IMPLANT_SIDE, top + 0.125)
         x = x0
         gate_x = []
         for index, net in enumerate(self.strips):
@@ -116,7 +121,7 @@ class Island:
                     cx = x + sw - 0.06 - LICON / 2
                 else:
                     cx = x + sw / 2
-                ys = contact_column(0, w)
+                ys = contact_column(base, w)
                 for y in ys:
                     d.square("licon", cx, y, LICON)
                 d.rect("li", cx - LICON / 2, 0, cx + LICON / 2, ys[-1] + LICON / 2 + 0.08)
@@ -136,7 +141,7 @@ class Island:
             if first == last and l < 0.27 and len(self.gates) > 1:
                 raise ValueError(f"{self.name}: lone gate on {net} at l = {l} has no room for a contact")
             for index in range(first, last + 1):
-                d.rect("poly", gate_x[index], -0.13, gate_x[index] + l, top + 0.17)
+                d.rect("poly", gate_x[index], base - 0.13, gate_x[index] + l, top + 0.17)
             bx0, bx1 = gate_x[first], gate_x[last] + l
             if bx1 - bx0 < 0.27:
                 middle = (bx0 + bx1) / 2
@@ -484,30 +489,24 @@ def rows():
         N(1, 0.15, ["OVR", "VSS"], ["OVR"], name="XOC"),
     ])
 
-    # P7: followers in their own wells, the clamp pair, and the retention
-    # follower's source in quarters around its diode
-    ret_a = fingers(13, "VIN", "GATE_RET", "PRET")
-    ret_b = fingers(12, "VIN", "GATE_RET", "PRET", start="d")
-    ret_c = fingers(12, "VIN", "GATE_RET", "PRET")
-    ret_d = fingers(13, "VIN", "GATE_RET", "PRET", start="d")
+    # P7: followers in their own wells and the clamp pair
     p7 = Row("p", [
         P(8.45, 0.15, *fingers(40, "GATE_FAST", "DF", "X"), well="GATE_FAST", name="XFF"),
         P(16, 0.25, *fingers(30, "GATE_RET", "DR", "X"), well="GATE_RET", name="XFR"),
         P(10, 0.5, ["OVR", "OCS", "OA", "OCS", "OVR", "OCS", "OA", "OCS", "OA"],
           ["INP", "INN", "INN", "INP", "INP", "INN", "INN", "INN"], name="XOR XOF"),
         P(1, 0.5, ["X", "VIN"], ["READY"], name="XPX"),
-        P(2, 1, ["VIN"] + ret_a[0], ["VIN"] + ret_a[1], name="XMR 1"),
-        P(2, 1, *ret_b, name="XMR 2"),
-        P(2, 1, ["PRET", "VIN"], ["PRET"], name="XMPR"),
-        P(2, 1, *ret_c, name="XMR 3"),
-        P(2, 1, ret_d[0] + ["VIN"], ret_d[1] + ["VIN"], name="XMR 4"),
     ])
 
-    # P8: the fast follower's source with its diode between the halves,
-    # and the pull-ups that park the unused gate
-    # The gate floor sits at the left of P8 and N7, above its capacitor, so
-    # that its mirror node DA stays short: 34 fF of wiring on DA took 16
-    # degrees off the 5 mA margin at ss_cold.
+    # P8: the followers' sources, each diode between the quarters or halves
+    # of its outputs, and the pull-ups that park the unused gate. The gate
+    # floor sits at the left of P8 and N7, above its capacitor, so that its
+    # mirror node DA stays short: 34 fF of wiring on DA took 16 degrees off
+    # the 5 mA margin at ss_cold.
+    ret_a = fingers(13, "VIN", "GATE_RET", "PRET")
+    ret_b = fingers(12, "VIN", "GATE_RET", "PRET", start="d")
+    ret_c = fingers(12, "VIN", "GATE_RET", "PRET")
+    ret_d = fingers(13, "VIN", "GATE_RET", "PRET", start="d")
     p8 = Row("p", [
         P(4, 0.25, ["DA", "S"], ["X"], well="S", name="XPA"),
         P(4, 0.25, ["S", "VSS"], ["LEVEL"], well="S", name="XPB"),
@@ -521,6 +520,11 @@ def rows():
         P(2, 1, *half(21, "GATE_FAST", "PFOL", False), name="XMF right"),
         P(4, 0.5, ["GATE_FAST", "VIN"], ["FAST_ON"], name="XPG"),
         P(4, 0.5, ["GATE_RET", "VIN"], ["RET_ON"], name="XPGR"),
+        P(2, 1, ["VIN"] + ret_a[0], ["VIN"] + ret_a[1], name="XMR 1"),
+        P(2, 1, *ret_b, name="XMR 2"),
+        P(2, 1, ["PRET", "VIN"], ["PRET"], name="XMPR"),
+        P(2, 1, *ret_c, name="XMR 3"),
+        P(2, 1, ret_d[0] + ["VIN"], ret_d[1] + ["VIN"], name="XMR 4"),
     ])
 
     # N7: the gate floor's mirror and sinks, kept low so that the sinks'

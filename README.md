@@ -2,7 +2,7 @@
 
 Pandrop is a capacitor-less LDO for SKY130 that makes a 1.2 V radio rail from a 1.62 V to 1.98 V input over 0 C to 85 C. The 100 pF output capacitor is a cap_mim_m3_1 on the die. One pin (MODE) selects a fast mode for active receive (0.1 mA to 5 mA) or a retention mode (1 uA to 200 uA) that holds the rail on a few microamps, and EN brings the rail up from power-down through a soft-start. The 0.6 V reference and the 10 uA bias current come from outside.
 
-This is the first half of the second release. Each pass device has its own gate path, so the regulator covers the whole gate range at ss_cold and ff_hot, and a class-AB pull-down extends the fast gate below its follower's reach. EN now brings the bias up before anything else moves. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`). The core is not drawn yet, so every figure below comes from the schematic.
+This is the second release. Each pass device has its own gate path, so the regulator covers the whole gate range at ss_cold and ff_hot, and a class-AB pull-down extends the fast gate below its follower's reach. EN brings the bias up before anything else moves. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`). The core (bias bank and error amplifier) is drawn by a gdstk script, passes DRC and LVS, and every testbench simulates its extracted netlist. The pass stage, divider and soft-start are still schematics.
 
 ## Block diagram
 
@@ -17,16 +17,16 @@ This is the first half of the second release. Each pass device has its own gate 
  VSS ───────────────────────────────────────────────────────────────────────────────┘
 ```
 
-The bias bank and the error amplifier form one cell, `core` (`cells/core.spice`), which is the part that will be drawn.
+The bias bank and the error amplifier form one cell, `core` (`cells/core.spice`), which is drawn (`layout/core.py`, see [the layout notes](doc/layout.md)) and simulated as extracted.
 
 | Block | File | Contents |
 |---|---|---|
 | bias_bank | `cells/bias_bank.spice` | NMOS diode for IBIAS and switched NMOS segments into three PMOS diodes: PBIAS (tail), PFOL (fast follower) and PRET (retention follower, boosted in the hold after MODE falls); the MODE delay that raises the fast bias before the paths swap on MODE rising and, on MODE falling, swaps the paths at once and drops the bias 1.2 us to 2.0 us later (bias_bank block testbench); the path enables FAST_ON and RET_ON, which close the incoming follower's drain before opening the outgoing one; the enable ramp and READY |
-| error_amp | `cells/error_amp.spice` | PMOS pair (n-well on VIN) on a 10-unit tail that the load sense adds to, NMOS mirror load whose sources close slowly with the enable ramp, a short fast follower (40 fingers, l = 0.15 um) onto GATE_FAST and a long retention follower (39 fingers, l = 0.24 um) onto GATE_RET, each selected by its drain switch, with the unused gate parked at VIN; the fast gate floor (`gate_floor`, a class-AB pull-down that acts only near the follower's floor); the output clamp's 5:3 comparator (3 uA, retention only) |
-| pass_stage | `cells/pass_stage.spice` | 2.5 mm fast pass device at l = 0.18 um with a 1:400 sense copy, 5 mm retention pass device at l = 0.25 um, 3.7 pF Cc with 873 Ohm Rz from VOUT to X, 1 pF from VOUT to GATE_FAST, and the output clamp's 200-finger NMOS sink on VOUT |
+| error_amp | `cells/error_amp.spice` | PMOS pair (n-well on VIN) on a 10-unit tail that the load sense adds to, NMOS mirror load whose sources close slowly with the enable ramp, a short fast follower (40 fingers, l = 0.15 um) onto GATE_FAST and a long retention follower (30 fingers, l = 0.25 um) onto GATE_RET, each selected by its drain switch, with the unused gate parked at VIN; the fast gate floor (`gate_floor`, a class-AB pull-down that acts only near the follower's floor); the output clamp's 5:3 comparator (3 uA, retention only) |
+| pass_stage | `cells/pass_stage.spice` | 2.5 mm fast pass device at l = 0.18 um with a 1:400 sense copy, 5 mm retention pass device at l = 0.25 um, 3.7 pF Cc with 873 Ohm Rz from VOUT to X, 1.2 pF from VOUT to GATE_FAST, and the output clamp's 200-finger NMOS sink on VOUT |
 | divider | `cells/divider.spice` | two 300 kOhm res_high_po strings and a feed-forward MIM across the upper one |
-| soft_start | `cells/soft_start.spice` | 88 kOhm and 4 pF from VREF, reset until READY |
-| top level | `cells/pandrop.spice` | the core and the other three blocks, the 100 pF output capacitor and estimated wire loads |
+| soft_start | `cells/soft_start.spice` | 88 kOhm and 4.8 pF from VREF, reset until READY |
+| top level | `cells/pandrop.spice` | the core and the other three blocks, the 100 pF output capacitor and estimated loads of the wires between blocks |
 
 ## Pins
 
@@ -83,14 +83,14 @@ The two plots are made by `python3 doc/plots.py` from `signoff sim` runs of the 
 
 ## Tools and set-up
 
-The project needs ngspice (45), the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification over the corners and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
+The project needs ngspice (45), Magic, netgen and KLayout (which `signoff` drives), the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest, matplotlib and gdstk, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification over the corners and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
 
 On a fresh machine, two commands do the whole set-up and run:
 
-    python3 -m pip install numpy scipy pytest matplotlib && make wake    # the wake cycle at typical
-    bash .ci/run                                                         # every test and check
+    python3 -m pip install numpy scipy pytest matplotlib gdstk && make wake    # the wake cycle at typical
+    bash .ci/run                                                               # every test and check
 
-`make wake` runs `signoff sim signoff/pandrop.toml wake --corner tt`. The test command of CI is `make check`: the pytest suite, a two-generation run of the sizing search, and `signoff run` on each configuration in `signoff/`.
+`make layout` writes the core's GDS to `build/gds/core.gds`, which every simulation of the regulator extracts, so `make wake` runs it first and then `signoff sim signoff/pandrop.toml wake --corner tt`. The test command of CI is `make check`: the pytest suite, a two-generation run of the sizing search, the layout, and `signoff run` on each configuration in `signoff/`.
 
 Other targets: `make gmid` writes the gm/ID tables to `build/gmid/`, `make size` runs the full sizing search and records it in `runs/sizing/`, `python3 benches/blocks/run_block.py BLOCK` runs a block testbench at the three corners, and `make crossings` runs every block testbench and the regulation bench at the crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and each extreme with the passives at the other end) and records them in `runs/crossings/`.
 
@@ -99,9 +99,10 @@ Other targets: `make gmid` writes the gm/ID tables to `build/gmid/`, `make size`
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level |
+| `layout/` | the gdstk script that draws the core, and the script that plots it |
 | `benches/` | one ngspice deck per testbench with its post script; `benches/blocks/` holds block testbenches |
 | `pandrop/` | gm/ID tables, the sizing search and its evaluation, loop and settling measurements |
 | `signoff/` | the configurations of the regulator (`pandrop.toml`) and of the drawn core (`core.toml`), copies of their locked limits, and the pending list |
 | `tests/` | pytest; `cases/` for inputs we wrote, `faults/` for planted faults |
 | `runs/` | records of long make targets |
-| `doc/` | design review, sizing notes and design failure notes |
+| `doc/` | design review, layout and sizing notes, and design failure notes |

@@ -38,7 +38,7 @@ Items 2 and 3 pull the follower and pass lengths in opposite directions, which i
 | Follower sources | 42 PFOL units (84 uA, fast) and 50 PRET units (2.5 uA in retention, about 6.7 uA in the hold after MODE falls) | from the search; fast gate pole above the inner-loop crossover at 5 mA, retention gate pole above 600 kHz |
 | Tail | 10 bias units, 10 uA fast and 0.15 uA in retention, plus the sense current | from the search |
 | Cc, Rz | 3.7 pF MIM, 873 Ohm res_high_po | from the search; small Rz keeps the inner loop from ringing at 5 mA |
-| Gate Miller capacitor | 1 pF MIM from VOUT to GATE_FAST | 48 degrees at ss_cold and 5 mA with the floor acting, against 38 without |
+| Gate Miller capacitor | 1.2 pF MIM from VOUT to GATE_FAST | 48 degrees at ss_cold and 5 mA with the floor acting on the schematic with 1 pF, against 38 without; 1.2 pF returns the 3 degrees that the drawn core's wiring takes |
 | Gate floor | pair of w = 4, l = 0.25 on 3 PFOL units, level 0.12 V, dead zone 0.3 uA, 1:37 mirror (diode l = 0.5, 14 sinks of w = 0.84, l = 0.3), 1 pF from the gate to its level | off above x of about 0.3 V, up to about 185 uA of sink; the long diode keeps the ratio under mismatch (`doc/failures/gate-range-window.md`) |
 | Clamp sense | tail 60 PRET units (3 uA, retention only), pair 5 x (w = 10, l = 0.5) against 3, NMOS mirror w = 2, l = 2 | trips about 40 mV above 1.2 V at 85 C, clear of the ff_hot retention error with mismatch, and holds the release peak at ss_cold to 1.32 V |
 | Clamp sink | 200 x (w = 1, l = 0.15) on VOUT, mirrored from a w = 1, l = 0.15 diode | up to 0.4 mA; 300 copies loaded OVR and gave 1.32 V at ss_cold |
