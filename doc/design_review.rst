@@ -163,8 +163,8 @@ unless a corner is named, each from the command given in the last column.
      - The pull-down compares x with a level near 0.12 V in its own pair, sinks
        through a mirror limited to about 185 uA, and a 1 pF capacitor from the
        gate to its level node makes its output a low-impedance node once the
-       follower lets go. A 1 pF MIM from VOUT to the fast gate (``XCM``) adds
-       margin at 5 mA. Margins at ss_cold are 46.8, 63.6, 70.4, 64.5, 55.5 and 47.9 degrees at
+       follower lets go. A MIM from VOUT to the fast gate (``XCM``, 1.2 pF
+       since the core was drawn) adds margin at 5 mA. Margins at ss_cold are 46.8, 63.6, 70.4, 64.5, 55.5 and 47.9 degrees at
        0.1, 0.2, 0.5, 1, 2 and 5 mA.
        Start-up at 5 mA at ss_cold takes 2.82 us, and the load step undershoots
        by 60 mV.
@@ -214,10 +214,11 @@ unless a corner is named, each from the command given in the last column.
      - The clamp pair is 5:3 (trip at n V_T ln 5/3, about 40 mV on VOUT at
        85 C) on a 3 uA tail. 2:1 took the release peak at ss_cold to 1.34 V.
        Over 30 samples at ff_hot and 1.98 V the largest clamp current in
-       regulation is 0.13 uA, so the one-sigma margin of the plan is not met
-       (``signoff/pending`` item clamp_margin,
-       ``doc/failures/retention-range.md``). A 10 uA retention step rings by at most
-       7.5 % in any sample at any corner.
+       regulation is 0.16 uA with the core extracted, so the one-sigma margin
+       of the plan is not met (``signoff/pending`` item clamp_margin,
+       ``doc/failures/retention-range.md``). A 10 uA retention step rings by
+       at most 11.7 % in any sample at any corner with the core extracted
+       (9.6 % on the schematic).
      - regulation bench, clamp current and step ringing in every mismatch
        sample; wake bench release_peak at every corner
    * - A
@@ -227,8 +228,9 @@ unless a corner is named, each from the command given in the last column.
      - The stability bench breaks the loop at the active pass gate, which both
        loops cross, with a two-run probe (``pandrop/loop.py``). The top level
        has each gate net in two pieces (``pandrop_loop``) so that the bench
-       sees the product netlist. The worst margins are 46.8 degrees in fast
-       mode (ss_cold, 0.1 mA) and 48.4 degrees in retention (tt, 200 uA).
+       sees the product netlist. With the core extracted the worst margins
+       are 46.3 degrees in fast mode (ss_cold, 0.1 mA) and 49.0 degrees in
+       retention (tt, 200 uA).
      - stability bench, rows phase_margin_fast and phase_margin_retention
    * - B
      - Retention load release from 200 uA to 1 uA in 1 us lifts VOUT to about
@@ -248,10 +250,11 @@ unless a corner is named, each from the command given in the last column.
      - high
      - ``signoff/core.toml`` (kind analog) holds the locked row
        phase_margin_extracted on the stability bench's pm_deg, the worst
-       margin over both modes within their load ranges. Until the core is
-       drawn its schematic item is judged and the row stands pending.
-     - ``signoff/core.toml``; ``signoff/pending`` items
-       core:spec:phase_margin_extracted and extracted_stability
+       margin over both modes within their load ranges, and judges it on the
+       extracted core. ``signoff/pandrop.toml`` simulates the extracted core
+       in every bench as well.
+     - ``signoff run signoff/core.toml`` and ``signoff run
+       signoff/pandrop.toml``
    * - 21
      - The drawn core at ss_cold, fast mode at 5 mA. The gate floor's mirror
        node DA had 34 fF of wiring, because its devices were spread over four
@@ -260,7 +263,10 @@ unless a corner is named, each from the command given in the last column.
      - Found on the first extraction (31.2 degrees against 47.9 on the
        schematic). Every device on DA sits at the left end of two adjacent
        rows over the floor's capacitor and resistor, and the sinks' row is
-       1 um tall. DA now carries 8.7 fF and the margin is 45.3 degrees
+       1 um tall, which left 8.7 fF on DA and 45.3 degrees. The gate Miller
+       capacitor went from 1 pF to 1.2 pF for the rest. With the core
+       extracted the margin at ss_cold is 48.2 degrees at 5 mA, and the
+       worst fast margin is 46.3 degrees at 0.1 mA
        (``doc/failures/extracted-floor-margin.md``).
      - ``signoff run signoff/core.toml`` (phase_margin_extracted) and the
        stability bench on the extracted core at every corner
@@ -290,6 +296,28 @@ unless a corner is named, each from the command given in the last column.
      - The schematic holds the 24 segments as drawn, each 28.115 um, which
        matches one 700 um strip within 0.1 % from 0 C to 85 C at tt.
      - lvs in ``signoff run signoff/core.toml``
+   * - 25
+     - The drawn core at ss_cold, a fast start at 5 mA. Wiring on the ramp,
+       FB, VREF_SS, the fast gate and the tail node delays READY and slows
+       the loop's tracking, and the first overshoot leaves the 1 % band.
+     - high
+     - Found on the first full extracted run (3.05 us against 3 us). The ramp
+       capacitor is 15 um a side so that the drawn ramp node keeps its
+       timed capacitance, and the soft-start capacitor is 4.8 pF, whose
+       slower ramp leaves less overshoot. 2.88 us at ss_cold
+       (``doc/failures/extracted-startup.md``).
+     - startup bench at every corner on the extracted core
+   * - 26
+     - The sizing search and the schematic treat the input pair as one
+       235 um device, while the drawn pair is 40 fingers of 5.87 um a side,
+       whose narrow-width threshold differs.
+     - low
+     - Kept, because 40 separate schematic instances would be needed to keep
+       their mismatch draws apart. The static error at ff_hot and 1.98 V rises
+       from 2.48 % to 2.79 % in retention. A copy of that regulation run with
+       the pair written as the fingers (m = 40) gives 2.79 % as well, so the
+       difference is the finger width and not the wiring.
+     - regulation bench, schematic and extracted columns of the README
 
 The pfet_01v8 threshold flag raised in the first review was checked first in
 the gm/ID tables. It holds, and more strongly than feared (0.86 V at l = 0.15 um

@@ -1,4 +1,4 @@
-"""Datasheet plots: the wake cycle and the loop gain at tt, schematic.
+"""Datasheet plots: the wake cycle and the loop gain at tt, with the core extracted.
 
 Writes doc/wake_tt.png and doc/loop_tt.png from fresh `signoff sim` runs of the
 wake and stability testbenches. The PNG files are generated; do not edit them.
@@ -45,7 +45,7 @@ def wake_plot():
     bottom.set_ylabel("I(VIN) (mA)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("Wake cycle, tt, schematic (signoff sim signoff/pandrop.toml wake --corner tt)", fontsize=8)
+    top.set_title("Wake cycle, tt, core extracted (signoff sim signoff/pandrop.toml wake --corner tt)", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "wake_tt.png", dpi=80)
 
@@ -79,7 +79,7 @@ def loop_plot():
     gain.legend(fontsize=7)
     for axis in (gain, phase):
         axis.grid(alpha=0.3)
-    gain.set_title("Return ratio at the active pass gate, tt, schematic (stability bench)", fontsize=8)
+    gain.set_title("Return ratio at the active pass gate, tt, core extracted (stability bench)", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "loop_tt.png", dpi=80)
 

@@ -9,12 +9,14 @@ This is the second release. Each pass device has its own gate path, so the regul
 ```
             VIN ──────────┬─────────────────────────┬───────────────────────────┐
                           │                         │                           │
- IBIAS, MODE, EN ─► bias_bank ─PBIAS,PFOL,PRET─► error_amp ─GATE_FAST─► pass_stage ─┬── VOUT
+ IBIAS, MODE, EN ─► bias_bank* PBIAS,PFOL,PRET─► error_amp* GATE_FAST─► pass_stage ─┬── VOUT
                      │  FAST_ON, RET_ON, RAMP ──►  ▲  ▲  X ─GATE_RET──►  │  │       │
                      └─ READY ─┐                   │  │  ▲◄──Cc,Rz────────┘  │    100 pF
  VREF ─────────────► soft_start ──VREF_SS─────────┘  │  CS ◄──SENSE─────────┘       │
                                                     FB ◄──── divider ◄──────────────┤
  VSS ───────────────────────────────────────────────────────────────────────────────┘
+
+ * drawn together as the cell core and simulated as extracted
 ```
 
 The bias bank and the error amplifier form one cell, `core` (`cells/core.spice`), which is drawn (`layout/core.py`, see [the layout notes](doc/layout.md)) and simulated as extracted.
@@ -44,42 +46,48 @@ The radio must keep three rules: MODE is high only while at least 0.1 mA is draw
 
 ## Results
 
-Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) on the schematic netlist with estimated wire loads, at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The core is not drawn yet, so no figure is extracted. The verdict is SIGNOFF OPEN: the one row not met is model_startup, which waits for the model.
+Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The core is simulated as extracted from its layout (capacitance only), and the pass stage, divider and soft-start as schematics with estimated loads on the wires between blocks. Each cell gives the extracted figure first and then the same row from `signoff sim signoff/pandrop.toml wake stability regulation startup load_step quiescent psrr --schematic`, which simulates the schematic of every block, on the same cells. Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The verdict is SIGNOFF OPEN: the one row not met is model_startup, which waits for the model.
 
-| Row | Testbench | Limit | tt | ss_cold | ff_hot |
+| Row | Testbench | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic |
 |---|---|---|---|---|---|
-| function_typical | wake | at most 4 % | 0.65 % | | |
-| function | wake | at most 4 % | 0.65 % | 1.64 % | 2.48 % |
-| output_fast | regulation | at most 4 % | 0.98 % | 0.88 % | 2.04 % |
-| output_retention | regulation | at most 4 % | 0.83 % | 1.20 % | 2.48 % |
-| output_fast_mismatch | regulation | at most 4 % | 1.60 % | 1.52 % | 2.63 % |
-| output_retention_mismatch | regulation | at most 4 % | 1.42 % | 1.97 % | 3.32 % |
-| phase_margin_fast | stability | at least 45 deg | 48.5 deg | 46.8 deg | 49.3 deg |
-| phase_margin_retention | stability | at least 45 deg | 48.4 deg | 49.0 deg | 48.9 deg |
-| startup_time | startup | at most 3 us | 2.28 us | 2.82 us | 1.90 us |
-| startup_peak | startup | at most 1.32 V | 1.19 V | 1.21 V | 1.21 V |
-| load_step_undershoot | load_step | at most 300 mV | 72 mV | 60 mV | 84 mV |
-| quiescent_fast | quiescent | at most 120 uA | 114.6 uA | | |
-| quiescent_retention | quiescent | at most 8 uA | 7.49 uA | | |
-| psrr_100k | psrr | at least 26 dB | 31.2 dB | 31.3 dB | 27.3 dB |
-| startup_time_stretch | startup | at most 1 us | 2.28 us | 2.82 us | 1.90 us |
-| psrr_1m_stretch | psrr | at least 20 dB | 17.2 dB | 8.8 dB | 15.7 dB |
+| function_typical | wake | at most 4 % | 0.66 / 0.65 % | | |
+| function | wake | at most 4 % | 0.66 / 0.65 % | 1.68 / 1.64 % | 2.79 / 2.48 % |
+| output_fast | regulation | at most 4 % | 0.99 / 0.98 % | 0.90 / 0.88 % | 2.14 / 2.04 % |
+| output_retention | regulation | at most 4 % | 0.84 / 0.83 % | 1.23 / 1.20 % | 2.79 / 2.48 % |
+| output_fast_mismatch | regulation | at most 4 % | 1.57 / 1.44 % | 1.50 / 1.36 % | 2.69 / 2.66 % |
+| output_retention_mismatch | regulation | at most 4 % | 1.33 / 1.38 % | 1.82 / 1.74 % | 3.47 / 3.24 % |
+| phase_margin_fast | stability | at least 45 deg | 47.5 / 48.1 deg | 46.3 / 46.1 deg | 49.6 / 48.9 deg |
+| phase_margin_retention | stability | at least 45 deg | 49.0 / 48.5 deg | 49.5 / 49.1 deg | 49.5 / 49.0 deg |
+| startup_time | startup | at most 3 us | 2.63 / 2.55 us | 2.88 / 2.54 us | 2.17 / 2.10 us |
+| startup_peak | startup | at most 1.32 V | 1.192 / 1.192 V | 1.204 / 1.190 V | 1.209 / 1.209 V |
+| load_step_undershoot | load_step | at most 300 mV | 75 / 72 mV | 61 / 60 mV | 87 / 83 mV |
+| quiescent_fast | quiescent | at most 120 uA | 114.7 / 114.6 uA | | |
+| quiescent_retention | quiescent | at most 8 uA | 7.49 / 7.49 uA | | |
+| psrr_100k | psrr | at least 26 dB | 30.9 / 31.1 dB | 31.5 / 31.1 dB | 27.1 / 27.2 dB |
+| startup_time_stretch | startup | at most 1 us | 2.63 / 2.55 us | 2.88 / 2.54 us | 2.17 / 2.10 us |
+| psrr_1m_stretch | psrr | at least 20 dB | 16.4 / 16.8 dB | 8.3 / 8.4 dB | 15.8 / 16.1 dB |
 | model_startup | model | at most 20 % | not built | | |
-| release_peak (project row) | wake | at most 1.32 V | 1.30 V | 1.31 V | 1.29 V |
-| fast_release_peak (project row) | load_step | at most 1.32 V | 1.27 V | 1.23 V | 1.29 V |
-| powerdown (project row) | quiescent | at most 1 uA | 0.002 uA | 0.001 uA | 0.39 uA |
+| release_peak (project row) | wake | at most 1.32 V | 1.300 / 1.296 V | 1.315 / 1.310 V | 1.290 / 1.288 V |
+| fast_release_peak (project row) | load_step | at most 1.32 V | 1.267 / 1.265 V | 1.235 / 1.234 V | 1.296 / 1.294 V |
+| powerdown (project row) | quiescent | at most 1 uA | 0.002 / 0.002 uA | 0.001 / 0.001 uA | 0.39 / 0.39 uA |
 
-`signoff run signoff/core.toml` judges the core's own row, phase_margin_extracted, which reads the stability testbench's worst margin over both modes (pm_deg). On the schematic it is 48.4 deg at tt, 46.8 deg at ss_cold and 48.9 deg at ff_hot. The row itself stays open until the core is drawn and extracted.
+`signoff run signoff/core.toml` judges the drawn core on its own. DRC is clean in Magic and KLayout, LVS matches 191 devices and 13 ports, and the row phase_margin_extracted (the stability testbench's worst margin over both modes, pm_deg) reads 47.5 deg at tt, 46.3 deg at ss_cold and 49.5 deg at ff_hot on the extracted core. Its verdict is SIGNOFF PASS. The cell is 28,283 um2 with 1.88 pF of extracted wiring capacitance in all.
 
-The margins are thinnest at 0.1 mA in fast mode, where the output pole sits close to the crossover, and at 200 uA in retention. At ss_cold the gate floor carries 71 uA to 82 uA of the fast follower's current over the whole fast range, and the fast loop is then a three-stage loop, whose margins from 0.2 mA to 2 mA run from 55.5 deg to 70.4 deg. The retention rows set the retention follower's width, which trades the floor at ss_cold against the output clamp's margin at ff_hot (`doc/failures/retention-range.md`). The MODE edges are printed by the wake testbench but have no limit of their own. The worst dip is 0.77 V (ss_cold, MODE falling at 0.2 mA) and the worst peak 1.51 V (ff_hot, MODE rising at 0.2 mA), because the two paths still need x about 0.2 V apart for the same current (`doc/failures/mode-handover.md`).
+The drawn core moves three figures by more than a few percent. The static error at ff_hot rises by about 0.3 %, which is not wiring. The pair is drawn as 40 fingers of 5.87 um a side, and a copy of the schematic regulation run at ff_hot and 1.98 V with the pair written as those fingers (m = 40) gives the extracted 2.79 % in retention. Start-up at ss_cold takes 0.34 us longer, because wiring on the ramp, FB, VREF_SS and the fast gate delays READY and slows the loop's tracking. The first extraction missed the 3 us limit there, and the ramp and soft-start capacitors were resized for it (`doc/failures/extracted-startup.md`). The fast margin at 5 mA and ss_cold depends on the wiring of the gate floor's mirror node. It fell to 31.2 deg on the first extraction and is 48.2 deg now (`doc/failures/extracted-floor-margin.md`). The thinnest margins left are the fast phase margin at 0.1 mA at ss_cold (1.3 deg), start-up at ss_cold (0.12 us) and the release peak at ss_cold (5 mV).
 
-Before the corners counted as closed, `make crossings` ran each block's testbench and the regulation testbench at ss with 1.98 V, ff with 1.62 V, and each with the passives at the opposite extreme (`runs/crossings/`). The regulation rows hold at all four. The core's fast first-stage gain is 38.4 dB to 39.6 dB there, short of the 40 dB of the accuracy budget, and stands on the pending list.
+The margins are thinnest at 0.1 mA in fast mode, where the output pole sits close to the crossover, and at 200 uA in retention. At ss_cold the fast loop is a three-stage loop once the gate floor holds the gate, and its margins from 0.2 mA to 5 mA run from 48.2 deg to 69.7 deg with the core extracted. The retention rows set the retention follower's width, which trades the floor at ss_cold against the output clamp's margin at ff_hot (`doc/failures/retention-range.md`). The MODE edges are printed by the wake testbench but have no limit of their own. With the core extracted the worst dip is 0.76 V (ss_cold, MODE falling at 0.2 mA) and the worst peak 1.53 V (ff_hot, MODE rising at 0.1 mA), because the two paths still need x about 0.2 V apart for the same current (`doc/failures/mode-handover.md`).
+
+Before the corners counted as closed, `make crossings` ran each block's testbench and the regulation testbench at ss with 1.98 V, ff with 1.62 V, and each with the passives at the opposite extreme (`runs/crossings/`). Those runs use the schematic and were made before the core was drawn. The regulation rows held at all four. The core's fast first-stage gain is 38.4 dB to 39.6 dB there, short of the 40 dB of the accuracy budget, and stands on the pending list.
 
 ![Wake cycle at tt](doc/wake_tt.png)
 
 ![Return ratio at the active pass gate at tt](doc/loop_tt.png)
 
-The two plots are made by `python3 doc/plots.py` from `signoff sim` runs of the wake and stability testbenches at tt on the schematic, with the cells as committed.
+The two plots are made by `python3 doc/plots.py` from `signoff sim` runs of the wake and stability testbenches at tt with the core extracted, with the cells as committed.
+
+![Core layout](doc/layout.png)
+
+The core's layout, drawn from the GDS by `layout/plot.py` (see [the layout notes](doc/layout.md)).
 
 ## Tools and set-up
 
