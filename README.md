@@ -77,7 +77,7 @@ The drawn core moves three figures by more than a few percent. The static error 
 
 The margins are thinnest at 0.1 mA in fast mode, where the output pole sits close to the crossover, and at 200 uA in retention. At ss_cold the fast loop is a three-stage loop once the gate floor holds the gate, and its margins from 0.2 mA to 5 mA run from 48.2 deg to 69.7 deg with the core extracted. The retention rows set the retention follower's width, which trades the floor at ss_cold against the output clamp's margin at ff_hot (`doc/failures/retention-range.md`). The MODE edges are printed by the wake testbench but have no limit of their own. With the core extracted the worst dip is 0.76 V (ss_cold, MODE falling at 0.2 mA) and the worst peak 1.53 V (ff_hot, MODE rising at 0.1 mA), because the two paths still need x about 0.2 V apart for the same current (`doc/failures/mode-handover.md`).
 
-Before the corners counted as closed, `make crossings` ran each block's testbench and the regulation testbench at ss with 1.98 V, ff with 1.62 V, and each with the passives at the opposite extreme (`runs/crossings/`). Those runs use the schematic and were made before the core was drawn. The regulation rows held at all four. The core's fast first-stage gain is 38.4 dB to 39.6 dB there, short of the 40 dB of the accuracy budget, and stands on the pending list.
+Before the corners counted as closed, `make crossings` ran each block's testbench and the regulation testbench at ss with 1.98 V, ff with 1.62 V, and each with the passives at the opposite extreme (`runs/crossings/`). Those runs use the schematic and were made before the core was drawn and before the ramp, soft-start and gate Miller capacitors were resized for it. The regulation rows held at all four. The core's fast first-stage gain is 38.4 dB to 39.6 dB there, short of the 40 dB of the accuracy budget, and stands on the pending list.
 
 ![Wake cycle at tt](doc/wake_tt.png)
 
