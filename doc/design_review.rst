@@ -276,7 +276,8 @@ unless a corner is named, each from the command given in the last column.
      - low
      - The bottom plate is on the fast gate, which the follower drives, and
        the schematic shows the same orientation.
-     - stability bench on the extracted core (1.3 degrees at ss_cold, 5 mA)
+     - stability bench on the extracted core; the wiring on LEVEL was worth
+       1.3 degrees at ss_cold and 5 mA before the change
    * - 23
      - A planted circuit fault or an in-core probe written against the
        schematic does nothing, or fails, once the benches simulate the
@@ -310,7 +311,7 @@ unless a corner is named, each from the command given in the last column.
    * - 26
      - The sizing search and the schematic treat the input pair as one
        235 um device, while the drawn pair is 40 fingers of 5.87 um a side,
-       whose narrow-width threshold differs.
+       which the kit's model treats as narrow devices.
      - low
      - Kept, because 40 separate schematic instances would be needed to keep
        their mismatch draws apart. The static error at ff_hot and 1.98 V rises
