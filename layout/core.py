@@ -32,7 +32,6 @@ LAYER = {
 # design rules used below (sky130, um)
 LICON = 0.17          # contact square
 LICON_PITCH = 0.34
-GATE_GAP = 0.055      # licon to gate
 END_STRIP = 0.29      # outer source or drain: 0.06 enclosure, licon, 0.06 to gate
 INNER_STRIP = 0.28    # shared contacted strip: 0.055, licon, 0.055
 BARE_STRIP = 0.25     # uncontacted node between two gates of a stack
@@ -42,8 +41,6 @@ TAP_W = 0.41
 IMPLANT_SIDE = ISLAND_GAP / 2   # implants meet in the middle of each gap (nsdm.1, psdm.1)
 TAP_EVERY = 15.0      # no diffusion further than this from a tap of its row
 TRACK_W = 0.32        # met1 tracks and met2 trunks
-TRACK_PITCH = 0.50
-TRUNK_PITCH = 0.50
 CHANNEL_MARGIN = 0.60
 
 
@@ -244,8 +241,6 @@ class Row:
                 d.rect("nwell", gx0 - 0.18, -0.18, gx1 + 0.18, max(self.top + 0.18, 0.84 - 0.18))
         # nitride cut over every gate contact of the row
         d.rect("npc", x_start, self.top + 0.15, x, self.top + 0.52)
-        self.x_end = x
-        self.pins = pins
         self.bottom = -0.18
         self.ceiling = self.top + 0.52
         return pins
@@ -307,12 +302,9 @@ class Passives:
             pins.append(("m3", snap(x + 0.3), bottom_net, size + MIM_PAD))
             pins.append(("m4", snap(x + size - 0.6), top_net, size - 0.2))
             x += size + 2 * MIM_PAD + 1.4   # bottom plates 1.2 apart (capm.2b), capm 1.34 from other met3
-        rx1 = x
-        self.x_end = rx1
         self.top = max(total, max(size for _, _, size in self.caps) + MIM_PAD)
         self.ceiling = self.top
         self.bottom = -MIM_PAD
-        self.pins = pins
         return pins
 
 
