@@ -163,7 +163,7 @@ XPI2 path path_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 * closes the mirror load's source switch slowly, so X comes down no faster
 * than the loop follows.
 XRU RAMP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 15 um a side; the drawn RAMP net adds about 56 fF of wiring, which makes
+* 15 um a side; the drawn RAMP net adds about 60 fF of wiring, which makes
 * up the 0.51 pF of the 16 um plate the ramp was timed with
 XRC RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XRR RAMP en_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -192,8 +192,8 @@ XNO DA OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * With the floor off the pair ignores LEVEL and the gate only sees 1 pF.
 * Feedback into S through a resistor did the same, but the gate's fall at
 * start-up dragged S down through the capacitor and starved the pair.
-* top plate on LEVEL, because the bottom plate's 24 fF to the substrate
-* would load the high-impedance side
+* top plate on LEVEL, because the bottom plate's capacitance to the
+* substrate (24 fF in the first extraction) would load the high-impedance side
 XCF LEVEL GATE sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends gate_floor

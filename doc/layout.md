@@ -30,7 +30,7 @@ Everything on the gate floor's mirror node (DA) sits at the left end of two adja
 
 ## Known weaknesses
 
-- Source and drain strips are li1 only, with no met1 strap. Extraction is capacitance only, so their resistance is not simulated. The worst case is the fast follower, whose 40 fingers of 8.45 um carry about 0.1 mA, for a drop of about 1 mV at 12.8 Ohm per square.
+- Source and drain strips are li1 only, with no met1 strap. Extraction is capacitance only, so their resistance is not simulated. The worst case is the fast follower, whose 40 fingers of 8.45 um carry about 0.1 mA. A hand estimate at 12.8 Ohm per square gives a drop of about 1 mV, which no run has checked.
 - The taps are strips at the ends of each piece of a row, placed so that no diffusion is more than 15 um from one (LU.2, LU.3). There are no full guard rings, and the pair and the mirror load have no ring of their own.
 - The level resistor is 24 straight segments of 28.115 um joined by li1, which the schematic also shows.
 - Wiring is in met1 and met2 only, and the channels are sized by their nets rather than packed around the devices, so the cell is larger than it needs to be. The upper rows are shorter than the capacitor row, which leaves the right side of the cell empty.

@@ -8,7 +8,7 @@
 
 | ss_cold, fast mode | Schematic, before | First extraction | DA shortened | With 1.2 pF, extracted |
 |---|---|---|---|---|
-| wiring on DA | none | 34 fF | 8.7 fF | 8.7 fF |
+| wiring on DA | none | 34 fF | 8.7 fF | 8.6 fF |
 | margin at 0.1 mA | 46.8 deg | 47.3 deg | 46.8 deg | 46.3 deg |
 | margin at 2 mA | 55.5 deg | 43.4 deg | 53.6 deg | 54.9 deg |
 | margin at 5 mA | 47.9 deg | 31.2 deg | 45.3 deg | 48.2 deg |
