@@ -1,9 +1,297 @@
-"""Start-up block runs: soft-start ramp, release of the gates, pass device, divider, and the transistor start-up."""
+"""Start-up block runs: soft-start ramp and gate release, pass device, capacitors, and the transistors' own start-up."""
+
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from pandrop import measure, model, spice, waves  # noqa: E402
+
+import startup_post  # noqa: E402
+
+CONTROL = """
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+VREF = 0.6
+LOAD = 5e-3
+EN_AT = 1e-6
+RECORD = 8e-6
+
+# bench sources as in the start-up testbench
+SOURCES = """
+VSUP vsup 0 {vdd}
+RSUP vsup vin 0.2
+VBS vbs 0 {vdd}
+IB vbs ibias PWL(0 10u)
+RBS ibias 0 20meg
+VREFS vrefs 0 0.6
+RREF vrefs vref 1k
+VENS ens 0 PWL(0 0 1u 0 1.01u {vdd})
+REN ens en 1k
+VMODES modes 0 {vdd}
+RMODE modes mode 1k
+"""
+
+SINK = """
+ILREF vbs lref 5m
+XLD lref lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XLO vout lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+"""
+
+
+def ramp(session):
+    """Soft-start loaded by the core, with FB following VREF_SS as a tracking loop holds it.
+
+    The pair stays balanced, so the INP gate loads the ramp as it does in the
+    regulator, and the pair's kick on the ramp when X comes down is left out.
+    """
+    body = SOURCES + """
+Xss vin 0 vref ready vref_ss soft_start
+Xcore vin 0 ibias en mode vref_ss fb x gate_fast gate_ret ovr sense ready core
+Xpass vin 0 gate_fast gate_ret x vout ovr sense pass_stage
+VHOLD vout 0 1.2
+EFB fb 0 vref_ss 0 1
+CWX x 0 20f
+CWG gate_fast 0 100f
+CWR gate_ret 0 100f
+CWS vref_ss 0 20f
+""" + CONTROL + f"""
+save v(en) v(ready) v(vref_ss)
+tran 2n {RECORD}
+wrdata ramp.txt v(en) v(ready) v(vref_ss)
+.endc
+"""
+    return session.run("ramp", body, ["ramp.txt"])["ramp.txt"]
+
+
+def release(session):
+    """Soft-start, core and pass stage with VOUT held at 0 V and FB at VSS.
+
+    The ramp carries the pair's INP gate as in the regulator. With FB held
+    low the pair steers fully once the ramp moves, so the gate falls as fast
+    as the follower and then the gate floor can take it: the most pass
+    current that the loop could ask for at each moment after READY.
+    """
+    body = SOURCES + """
+Xss vin 0 vref ready vref_ss soft_start
+Xcore vin 0 ibias en mode vref_ss fb x gate_fast gate_ret ovr sense ready core
+Xpass vin 0 gate_fast gate_ret x vout ovr sense pass_stage
+VHOLD vout 0 0
+VFB fb 0 0
+CWX x 0 20f
+CWG gate_fast 0 100f
+CWR gate_ret 0 100f
+CWS vref_ss 0 20f
+""" + CONTROL + f"""
+save v(en) v(ready) v(gate_fast)
+tran 2n {RECORD}
+wrdata release.txt v(en) v(ready) v(gate_fast)
+.endc
+"""
+    return session.run("release", body, ["release.txt"])["release.txt"]
+
+
+def pass_device(session):
+    """Fast pass device's current against V_SG, at VOUT = 1.2 V."""
+    body = f"""
+VSUP vin 0 {{vdd}}
+VG gate 0 {{vdd}}
+VOUT vout 0 1.2
+VX x 0 0.3
+VOVR ovr 0 0
+VSENSE sense 0 1.2
+Xpass vin 0 gate vin x vout ovr sense pass_stage
+""" + CONTROL + f"""
+dc VG {session.vdd} 0 -5m
+let vsg = {session.vdd} - v(gate)
+let current = i(VOUT)
+let sense = i(VSENSE)
+wrdata pass.txt vsg current sense
+.endc
+"""
+    return session.run("pass_device", body, ["pass.txt"])["pass.txt"]
+
+
+def first_stage_gm(session, sense):
+    """Pair transconductance in fast mode, with the load-sense current of 5 mA in the tail.
+
+    X goes to VSS through 1 F: free at DC, where it sits at the mirror's balance,
+    and shorted at 1 kHz, where its current is gm1 times the input.
+    """
+    body = SOURCES.replace("PWL(0 0 1u 0 1.01u {vdd})", "{vdd}") + f"""
+ISENSE vin sense {sense}
+VINP inp 0 0.6
+VINN inn 0 dc 0.6 ac 1
+Xcore vin 0 ibias en mode inp inn x gate_fast gate_ret ovr sense ready core
+VXM x xc 0
+CXS xc 0 1
+CGF gate_fast 0 5p
+CGR gate_ret 0 5p
+""" + CONTROL + """
+ac lin 1 1k 1k
+let gm = abs(i(VXM))
+wrdata gm.txt gm
+.endc
+"""
+    return session.run("first_stage_gm", body, ["gm.txt"])["gm.txt"]["gm"][0]
+
+
+def capacitance(session, name, line):
+    """A MIM instance's capacitance from a 1 MHz AC run of the kit's model."""
+    body = f"""
+VA a 0 dc 0 ac 1
+{line.replace('VOUT', 'a').replace('CZ', '0').replace('VSS', '0')}
+""" + CONTROL + f"""
+ac lin 1 1meg 1meg
+let farad = -imag(i(VA)) / (2 * pi * 1e6)
+wrdata {name}.txt farad
+.endc
+"""
+    table = session.run(name, body, [f"{name}.txt"])[f"{name}.txt"]
+    return table["farad"][0]
+
+
+def divider(session):
+    """Feedback ratio and the divider's resistance at VOUT = 1.2 V."""
+    body = """
+VOUT vout 0 1.2
+Xdiv vout fb 0 divider
+""" + CONTROL + """
+op
+let ratio = v(fb) / 1.2
+let resistance = -1.2 / i(VOUT)
+wrdata divider.txt ratio resistance
+.endc
+"""
+    table = session.run("divider", body, ["divider.txt"])["divider.txt"]
+    return table["ratio"][0], table["resistance"][0]
+
+
+def transistor_startup(session):
+    """The start-up testbench's conditions: EN rises with MODE high and 5 mA drawn."""
+    body = SOURCES + SINK + """
+XDUT vin 0 vref ibias en mode vout pandrop
+""" + CONTROL + f"""
+save v(vout) v(en)
+tran 5n {RECORD}
+wrdata start.txt v(vout) v(en)
+.endc
+"""
+    return session.run("transistor_startup", body, ["start.txt"])["start.txt"]
+
+
+def crossing(time, values, level, rising, after=0.0):
+    """First time after `after` at which values cross level in the given direction."""
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        low, high = values[index - 1], values[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
+    raise waves.WaveError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
+
+
+def fit_ramp(time, ramp, after, final):
+    """Start t0 and tau of final * (1 - exp(-(t - t0) / tau)), fitted from 20 % to 95 %.
+
+    ln(1 - v / final) = -(t - t0) / tau is a straight line in t; least squares.
+    """
+    points = [(t, math.log(1 - v / final)) for t, v in zip(time, ramp)
+              if t > after and 0.2 * final < v < 0.95 * final]
+    if len(points) < 5:
+        raise waves.WaveError("too few samples on the soft-start ramp to fit its time constant")
+    count = len(points)
+    mean_t = sum(t for t, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    slope = (sum((t - mean_t) * (y - mean_y) for t, y in points)
+             / sum((t - mean_t) ** 2 for t, _ in points))
+    if slope >= 0:
+        raise waves.WaveError("the soft-start ramp does not rise")
+    tau = -1 / slope
+    return mean_t + mean_y * tau, tau
 
 
 def run(session):
-    return {"values": {}, "curves": {}}
+    table = ramp(session)
+    time = waves.column(table, "time")
+    enable = startup_post.enable_time(time, waves.column(table, "v(en)"))
+    ready = crossing(time, waves.column(table, "v(ready)"), session.vdd / 2, True, enable)
+    reference = waves.column(table, "v(vref_ss)")
+    final = waves.mean(time, reference, RECORD - 0.5e-6, RECORD)
+    if abs(final - VREF) > 0.02 * VREF:
+        raise waves.WaveError(f"soft-start ends at {final:.4g} V, not near {VREF} V")
+    start, tau = fit_ramp(time, reference, ready, final)
+
+    table = release(session)
+    time = waves.column(table, "time")
+    released = crossing(time, waves.column(table, "v(ready)"), session.vdd / 2, True,
+                        startup_post.enable_time(time, waves.column(table, "v(en)")))
+    gate = waves.column(table, "v(gate_fast)")
+    after = [(t - released, g) for t, g in zip(time, gate) if t >= released]
+
+    pass_table = pass_device(session)
+    vsg, current, sense = (waves.column(pass_table, name) for name in ("vsg", "current", "sense"))
+    gm = first_stage_gm(session, model.interpolate(current, sense, LOAD))
+    beta, resistance = divider(session)
+    netlist = session.netlist.read_text() + spice.top_level()
+    miller = capacitance(session, "miller_cap", instance_line(netlist, "XCC"))
+    output = capacitance(session, "output_cap", instance_line(netlist, "XCOUT"))
+
+    transistors = transistor_startup(session)
+    switched = startup_post.enable_time(waves.column(transistors, "time"), waves.column(transistors, "v(en)"))
+    return {
+        "values": {
+            "ready_delay": (ready - enable, "s"),
+            "ramp_start": (start - enable, "s"),
+            "ramp_tau": (tau, "s"),
+            "ramp_final": (final, "V"),
+            "divider_beta": (beta, "1"),
+            "divider_resistance": (resistance, "Ohm"),
+            "miller_capacitance": (miller, "F"),
+            "output_capacitance": (output, "F"),
+            "startup_load": (LOAD, "A"),
+            "supply": (session.vdd, "V"),
+            "first_stage_gm_fast_5ma": (gm, "S"),
+        },
+        "curves": {
+            "gate_release": {"time_s": [t for t, _ in after], "gate_V": [g for _, g in after]},
+            "pass_fast": {"vsg_V": vsg, "current_A": current},
+            "transistor_startup": {"time_s": [t - switched for t in waves.column(transistors, "time")],
+                                   "vout_V": waves.column(transistors, "v(vout)")},
+        },
+    }
+
+
+def instance_line(netlist, name):
+    lines = [line for line in netlist.splitlines() if line.split() and line.split()[0] == name]
+    if len(lines) != 1:
+        raise spice.SimulationError(f"{len(lines)} instances named {name} in the netlist, want one")
+    return lines[0]
+
+
+def transistor_settle(time, vout):
+    """Enable to within 1 % of the settled output, as the start-up testbench measures it."""
+    final = waves.mean(time, vout, time[-1] - startup_post.FINAL_SPAN, time[-1])
+    tail = waves.window(time, vout, time[-1] - startup_post.FINAL_SPAN, time[-1])
+    if max(tail) - min(tail) > 0.1 * startup_post.BAND * final:
+        raise waves.WaveError("transistor start-up still moving at the end of the record")
+    return measure.settling_time(time, vout, final, startup_post.BAND, 0.0)
 
 
 def figures(parameters, session):
-    return []
+    time, vout = parameters.curve("transistor_startup", "time_s", "vout_V")
+    transistors = transistor_settle(time, vout)
+    trajectory = model.startup_trajectory(parameters)
+    print(f"# start-up to within 1 %: model {trajectory.settle_s * 1e6:.3f} us, "
+          f"transistors {transistors * 1e6:.3f} us; model peak {trajectory.peak_v:.4f} V")
+    return [
+        ("model_settle_us", trajectory.settle_s * 1e6),
+        ("model_peak_v", trajectory.peak_v),
+        ("transistor_settle_us", transistors * 1e6),
+        ("startup_error_pct", abs(trajectory.settle_s - transistors) / transistors * 100),
+    ]

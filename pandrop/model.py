@@ -4,9 +4,12 @@ The model testbench (benches/model.py) simulates the blocks and writes a
 parameter file. Each effect below is one function of that file's values.
 """
 
+import dataclasses
 import json
 import math
 import pathlib
+
+import numpy
 
 
 class ModelError(RuntimeError):
@@ -127,6 +130,98 @@ def interpolate(xs, ys, x):
 
 
 # Start-up
+
+@dataclasses.dataclass
+class StartUp:
+    time_s: list
+    vout_v: list
+    settle_s: float
+    peak_v: float
+
+
+def soft_start_ramp(parameters, time):
+    """VREF_SS = VREF_final (1 - exp(-(t - t0) / tau)) from the ramp's fitted start t0, else 0.
+
+    t0 comes a little after READY, because the reset device lets go slowly.
+    """
+    start = parameters.value("ramp_start", "s")
+    if time <= start:
+        return 0.0
+    tau = parameters.value("ramp_tau", "s")
+    return parameters.value("ramp_final", "V") * (1 - math.exp(-(time - start) / tau))
+
+
+def available_current(parameters, times):
+    """Most pass current the loop can call for at each time after EN.
+
+    I_max(t) = I_pass(VIN - V_gate,low(t - t_ready)), with the gate's fall
+    after READY (follower slew, then the gate floor) as the release run
+    recorded it, and I_pass(V_SG) from the pass device's DC run.
+    """
+    supply = parameters.value("supply", "V")
+    ready = parameters.value("ready_delay", "s")
+    after, gates = _rising(*parameters.curve("gate_release", "time_s", "gate_V"))
+    vsg, current = _rising(*parameters.curve("pass_fast", "vsg_V", "current_A"))
+    times = numpy.asarray(times, dtype=float)
+    gate = numpy.where(times > ready, numpy.interp(times - ready, after, gates), supply)
+    return numpy.interp(supply - gate, vsg, current)
+
+
+def _rising(xs, ys):
+    xs, ys = numpy.asarray(xs, dtype=float), numpy.asarray(ys, dtype=float)
+    if xs[0] > xs[-1]:
+        xs, ys = xs[::-1], ys[::-1]
+    if numpy.any(numpy.diff(xs) <= 0):
+        raise ModelError("table is not monotonic")
+    return xs, ys
+
+
+def loop_time_constant(parameters):
+    """Closed-loop tracking time constant tau_loop = 1 / (2 pi f_u) = Cc / (beta gm1)."""
+    return (parameters.value("miller_capacitance", "F")
+            / (parameters.value("divider_beta", "1") * parameters.value("first_stage_gm_fast_5ma", "S")))
+
+
+def startup_trajectory(parameters, load_a=None, stop_s=7e-6, step_s=1e-9, band=0.01):
+    """VOUT against time after EN, fast mode.
+
+    VOUT tracks the ramp's target VREF_SS / beta through the loop's first-order lag,
+    dV/dt = (VREF_SS / beta - V) / tau_loop, bounded above by the pass current
+    that the gate can call for, (I_max(t) - I_load - V / R_div) / Cout, and below
+    by the load alone with the pass device off. Forward Euler in fixed steps.
+    The settling time is the last time outside band of the final value.
+    """
+    load = parameters.value("startup_load", "A") if load_a is None else load_a
+    beta = parameters.value("divider_beta", "1")
+    divider = parameters.value("divider_resistance", "Ohm")
+    output = parameters.value("output_capacitance", "F")
+    lag = loop_time_constant(parameters)
+    if min(beta, divider, output, lag, step_s) <= 0 or stop_s <= step_s:
+        raise ModelError("start-up needs positive beta, divider resistance, Cout, loop lag and step")
+
+    steps = int(round(stop_s / step_s))
+    grid = [index * step_s for index in range(steps + 1)]
+    most = available_current(parameters, grid)
+    times, vout = [0.0], [0.0]
+    voltage = 0.0
+    for index in range(1, steps + 1):
+        time = grid[index]
+        target = soft_start_ramp(parameters, time) / beta
+        rise = (most[index] - load - voltage / divider) / output
+        fall = -(load + voltage / divider) / output
+        slope = min(max((target - voltage) / lag, fall), rise)
+        voltage = max(voltage + slope * step_s, 0.0)
+        times.append(time)
+        vout.append(voltage)
+
+    final = vout[-1]
+    if final <= 0:
+        raise ModelError("the model's output never rises")
+    outside = [t for t, v in zip(times, vout) if abs(v - final) > band * final]
+    settle = outside[-1] if outside else 0.0
+    if settle >= stop_s - 1e-6:
+        raise ModelError(f"the model's output is still moving {stop_s * 1e6:.1f} us after EN")
+    return StartUp(times, vout, settle, max(vout))
 
 
 # Wake profile current
