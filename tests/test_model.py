@@ -1,0 +1,172 @@
+import json
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+from pandrop import model  # noqa: E402
+
+import model_startup  # noqa: E402
+
+
+def table(**changes):
+    """A start-up parameter set with a known answer: ample pass current, 10 ns loop lag."""
+    values = {
+        "ready_delay": (0.4e-6, "s"),
+        "ramp_start": (0.5e-6, "s"),
+        "ramp_tau": (0.5e-6, "s"),
+        "ramp_final": (0.6, "V"),
+        "divider_beta": (0.5, "1"),
+        "divider_resistance": (600e3, "Ohm"),
+        "miller_capacitance": (1e-12, "F"),
+        "output_capacitance": (100e-12, "F"),
+        "first_stage_gm_fast_5ma": (200e-6, "S"),
+        "startup_load": (5e-3, "A"),
+        "supply": (1.8, "V"),
+    }
+    curves = {
+        "gate_release": {"time_s": [0.0, 1e-9, 1e-3], "gate_V": [1.8, 0.0, 0.0]},
+        "pass_fast": {"vsg_V": [0.0, 1.8], "current_A": [0.0, 1.0]},
+    }
+    for name, change in changes.items():
+        if name in curves:
+            curves[name] = change
+        elif change is None:
+            del values[name]
+        else:
+            values[name] = change
+    return model.Parameters({
+        "corner": "tt",
+        "values": {name: {"value": value, "unit": unit} for name, (value, unit) in values.items()},
+        "curves": curves,
+    })
+
+
+# parameter file
+
+def test_load_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    model.save(table(), path)
+    loaded = model.load(path)
+    assert loaded.value("ramp_tau", "s") == 0.5e-6
+    assert loaded.curve("pass_fast", "current_A") == ([0.0, 1.0],)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no parameter file"):
+        model.load(tmp_path / "absent.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text('{"corner": "tt", "values": {')
+    with pytest.raises(model.ModelError, match="not JSON"):
+        model.load(path)
+
+
+@pytest.mark.parametrize("entry", [{"value": "0.5", "unit": "s"}, {"value": float("nan"), "unit": "s"},
+                                   {"value": True, "unit": "s"}, {"value": 1.0}])
+def test_bad_value_fails(entry):
+    with pytest.raises(model.ModelError):
+        model.Parameters({"corner": "tt", "values": {"ramp_tau": entry}, "curves": {}})
+
+
+def test_unequal_curve_fails():
+    with pytest.raises(model.ModelError, match="unequal"):
+        model.Parameters({"corner": "tt", "values": {}, "curves": {"pass_fast": {"vsg_V": [0, 1, 2], "current_A": [0, 1]}}})
+
+
+def test_wrong_unit_and_missing_name_fail():
+    parameters = table()
+    with pytest.raises(model.ModelError, match="not us"):
+        parameters.value("ramp_tau", "us")
+    with pytest.raises(model.ModelError, match="no value"):
+        parameters.value("ramp_length", "s")
+    with pytest.raises(model.ModelError, match="no curve"):
+        parameters.curve("pass_retention", "vsg_V")
+
+
+def test_interpolate_either_direction_and_ends():
+    assert model.interpolate([0, 1, 2], [0, 10, 30], 1.5) == pytest.approx(20)
+    assert model.interpolate([2, 1, 0], [30, 10, 0], 0.5) == pytest.approx(5)
+    assert model.interpolate([0, 1], [3, 4], 7) == 4
+    with pytest.raises(model.ModelError):
+        model.interpolate([0, 1, 1], [0, 1, 2], 0.5)
+
+
+# start-up
+
+def test_ramp_is_first_order():
+    parameters = table()
+    assert model.soft_start_ramp(parameters, 0.4e-6) == 0
+    assert model.soft_start_ramp(parameters, 1.0e-6) == pytest.approx(0.6 * (1 - math.exp(-1)))
+
+
+def test_settling_of_a_tracked_ramp():
+    # first-order lag tau_l behind 1 - exp(-t / tau): the 1 % point is near
+    # t0 + tau ln(100 tau / (tau - tau_l)); here tau_l = Cc / (beta gm1) = 10 ns
+    result = model.startup_trajectory(table())
+    expected = 0.5e-6 + 0.5e-6 * math.log(100 * 0.5 / 0.49)
+    assert result.settle_s == pytest.approx(expected, rel=0.01)
+    assert result.peak_v == pytest.approx(1.2, rel=1e-3)
+
+
+def test_pass_current_limits_the_rise():
+    # 0.1 V/us of headroom above the load: VOUT reaches 0.99 of 1.2 V
+    # 11.9 us after the ramp starts at 0.5 us
+    limited = {"vsg_V": [0.0, 1.8], "current_A": [5e-3 + 1e-5, 5e-3 + 1e-5]}
+    result = model.startup_trajectory(table(pass_fast=limited, divider_resistance=(1e12, "Ohm")), stop_s=20e-6)
+    assert result.settle_s == pytest.approx(0.5e-6 + 1.188 / 0.1e6, rel=0.01)
+
+
+def test_late_gate_delays_the_start():
+    early = model.startup_trajectory(table())
+    late_gate = {"time_s": [0.0, 3e-6, 3.001e-6, 1e-3], "gate_V": [1.8, 1.8, 0.0, 0.0]}
+    late = model.startup_trajectory(table(gate_release=late_gate))
+    # the gate falls 0.4 + 3 us after EN, once the ramp is nearly done
+    assert late.settle_s > 3.4e-6 > early.settle_s
+
+
+def test_model_that_never_rises_fails():
+    with pytest.raises(model.ModelError):
+        model.startup_trajectory(table(pass_fast={"vsg_V": [0.0, 1.8], "current_A": [0.0, 1e-3]}))
+
+
+def test_missing_start_up_parameter_fails():
+    with pytest.raises(model.ModelError, match="ramp_tau"):
+        model.startup_trajectory(table(ramp_tau=None))
+
+
+# block-run measurements
+
+def test_fit_ramp_recovers_start_and_tau():
+    time = [index * 1e-9 for index in range(5000)]
+    ramp = [0.6 * (1 - math.exp(-(t - 0.7e-6) / 0.45e-6)) if t > 0.7e-6 else 0.0 for t in time]
+    start, tau = model_startup.fit_ramp(time, ramp, 0.5e-6, 0.6)
+    assert start == pytest.approx(0.7e-6, rel=1e-3)
+    assert tau == pytest.approx(0.45e-6, rel=1e-3)
+
+
+def test_fit_ramp_refuses_a_flat_record():
+    time = [index * 1e-9 for index in range(100)]
+    with pytest.raises(model_startup.waves.WaveError):
+        model_startup.fit_ramp(time, [0.0] * 100, 0.0, 0.6)
+
+
+def test_crossing_picks_the_edge_asked_for():
+    time = [0, 1, 2, 3, 4]
+    wave = [0, 1, 0, 1, 0]
+    assert model_startup.crossing(time, wave, 0.5, True) == pytest.approx(0.5)
+    assert model_startup.crossing(time, wave, 0.5, False) == pytest.approx(1.5)
+    assert model_startup.crossing(time, wave, 0.5, True, after=1) == pytest.approx(2.5)
+    with pytest.raises(model_startup.waves.WaveError):
+        model_startup.crossing(time, wave, 2.0, True)
+
+
+def test_parameter_file_is_plain_json(tmp_path):
+    path = tmp_path / "parameters.json"
+    model.save(table(), path)
+    assert json.loads(path.read_text())["corner"] == "tt"
