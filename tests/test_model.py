@@ -170,3 +170,43 @@ def test_parameter_file_is_plain_json(tmp_path):
     path = tmp_path / "parameters.json"
     model.save(table(), path)
     assert json.loads(path.read_text())["corner"] == "tt"
+
+
+# the testbench command
+
+def test_command_outside_signoff_exits_non_zero(tmp_path):
+    import subprocess
+
+    root = pathlib.Path(__file__).resolve().parent.parent
+    env = {"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)}
+    done = subprocess.run([sys.executable, str(root / "benches" / "model.py")], cwd=root, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+
+
+def test_failed_simulation_stops_the_command(tmp_path, monkeypatch):
+    import model as command
+    from pandrop import spice
+
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* empty\n")
+    netlist.write_text("* empty\n")
+    session = spice.Session(header, netlist, tmp_path / "run", 1.8, 27)
+    # no subcircuits at all: the first block run must fail, not print figures
+    with pytest.raises(spice.SimulationError):
+        command.collect(session)
+
+
+def test_parameter_from_two_runs_is_refused(monkeypatch):
+    import model as command
+
+    class Part:
+        @staticmethod
+        def run(session):
+            return {"values": {"supply": (1.8, "V")}, "curves": {}}
+
+    monkeypatch.setattr(command, "PARTS", [Part, Part])
+    with pytest.raises(model.ModelError, match="two block runs"):
+        command.collect(None)
