@@ -44,22 +44,27 @@ XLO vout lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.
 """
 
 
+# soft-start, core and pass stage with the top level's wire loads
+CHAIN = """
+Xss vin 0 vref ready vref_ss soft_start
+Xcore vin 0 ibias en mode vref_ss fb x gate_fast gate_ret ovr sense ready core
+Xpass vin 0 gate_fast gate_ret x vout ovr sense pass_stage
+CWX x 0 20f
+CWG gate_fast 0 100f
+CWR gate_ret 0 100f
+CWS vref_ss 0 20f
+"""
+
+
 def ramp(session):
     """Soft-start loaded by the core, with FB following VREF_SS as a tracking loop holds it.
 
     The pair stays balanced, so the INP gate loads the ramp as it does in the
     regulator, and the pair's kick on the ramp when X comes down is left out.
     """
-    body = SOURCES + """
-Xss vin 0 vref ready vref_ss soft_start
-Xcore vin 0 ibias en mode vref_ss fb x gate_fast gate_ret ovr sense ready core
-Xpass vin 0 gate_fast gate_ret x vout ovr sense pass_stage
+    body = SOURCES + CHAIN + """
 VHOLD vout 0 1.2
 EFB fb 0 vref_ss 0 1
-CWX x 0 20f
-CWG gate_fast 0 100f
-CWR gate_ret 0 100f
-CWS vref_ss 0 20f
 """ + CONTROL + f"""
 save v(en) v(ready) v(vref_ss)
 tran 2n {RECORD}
@@ -77,16 +82,9 @@ def release(session):
     as the follower and then the gate floor can take it: the most pass
     current that the loop could ask for at each moment after READY.
     """
-    body = SOURCES + """
-Xss vin 0 vref ready vref_ss soft_start
-Xcore vin 0 ibias en mode vref_ss fb x gate_fast gate_ret ovr sense ready core
-Xpass vin 0 gate_fast gate_ret x vout ovr sense pass_stage
+    body = SOURCES + CHAIN + """
 VHOLD vout 0 0
 VFB fb 0 0
-CWX x 0 20f
-CWG gate_fast 0 100f
-CWR gate_ret 0 100f
-CWS vref_ss 0 20f
 """ + CONTROL + f"""
 save v(en) v(ready) v(gate_fast)
 tran 2n {RECORD}

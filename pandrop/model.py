@@ -104,23 +104,16 @@ def save(parameters, path):
 
 def interpolate(xs, ys, x):
     """Piecewise-linear y(x) on a monotonic table, held at its end values."""
+    return float(numpy.interp(x, *_rising(xs, ys)))
+
+
+def _rising(xs, ys):
+    xs, ys = numpy.asarray(xs, dtype=float), numpy.asarray(ys, dtype=float)
     if xs[0] > xs[-1]:
         xs, ys = xs[::-1], ys[::-1]
-    if any(b <= a for a, b in zip(xs, xs[1:])):
+    if numpy.any(numpy.diff(xs) <= 0):
         raise ModelError("table is not monotonic")
-    if x <= xs[0]:
-        return ys[0]
-    if x >= xs[-1]:
-        return ys[-1]
-    low, high = 0, len(xs) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if xs[middle] <= x:
-            low = middle
-        else:
-            high = middle
-    share = (x - xs[low]) / (xs[high] - xs[low])
-    return ys[low] + share * (ys[high] - ys[low])
+    return xs, ys
 
 
 # Static output
@@ -165,15 +158,6 @@ def available_current(parameters, times):
     times = numpy.asarray(times, dtype=float)
     gate = numpy.where(times > ready, numpy.interp(times - ready, after, gates), supply)
     return numpy.interp(supply - gate, vsg, current)
-
-
-def _rising(xs, ys):
-    xs, ys = numpy.asarray(xs, dtype=float), numpy.asarray(ys, dtype=float)
-    if xs[0] > xs[-1]:
-        xs, ys = xs[::-1], ys[::-1]
-    if numpy.any(numpy.diff(xs) <= 0):
-        raise ModelError("table is not monotonic")
-    return xs, ys
 
 
 def loop_time_constant(parameters):
