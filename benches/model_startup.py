@@ -37,11 +37,7 @@ VMODES modes 0 {vdd}
 RMODE modes mode 1k
 """
 
-SINK = """
-ILREF vbs lref 5m
-XLD lref lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XLO vout lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
-"""
+STARTUP_DECK = pathlib.Path(__file__).resolve().parent / "startup.sp"
 
 
 # soft-start, core and pass stage with the top level's wire loads
@@ -170,11 +166,20 @@ wrdata divider.txt ratio resistance
     return table["ratio"][0], table["resistance"][0]
 
 
+def startup_elements():
+    """The start-up testbench's elements, without its title, includes and control block."""
+    lines = STARTUP_DECK.read_text().splitlines()[1:]
+    if ".control" not in lines:
+        raise spice.SimulationError(f"{STARTUP_DECK}: no control block")
+    elements = [line for line in lines[:lines.index(".control")] if not line.lower().startswith(".include")]
+    if not any(line.startswith("XDUT") for line in elements):
+        raise spice.SimulationError(f"{STARTUP_DECK}: no XDUT")
+    return "\n".join(elements) + "\n"
+
+
 def transistor_startup(session):
-    """The start-up testbench's conditions: EN rises with MODE high and 5 mA drawn."""
-    body = SOURCES + SINK + """
-XDUT vin 0 vref ibias en mode vout pandrop
-""" + CONTROL + f"""
+    """The start-up testbench's first run: EN rises with MODE high and 5 mA drawn."""
+    body = startup_elements() + CONTROL + f"""
 save v(vout) v(en)
 tran 5n {RECORD}
 wrdata start.txt v(vout) v(en)

@@ -210,3 +210,16 @@ def test_parameter_from_two_runs_is_refused(monkeypatch):
     monkeypatch.setattr(command, "PARTS", [Part, Part])
     with pytest.raises(model.ModelError, match="two block runs"):
         command.collect(None)
+
+
+def test_startup_conditions_come_from_the_testbench(tmp_path, monkeypatch):
+    elements = model_startup.startup_elements()
+    assert "XDUT vin 0 vref ibias en mode vout pandrop" in elements
+    assert "ILREF vbs lref 5m" in elements
+    assert ".include" not in elements and "tran" not in elements
+
+    deck = tmp_path / "startup.sp"
+    deck.write_text("title\n.include ../cells/pandrop.spice\nXDUT a b pandrop\n")
+    monkeypatch.setattr(model_startup, "STARTUP_DECK", deck)
+    with pytest.raises(model_startup.spice.SimulationError, match="no control block"):
+        model_startup.startup_elements()
