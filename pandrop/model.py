@@ -125,6 +125,85 @@ def interpolate(xs, ys, x):
 
 # Output noise
 
+NOISE_BAND = (100.0, 10e6)
+
+
+def noise_power(frequency, density, low, high):
+    """Noise power in [low, high] from a sampled density, in V^2.
+
+    P = integral of S(f)^2 df, by the trapezoid rule on the power density
+    S^2 over linear frequency. A band edge between samples takes S^2
+    interpolated linearly in f. The band must lie inside the samples.
+    """
+    if len(frequency) != len(density) or len(frequency) < 2:
+        raise ModelError("noise density needs two or more samples, as many densities as frequencies")
+    for value in list(frequency) + list(density):
+        _number(value, "noise density")
+    if any(b <= a for a, b in zip(frequency, frequency[1:])):
+        raise ModelError("noise frequencies must rise")
+    if any(value < 0 for value in density):
+        raise ModelError("negative noise density")
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise ModelError(f"band {low:g} Hz to {high:g} Hz is outside the samples "
+                         f"{frequency[0]:g} Hz to {frequency[-1]:g} Hz")
+
+    power = [value * value for value in density]
+    points = [(low, interpolate(frequency, power, low))]
+    points += [(f, p) for f, p in zip(frequency, power) if low < f < high]
+    points.append((high, interpolate(frequency, power, high)))
+    return sum((f1 - f0) * (p0 + p1) / 2 for (f0, p0), (f1, p1) in zip(points, points[1:]))
+
+
+def output_noise_rms(parameters, mode, band=NOISE_BAND):
+    """Integrated output noise of one mode, in V rms: v = sqrt(P) over the band."""
+    frequency, density = parameters.curve(f"noise_{mode}", "frequency_hz", "density_v_rthz")
+    return math.sqrt(noise_power(frequency, density, *band))
+
+
+def ranked(powers):
+    """(name, power) pairs, largest first; a tie keeps the names in order."""
+    return sorted(powers.items(), key=lambda item: (-item[1], item[0]))
+
+
+def noise_contributors(parameters, mode, band=NOISE_BAND):
+    """Each device's share of the output noise power in the band, largest first.
+
+    share_k = P_k / P_out, with P_k the band power of device k's density at
+    VOUT and P_out that of the output density. The devices are uncorrelated,
+    so the P_k must add up to P_out; a sum off by more than 1 % raises.
+    """
+    columns = parameters.curves.get(f"noise_{mode}_devices")
+    if columns is None:
+        raise ModelError(f"{parameters.source}: no curve 'noise_{mode}_devices'")
+    frequency = parameters.curve(f"noise_{mode}_devices", "frequency_hz")[0]
+    devices = [name for name in columns if name != "frequency_hz"]
+    if not devices:
+        raise ModelError(f"{parameters.source}: noise_{mode}_devices names no device")
+    total = output_noise_rms(parameters, mode, band) ** 2
+    if total <= 0:
+        raise ModelError(f"{parameters.source}: no output noise in {mode} mode")
+    powers = {name: noise_power(frequency, columns[name], *band) for name in devices}
+    if abs(sum(powers.values()) / total - 1) > 0.01:
+        raise ModelError(f"{parameters.source}: the {mode} devices add up to "
+                         f"{sum(powers.values()) / total:.3f} of the output noise power")
+    return [(name, power / total) for name, power in ranked(powers)]
+
+
+def noise_block_shares(contributors):
+    """Shares of the output noise power by block, largest first.
+
+    share_b = sum of share_k over the devices k named 'b/instance'. The
+    devices lumped as 'other' stay on their own; any other name without a
+    block raises.
+    """
+    shares = {}
+    for name, share in contributors:
+        block, slash, _ = name.partition("/")
+        if not slash and name != "other":
+            raise ModelError(f"noise contributor {name!r} names no block")
+        shares[block] = shares.get(block, 0.0) + share
+    return ranked(shares)
+
 
 # Start-up
 
