@@ -8,9 +8,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from pandrop import model, spice, waves  # noqa: E402
 
+import model_accuracy  # noqa: E402
 import model_startup  # noqa: E402
 
-PARTS = [model_startup]
+PARTS = [model_startup, model_accuracy]
 
 
 def collect(session):
