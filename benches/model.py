@@ -8,10 +8,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from pandrop import model, spice, waves  # noqa: E402
 
+import model_accuracy  # noqa: E402
 import model_noise  # noqa: E402
 import model_startup  # noqa: E402
 
-PARTS = [model_startup, model_noise]
+PARTS = [model_startup, model_accuracy, model_noise]
 
 
 def collect(session):
