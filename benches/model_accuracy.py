@@ -219,14 +219,15 @@ def first_stage(session):
 
 
 def output_range(session, sense):
-    """Lowest and highest X with at least USABLE_GAIN of the peak gain, loop open, VOUT held.
+    """The first stage's DC transfer X(V(INP) - V(INN)) in each mode at both load ends' tail, loop open.
 
     INN comes from a source swept about INP, and VOUT is held at 1.2 V. The
     sense device would feed the held output's whole current into the tail, so
-    it drains to VSS and the tail gets the heavy-load sense current instead.
-    The sweep takes 2 mV steps because under ngspice's hsa compatibility mode
-    every point of this open-loop sweep starts with gmin stepping, and 0.2 mV
-    steps took two minutes.
+    it drains to VSS and the tail gets each load end's sense current instead.
+    The usable range of X is read on the heavy-load curve. The sweep takes
+    2 mV steps because under ngspice's hsa compatibility mode every point of
+    this open-loop sweep starts with gmin stepping, and 0.2 mV steps took two
+    minutes.
     """
     extra = [
         f"VINN inn_pin 0 {VREF}",
@@ -238,21 +239,27 @@ def output_range(session, sense):
     outputs = []
     for mode in MODES:
         level = 1 if mode == "fast" else 0
-        control += [f"alter @emode[gain] = {level}", f"alter @isense[dc] = {sense[mode]}",
-                    f"dc VINN {VREF - 0.04} {VREF + 0.04} 0.002",
-                    f"wrdata range_{mode}.txt v(x) v(vref_ss)"]
-        outputs.append(f"range_{mode}.txt")
+        for end in ENDS:
+            control += [f"alter @emode[gain] = {level}", f"alter @isense[dc] = {sense[mode][end]}",
+                        f"dc VINN {VREF - 0.04} {VREF + 0.04} 0.002",
+                        f"wrdata range_{mode}_{end}.txt v(x) v(vref_ss)"]
+            outputs.append(f"range_{mode}_{end}.txt")
     body = testbench(session, "\n".join(extra)) + ".control\n" + "\n".join(control) + "\n.endc\n"
     tables = session.run("output_range", body, outputs)
 
-    values = {}
+    values, curves = {}, {}
     for mode in MODES:
-        name = f"range_{mode}.txt"
-        low, high = usable_range(waves.column(tables[name], "v-sweep", name),
-                                 waves.column(tables[name], "v(x)", name), name)
-        values[f"x_low_{mode}"] = (low, "V")
-        values[f"x_high_{mode}"] = (high, "V")
-    return values
+        for end in ENDS:
+            name = f"range_{mode}_{end}.txt"
+            inn = waves.column(tables[name], "v-sweep", name)
+            x = waves.column(tables[name], "v(x)", name)
+            difference = [p - n for p, n in zip(waves.column(tables[name], "v(vref_ss)", name), inn)]
+            curves[f"transfer_{mode}_{end}"] = {"vd_v": difference, "x_v": x}
+            if end == "heavy":
+                low, high = usable_range(inn, x, name)
+                values[f"x_low_{mode}"] = (low, "V")
+                values[f"x_high_{mode}"] = (high, "V")
+    return values, curves
 
 
 def usable_range(inputs, outputs, what="sweep"):
@@ -473,8 +480,10 @@ def run(session):
     curves.update(idle)
     values.update(passives(session))
     values.update(offset(session))
-    sense = {mode: curves[f"quiescent_{mode}"]["pass_stage_a"][-1] for mode in MODES}
-    values.update(output_range(session, sense))
+    sense = {mode: dict(zip(ENDS, curves[f"quiescent_{mode}"]["pass_stage_a"])) for mode in MODES}
+    found, transfer = output_range(session, sense)
+    values.update(found)
+    curves.update(transfer)
     return {"values": values, "curves": curves}
 
 

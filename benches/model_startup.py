@@ -1,4 +1,4 @@
-"""Start-up block runs: soft-start ramp and gate release, pass device, capacitors, and the transistors' own start-up."""
+"""Start-up block runs: soft-start ramp, gate release, pass device and Miller capacitor, and the transistors' own start-up."""
 
 import math
 import pathlib
@@ -104,35 +104,10 @@ Xpass vin 0 gate vin x vout ovr sense pass_stage
 dc VG {session.vdd} 0 -5m
 let vsg = {session.vdd} - v(gate)
 let current = i(VOUT)
-let sense = i(VSENSE)
-wrdata pass.txt vsg current sense
+wrdata pass.txt vsg current
 .endc
 """
     return session.run("pass_device", body, ["pass.txt"])["pass.txt"]
-
-
-def first_stage_gm(session, sense):
-    """Pair transconductance in fast mode, with the load-sense current of 5 mA in the tail.
-
-    X goes to VSS through 1 F: free at DC, where it sits at the mirror's balance,
-    and shorted at 1 kHz, where its current is gm1 times the input.
-    """
-    body = SOURCES.replace("PWL(0 0 1u 0 1.01u {vdd})", "{vdd}") + f"""
-ISENSE vin sense {sense}
-VINP inp 0 0.6
-VINN inn 0 dc 0.6 ac 1
-Xcore vin 0 ibias en mode inp inn x gate_fast gate_ret ovr sense ready core
-VXM x xc 0
-CXS xc 0 1
-CGF gate_fast 0 5p
-CGR gate_ret 0 5p
-""" + CONTROL + """
-ac lin 1 1k 1k
-let gm = abs(i(VXM))
-wrdata gm.txt gm
-.endc
-"""
-    return session.run("first_stage_gm", body, ["gm.txt"])["gm.txt"]["gm"][0]
 
 
 def capacitance(session, name, line):
@@ -148,22 +123,6 @@ wrdata {name}.txt farad
 """
     table = session.run(name, body, [f"{name}.txt"])[f"{name}.txt"]
     return table["farad"][0]
-
-
-def divider(session):
-    """Feedback ratio and the divider's resistance at VOUT = 1.2 V."""
-    body = """
-VOUT vout 0 1.2
-Xdiv vout fb 0 divider
-""" + CONTROL + """
-op
-let ratio = v(fb) / 1.2
-let resistance = -1.2 / i(VOUT)
-wrdata divider.txt ratio resistance
-.endc
-"""
-    table = session.run("divider", body, ["divider.txt"])["divider.txt"]
-    return table["ratio"][0], table["resistance"][0]
 
 
 def startup_elements():
@@ -238,12 +197,8 @@ def run(session):
     after = [(t - released, g) for t, g in zip(time, gate) if t >= released]
 
     pass_table = pass_device(session)
-    vsg, current, sense = (waves.column(pass_table, name) for name in ("vsg", "current", "sense"))
-    gm = first_stage_gm(session, model.interpolate(current, sense, LOAD))
-    beta, resistance = divider(session)
-    netlist = session.netlist.read_text() + spice.top_level()
-    miller = capacitance(session, "miller_cap", instance_line(netlist, "XCC"))
-    output = capacitance(session, "output_cap", instance_line(netlist, "XCOUT"))
+    vsg, current = (waves.column(pass_table, name) for name in ("vsg", "current"))
+    miller = capacitance(session, "miller_cap", instance_line(session.netlist.read_text(), "XCC"))
 
     transistors = transistor_startup(session)
     switched = startup_post.enable_time(waves.column(transistors, "time"), waves.column(transistors, "v(en)"))
@@ -253,13 +208,9 @@ def run(session):
             "ramp_start": (start - enable, "s"),
             "ramp_tau": (tau, "s"),
             "ramp_final": (final, "V"),
-            "divider_beta": (beta, "1"),
-            "divider_resistance": (resistance, "Ohm"),
             "miller_capacitance": (miller, "F"),
-            "output_capacitance": (output, "F"),
             "startup_load": (LOAD, "A"),
             "supply": (session.vdd, "V"),
-            "first_stage_gm_fast_5ma": (gm, "S"),
         },
         "curves": {
             "gate_release": {"time_s": [t for t, _ in after], "gate_V": [g for _, g in after]},

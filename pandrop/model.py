@@ -143,25 +143,36 @@ def offset_3sigma_pct(sigma_in_v, beta):
     return 3 * sigma_in_v / beta / OUTPUT_V * 100
 
 
-def span_gain(a1_start, a1_end):
-    """First-stage gain over a span of X from its two ends, A1 = 2 / (1/A1_start + 1/A1_end).
+def input_difference(parameters, mode, end, x):
+    """V(INP) - V(INN) at which the first stage holds X at x, on its DC transfer curve.
 
-    The input moves by the integral of dx / A1(x), and the trapezoid rule on
-    1/A1 gives this harmonic mean, so a gain that falls at one end counts.
+    The curve of a mode at a load end's tail current is read where X still
+    rises with the input; an x outside that span raises.
     """
-    if not (a1_start > 0 and a1_end > 0):
-        raise ModelError(f"first-stage gains {a1_start} and {a1_end} must be positive")
-    return 2 / (1 / a1_start + 1 / a1_end)
+    differences, outputs = parameters.curve(f"transfer_{mode}_{end}", "vd_v", "x_v")
+    points = sorted(zip(outputs, differences))
+    rising = [points[0]]
+    for point in points[1:]:
+        if point[0] > rising[-1][0] and point[1] < rising[-1][1]:
+            rising.append(point)
+    if not rising[0][0] <= x <= rising[-1][0]:
+        raise ModelError(f"{parameters.source}: X = {x:.3f} V is outside the {mode} transfer curve "
+                         f"({rising[0][0]:.3f} V to {rising[-1][0]:.3f} V)")
+    return interpolate([point[0] for point in rising], [point[1] for point in rising], x)
 
 
-def gain_error_pct(delta_x_v, beta, a1):
-    """Output error from a move of X through the first stage and the divider.
+def transfer_error_pct(parameters, mode, end, x_start, x_end):
+    """Output error of a move of X from x_start to x_end, in % of V_OUT.
 
-    error = delta_x / (beta A1), in % of V_OUT.
+    error = integral of dx / (beta A1(x)) = -(V_d(x_end) - V_d(x_start)) / beta,
+    with A1(x) = -dx/dV_d the first stage's gain along its transfer curve, so
+    the gain's fall near the ends of X's range counts in full.
     """
-    if not (beta > 0 and a1 > 0):
-        raise ModelError(f"divider ratio {beta} and gain {a1} must be positive")
-    return delta_x_v / (beta * a1) / OUTPUT_V * 100
+    beta = parameters.value("beta", "1")
+    if not beta > 0:
+        raise ModelError(f"divider ratio {beta} is not positive")
+    moved = input_difference(parameters, mode, end, x_end) - input_difference(parameters, mode, end, x_start)
+    return -moved / beta / OUTPUT_V * 100
 
 
 def divider_error_pct(beta):
@@ -189,29 +200,40 @@ def first_stage_rows(parameters, mode, end):
 
 
 def line_error_pct(parameters, mode):
-    """Worst line error over the load ends, summed over the supply steps of the curve.
-
-    error = sum over steps of (x_k+1 - x_k) / (beta A1), with A1 the span gain
-    of each step, because A1 falls sharply near the ends of the output range.
-    """
-    beta = parameters.value("beta", "1")
+    """Worst line error over the load ends: X's move from 1.62 V to 1.98 V through the transfer curve."""
     errors = []
     for end in ("light", "heavy"):
         rows = first_stage_rows(parameters, mode, end)
-        errors.append(sum(gain_error_pct(x1 - x0, beta, span_gain(a0, a1))
-                          for (_, x0, a0), (_, x1, a1) in zip(rows, rows[1:])))
+        errors.append(transfer_error_pct(parameters, mode, end, rows[0][1], rows[-1][1]))
     return worst(errors)
 
 
 def load_error_pct(parameters, mode):
-    """Worst load error over the line ends: delta_x from light to heavy load over beta and the span's A1."""
-    beta = parameters.value("beta", "1")
+    """Worst load error over the line ends: X's move from light to heavy load through the transfer curve.
+
+    The tail grows with the load in fast mode, so the move is read on the
+    light-load and on the heavy-load curve and the two are averaged.
+    """
     light, heavy = first_stage_rows(parameters, mode, "light"), first_stage_rows(parameters, mode, "heavy")
     errors = []
     for index in (0, -1):
-        (_, x_light, a1_light), (_, x_heavy, a1_heavy) = light[index], heavy[index]
-        errors.append(gain_error_pct(x_heavy - x_light, beta, span_gain(a1_light, a1_heavy)))
+        x_light, x_heavy = light[index][1], heavy[index][1]
+        errors.append(sum(transfer_error_pct(parameters, mode, end, x_light, x_heavy)
+                          for end in ("light", "heavy")) / 2)
     return worst(errors)
+
+
+def held_input(parameters, mode, end):
+    """V(INP) - V(INN) that holds the loop at the corner's supply and a load end.
+
+    X sits where the loop run found it, and the transfer curve gives the input
+    that holds it there. The regulated output is (V_REF,SS - V_d) / beta.
+    """
+    supply = parameters.value("supply", "V")
+    found = [x for vin, x, _ in first_stage_rows(parameters, mode, end) if abs(vin - supply) < 1e-3]
+    if len(found) != 1:
+        raise ModelError(f"{parameters.source}: first_stage_{mode} has {len(found)} rows at {supply} V, {end} load")
+    return input_difference(parameters, mode, end, found[0])
 
 
 def combined_error_pct(line_pct, load_pct, divider_pct, offset_pct):
@@ -370,23 +392,25 @@ def available_current(parameters, times):
 def loop_time_constant(parameters):
     """Closed-loop tracking time constant tau_loop = 1 / (2 pi f_u) = Cc / (beta gm1)."""
     return (parameters.value("miller_capacitance", "F")
-            / (parameters.value("divider_beta", "1") * parameters.value("first_stage_gm_fast_5ma", "S")))
+            / (parameters.value("beta", "1") * parameters.value("gm1_fast_heavy", "S")))
 
 
 def startup_trajectory(parameters, load_a=None, stop_s=7e-6, step_s=1e-9, band=0.01):
     """VOUT against time after EN, fast mode.
 
-    VOUT tracks the ramp's target VREF_SS / beta through the loop's first-order lag,
-    dV/dt = (VREF_SS / beta - V) / tau_loop, bounded above by the pass current
+    VOUT tracks the ramp's target (VREF_SS - V_d) / beta through the loop's
+    first-order lag, dV/dt = (target - V) / tau_loop, with V_d the input that
+    holds the loop at 5 mA (held_input), bounded above by the pass current
     that the gate can call for, (I_max(t) - I_load - V / R_div) / Cout, and below
     by the load alone with the pass device off. Forward Euler in fixed steps.
     The settling time is the last time outside band of the final value.
     """
     load = parameters.value("startup_load", "A") if load_a is None else load_a
-    beta = parameters.value("divider_beta", "1")
+    beta = parameters.value("beta", "1")
     divider = parameters.value("divider_resistance", "Ohm")
     output = parameters.value("output_capacitance", "F")
     lag = loop_time_constant(parameters)
+    held = held_input(parameters, "fast", "heavy")
     if min(beta, divider, output, lag, step_s) <= 0 or stop_s <= step_s:
         raise ModelError("start-up needs positive beta, divider resistance, Cout, loop lag and step")
 
@@ -397,7 +421,7 @@ def startup_trajectory(parameters, load_a=None, stop_s=7e-6, step_s=1e-9, band=0
     voltage = 0.0
     for index in range(1, steps + 1):
         time = grid[index]
-        target = soft_start_ramp(parameters, time) / beta
+        target = max(soft_start_ramp(parameters, time) - held, 0.0) / beta
         rise = (most[index] - load - voltage / divider) / output
         fall = -(load + voltage / divider) / output
         slope = min(max((target - voltage) / lag, fall), rise)

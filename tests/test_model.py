@@ -12,24 +12,33 @@ from pandrop import model  # noqa: E402
 import model_startup  # noqa: E402
 
 
-def table(**changes):
-    """A start-up parameter set with a known answer: ample pass current, 10 ns loop lag."""
+def table(held_x=0.7, **changes):
+    """A start-up parameter set with a known answer: ample pass current, 10 ns loop lag.
+
+    The first stage's transfer is X = 0.7 V - 100 V_d, so X at held_x holds
+    V_d = (0.7 - held_x) / 100 at the input.
+    """
     values = {
         "ready_delay": (0.4e-6, "s"),
         "ramp_start": (0.5e-6, "s"),
         "ramp_tau": (0.5e-6, "s"),
         "ramp_final": (0.6, "V"),
-        "divider_beta": (0.5, "1"),
+        "beta": (0.5, "1"),
         "divider_resistance": (600e3, "Ohm"),
         "miller_capacitance": (1e-12, "F"),
         "output_capacitance": (100e-12, "F"),
-        "first_stage_gm_fast_5ma": (200e-6, "S"),
+        "gm1_fast_heavy": (200e-6, "S"),
         "startup_load": (5e-3, "A"),
         "supply": (1.8, "V"),
     }
+    differences = [k * 1e-3 for k in range(-6, 7)]
     curves = {
         "gate_release": {"time_s": [0.0, 1e-9, 1e-3], "gate_V": [1.8, 0.0, 0.0]},
         "pass_fast": {"vsg_V": [0.0, 1.8], "current_A": [0.0, 1.0]},
+        "first_stage_fast": {"vin_v": [1.62, 1.62, 1.8, 1.8, 1.98, 1.98],
+                             "load_a": [100e-6, 5e-3] * 3,
+                             "x_v": [0.5, 0.3, 0.7, held_x, 0.9, 0.7], "a1": [100.0] * 6},
+        "transfer_fast_heavy": {"vd_v": differences, "x_v": [0.7 - 100 * value for value in differences]},
     }
     for name, change in changes.items():
         if name in curves:
@@ -112,6 +121,15 @@ def test_settling_of_a_tracked_ramp():
     expected = 0.5e-6 + 0.5e-6 * math.log(100 * 0.5 / 0.49)
     assert result.settle_s == pytest.approx(expected, rel=0.01)
     assert result.peak_v == pytest.approx(1.2, rel=1e-3)
+
+
+def test_held_input_lowers_the_final_output():
+    # X at 0.1 V holds V_d = 6 mV, so the output settles 12 mV (1 %) low, and
+    # its 1 % band is reached once the ramp is above 0.99 x 1.188 x 0.5 + 6 mV
+    result = model.startup_trajectory(table(held_x=0.1))
+    assert result.vout_v[-1] == pytest.approx(1.188, abs=1e-3)
+    expected = 0.5e-6 + 0.5e-6 * math.log(0.6 / (0.6 - 0.99 * 1.188 * 0.5 - 0.006) * 0.5 / 0.49)
+    assert result.settle_s == pytest.approx(expected, rel=0.01)
 
 
 def test_pass_current_limits_the_rise():

@@ -21,9 +21,16 @@ def first_stage_curve(x, a1):
     }
 
 
-def parameters(x=None, a1=None, drop=(), beta=0.5):
+def linear_transfer(gain=100.0, centre=0.7):
+    """X = centre - gain V_d from 0.1 V to 1.3 V, sampled every 1 mV of V_d."""
+    differences = [k * 1e-3 for k in range(-6, 7)]
+    return {"vd_v": differences, "x_v": [centre - gain * value for value in differences]}
+
+
+def parameters(x=None, a1=None, drop=(), beta=0.5, transfer=None):
     x = x or {(1.62, "light"): 0.40, (1.62, "heavy"): 0.20, (1.98, "light"): 0.70, (1.98, "heavy"): 0.50}
     a1 = a1 or {row: 100.0 for row in x}
+    transfer = transfer or {"light": linear_transfer(), "heavy": linear_transfer()}
     values = {
         "beta": {"value": beta, "unit": "1"},
         "offset_pair_sigma_fast": {"value": 0.6e-3, "unit": "V"},
@@ -31,8 +38,9 @@ def parameters(x=None, a1=None, drop=(), beta=0.5):
     }
     for name in drop:
         values.pop(name)
-    return model.Parameters({"corner": "tt", "values": values,
-                             "curves": {"first_stage_fast": first_stage_curve(x, a1)}})
+    curves = {"first_stage_fast": first_stage_curve(x, a1)}
+    curves.update({f"transfer_fast_{end}": curve for end, curve in transfer.items()})
+    return model.Parameters({"corner": "tt", "values": values, "curves": curves})
 
 
 # offset
@@ -53,26 +61,45 @@ def test_offset_rejects_zero_beta():
 
 # line and load through the first stage
 
-def test_gain_error_formula():
-    # 0.12 V at X over 0.5 x 100 is 2.4 mV at the output, 0.2 % of 1.2 V
-    assert model.gain_error_pct(0.12, 0.5, 100) == pytest.approx(0.2, rel=1e-9)
-    assert model.gain_error_pct(-0.12, 0.5, 100) == pytest.approx(-0.2, rel=1e-9)
-    assert model.gain_error_pct(0.12, 0.25, 100) == pytest.approx(0.4, rel=1e-9)
+def test_transfer_error_of_a_linear_stage():
+    # 0.12 V at X with a gain of 100 is 1.2 mV at the input, 2.4 mV at the
+    # output through beta = 0.5, so 0.2 %; the sign follows X
+    found = parameters()
+    assert model.transfer_error_pct(found, "fast", "light", 0.40, 0.52) == pytest.approx(0.2, rel=1e-6)
+    assert model.transfer_error_pct(found, "fast", "light", 0.52, 0.40) == pytest.approx(-0.2, rel=1e-6)
+    assert model.transfer_error_pct(parameters(beta=0.25), "fast", "light", 0.40, 0.52) == pytest.approx(0.4, rel=1e-6)
 
 
-def test_span_gain_is_harmonic_mean_in_both_orders():
-    assert model.span_gain(100, 25) == pytest.approx(40, rel=1e-12)
-    assert model.span_gain(25, 100) == pytest.approx(40, rel=1e-12)
-    with pytest.raises(model.ModelError):
-        model.span_gain(100, 0)
+def test_transfer_error_follows_a_falling_gain():
+    # X = 0.7 + 0.6 tanh(-V_d / 6 mV): the input that holds X is
+    # -6 mV atanh((X - 0.7) / 0.6), and the gain near the top is far below 100
+    differences = [k * 0.1e-3 for k in range(-150, 151)]
+    curve = {"vd_v": differences, "x_v": [0.7 + 0.6 * math.tanh(-value / 6e-3) for value in differences]}
+    found = parameters(transfer={"light": curve, "heavy": curve})
+    exact = 6e-3 * (math.atanh(0.55 / 0.6) - math.atanh(-0.3 / 0.6)) / 0.5 / 1.2 * 100
+    assert model.transfer_error_pct(found, "fast", "light", 0.4, 1.25) == pytest.approx(exact, rel=0.01)
+    # 0.85 V over the peak gain alone would read a third less
+    assert exact > 1.4 * 0.85 / (0.5 * 100) / 1.2 * 100
+
+
+def test_x_outside_the_transfer_curve_fails():
+    with pytest.raises(model.ModelError, match="outside"):
+        model.transfer_error_pct(parameters(), "fast", "light", 0.4, 1.4)
+
+
+def test_load_error_averages_the_two_tails():
+    # the heavy tail doubles the gain, so the same move reads half as much there
+    found = parameters(transfer={"light": linear_transfer(100.0), "heavy": linear_transfer(200.0)})
+    # -0.2 V: -1/3 % on the light curve, -1/6 % on the heavy one
+    assert model.load_error_pct(found, "fast") == pytest.approx(-0.25, rel=1e-6)
 
 
 def test_line_and_load_errors_from_curve():
     found = parameters()
     # line: 0.30 V at either load, 0.3 / (0.5 x 100) = 6 mV, 0.5 %
-    assert model.line_error_pct(found, "fast") == pytest.approx(0.5, rel=1e-9)
+    assert model.line_error_pct(found, "fast") == pytest.approx(0.5, rel=1e-6)
     # load: -0.20 V at either supply, -4 mV, -1/3 %
-    assert model.load_error_pct(found, "fast") == pytest.approx(-0.4 / 1.2, rel=1e-9)
+    assert model.load_error_pct(found, "fast") == pytest.approx(-0.4 / 1.2, rel=1e-6)
 
 
 @pytest.mark.parametrize("heavy_first", [False, True])
@@ -81,7 +108,7 @@ def test_line_error_takes_the_worse_load_end(heavy_first):
     if heavy_first:
         x = {(supply, {"light": "heavy", "heavy": "light"}[end]): value for (supply, end), value in x.items()}
     # 0.6 V at one end, 0.3 V at the other
-    assert model.line_error_pct(parameters(x=x), "fast") == pytest.approx(1.0, rel=1e-9)
+    assert model.line_error_pct(parameters(x=x), "fast") == pytest.approx(1.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("order", [(0.1, -0.5), (-0.5, 0.1)])
@@ -109,7 +136,7 @@ def test_static_error_adds_up():
     error = model.static_error(parameters(), "fast")
     # sigma_in 1 mV, so 3 sigma is 6 mV at the output, 0.5 %
     assert error.offset_3sigma_pct == pytest.approx(0.5, rel=1e-9)
-    assert error.total_pct == pytest.approx(0.5 + 0.5 + 0.4 / 1.2, rel=1e-9)
+    assert error.total_pct == pytest.approx(0.5 + 0.5 + 0.4 / 1.2, rel=1e-6)
 
 
 @pytest.mark.parametrize("name", ["beta", "offset_pair_sigma_fast", "offset_mirror_sigma_fast"])
@@ -173,14 +200,3 @@ def test_finger_geometry():
     assert model_accuracy.finger_geometry(text, "nfet", None, "mirror") == (2, 6.92, 4.65)
     with pytest.raises(spice.SimulationError):
         model_accuracy.finger_geometry(text, "pfet", "INN", "pair")
-
-
-def test_line_error_sums_supply_steps():
-    # x 0.4, 0.5, 0.7 V with A1 100, 50, 100: each step's span gain is 66.7,
-    # so 0.1 V gives 3 mV and 0.2 V gives 6 mV at the output, 0.75 % in all
-    rows = [1.62, 1.8, 1.98]
-    curve = {"vin_v": rows * 2, "load_a": [100e-6] * 3 + [5e-3] * 3,
-             "x_v": [0.4, 0.5, 0.7, 0.3, 0.35, 0.4], "a1": [100.0, 50.0, 100.0] * 2}
-    found = model.Parameters({"corner": "tt", "values": {"beta": {"value": 0.5, "unit": "1"}},
-                              "curves": {"first_stage_fast": curve}})
-    assert model.line_error_pct(found, "fast") == pytest.approx(0.75, rel=1e-9)
