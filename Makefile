@@ -1,7 +1,7 @@
 PYTHON ?= python3
 WORKERS ?= 8
 
-.PHONY: all check gmid layout size size-smoke test signoff pending wake crossings clean
+.PHONY: all check gmid layout size size-smoke test signoff pending wake crossings plots clean
 
 all: test
 
@@ -25,6 +25,10 @@ test:
 
 wake: layout
 	signoff sim signoff/pandrop.toml wake --corner tt
+
+# datasheet plots from fresh runs with the core extracted
+plots: layout
+	$(PYTHON) doc/plots.py
 
 # block testbenches and the regulation bench at the crossings, outside CI
 crossings:

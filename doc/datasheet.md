@@ -1,0 +1,107 @@
+# Pandrop datasheet (draft)
+
+Pandrop is a capacitor-less LDO on SKY130 that makes a 1.2 V rail from a 1.62 V to 1.98 V supply. Its 100 pF output capacitor is a MIM on the die, so VOUT needs no external capacitor, and no testbench puts one there. MODE selects one of two pass devices. In fast mode (MODE high) a 2.5 mm PMOS carries 0.1 mA to 5 mA for active receive, and in retention (MODE low) a 5 mm PMOS at l = 0.25 um holds 1 uA to 200 uA on about 7.5 uA of quiescent current. The output sits at twice VREF, and EN brings it up from power-down through a soft-start.
+
+A PMOS-input error amplifier compares the divided output with VREF and drives the active pass gate through a follower of its own, while the unused gate is parked at VIN. The loop is Miller compensated from VOUT (3.7 pF with 873 Ohm), and a 1:400 sense copy of the fast pass device adds its current to the amplifier's tail, so the loop's bandwidth and supply rejection grow with the load. In retention a small comparator drives a sink on VOUT once FB is about 17 mV above the reference (at tt), which holds the peak after a load release. When EN rises, the bias comes up first, and only then are the amplifier, the pass gates and the soft-start (88 kOhm and 4.8 pF from VREF) released. The bias and the amplifier are drawn as one cell (`doc/layout.md`), and the pass stage, divider and soft-start are still schematics.
+
+## Pins
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| VIN | supply | 1.62 V to 1.98 V | supply of the regulator and of its control logic |
+| VSS | ground | 0 V | ground and substrate |
+| VREF | input | 0.6 V | reference, loaded by the soft-start's 88 kOhm into 4.8 pF |
+| IBIAS | input | 10 uA into the pin | bias current, sunk by an NMOS diode to VSS |
+| EN | input | CMOS, VIN referred | high enables, low is power-down |
+| MODE | input | CMOS, VIN referred | high selects fast mode, low selects retention |
+| VOUT | output | 1.2 V | regulated output, 100 pF to VSS on the die |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply, VIN | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 85 | C |
+| Reference, VREF | | 0.6 | | V |
+| Bias current, IBIAS | | 10 | | uA |
+| Load, fast mode (MODE high) | 0.1 | | 5 | mA |
+| Load, retention (MODE low) | 0.001 | | 0.2 | mA |
+
+The loop has its margins only within each mode's own load range (at 1 uA to 50 uA in fast mode the margins are 11 deg to 38 deg on the schematic at tt), so the system must keep three rules:
+
+- MODE is high only while at least 0.1 mA is drawn.
+- MODE changes only while the load is between 0.1 mA and 0.2 mA.
+- A start in fast mode begins with the receive load already applied.
+
+The benches drive EN and MODE through 1 kOhm with 10 ns edges. IBIAS may arrive after EN, because start-up waits for the bias (the startup bench runs a case with IBIAS 2 us late). After MODE falls, the fast bias is held for another 1.2 us to 2.0 us, and a MODE edge still moves VOUT (see the last rows of the table below).
+
+## Electrical characteristics
+
+Every figure below comes from `signoff run signoff/pandrop.toml` on commit af5fd65, with the core extracted from its layout (capacitance only) and the other blocks as schematics, as listed in the README's results table. Typ is the tt corner (1.8 V, 27 C). Min and max are the least and greatest of tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 85 C), with the corner in parentheses. Where a row names both supply ends, each corner gives the worse of 1.62 V and 1.98 V. Mismatch rows give the mean plus three sigma of 30 fixed-seed samples.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench, row |
+|---|---|---|---|---|---|---|
+| Output voltage | 2 x VREF | | 1.2 | | V | |
+| Output error | fast, 0.1 mA to 5 mA, VIN 1.62 V and 1.98 V | 0.90 (ss_cold) | 0.99 | 2.14 (ff_hot) | % | regulation, output_fast |
+| Output error | retention, 1 uA to 200 uA, VIN 1.62 V and 1.98 V | 0.84 (tt) | 0.84 | 2.79 (ff_hot) | % | regulation, output_retention |
+| Output error, mismatch | fast, as above | 1.50 (ss_cold) | 1.57 | 2.69 (ff_hot) | % | regulation, output_fast_mismatch |
+| Output error, mismatch | retention, as above | 1.33 (tt) | 1.33 | 3.47 (ff_hot) | % | regulation, output_retention_mismatch |
+| Settled error over a wake cycle | both modes | 0.66 (tt) | 0.66 | 2.79 (ff_hot) | % | wake, function |
+| Phase margin | fast, 0.1 mA to 5 mA | 46.3 (ss_cold) | 47.5 | 49.6 (ff_hot) | deg | stability, phase_margin_fast |
+| Phase margin | retention, 1 uA to 200 uA | 49.0 (tt) | 49.0 | 49.5 (ss_cold, ff_hot) | deg | stability, phase_margin_retention |
+| Start-up time, EN to within 1 % | fast, 5 mA | 2.17 (ff_hot) | 2.63 | 2.88 (ss_cold) | us | startup, startup_time |
+| Start-up peak | fast, 5 mA | 1.192 (tt) | 1.192 | 1.209 (ff_hot) | V | startup, startup_peak |
+| Load step undershoot | 0.1 mA to 2 mA in 1 us | 61 (ss_cold) | 75 | 87 (ff_hot) | mV | load_step, load_step_undershoot |
+| Peak after a load release | fast, 2 mA to 0.1 mA in 1 us | 1.235 (ss_cold) | 1.267 | 1.296 (ff_hot) | V | load_step, fast_release_peak |
+| Peak after a load release | retention, 200 uA to 1 uA in 1 us | 1.290 (ff_hot) | 1.300 | 1.315 (ss_cold) | V | wake, release_peak |
+| Quiescent current | fast, IBIAS excluded | | 114.7 | | uA | quiescent, quiescent_fast (tt only) |
+| Quiescent current | retention, IBIAS excluded | | 7.49 | | uA | quiescent, quiescent_retention (tt only) |
+| Power-down current | EN low, VOUT at 0 V and 1.2 V | 0.001 (ss_cold) | 0.002 | 0.39 (ff_hot) | uA | quiescent, powerdown |
+| Supply rejection | fast, 5 mA, 100 kHz | 27.1 (ff_hot) | 30.9 | 31.5 (ss_cold) | dB | psrr, psrr_100k |
+| Supply rejection | fast, 5 mA, 1 MHz | 8.3 (ss_cold) | 16.4 | 16.4 (tt) | dB | psrr, psrr_1m_stretch (goal of 20 dB not met) |
+| Lowest VOUT after a MODE edge | at 0.1 mA and 0.2 mA | 0.76 (ss_cold) | 1.06 | | V | wake (printed, no row) |
+| Highest VOUT after a MODE edge | at 0.1 mA and 0.2 mA | | 1.35 | 1.53 (ff_hot) | V | wake (printed, no row) |
+
+The two MODE-edge rows have no row in the sign-off. Their min and max are the README's figures from the same run, and their typ values are from `signoff sim signoff/pandrop.toml wake --corner tt --samples 0 -j 2` on the same cells (the dip after MODE falls at 0.2 mA and the peak after MODE rises at 0.2 mA).
+
+## Model figures
+
+These figures come from the behavioural model and its testbench, which are not built yet.
+
+| Parameter | Conditions | Value | Bench, row |
+|---|---|---|---|
+| Output noise, 100 Hz to 10 MHz | fast mode | model figure, to be filled from the model testbench | model |
+| Output noise, 100 Hz to 10 MHz | retention | model figure, to be filled from the model testbench | model |
+| Offset error | both modes | model figure, to be filled from the model testbench | model |
+| Line error | 1.62 V to 1.98 V | model figure, to be filled from the model testbench | model |
+| Load error | each mode's load range | model figure, to be filled from the model testbench | model |
+| Average supply current | wake profile at 1 % duty cycle | model figure, to be filled from the model testbench | model |
+| Start-up time, model against transistors | fast, 5 mA | model figure, to be filled from the model testbench | model, model_startup |
+
+## Typical curves
+
+Every plot is made by `make plots` (`python3 doc/plots.py`), which runs the command named in its title with the core extracted and the other blocks as schematics.
+
+![Load regulation](regulation.png)
+
+VOUT against load in each mode at the three corners, at both supply ends (regulation bench, load set by a 1:1 NMOS mirror).
+
+![Supply rejection](psrr.png)
+
+Rejection from VIN to VOUT in fast mode at 5 mA at the three corners (psrr bench), with 100 kHz marked.
+
+![Load step](load_step.png)
+
+VOUT for a 0.1 mA to 2 mA step at 20 us and the release at 40 us, both with 1 us edges, at the three corners (load_step bench).
+
+![Loop gain](loop_tt.png)
+
+Return ratio at the active pass gate at each mode's load ends at tt (stability bench).
+
+![Wake cycle](wake_tt.png)
+
+VOUT and supply current over a wake cycle at tt, with a fast start, MODE edges, a retention release and power-down (wake bench).
+
+![Core layout](layout.png)
+
+Layout of the core, drawn from the GDS by `layout/plot.py`.
