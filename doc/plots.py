@@ -19,7 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from pandrop import waves  # noqa: E402
+from pandrop import model, waves  # noqa: E402
 
 SIM = ROOT / "build" / "signoff"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -172,12 +172,32 @@ def load_step_plot(reuse):
     save(figure, "load_step.png")
 
 
+def startup_plot(reuse):
+    runs = simulate("model", CORNERS, reuse)
+    figure, axis = plt.subplots(figsize=(7.5, 4))
+    for corner, (folder,) in runs.items():
+        parameters = model.load(folder / "parameters.json")
+        time, vout = parameters.curve("transistor_startup", "time_s", "vout_V")
+        axis.plot([value * 1e6 for value in time], vout, color=COLORS[corner], label=f"{corner}, transistors")
+        trajectory = model.startup_trajectory(parameters)
+        axis.plot([value * 1e6 for value in trajectory.time_s], trajectory.vout_v, color=COLORS[corner],
+                  linestyle="--", label=f"{corner}, model")
+    axis.set_xlim(0, 5)
+    axis.set_xlabel("time after EN (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.legend(fontsize=7, ncol=3, loc="lower right")
+    axis.grid(alpha=0.3)
+    title(axis, "Start-up at 5 mA, fast mode, transistors and model, model bench", "model", CORNERS)
+    save(figure, "startup.png")
+
+
 PLOTS = {
     "wake": wake_plot,
     "loop": loop_plot,
     "regulation": regulation_plot,
     "psrr": psrr_plot,
     "load_step": load_step_plot,
+    "startup": startup_plot,
 }
 
 
@@ -194,7 +214,7 @@ def main():
     for name in arguments.plots or list(PLOTS):
         try:
             PLOTS[name](arguments.reuse)
-        except waves.WaveError as error:
+        except (waves.WaveError, model.ModelError) as error:
             raise SystemExit(f"{name} plot: {error}") from error
 
 
