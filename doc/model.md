@@ -1,6 +1,6 @@
 # Behavioural model
 
-The model in `pandrop/model.py` gives the figures that CI is too short to simulate on the transistors, and one figure, the start-up time, that is checked against them. It has no parameters of its own. The `model` testbench (`benches/model.py`, a command bench in `signoff/pandrop.toml`) simulates the blocks at the corner that signoff gives it, on the same netlist as every other testbench (the core extracted, the other blocks as schematics), writes what it measured to `parameters.json` in its run folder, and then evaluates the model from that file alone. Nothing is carried from one run or corner to the next.
+The model in `pandrop/model.py` gives the figures that CI is too short to simulate on the transistors (output noise, the static error's parts, the average current of a wake profile), and one figure, the start-up time, that is checked against them. It has no parameters of its own. The `model` testbench (`benches/model.py`, a command bench in `signoff/pandrop.toml`) simulates the blocks at the corner that signoff gives it, on the same netlist as every other testbench (the core extracted, the other blocks as schematics), writes what it measured to `parameters.json` in its run folder, and then evaluates the model from that file alone. Nothing is carried from one run or corner to the next.
 
 ## Start-up
 
@@ -13,22 +13,59 @@ The model follows the same order, with each piece from a block run:
 | ramp | VREF_SS = V_final (1 - exp(-(t - t0) / tau)) | soft-start loaded by the core's INP gate, FB held equal to VREF_SS; t0 and tau fitted from 20 % to 95 % of the ramp |
 | gate | V_gate,low(t - t_ready), as recorded | soft-start, core and pass stage with VOUT at 0 V and FB at VSS, so the pair steers fully and the gate falls as fast as the follower and then the floor take it |
 | pass current | I_max(t) = I_pass(VIN - V_gate,low) | DC sweep of the fast pass device's V_SG at VOUT = 1.2 V |
-| loop | tau_loop = Cc / (beta gm1) | gm1 in fast mode with the 5 mA sense current in the tail (AC run of the core with X shorted at 1 kHz), Cc from a 1 MHz AC run of the Miller capacitor as drawn in the netlist |
-| output | dV/dt = (VREF_SS / beta - V) / tau_loop, bounded by (I_max - I_load - V / R_div) / Cout above and by -(I_load + V / R_div) / Cout below | beta and R_div from a DC run of the divider, Cout from a 1 MHz AC run of the output MIM |
+| loop | tau_loop = Cc / (beta gm1) | gm1 from the accuracy runs at 5 mA, Cc from a 1 MHz AC run of the Miller capacitor as drawn in the netlist |
+| output | dV/dt = ((VREF_SS - V_d) / beta - V) / tau_loop, bounded by (I_max - I_load - V / R_div) / Cout above and by -(I_load + V / R_div) / Cout below | V_d is the input that holds the loop at 5 mA (see the static output below), beta, R_div and Cout from the accuracy runs |
 
-The time to within 1 % is the last time that the model's VOUT is outside 1 % of its final value, counted from the 50 % point of EN as the startup testbench counts it.
-
-The same command then runs the transistor start-up with the startup testbench's conditions and prints `startup_error_pct`, the difference between the two times over the transistors' time.
+The time to within 1 % is the last time that the model's VOUT is outside 1 % of its final value, counted from the 50 % point of EN as the startup testbench counts it. The same command then runs the transistor start-up with the startup testbench's own elements and prints `startup_error_pct`, the difference between the two times over the transistors' time.
 
 | Corner | Model (us) | Transistors (us) | startup_error_pct |
 |---|---|---|---|
-| tt | 2.657 | 2.631 | 0.98 |
-| ss_cold | 3.191 | 2.875 | 10.97 |
-| ff_hot | 2.183 | 2.174 | 0.42 |
+| tt | 2.666 | 2.631 | 1.3 |
+| ss_cold | 3.210 | 2.875 | 11.6 |
+| ff_hot | 2.185 | 2.174 | 0.5 |
 
-These come from `signoff sim signoff/pandrop.toml model` (all three corners, core extracted).
+The model reads slow at ss_cold because it has no overshoot. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV (we take it to be the floor's filtered mirror letting the gate go slowly), and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. The model stays on the ramp and enters the band from below 0.33 us later. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. The trajectories are in the datasheet's start-up plot.
 
-The model reads slow at ss_cold because it settles on VREF / beta, while the transistors settle on their own output, which sits 0.9 % lower there, so the transistors' 1 % band is reached earlier on the way up. The model has no overshoot. On the transistors the catch-up at ss_cold overshoots by 15 mV and the jump at ff_hot lands above the ramp, which the first-order tracking cannot show.
+## Static output
+
+The output error has three parts in each mode: the offset of the pair and the mirror load, the move of X over the line range, and the move of X over the load range. X must move with line and load, because the gate, one follower's V_SG above X, must follow VIN and the pass device's V_SG.
+
+| Part | Equation | Block run |
+|---|---|---|
+| offset | 3 sigma_in / beta, sigma_in = sqrt(sigma_pair^2 + sigma_mirror^2) | 300 seeded samples of one finger of the pair and of the mirror load with the kit's mismatch models, diode-connected at half the light-load tail, scaled by 1 / sqrt(fingers); the mirror's share is referred to the input by gm_n / gm_p |
+| X at each point | as the loop sets it | the regulator at 1.62 V to 1.98 V in 90 mV steps and at both load ends of each mode, DC |
+| line and load | -(V_d(x_2) - V_d(x_1)) / beta, the integral of dx / (beta A1(x)) | the first stage's DC transfer X(V_d), loop open and VOUT held, with each load end's sense current in the tail |
+
+Reading the input on the transfer curve rather than dividing by one gain matters near the ends of X's range, where the gain falls. The worst static error of a mode is |line| + |load| + |divider ratio| + 3 sigma. The offset's source is the kit's own mismatch models, and the regulation testbench's 30 extracted samples give sigma(VOUT) of 1.94 mV to 2.0 mV at light load at tt against the model's 1.87 mV.
+
+## Output noise
+
+The noise runs are `.noise` analyses of the whole regulator at VOUT, in fast mode at 5 mA and in retention at 200 uA, from 10 Hz to 100 MHz at 20 points a decade. ngspice refuses `.noise` with KLU, so the decks set `.options sparse` and the testbench checks the log for the Sparse solver. The load is an ideal current sink, so the figure is the regulator's own noise and that of its source resistances. Before the regulator is run, one 30 kOhm unit of res_high_po must give sqrt(4kTR) within 3 % at the corner's temperature, because a kit resistor that makes no noise would pass unseen.
+
+The output noise is v_rms = sqrt(integral of S(f)^2 df) from 100 Hz to 10 MHz, by the trapezoid rule on S^2. Each device's share is its band power over the output's, and the shares must add up to the output within 1 %. Fingers of one transistor are joined, because the extracted core has one device for each finger.
+
+## Wake profile
+
+The average current of a wake profile is I_avg = [I_pd (T - t_awake) + (I_q,fast + I_rx)(t_start + t_rx) + Cout V_out + (I_q,ret + I_ret) t_ret] / T, with the block currents of each mode from short transients of the regulator at both load ends (linear between them), the power-down leakage of the corner (EN low, VOUT held at 0 V and at 1.2 V, the worse), and t_start from the model's start-up. The datasheet's profile wakes 1000 times a second for 10 us (1 % duty cycle): a fast start with 5 mA applied, 5 us of receive at 5 mA, and retention at 1 uA for the rest.
+
+## Figures
+
+All from `signoff sim signoff/pandrop.toml model` (three corners, core extracted, other blocks as schematics).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Start-up, model (us) | 2.666 | 3.210 | 2.185 |
+| Offset, 3 sigma, fast / retention (%) | 0.47 / 0.46 | 0.47 / 0.47 | 0.46 / 0.45 |
+| Line error, fast / retention (%) | 0.82 / 0.74 | 0.59 / 1.13 | 1.62 / 1.65 |
+| Load error, fast / retention (%) | -0.54 / -0.42 | -0.41 / -0.83 | -1.25 / -1.31 |
+| Worst static error, fast / retention (%) | 1.83 / 1.62 | 1.47 / 2.43 | 3.33 / 3.41 |
+| Output noise, 100 Hz to 10 MHz, fast / retention (uV rms) | 233 / 138 | 439 / 129 | 268 / 156 |
+| Power-down leakage (uA) | 0.002 | 0.001 | 0.39 |
+| Wake profile average (uA) | 39.3 | 42.1 | 37.3 |
+
+The worst static errors are sums of worst cases and read above the regulation testbench (2.14 % and 2.79 % at ff_hot without mismatch, 2.69 % and 3.47 % with it), because line and load do not reach their worst at the same point.
+
+In fast mode at tt and ff_hot the noise is shared by the core (about 55 %, led by the fast follower's bias segment, PFOL, and the mirror load) and the divider (about 40 %, 2 % for each of its twenty units). In retention the core gives 94 %, led by the mirror load and the retention follower's bias diode (PRET). At ss_cold in fast mode one device gives 63 %: the gate floor's diode (core/x64, the DA node), whose share is largest from 1 MHz to 30 MHz. The floor holds the gate at ss_cold and 5 mA, so its mirror is inside the loop there, and its noise reaches VOUT above the loop's bandwidth. The output density is about 140 nV/sqrt(Hz) from 100 kHz to 1 MHz and still about 115 nV/sqrt(Hz) at 30 MHz, outside the counted band.
 
 ## Planted fault
 
