@@ -364,7 +364,7 @@ class StartUp:
 def soft_start_ramp(parameters, time):
     """VREF_SS = VREF_final (1 - exp(-(t - t0) / tau)) from the ramp's fitted start t0, else 0.
 
-    t0 comes a little after READY, because the reset device lets go slowly.
+    The fitted t0 comes 0.08 us to 0.12 us after READY in the block runs.
     """
     start = parameters.value("ramp_start", "s")
     if time <= start:

@@ -2,7 +2,7 @@
 
 Pandrop is a capacitor-less LDO for SKY130 that makes a 1.2 V radio rail from a 1.62 V to 1.98 V input over 0 C to 85 C. The 100 pF output capacitor is a cap_mim_m3_1 on the die. One pin (MODE) selects a fast mode for active receive (0.1 mA to 5 mA) or a retention mode (1 uA to 200 uA) that holds the rail on a few microamps, and EN brings the rail up from power-down through a soft-start. The 0.6 V reference and the 10 uA bias current come from outside.
 
-This is the second release. Each pass device has its own gate path, so the regulator covers the whole gate range at ss_cold and ff_hot, and a class-AB pull-down extends the fast gate below its follower's reach. EN brings the bias up before anything else moves. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`). The core (bias bank and error amplifier) is drawn by a gdstk script, passes DRC and LVS, and every testbench simulates its extracted netlist. The pass stage, divider and soft-start are still schematics.
+This is the third release. Each pass device has its own gate path, so the regulator covers the whole gate range at ss_cold and ff_hot, and a class-AB pull-down extends the fast gate below its follower's reach. EN brings the bias up before anything else moves. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`). The core (bias bank and error amplifier) is drawn by a gdstk script, passes DRC and LVS, and every testbench simulates its extracted netlist. The pass stage, divider and soft-start are still schematics. A behavioural model in Python (`pandrop/model.py`, [the model notes](doc/model.md)) takes its parameters from block runs at each corner, gives the output noise, the static error's parts and the average current of a wake profile, and agrees with the transistors on the start-up time within 12 %. The [datasheet](doc/datasheet.md) collects the figures and curves.
 
 ## Block diagram
 
@@ -46,7 +46,7 @@ The radio must keep three rules: MODE is high only while at least 0.1 mA is draw
 
 ## Results
 
-Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The core is simulated as extracted from its layout (capacitance only), and the pass stage, divider and soft-start as schematics with estimated loads on the wires between blocks. Each cell gives the extracted figure first and then the same row from `signoff sim signoff/pandrop.toml wake stability regulation startup load_step quiescent psrr --schematic`, which simulates the schematic of every block, on the same cells. Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The verdict is SIGNOFF OPEN: the one row not met is model_startup, which waits for the model.
+Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The core is simulated as extracted from its layout (capacitance only), and the pass stage, divider and soft-start as schematics with estimated loads on the wires between blocks. Each cell gives the extracted figure first and then the same row from `signoff sim signoff/pandrop.toml wake stability regulation startup load_step quiescent psrr model --schematic`, which simulates the schematic of every block, on the same cells. Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The model testbench's row, model_startup, compares the model's start-up time with the transistors' in the same command.
 
 | Row | Testbench | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 | psrr_100k | psrr | at least 26 dB | 30.9 / 31.1 dB | 31.5 / 31.1 dB | 27.1 / 27.2 dB |
 | startup_time_stretch | startup | at most 1 us | 2.63 / 2.55 us | 2.88 / 2.54 us | 2.17 / 2.10 us |
 | psrr_1m_stretch | psrr | at least 20 dB | 16.4 / 16.8 dB | 8.3 / 8.4 dB | 15.8 / 16.1 dB |
-| model_startup | model | at most 20 % | not built | | |
+| model_startup | model | at most 20 % | 1.3 % | 11.6 % | 0.5 % |
 | release_peak (project row) | wake | at most 1.32 V | 1.300 / 1.296 V | 1.315 / 1.310 V | 1.290 / 1.288 V |
 | fast_release_peak (project row) | load_step | at most 1.32 V | 1.267 / 1.265 V | 1.235 / 1.234 V | 1.296 / 1.294 V |
 | powerdown (project row) | quiescent | at most 1 uA | 0.002 / 0.002 uA | 0.001 / 0.001 uA | 0.39 / 0.39 uA |
@@ -83,7 +83,7 @@ Before the corners counted as closed, `make crossings` ran each block's testbenc
 
 ![Return ratio at the active pass gate at tt](doc/loop_tt.png)
 
-The two plots are made by `python3 doc/plots.py` from `signoff sim` runs of the wake and stability testbenches at tt with the core extracted, with the cells as committed.
+The two plots, and the datasheet's curves, are made by `make plots` (`python3 doc/plots.py`) from `signoff sim` runs of the testbenches with the core extracted, with the cells as committed.
 
 ![Core layout](doc/layout.png)
 
@@ -100,7 +100,7 @@ On a fresh machine, two commands do the whole set-up and run:
 
 `make layout` writes the core's GDS to `build/gds/core.gds`, which every simulation of the regulator extracts, so `make wake` runs it first and then `signoff sim signoff/pandrop.toml wake --corner tt`. The test command of CI is `make check`: the pytest suite, a two-generation run of the sizing search, the layout, and `signoff run` on each configuration in `signoff/`.
 
-Other targets: `make gmid` writes the gm/ID tables to `build/gmid/`, `make size` runs the full sizing search and records it in `runs/sizing/`, `python3 benches/blocks/run_block.py BLOCK` runs a block testbench at the three corners, and `make crossings` runs every block testbench and the regulation bench at the crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and each extreme with the passives at the other end) and records them in `runs/crossings/`.
+Other targets: `make plots` remakes the datasheet's plots under `doc/`, `make gmid` writes the gm/ID tables to `build/gmid/`, `make size` runs the full sizing search and records it in `runs/sizing/`, `python3 benches/blocks/run_block.py BLOCK` runs a block testbench at the three corners, and `make crossings` runs every block testbench and the regulation bench at the crossings of the specification's ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and each extreme with the passives at the other end) and records them in `runs/crossings/`.
 
 ## Layout of the repository
 
@@ -108,9 +108,9 @@ Other targets: `make gmid` writes the gm/ID tables to `build/gmid/`, `make size`
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level |
 | `layout/` | the gdstk script that draws the core, and the script that plots it |
-| `benches/` | one ngspice deck per testbench with its post script; `benches/blocks/` holds block testbenches |
-| `pandrop/` | gm/ID tables, the sizing search and its evaluation, loop and settling measurements |
+| `benches/` | one ngspice deck per testbench with its post script; the model testbench, a Python command (`model.py`) with its block runs in `model_*.py`; `benches/blocks/` holds block testbenches |
+| `pandrop/` | gm/ID tables, the sizing search and its evaluation, loop and settling measurements, the block-run sessions and the behavioural model |
 | `signoff/` | the configurations of the regulator (`pandrop.toml`) and of the drawn core (`core.toml`), copies of their locked limits, and the pending list |
 | `tests/` | pytest; `cases/` for inputs we wrote, `faults/` for planted faults |
 | `runs/` | records of long make targets |
-| `doc/` | design review, layout and sizing notes, and design failure notes |
+| `doc/` | datasheet and its plots, design review, model, layout and sizing notes, and design failure notes |

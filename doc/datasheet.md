@@ -1,4 +1,4 @@
-# Pandrop datasheet (draft)
+# Pandrop datasheet
 
 Pandrop is a capacitor-less LDO on SKY130 that makes a 1.2 V rail from a 1.62 V to 1.98 V supply. Its 100 pF output capacitor is a MIM on the die, so VOUT needs no external capacitor, and no testbench puts one there. MODE selects one of two pass devices. In fast mode (MODE high) a 2.5 mm PMOS carries 0.1 mA to 5 mA for active receive, and in retention (MODE low) a 5 mm PMOS at l = 0.25 um holds 1 uA to 200 uA on about 7.5 uA of quiescent current. The output sits at twice VREF, and EN brings it up from power-down through a soft-start.
 
@@ -66,17 +66,25 @@ The two MODE-edge rows have no row in the sign-off. Their min and max are the RE
 
 ## Model figures
 
-These figures come from the behavioural model and its testbench, which are not built yet.
+These are figures of the behavioural model (`pandrop/model.py`, described in `doc/model.md`), not of a transistor run. Its parameters come from block runs that the model testbench makes at each corner on the same netlist (core extracted, other blocks as schematics), in `signoff sim signoff/pandrop.toml model`, which `signoff run` also makes. Min, typ and max are taken over the three corners as above.
 
-| Parameter | Conditions | Value | Bench, row |
-|---|---|---|---|
-| Output noise, 100 Hz to 10 MHz | fast mode | model figure, to be filled from the model testbench | model |
-| Output noise, 100 Hz to 10 MHz | retention | model figure, to be filled from the model testbench | model |
-| Offset error | both modes | model figure, to be filled from the model testbench | model |
-| Line error | 1.62 V to 1.98 V | model figure, to be filled from the model testbench | model |
-| Load error | each mode's load range | model figure, to be filled from the model testbench | model |
-| Average supply current | wake profile at 1 % duty cycle | model figure, to be filled from the model testbench | model |
-| Start-up time, model against transistors | fast, 5 mA | model figure, to be filled from the model testbench | model, model_startup |
+| Parameter | Conditions | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Output noise, 100 Hz to 10 MHz | fast, 5 mA | 233 (tt) | 233 | 439 (ss_cold) | uV rms |
+| Output noise, 100 Hz to 10 MHz | retention, 200 uA | 129 (ss_cold) | 138 | 156 (ff_hot) | uV rms |
+| Offset error, 3 sigma | fast | 0.46 (ff_hot) | 0.47 | 0.47 (ss_cold) | % |
+| Offset error, 3 sigma | retention | 0.45 (ff_hot) | 0.46 | 0.47 (ss_cold) | % |
+| Line error | fast, 1.62 V to 1.98 V, worse load end | 0.59 (ss_cold) | 0.82 | 1.62 (ff_hot) | % |
+| Line error | retention, as above | 0.74 (tt) | 0.74 | 1.65 (ff_hot) | % |
+| Load error | fast, 0.1 mA to 5 mA, worse supply end | -1.25 (ff_hot) | -0.54 | -0.41 (ss_cold) | % |
+| Load error | retention, 1 uA to 200 uA, as above | -1.31 (ff_hot) | -0.42 | -0.42 (tt) | % |
+| Worst static error, sum of the parts | fast | 1.47 (ss_cold) | 1.83 | 3.33 (ff_hot) | % |
+| Worst static error, sum of the parts | retention | 1.62 (tt) | 1.62 | 3.41 (ff_hot) | % |
+| Average supply current, load included | 1000 wakes a second, 1 % duty cycle: fast start at 5 mA, 5 us RX at 5 mA, retention at 1 uA | 37.3 (ff_hot) | 39.3 | 42.1 (ss_cold) | uA |
+| Start-up time, model | fast, 5 mA | 2.19 (ff_hot) | 2.67 | 3.21 (ss_cold) | us |
+| Start-up time, model against transistors | fast, 5 mA, row model_startup (at most 20 %) | 0.5 (ff_hot) | 1.3 | 11.6 (ss_cold) | % |
+
+The noise is the regulator's own, from `.noise` runs with an ideal load, and does not include noise on VREF or IBIAS. At ss_cold in fast mode 63 % of it comes from the gate floor's mirror, which holds the gate there. The static error's parts are each a worst case, and their sum reads above the transistors' regulation rows, which take line and load together. The wake profile's current is almost all the RX load (5 mA for 7.7 us of each millisecond). Without the load the regulator itself averages about 1 uA, most of it fast-mode quiescent current during the start and RX.
 
 ## Typical curves
 
@@ -97,6 +105,10 @@ VOUT for a 0.1 mA to 2 mA step at 20 us and the release at 40 us, both with 1 us
 ![Loop gain](loop_tt.png)
 
 Return ratio at the active pass gate at each mode's load ends at tt (stability bench).
+
+![Start-up](startup.png)
+
+VOUT after EN at 5 mA in fast mode at the three corners, transistors (solid) and model (dashed) (model bench, from its parameters.json).
 
 ![Wake cycle](wake_tt.png)
 

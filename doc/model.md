@@ -69,4 +69,4 @@ In fast mode at tt and ff_hot the noise is shared by the core (about 55 %, led b
 
 ## Planted fault
 
-`tests/faults/soft_start_extra_unit.patch` adds a sixth unit to the soft-start's resistor string, a slip of one copied line. The ramp's time constant grows by a fifth, the model's start-up at ss_cold moves from 3.19 us to 3.71 us with the transistors' from 2.88 us to 3.41 us, and the row startup_time catches it at ss_cold. Both figures come from `signoff sim` runs of the startup and model testbenches at ss_cold on a copy with the patch applied.
+`tests/faults/soft_start_extra_unit.patch` adds a sixth unit to the soft-start's resistor string, a slip of one copied line. The ramp's time constant grows by a fifth, the model's start-up at ss_cold moves from 3.21 us to 3.73 us with the transistors' from 2.88 us to 3.41 us, and the row startup_time catches it at ss_cold. Both figures come from `signoff sim` runs of the startup and model testbenches at ss_cold on a copy with the patch applied.
