@@ -221,6 +221,9 @@ def first_stage(session):
 def output_range(session, sense):
     """The first stage's DC transfer X(V(INP) - V(INN)) in each mode at both load ends' tail, loop open.
 
+    The fast gate is recorded beside X, which gives the follower's and the
+    gate floor's static map from X to the gate.
+
     INN comes from a source swept about INP, and VOUT is held at 1.2 V. The
     sense device would feed the held output's whole current into the tail, so
     it drains to VSS and the tail gets each load end's sense current instead.
@@ -242,7 +245,7 @@ def output_range(session, sense):
         for end in ENDS:
             control += [f"alter @emode[gain] = {level}", f"alter @isense[dc] = {sense[mode][end]}",
                         f"dc VINN {VREF - 0.04} {VREF + 0.04} 0.002",
-                        f"wrdata range_{mode}_{end}.txt v(x) v(vref_ss)"]
+                        f"wrdata range_{mode}_{end}.txt v(x) v(vref_ss) v(gf)"]
             outputs.append(f"range_{mode}_{end}.txt")
     body = testbench(session, "\n".join(extra)) + ".control\n" + "\n".join(control) + "\n.endc\n"
     tables = session.run("output_range", body, outputs)
@@ -254,7 +257,8 @@ def output_range(session, sense):
             inn = waves.column(tables[name], "v-sweep", name)
             x = waves.column(tables[name], "v(x)", name)
             difference = [p - n for p, n in zip(waves.column(tables[name], "v(vref_ss)", name), inn)]
-            curves[f"transfer_{mode}_{end}"] = {"vd_v": difference, "x_v": x}
+            curves[f"transfer_{mode}_{end}"] = {"vd_v": difference, "x_v": x,
+                                                "gate_v": waves.column(tables[name], "v(gf)", name)}
             if end == "heavy":
                 low, high = usable_range(inn, x, name)
                 values[f"x_low_{mode}"] = (low, "V")

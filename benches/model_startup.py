@@ -209,6 +209,8 @@ def run(session):
             "ramp_tau": (tau, "s"),
             "ramp_final": (final, "V"),
             "miller_capacitance": (miller, "F"),
+            "gate_slew": (gate_slew([t for t, _ in after], [g for _, g in after], session.vdd), "V/s"),
+            "pass_gm_5ma": (pass_gm(vsg, current, LOAD), "S"),
             "startup_load": (LOAD, "A"),
             "supply": (session.vdd, "V"),
         },
@@ -219,6 +221,23 @@ def run(session):
                                    "vout_V": waves.column(transistors, "v(vout)")},
         },
     }
+
+
+def gate_slew(time, gate, supply):
+    """Fall rate of the gate between 0.1 V and 0.5 V below VIN after READY, in V/s."""
+    start = crossing(time, gate, supply - 0.1, False)
+    end = crossing(time, gate, supply - 0.5, False, start)
+    return 0.4 / (end - start)
+
+
+def pass_gm(vsg, current, load):
+    """gm of the pass device at the given current, from the DC sweep by central difference."""
+    order = sorted(zip(current, vsg))
+    index = min(range(1, len(order) - 1), key=lambda k: abs(order[k][0] - load))
+    (low_i, low_v), (high_i, high_v) = order[index - 1], order[index + 1]
+    if high_v <= low_v:
+        raise waves.WaveError("pass current does not rise with V_SG")
+    return (high_i - low_i) / (high_v - low_v)
 
 
 def instance_line(netlist, name):

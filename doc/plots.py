@@ -70,6 +70,14 @@ def save(figure, name):
     plt.close(figure)
 
 
+def finish(figure, axis, text, bench, name, **legend):
+    """Legend, grid and the run's title on a one-axis plot of the three corners, then save it."""
+    axis.legend(fontsize=7, **legend)
+    axis.grid(alpha=0.3)
+    title(axis, text, bench, CORNERS)
+    save(figure, name)
+
+
 def wake_plot(reuse):
     folder = simulate("wake", ["tt"], reuse)["tt"][0]
     table = waves.read(folder / "wake.txt")
@@ -147,10 +155,7 @@ def psrr_plot(reuse):
     axis.axvline(100e3, color="black", linewidth=0.6)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("rejection (dB)")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    title(axis, "Supply rejection, fast mode at 5 mA, psrr bench", "psrr", CORNERS)
-    save(figure, "psrr.png")
+    finish(figure, axis, "Supply rejection, fast mode at 5 mA, psrr bench", "psrr", "psrr.png")
 
 
 def load_step_plot(reuse):
@@ -166,10 +171,7 @@ def load_step_plot(reuse):
     axis.set_xlim(15, 60)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VOUT (V)")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    title(axis, "Load step 0.1 mA to 2 mA and back in 1 us, load_step bench", "load_step", CORNERS)
-    save(figure, "load_step.png")
+    finish(figure, axis, "Load step 0.1 mA to 2 mA and back in 1 us, load_step bench", "load_step", "load_step.png")
 
 
 def startup_plot(reuse):
@@ -185,10 +187,8 @@ def startup_plot(reuse):
     axis.set_xlim(0, 5)
     axis.set_xlabel("time after EN (us)")
     axis.set_ylabel("VOUT (V)")
-    axis.legend(fontsize=7, ncol=3, loc="lower right")
-    axis.grid(alpha=0.3)
-    title(axis, "Start-up at 5 mA, fast mode, transistors and model, model bench", "model", CORNERS)
-    save(figure, "startup.png")
+    finish(figure, axis, "Start-up at 5 mA, fast mode, transistors and model, model bench", "model", "startup.png",
+           ncol=3, loc="lower right")
 
 
 PLOTS = {

@@ -373,60 +373,91 @@ def soft_start_ramp(parameters, time):
     return parameters.value("ramp_final", "V") * (1 - math.exp(-(time - start) / tau))
 
 
-def available_current(parameters, times):
-    """Most pass current the loop can call for at each time after EN.
+def gate_floor_limit(parameters, times):
+    """Lowest gate that the follower and the gate floor can have reached at each time after EN.
 
-    I_max(t) = I_pass(VIN - V_gate,low(t - t_ready)), with the gate's fall
-    after READY (follower slew, then the gate floor) as the release run
-    recorded it, and I_pass(V_SG) from the pass device's DC run.
+    V_gate,low(t - t_ready), as the release run recorded the gate with the pair
+    fully steered: the follower's slew first, then the floor's filtered pull.
+    Before READY the gate is parked at VIN.
     """
     supply = parameters.value("supply", "V")
     ready = parameters.value("ready_delay", "s")
     after, gates = _rising(*parameters.curve("gate_release", "time_s", "gate_V"))
-    vsg, current = _rising(*parameters.curve("pass_fast", "vsg_V", "current_A"))
     times = numpy.asarray(times, dtype=float)
-    gate = numpy.where(times > ready, numpy.interp(times - ready, after, gates), supply)
-    return numpy.interp(supply - gate, vsg, current)
+    return numpy.where(times > ready, numpy.interp(times - ready, after, gates), supply)
 
 
-def loop_time_constant(parameters):
-    """Closed-loop tracking time constant tau_loop = 1 / (2 pi f_u) = Cc / (beta gm1)."""
-    return (parameters.value("miller_capacitance", "F")
-            / (parameters.value("beta", "1") * parameters.value("gm1_fast_heavy", "S")))
+def gate_map(parameters):
+    """The static gate against X in fast mode at 5 mA's tail, from the open-loop transfer run.
+
+    Returns (x, gate) rising in X over the span where the gate still rises.
+    """
+    xs, gates = parameters.curve("transfer_fast_heavy", "x_v", "gate_v")
+    points = sorted(zip(xs, gates))
+    rising = [points[0]]
+    for point in points[1:]:
+        if point[0] > rising[-1][0] and point[1] > rising[-1][1]:
+            rising.append(point)
+    if len(rising) < 3:
+        raise ModelError(f"{parameters.source}: the fast gate does not follow X")
+    return numpy.array([p[0] for p in rising]), numpy.array([p[1] for p in rising])
 
 
 def startup_trajectory(parameters, load_a=None, stop_s=7e-6, step_s=1e-9, band=0.01):
-    """VOUT against time after EN, fast mode.
+    """VOUT against time after EN, fast mode, and the time to within band of its final value.
 
-    VOUT tracks the ramp's target (VREF_SS - V_d) / beta through the loop's
-    first-order lag, dV/dt = (target - V) / tau_loop, with V_d the input that
-    holds the loop at 5 mA (held_input), bounded above by the pass current
-    that the gate can call for, (I_max(t) - I_load - V / R_div) / Cout, and below
-    by the load alone with the pass device off. Forward Euler in fixed steps.
-    The settling time is the last time outside band of the final value.
+    The first stage integrates the error on Cc, and Cc couples VOUT's own moves
+    onto X (Miller):
+        dX/dt = dV/dt - k (target - V),  k = beta gm1 / Cc,  X held in [x_low, x_high]
+        target = (VREF_SS(t) - V_d) / beta,  with V_d the input that holds the loop at 5 mA
+        V_gate = max(G(X), V_gate,low(t))
+        Cout dV/dt = I_pass(VIN - V_gate) - I_load - V / R_div,  V >= 0
+    G is the static gate against X (follower and gate floor), and V_gate,low
+    the lowest gate reached so far after READY, so the gate's slew and the
+    floor's delay bound how soon the pass device can carry the load. X starts
+    at the top of its range, where it is parked until READY.
+
+    The loop through G and the pass device is far faster than the ramp, so each
+    step is backward Euler with I_pass linearised in X (J = dI_pass/dX):
+        dV (1 + h/(R_div Cout) - h J / Cout - h^2 J k / Cout)
+            = h / Cout (I_pass - I_load - V / R_div + h J k (V - target))
+        dX = dV + h k (V + dV - target)
     """
     load = parameters.value("startup_load", "A") if load_a is None else load_a
     beta = parameters.value("beta", "1")
     divider = parameters.value("divider_resistance", "Ohm")
     output = parameters.value("output_capacitance", "F")
-    lag = loop_time_constant(parameters)
+    supply = parameters.value("supply", "V")
+    rate = beta * parameters.value("gm1_fast_heavy", "S") / parameters.value("miller_capacitance", "F")
+    x_low, x_high = parameters.value("x_low_fast", "V"), parameters.value("x_high_fast", "V")
     held = held_input(parameters, "fast", "heavy")
-    if min(beta, divider, output, lag, step_s) <= 0 or stop_s <= step_s:
-        raise ModelError("start-up needs positive beta, divider resistance, Cout, loop lag and step")
+    if min(beta, divider, output, rate, step_s) <= 0 or stop_s <= step_s or x_low >= x_high:
+        raise ModelError("start-up needs positive beta, divider resistance, Cout, gm1, Cc and step, "
+                         "and x_low below x_high")
 
+    vsg, current = _rising(*parameters.curve("pass_fast", "vsg_V", "current_A"))
+    map_x, map_gate = gate_map(parameters)
     steps = int(round(stop_s / step_s))
-    grid = [index * step_s for index in range(steps + 1)]
-    most = available_current(parameters, grid)
+    grid = numpy.arange(steps + 1) * step_s
+    floor = gate_floor_limit(parameters, grid)
+
+    def pulled(x, index):
+        gate = max(float(numpy.interp(x, map_x, map_gate)), floor[index])
+        return float(numpy.interp(supply - gate, vsg, current))
+
     times, vout = [0.0], [0.0]
-    voltage = 0.0
+    voltage, x = 0.0, x_high
+    h = step_s
     for index in range(1, steps + 1):
-        time = grid[index]
-        target = max(soft_start_ramp(parameters, time) - held, 0.0) / beta
-        rise = (most[index] - load - voltage / divider) / output
-        fall = -(load + voltage / divider) / output
-        slope = min(max((target - voltage) / lag, fall), rise)
-        voltage = max(voltage + slope * step_s, 0.0)
-        times.append(time)
+        target = max(soft_start_ramp(parameters, grid[index]) - held, 0.0) / beta
+        now = pulled(x, index)
+        slope = (pulled(x + 1e-3, index) - pulled(x - 1e-3, index)) / 2e-3
+        scale = 1 + h / (divider * output) - h * slope / output - h * h * slope * rate / output
+        step = h / output * (now - load - voltage / divider + h * slope * rate * (voltage - target)) / scale
+        step = max(step, -voltage)
+        x = min(max(x + step + h * rate * (voltage + step - target), x_low), x_high)
+        voltage += step
+        times.append(float(grid[index]))
         vout.append(voltage)
 
     final = vout[-1]

@@ -3,6 +3,7 @@ import math
 import pathlib
 import sys
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -16,7 +17,7 @@ def table(held_x=0.7, **changes):
     """A start-up parameter set with a known answer: ample pass current, 10 ns loop lag.
 
     The first stage's transfer is X = 0.7 V - 100 V_d, so X at held_x holds
-    V_d = (0.7 - held_x) / 100 at the input.
+    V_d = (0.7 - held_x) / 100 at the input, and the gate follows X one to one.
     """
     values = {
         "ready_delay": (0.4e-6, "s"),
@@ -30,15 +31,18 @@ def table(held_x=0.7, **changes):
         "gm1_fast_heavy": (200e-6, "S"),
         "startup_load": (5e-3, "A"),
         "supply": (1.8, "V"),
+        "x_low_fast": (0.1, "V"),
+        "x_high_fast": (1.3, "V"),
     }
     differences = [k * 1e-3 for k in range(-6, 7)]
     curves = {
         "gate_release": {"time_s": [0.0, 1e-9, 1e-3], "gate_V": [1.8, 0.0, 0.0]},
-        "pass_fast": {"vsg_V": [0.0, 1.8], "current_A": [0.0, 1.0]},
+        "pass_fast": {"vsg_V": [0.0, 0.5, 1.8], "current_A": [0.0, 0.0, 0.13]},
         "first_stage_fast": {"vin_v": [1.62, 1.62, 1.8, 1.8, 1.98, 1.98],
                              "load_a": [100e-6, 5e-3] * 3,
                              "x_v": [0.5, 0.3, 0.7, held_x, 0.9, 0.7], "a1": [100.0] * 6},
-        "transfer_fast_heavy": {"vd_v": differences, "x_v": [0.7 - 100 * value for value in differences]},
+        "transfer_fast_heavy": {"vd_v": differences, "x_v": [0.7 - 100 * value for value in differences],
+                                "gate_v": [0.7 - 100 * value for value in differences]},
     }
     for name, change in changes.items():
         if name in curves:
@@ -61,7 +65,7 @@ def test_load_round_trip(tmp_path):
     model.save(table(), path)
     loaded = model.load(path)
     assert loaded.value("ramp_tau", "s") == 0.5e-6
-    assert loaded.curve("pass_fast", "current_A") == ([0.0, 1.0],)
+    assert loaded.curve("pass_fast", "current_A") == ([0.0, 0.0, 0.13],)
 
 
 def test_missing_file_fails(tmp_path):
@@ -115,8 +119,9 @@ def test_ramp_is_first_order():
 
 
 def test_settling_of_a_tracked_ramp():
-    # first-order lag tau_l behind 1 - exp(-t / tau): the 1 % point is near
-    # t0 + tau ln(100 tau / (tau - tau_l)); here tau_l = Cc / (beta gm1) = 10 ns
+    # With the pass device far faster than the loop, VOUT lags the target by
+    # first order with tau_l = Cc / (beta gm1) = 10 ns, and behind
+    # 1 - exp(-t / tau) the 1 % point is near t0 + tau ln(100 tau / (tau - tau_l)).
     result = model.startup_trajectory(table())
     expected = 0.5e-6 + 0.5e-6 * math.log(100 * 0.5 / 0.49)
     assert result.settle_s == pytest.approx(expected, rel=0.01)
@@ -133,11 +138,14 @@ def test_held_input_lowers_the_final_output():
 
 
 def test_pass_current_limits_the_rise():
-    # 0.1 V/us of headroom above the load: VOUT reaches 0.99 of 1.2 V
-    # 11.9 us after the ramp starts at 0.5 us
-    limited = {"vsg_V": [0.0, 1.8], "current_A": [5e-3 + 1e-5, 5e-3 + 1e-5]}
+    # 10 uA of headroom above the load into 100 pF: VOUT climbs at 0.1 V/us
+    # and, with X wound down to its floor, overshoots a little before it settles
+    limited = {"vsg_V": [0.0, 0.5, 0.6, 1.8], "current_A": [0.0, 0.0, 5e-3 + 1e-5, 5e-3 + 1e-5]}
     result = model.startup_trajectory(table(pass_fast=limited, divider_resistance=(1e12, "Ohm")), stop_s=20e-6)
-    assert result.settle_s == pytest.approx(0.5e-6 + 1.188 / 0.1e6, rel=0.01)
+    climb = numpy.interp(8e-6, result.time_s, result.vout_v) - numpy.interp(4e-6, result.time_s, result.vout_v)
+    assert climb == pytest.approx(0.4, rel=1e-3)
+    assert result.vout_v[-1] == pytest.approx(1.2, rel=1e-4)
+    assert 0.5e-6 + 1.188 / 0.1e6 <= result.settle_s < 13.5e-6
 
 
 def test_late_gate_delays_the_start():
@@ -241,3 +249,39 @@ def test_startup_conditions_come_from_the_testbench(tmp_path, monkeypatch):
     monkeypatch.setattr(model_startup, "STARTUP_DECK", deck)
     with pytest.raises(model_startup.spice.SimulationError, match="no control block"):
         model_startup.startup_elements()
+
+
+def test_gate_slew_of_a_straight_fall():
+    time = [k * 1e-9 for k in range(1000)]
+    gate = [max(1.8 - 2e6 * t, 0.3) for t in time]
+    assert model_startup.gate_slew(time, gate, 1.8) == pytest.approx(2e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pass_gm_of_a_square_law(reverse):
+    # I = 10 mA/V^2 (V_SG - 0.5)^2: gm = 2 sqrt(10 mA/V^2 x 5 mA) = 14.1 mS at 5 mA
+    vsg = [0.5 + k * 1e-3 for k in range(2000)]
+    current = [10e-3 * (v - 0.5) ** 2 for v in vsg]
+    if reverse:
+        vsg, current = vsg[::-1], current[::-1]
+    assert model_startup.pass_gm(vsg, current, 5e-3) == pytest.approx(2 * (10e-3 * 5e-3) ** 0.5, rel=1e-3)
+
+
+def test_gate_map_keeps_the_rising_part():
+    parameters = table()
+    # the gate floor holds 0.5 V below X = 0.5 V
+    xs = parameters.curves["transfer_fast_heavy"]["x_v"]
+    parameters.curves["transfer_fast_heavy"]["gate_v"] = [max(x, 0.5) for x in xs]
+    xs, gates = model.gate_map(parameters)
+    assert list(gates) == sorted(gates) and len(set(gates)) == len(gates)
+    assert (xs[0], gates[0]) == pytest.approx((0.1, 0.5))
+    assert (xs[1], gates[1]) == pytest.approx((0.6, 0.6))
+
+    parameters.curves["transfer_fast_heavy"]["gate_v"] = [1.8] * 13
+    with pytest.raises(model.ModelError, match="does not follow X"):
+        model.gate_map(parameters)
+
+
+def test_gate_is_parked_until_ready():
+    limits = model.gate_floor_limit(table(), [0.0, 0.3e-6, 0.5e-6])
+    assert list(limits) == [1.8, 1.8, 0.0]

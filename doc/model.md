@@ -6,25 +6,27 @@ The model in `pandrop/model.py` gives the figures that CI is too short to simula
 
 A fast start at 5 mA has three phases on the transistors. EN brings the bias up, and the core's ramp raises READY about 0.45 us later. READY releases the soft-start, whose reference VREF_SS rises as a first-order ramp, and lets the gates go. The follower then pulls the fast gate down, and once the pass device carries more than the load, VOUT rises and tracks VREF_SS / beta through the loop. At ss_cold the follower alone cannot take the gate low enough for 5 mA, so VOUT waits until the gate floor has pulled the gate down (about 1 us more) and then catches up with the ramp.
 
-The model follows the same order, with each piece from a block run:
+The model follows the same order, with each piece from a block run. The first stage integrates the error on Cc, and Cc couples VOUT's own moves onto X, so the loop's tracking and its wind-up while the gate is still on its way down come out of the equations rather than from a fitted lag.
 
 | Piece | Equation | Block run |
 |---|---|---|
 | ramp | VREF_SS = V_final (1 - exp(-(t - t0) / tau)) | soft-start loaded by the core's INP gate, FB held equal to VREF_SS; t0 and tau fitted from 20 % to 95 % of the ramp |
-| gate | V_gate,low(t - t_ready), as recorded | soft-start, core and pass stage with VOUT at 0 V and FB at VSS, so the pair steers fully and the gate falls as fast as the follower and then the floor take it |
-| pass current | I_max(t) = I_pass(VIN - V_gate,low) | DC sweep of the fast pass device's V_SG at VOUT = 1.2 V |
-| loop | tau_loop = Cc / (beta gm1) | gm1 from the accuracy runs at 5 mA, Cc from a 1 MHz AC run of the Miller capacitor as drawn in the netlist |
-| output | dV/dt = ((VREF_SS - V_d) / beta - V) / tau_loop, bounded by (I_max - I_load - V / R_div) / Cout above and by -(I_load + V / R_div) / Cout below | V_d is the input that holds the loop at 5 mA (see the static output below), beta, R_div and Cout from the accuracy runs |
+| target | (VREF_SS - V_d) / beta | V_d, the input that holds the loop at 5 mA, from the static output below |
+| first stage | dX/dt = dV/dt - (beta gm1 / Cc)(target - V), X within x_low to x_high, parked at the top until READY | gm1 and X's range from the accuracy runs, Cc from a 1 MHz AC run of the Miller capacitor as drawn in the netlist |
+| gate | V_gate = max(G(X), V_gate,low(t - t_ready)) | G, the static gate against X (follower and gate floor), from the open-loop transfer run; V_gate,low from soft-start, core and pass stage with VOUT at 0 V and FB at VSS, so that the pair steers fully and the gate falls as fast as the follower and then the floor take it (its fall rate from 0.1 V to 0.5 V below VIN is printed as gate_slew) |
+| output | Cout dV/dt = I_pass(VIN - V_gate) - I_load - V / R_div | DC sweep of the fast pass device's V_SG at VOUT = 1.2 V (its gm at 5 mA is printed as pass_gm_5ma); beta, R_div and Cout from the accuracy runs |
+
+The loop through G and the pass device is far faster than the ramp, so each 1 ns step is backward Euler with the pass current linearised in X.
 
 The time to within 1 % is the last time that the model's VOUT is outside 1 % of its final value, counted from the 50 % point of EN as the startup testbench counts it. The same command then runs the transistor start-up with the startup testbench's own elements and prints `startup_error_pct`, the difference between the two times over the transistors' time.
 
 | Corner | Model (us) | Transistors (us) | startup_error_pct |
 |---|---|---|---|
-| tt | 2.666 | 2.631 | 1.3 |
-| ss_cold | 3.210 | 2.875 | 11.6 |
-| ff_hot | 2.185 | 2.174 | 0.5 |
+| tt | 2.667 | 2.631 | 1.4 |
+| ss_cold | 3.211 | 2.875 | 11.7 |
+| ff_hot | 2.186 | 2.174 | 0.6 |
 
-The model reads slow at ss_cold because it has no overshoot. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV (we take it to be the floor's filtered mirror letting the gate go slowly), and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. The model stays on the ramp and enters the band from below 0.33 us later. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. The trajectories are in the datasheet's start-up plot.
+The model reads slow at ss_cold because it does not overshoot there. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV, and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. In the model, the Miller coupling lifts X with VOUT as soon as VOUT jumps, and the gate follows X at once, so VOUT stays on the ramp and enters the band from below 0.34 us later. On the transistors the floor's filtered mirror holds the gate for a while longer. A gate that rises only as fast as the floor lets go was tried in the model, but with the floor's time constant fitted on the release run (1.3 us to 1.7 us) the model's loop oscillated and never settled, so the model leaves the floor's hold out. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.54 us and the model misses by 22 % there (`signoff sim signoff/pandrop.toml model --schematic`), so the margin of model_startup at ss_cold depends on how quickly the floor lets go. The trajectories are in the datasheet's start-up plot.
 
 ## Static output
 
