@@ -2,7 +2,7 @@
 
 Pandrop is a capacitor-less LDO for SKY130 that makes a 1.2 V radio rail from a 1.62 V to 1.98 V input over 0 C to 85 C. The 100 pF output capacitor is a cap_mim_m3_1 on the die. One pin (MODE) selects a fast mode for active receive (0.1 mA to 5 mA) or a retention mode (1 uA to 200 uA) that holds the rail on a few microamps, and EN brings the rail up from power-down through a soft-start. The 0.6 V reference and the 10 uA bias current come from outside.
 
-This is the third release. Each pass device has its own gate path, so the regulator covers the whole gate range at ss_cold and ff_hot, and a class-AB pull-down extends the fast gate below its follower's reach. EN brings the bias up before anything else moves. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`). The core (bias bank and error amplifier) is drawn by a gdstk script, passes DRC and LVS, and every testbench simulates its extracted netlist. The pass stage, divider and soft-start are still schematics. A behavioural model in Python (`pandrop/model.py`, [the model notes](doc/model.md)) takes its parameters from block runs at each corner, gives the output noise, the static error's parts and the average current of a wake profile, and agrees with the transistors on the start-up time within 12 %. The [datasheet](doc/datasheet.md) collects the figures and curves.
+This is the third release. Each pass device has its own gate path, so the regulator covers the whole gate range at ss_cold and ff_hot, and a class-AB pull-down extends the fast gate below its follower's reach. EN brings the bias up before anything else moves. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`). The core (bias bank and error amplifier) is drawn by a gdstk script, passes DRC and LVS, and every testbench simulates its extracted netlist. The pass stage, divider and soft-start are still schematics. A behavioural model in Python (`pandrop/model.py`, [the model notes](doc/model.md)) takes its parameters from block runs at each corner, gives the output noise, the static error's parts and the average current of a wake profile, and agrees with the transistors on the start-up time within 12 % with the core extracted. The [datasheet](doc/datasheet.md) collects the figures and curves.
 
 ## Block diagram
 
@@ -66,7 +66,7 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 | psrr_100k | psrr | at least 26 dB | 30.9 / 31.1 dB | 31.5 / 31.1 dB | 27.1 / 27.2 dB |
 | startup_time_stretch | startup | at most 1 us | 2.63 / 2.55 us | 2.88 / 2.54 us | 2.17 / 2.10 us |
 | psrr_1m_stretch | psrr | at least 20 dB | 16.4 / 16.8 dB | 8.3 / 8.4 dB | 15.8 / 16.1 dB |
-| model_startup | model | at most 20 % | 1.3 % | 11.6 % | 0.5 % |
+| model_startup | model | at most 20 % | 1.4 / 1.1 % | 11.7 / 22.5 % | 0.6 / 0.3 % |
 | release_peak (project row) | wake | at most 1.32 V | 1.300 / 1.296 V | 1.315 / 1.310 V | 1.290 / 1.288 V |
 | fast_release_peak (project row) | load_step | at most 1.32 V | 1.267 / 1.265 V | 1.235 / 1.234 V | 1.296 / 1.294 V |
 | powerdown (project row) | quiescent | at most 1 uA | 0.002 / 0.002 uA | 0.001 / 0.001 uA | 0.39 / 0.39 uA |
@@ -74,6 +74,8 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 `signoff run signoff/core.toml` judges the drawn core on its own. DRC is clean in Magic and KLayout, LVS matches 191 devices and 13 ports, and the row phase_margin_extracted (the stability testbench's worst margin over both modes, pm_deg) reads 47.5 deg at tt, 46.3 deg at ss_cold and 49.5 deg at ff_hot on the extracted core. Its verdict is SIGNOFF PASS. The cell is 28,283 um2 with 1.88 pF of extracted wiring capacitance in all.
 
 The drawn core moves three figures by more than a few percent. The static error at ff_hot rises by about 0.3 %, which is not wiring. The pair is drawn as 40 fingers of 5.87 um a side, and a copy of the schematic regulation run at ff_hot and 1.98 V with the pair written as those fingers (m = 40) gives the extracted 2.79 % in retention. Start-up at ss_cold takes 0.34 us longer, because wiring on the ramp, FB, VREF_SS and the fast gate delays READY and slows the loop's tracking. The first extraction missed the 3 us limit there, and the ramp and soft-start capacitors were resized for it (`doc/failures/extracted-startup.md`). The fast margin at 5 mA and ss_cold depends on the wiring of the gate floor's mirror node. It fell to 31.2 deg on the first extraction and is 48.2 deg now (`doc/failures/extracted-floor-margin.md`). The thinnest margins left are the fast phase margin at 0.1 mA at ss_cold (1.3 deg), start-up at ss_cold (0.12 us) and the release peak at ss_cold (5 mV).
+
+The model's start-up agrees with the transistors within 1.4 % at tt and 0.6 % at ff_hot, and within 11.7 % at ss_cold, where the transistors overshoot the soft-start's ramp once the gate floor has brought the gate down and so reach their 1 % band early. The model has no such overshoot. With the core's schematic the transistors settle 0.33 us sooner there, and the model misses by 22.5 %, so the row's margin at ss_cold rests on the drawn core's wiring (`doc/model.md`).
 
 The margins are thinnest at 0.1 mA in fast mode, where the output pole sits close to the crossover, and at 200 uA in retention. At ss_cold the fast loop is a three-stage loop once the gate floor holds the gate, and its margins from 0.2 mA to 5 mA run from 48.2 deg to 69.7 deg with the core extracted. The retention rows set the retention follower's width, which trades the floor at ss_cold against the output clamp's margin at ff_hot (`doc/failures/retention-range.md`). The MODE edges are printed by the wake testbench but have no limit of their own. With the core extracted the worst dip is 0.76 V (ss_cold, MODE falling at 0.2 mA) and the worst peak 1.53 V (ff_hot, MODE rising at 0.1 mA), because the two paths still need x about 0.2 V apart for the same current (`doc/failures/mode-handover.md`).
 

@@ -82,9 +82,9 @@ These are figures of the behavioural model (`pandrop/model.py`, described in `do
 | Worst static error, sum of the parts | retention | 1.62 (tt) | 1.62 | 3.41 (ff_hot) | % |
 | Average supply current, load included | 1000 wakes a second, 1 % duty cycle: fast start at 5 mA, 5 us RX at 5 mA, retention at 1 uA | 37.3 (ff_hot) | 39.3 | 42.1 (ss_cold) | uA |
 | Start-up time, model | fast, 5 mA | 2.19 (ff_hot) | 2.67 | 3.21 (ss_cold) | us |
-| Start-up time, model against transistors | fast, 5 mA, row model_startup (at most 20 %) | 0.5 (ff_hot) | 1.3 | 11.6 (ss_cold) | % |
+| Start-up time, model against transistors | fast, 5 mA, row model_startup (at most 20 %) | 0.6 (ff_hot) | 1.4 | 11.7 (ss_cold) | % |
 
-The noise is the regulator's own, from `.noise` runs with an ideal load, and does not include noise on VREF or IBIAS. At ss_cold in fast mode 63 % of it comes from the gate floor's mirror, which holds the gate there. The static error's parts are each a worst case, and their sum reads above the transistors' regulation rows, which take line and load together. The wake profile's current is almost all the RX load (5 mA for 7.7 us of each millisecond). Without the load the regulator itself averages about 1 uA, most of it fast-mode quiescent current during the start and RX.
+The noise is the regulator's own, from `.noise` runs with an ideal load, and does not include noise on VREF or IBIAS. At ss_cold in fast mode 63 % of it comes from the gate floor's mirror, which holds the gate there. The static error's parts are each a worst case, and their sum reads above the transistors' regulation rows, which take line and load together. The start-up agreement at ss_cold is 22.5 % when the core's schematic stands in for its extraction, outside the 20 % of the row, because the model lacks the transistors' overshoot there (`doc/model.md`). The wake profile's current is almost all the RX load (5 mA for 7.7 us of each millisecond). Without the load the regulator itself averages about 1 uA, most of it fast-mode quiescent current during the start and RX.
 
 ## Typical curves
 

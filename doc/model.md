@@ -26,7 +26,7 @@ The time to within 1 % is the last time that the model's VOUT is outside 1 % of 
 | ss_cold | 3.211 | 2.875 | 11.7 |
 | ff_hot | 2.186 | 2.174 | 0.6 |
 
-The model reads slow at ss_cold because it does not overshoot there. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV, and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. In the model, the Miller coupling lifts X with VOUT as soon as VOUT jumps, and the gate follows X at once, so VOUT stays on the ramp and enters the band from below 0.34 us later. On the transistors the floor's filtered mirror holds the gate for a while longer. A gate that rises only as fast as the floor lets go was tried in the model, but with the floor's time constant fitted on the release run (1.3 us to 1.7 us) the model's loop oscillated and never settled, so the model leaves the floor's hold out. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.54 us and the model misses by 22 % there (`signoff sim signoff/pandrop.toml model --schematic`), so the margin of model_startup at ss_cold depends on how quickly the floor lets go. The trajectories are in the datasheet's start-up plot.
+The model reads slow at ss_cold because it does not overshoot there. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV, and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. In the model, the Miller coupling lifts X with VOUT as soon as VOUT jumps, and the gate follows X at once, so VOUT stays on the ramp and enters the band from below 0.34 us later. On the transistors the floor's filtered mirror holds the gate for a while longer. A first try at a gate that rises only as fast as the floor lets go (with a time constant of 1.3 us to 1.7 us fitted on the release run) made the model's loop oscillate, and it was left out. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.54 us and the model misses by 22 % there (`signoff sim signoff/pandrop.toml model --schematic`), so the margin of model_startup at ss_cold depends on how quickly the floor lets go. The trajectories are in the datasheet's start-up plot.
 
 ## Static output
 

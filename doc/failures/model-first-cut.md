@@ -1,4 +1,4 @@
-# Model: ramp fitted on the wrong load, and line and load read through end-point gains
+# Model: ramp fitted on the wrong load, line and load read through end-point gains, and the floor's hold
 
 ## Start-up
 
@@ -11,3 +11,7 @@ The fix is a ramp run of its own, in which FB follows VREF_SS as the tracking lo
 The first line and load errors took delta_x / (beta A1), with A1 the harmonic mean of the first-stage gains at the two ends of each step of X. Over the load range there are only two points, and at ff_hot one of them sits near the top of X's range, where A1 is 10 against 50 at the other end. The harmonic mean weighted the low gain over the whole span, and the worst static error at ff_hot read 6.0 % in fast mode and 7.6 % in retention, against 2.14 % and 2.79 % from the regulation testbench (`signoff sim signoff/pandrop.toml model`, all three corners).
 
 The gain falls sharply only close to the ends of the range, so the fix reads the input on the first stage's DC transfer curve at both values of X, which is the integral of dx / (beta A1(x)) with the gain at every point. The transfer curve is taken at each load end's tail current, because the sense current raises the fast tail with the load. The worst static errors at ff_hot are now 3.33 % and 3.41 %, above the testbench because line and load are added as separate worst cases.
+
+## The gate floor's hold
+
+At ss_cold the transistors overshoot the ramp after the gate floor has brought the gate down, because the floor's filtered mirror keeps pulling after VOUT has caught up. We tried to give the model this hold, letting the gate rise out of the floor's range only as fast as an exponential with the time constant of the floor's approach in the release run (1.69 us at tt, 1.34 us at ss_cold). With the fast fall and the slow rise the model's loop went into a relaxation oscillation of a few hundred millivolts at tt and did not settle within 12 us, so the hold was taken out again. The model therefore settles later than the transistors at ss_cold (11.7 % with the core extracted).
