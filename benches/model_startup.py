@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from pandrop import measure, model, spice, waves  # noqa: E402
+from pandrop import model, spice, waves  # noqa: E402
 
 import startup_post  # noqa: E402
 
@@ -19,7 +19,6 @@ set wr_vecnames
 
 VREF = 0.6
 LOAD = 5e-3
-EN_AT = 1e-6
 RECORD = 8e-6
 
 # bench sources as in the start-up testbench
@@ -112,9 +111,11 @@ wrdata pass.txt vsg current
 
 def capacitance(session, name, line):
     """A MIM instance's capacitance from a 1 MHz AC run of the kit's model."""
+    fields = line.split()
+    fields[1:3] = ["a", "0"]
     body = f"""
 VA a 0 dc 0 ac 1
-{line.replace('VOUT', 'a').replace('CZ', '0').replace('VSS', '0')}
+{' '.join(fields)}
 """ + CONTROL + f"""
 ac lin 1 1meg 1meg
 let farad = -imag(i(VA)) / (2 * pi * 1e6)
@@ -247,18 +248,11 @@ def instance_line(netlist, name):
     return lines[0]
 
 
-def transistor_settle(time, vout):
-    """Enable to within 1 % of the settled output, as the start-up testbench measures it."""
-    final = waves.mean(time, vout, time[-1] - startup_post.FINAL_SPAN, time[-1])
-    tail = waves.window(time, vout, time[-1] - startup_post.FINAL_SPAN, time[-1])
-    if max(tail) - min(tail) > 0.1 * startup_post.BAND * final:
-        raise waves.WaveError("transistor start-up still moving at the end of the record")
-    return measure.settling_time(time, vout, final, startup_post.BAND, 0.0)
-
-
 def figures(parameters, session):
     time, vout = parameters.curve("transistor_startup", "time_s", "vout_V")
-    transistors = transistor_settle(time, vout)
+    transistors = startup_post.settled("transistor start-up", time, vout, 0.0)
+    if transistors is None:
+        raise waves.WaveError("the transistors never regulate, so there is no start-up time to compare")
     trajectory = model.startup_trajectory(parameters)
     print(f"# start-up to within 1 %: model {trajectory.settle_s * 1e6:.3f} us, "
           f"transistors {transistors * 1e6:.3f} us; model peak {trajectory.peak_v:.4f} V")

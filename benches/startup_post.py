@@ -33,6 +33,13 @@ def figures(name, prefix):
     waves.emit(f"{prefix}vout_100ns_v", waves.at(time, vout, start + 100e-9))
     waves.emit(f"{prefix}final_v", vout[-1])
 
+    settle = settled(name, time, vout, start)
+    if settle is not None:
+        waves.emit(f"{prefix}settle_us", settle * 1e6)
+
+
+def settled(name, time, vout, start):
+    """Time from start to within BAND of the settled output, or None if it never regulates."""
     # Settling is judged against the settled output, because the static error
     # belongs to the regulation rows. The last microsecond must be flat first.
     tail = waves.window(time, vout, time[-1] - FINAL_SPAN, time[-1])
@@ -43,9 +50,8 @@ def figures(name, prefix):
     # An output in dropout settles too, but it has not started up: no time is given.
     if abs(final - TARGET) > REGULATED * TARGET:
         print(f"# {name}: output ends at {final:.4g} V, not regulated near {TARGET} V; no settling time")
-        return
-    settle = measure.settling_time(time, vout, final, BAND, start)
-    waves.emit(f"{prefix}settle_us", settle * 1e6)
+        return None
+    return measure.settling_time(time, vout, final, BAND, start)
 
 
 def main():

@@ -26,7 +26,7 @@ The time to within 1 % is the last time that the model's VOUT is outside 1 % of 
 | ss_cold | 3.211 | 2.875 | 11.7 |
 | ff_hot | 2.186 | 2.174 | 0.6 |
 
-The model reads slow at ss_cold because it does not overshoot there. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV, and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. In the model, the Miller coupling lifts X with VOUT as soon as VOUT jumps, and the gate follows X at once, so VOUT stays on the ramp and enters the band from below 0.34 us later. On the transistors the floor's filtered mirror holds the gate for a while longer. A first try at a gate that rises only as fast as the floor lets go (with a time constant of 1.3 us to 1.7 us fitted on the release run) made the model's loop oscillate, and it was left out. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.54 us and the model misses by 22 % there (`signoff sim signoff/pandrop.toml model --schematic`), so the margin of model_startup at ss_cold depends on how quickly the floor lets go. The trajectories are in the datasheet's start-up plot.
+The model reads slow at ss_cold because it does not overshoot there. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV, and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. In the model, the Miller coupling lifts X with VOUT as soon as VOUT jumps, and the gate follows X at once, so VOUT stays on the ramp and enters the band from below 0.34 us later. On the transistors the gate stays between 0.62 V and 0.64 V from 2.5 us to 2.9 us after EN while VOUT overshoots (a copy of the startup deck at ss_cold with the gate probed, run outside signoff on the extracted netlist), which we take to be the floor's filtered mirror holding it. A first try at a gate that rises only as fast as the floor lets go (with a time constant of 1.3 us to 1.7 us fitted on the release run) made the model's loop oscillate, and it was left out. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.54 us and the model misses by 22 % there (`signoff sim signoff/pandrop.toml model --schematic`), so the margin of model_startup at ss_cold depends on how quickly the floor lets go. The trajectories are in the datasheet's start-up plot.
 
 ## Static output
 
@@ -56,7 +56,7 @@ All from `signoff sim signoff/pandrop.toml model` (three corners, core extracted
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Start-up, model (us) | 2.666 | 3.210 | 2.185 |
+| Start-up, model (us) | 2.667 | 3.211 | 2.186 |
 | Offset, 3 sigma, fast / retention (%) | 0.47 / 0.46 | 0.47 / 0.47 | 0.46 / 0.45 |
 | Line error, fast / retention (%) | 0.82 / 0.74 | 0.59 / 1.13 | 1.62 / 1.65 |
 | Load error, fast / retention (%) | -0.54 / -0.42 | -0.41 / -0.83 | -1.25 / -1.31 |
