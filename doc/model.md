@@ -26,7 +26,7 @@ The time to within 1 % is the last time that the model's VOUT is outside 1 % of 
 | ss_cold | 3.211 | 2.875 | 11.7 |
 | ff_hot | 2.186 | 2.174 | 0.6 |
 
-The model reads slow at ss_cold because it does not overshoot there. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV, and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. In the model, the Miller coupling lifts X with VOUT as soon as VOUT jumps, and the gate follows X at once, so VOUT stays on the ramp and enters the band from below 0.34 us later. On the transistors the gate stays between 0.62 V and 0.64 V from 2.5 us to 2.9 us after EN while VOUT overshoots (a copy of the startup deck at ss_cold with the gate probed, run outside signoff on the extracted netlist), which we take to be the floor's filtered mirror holding it. A first try at a gate that rises only as fast as the floor lets go (with a time constant of 1.3 us to 1.7 us fitted on the release run) made the model's loop oscillate, and it was left out. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.54 us and the model misses by 22 % there (`signoff sim signoff/pandrop.toml model --schematic`), so the margin of model_startup at ss_cold depends on how quickly the floor lets go. The trajectories are in the datasheet's start-up plot.
+The model reads slow at ss_cold because it does not overshoot there. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV, and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. In the model, the Miller coupling lifts X with VOUT as soon as VOUT jumps, and the gate follows X at once, so VOUT stays on the ramp and enters the band from below 0.34 us later. On the transistors the gate stays between 0.62 V and 0.64 V from 2.5 us to 2.9 us after EN while VOUT overshoots (a copy of the startup deck at ss_cold with the gate probed, run outside signoff on the extracted netlist), which we take to be the floor's filtered mirror holding it. A first try at a gate that rises only as fast as the floor lets go (with a time constant of 1.3 us to 1.7 us fitted on the release run) made the model's loop oscillate, and it was left out. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.54 us and the model misses by 22.5 % there (`signoff sim signoff/pandrop.toml model --schematic`), so the margin of model_startup at ss_cold depends on how quickly the floor lets go. The trajectories are in the datasheet's start-up plot.
 
 ## Static output
 
@@ -38,7 +38,7 @@ The output error has three parts in each mode: the offset of the pair and the mi
 | X at each point | as the loop sets it | the regulator at 1.62 V to 1.98 V in 90 mV steps and at both load ends of each mode, DC |
 | line and load | -(V_d(x_2) - V_d(x_1)) / beta, the integral of dx / (beta A1(x)) | the first stage's DC transfer X(V_d), loop open and VOUT held, with each load end's sense current in the tail |
 
-Reading the input on the transfer curve rather than dividing by one gain matters near the ends of X's range, where the gain falls. The worst static error of a mode is |line| + |load| + |divider ratio| + 3 sigma. The offset's source is the kit's own mismatch models, and the regulation testbench's 30 extracted samples give sigma(VOUT) of 1.94 mV to 2.0 mV at light load at tt against the model's 1.87 mV.
+Reading the input on the transfer curve rather than dividing by one gain matters near the ends of X's range, where the gain falls. The worst static error of a mode is |line| + |load| + |divider ratio| + 3 sigma. The offset's source is the kit's own mismatch models, and the regulation testbench's 30 mismatch samples in `signoff run` (core extracted) give sigma(VOUT) of 1.94 mV to 2.0 mV at light load at tt against the model's 1.87 mV.
 
 ## Output noise
 
