@@ -46,7 +46,7 @@ The radio must keep three rules: MODE is high only while at least 0.1 mA is draw
 
 ## Results
 
-Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The core is simulated as extracted from its layout (capacitance only), and the pass stage, divider and soft-start as schematics with estimated loads on the wires between blocks. Each cell gives the extracted figure first and then the same row from `signoff sim signoff/pandrop.toml wake stability regulation startup load_step quiescent psrr model --schematic`, which simulates the schematic of every block, on the same cells. Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The model testbench's row, model_startup, compares the model's start-up time with the transistors' in the same command. Every row is met, and the verdict is SIGNOFF PASS. The two items left in `signoff/pending` (the first-stage gain of the accuracy budget and the output clamp's margin) are items of the plan, not rows.
+Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The core is simulated as extracted from its layout (capacitance only), and the pass stage, divider and soft-start as schematics with estimated loads on the wires between blocks. Each cell gives the extracted figure first and then the same row from `signoff sim signoff/pandrop.toml wake stability regulation startup load_step quiescent psrr model --schematic`, which simulates the schematic of every block, on the same cells. Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The model testbench's row, model_startup, compares the model's start-up time with the transistors' in the same command. Every row is met except the two stretch rows, which gate nothing, and the verdict is SIGNOFF PASS. The two items left in `signoff/pending` (the first-stage gain of the accuracy budget and the output clamp's margin) are items of the plan, not rows.
 
 | Row | Testbench | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic |
 |---|---|---|---|---|---|
