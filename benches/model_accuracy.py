@@ -122,10 +122,6 @@ VDIV vout vout_div 0
 """
 
 
-def instance_line(netlist_text, name):
-    return "\n".join(line for line in netlist_text.splitlines() if line.split()[:1] == [name])
-
-
 def check_sign(ratio, what):
     if ratio.real >= 0:
         raise spice.SimulationError(f"{what}: X rises with INP (gain {ratio:.3g}); the probe is not on the pair")
@@ -287,31 +283,22 @@ def passives(session):
     netlist = session.netlist.read_text()
     if "divider" not in subcircuit_ports(netlist):
         raise spice.SimulationError(f"{session.netlist}: no divider")
-    capacitor = instance_line(spice.top_level(), "XCOUT")
-    if not capacitor:
-        raise spice.SimulationError("top level: no XCOUT")
-    capacitor = re.sub(r"^XCOUT\s+\S+\s+\S+", "XCOUT cout 0", capacitor)
     body = f"""VD vd 0 {TARGET}
 Xdiv vd fb 0 divider
-VC cout 0 0 ac 1
-{capacitor}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc VD {TARGET - 0.1} {TARGET + 0.1} 0.1
 wrdata divider.txt v(vd) v(fb) i(vd)
-ac lin 1 1k 1k
-wrdata cout.txt i(vc)
 .endc
 """
-    tables = session.run("passives", body, ["divider.txt", "cout.txt"])
-    table = tables["divider.txt"]
+    table = session.run("passives", body, ["divider.txt"])["divider.txt"]
     vd = waves.column(table, "v(vd)")
     index = min(range(len(vd)), key=lambda k: abs(vd[k] - TARGET))
     beta = waves.column(table, "v(fb)")[index] / vd[index]
     resistance = vd[index] / abs(waves.column(table, "i(vd)")[index])
-    capacitance = abs(waves.column(tables["cout.txt"], "i(vc)")[0].imag) / (2 * math.pi * 1e3)
+    capacitance = session.capacitance("output_cap", spice.instance_line(spice.top_level(), "XCOUT"))
     return {"beta": (beta, "1"), "divider_resistance": (resistance, "Ohm"),
             "output_capacitance": (capacitance, "F")}
 

@@ -109,23 +109,6 @@ wrdata pass.txt vsg current
     return session.run("pass_device", body, ["pass.txt"])["pass.txt"]
 
 
-def capacitance(session, name, line):
-    """A MIM instance's capacitance from a 1 MHz AC run of the kit's model."""
-    fields = line.split()
-    fields[1:3] = ["a", "0"]
-    body = f"""
-VA a 0 dc 0 ac 1
-{' '.join(fields)}
-""" + CONTROL + f"""
-ac lin 1 1meg 1meg
-let farad = -imag(i(VA)) / (2 * pi * 1e6)
-wrdata {name}.txt farad
-.endc
-"""
-    table = session.run(name, body, [f"{name}.txt"])[f"{name}.txt"]
-    return table["farad"][0]
-
-
 def startup_elements():
     """The start-up testbench's elements, without its title, includes and control block."""
     lines = STARTUP_DECK.read_text().splitlines()[1:]
@@ -199,7 +182,7 @@ def run(session):
 
     pass_table = pass_device(session)
     vsg, current = (waves.column(pass_table, name) for name in ("vsg", "current"))
-    miller = capacitance(session, "miller_cap", instance_line(session.netlist.read_text(), "XCC"))
+    miller = session.capacitance("miller_cap", spice.instance_line(session.netlist.read_text(), "XCC"))
 
     transistors = transistor_startup(session)
     switched = startup_post.enable_time(waves.column(transistors, "time"), waves.column(transistors, "v(en)"))
@@ -239,13 +222,6 @@ def pass_gm(vsg, current, load):
     if high_v <= low_v:
         raise waves.WaveError("pass current does not rise with V_SG")
     return (high_i - low_i) / (high_v - low_v)
-
-
-def instance_line(netlist, name):
-    lines = [line for line in netlist.splitlines() if line.split() and line.split()[0] == name]
-    if len(lines) != 1:
-        raise spice.SimulationError(f"{len(lines)} instances named {name} in the netlist, want one")
-    return lines[0]
 
 
 def figures(parameters, session):

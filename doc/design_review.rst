@@ -97,7 +97,8 @@ unless a corner is named, each from the command given in the last column.
      - medium
      - Interface rules: MODE high only with at least 0.1 mA, MODE changes only
        between 0.1 mA and 0.2 mA, a fast start begins with the RX load. The
-       wake bench follows them. At tt the margins are 11, 20 and 38 degrees.
+       wake bench follows them. With the core extracted the margins at 1 uA,
+       10 uA and 50 uA are 2.8, 12.3 and 31.8 degrees at tt (signoff run).
      - stability bench listed cases fast_1ua_listed, fast_10ua_listed and
        fast_50ua_listed at every corner
    * - 10

@@ -33,6 +33,14 @@ def top_level():
     return "\n".join(lines) + "\n"
 
 
+def instance_line(text, name):
+    """The one netlist line of the instance called name."""
+    lines = [line for line in text.splitlines() if line.split()[:1] == [name]]
+    if len(lines) != 1:
+        raise SimulationError(f"{len(lines)} instances named {name} in the netlist, want one")
+    return lines[0]
+
+
 class Session:
     """One corner's models and netlist, and a folder to run decks in."""
 
@@ -72,14 +80,25 @@ class Session:
         header.write_text(kit.header(corner))
         return cls(header, netlist, folder, table["vdd"], table["temp"], corner)
 
-    def capacitor_um(self, instance):
-        """Width and length of one MIM instance of the netlist, in um."""
-        pattern = re.compile(rf"^{re.escape(instance)}\s.*cap_mim_m3_1.*\bw=([\d.]+)\s+l=([\d.]+)", re.IGNORECASE)
-        found = [pattern.match(line) for line in self.netlist.read_text().splitlines()]
-        found = [match for match in found if match]
-        if len(found) != 1:
-            raise SimulationError(f"{self.netlist}: {len(found)} MIM instances named {instance}, want one")
-        return float(found[0].group(1)), float(found[0].group(2))
+    def capacitance(self, name, line):
+        """A MIM instance's capacitance from a 1 MHz AC run of its own line, plates to a source and VSS."""
+        fields = line.split()
+        if len(fields) < 4 or "cap_mim" not in fields[3]:
+            raise SimulationError(f"{line!r}: not a MIM instance")
+        fields[1:3] = ["plate", "0"]
+        body = "\n".join([
+            "VPLATE plate 0 dc 0 ac 1",
+            " ".join(fields),
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "ac lin 1 1meg 1meg",
+            "let farad = -imag(i(VPLATE)) / (2 * pi * 1e6)",
+            f"wrdata {name}.txt farad",
+            ".endc",
+        ])
+        return self.run(name, body, [f"{name}.txt"])[f"{name}.txt"]["farad"][0]
 
     def run(self, name, body, outputs):
         """Run one deck and return its wrdata tables by file name.

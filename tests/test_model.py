@@ -285,3 +285,27 @@ def test_gate_map_keeps_the_rising_part():
 def test_gate_is_parked_until_ready():
     limits = model.gate_floor_limit(table(), [0.0, 0.3e-6, 0.5e-6])
     assert list(limits) == [1.8, 1.8, 0.0]
+
+
+# shared block-run helpers
+
+def test_instance_line_wants_exactly_one():
+    text = "XCC VOUT CZ sky130_fd_pr__cap_mim_m3_1 w=42.7 l=42.7\nXCM VOUT G sky130_fd_pr__cap_mim_m3_1 w=24 l=24\n"
+    assert model_startup.spice.instance_line(text, "XCM").endswith("w=24 l=24")
+    with pytest.raises(model_startup.spice.SimulationError):
+        model_startup.spice.instance_line(text, "XCOUT")
+    with pytest.raises(model_startup.spice.SimulationError):
+        model_startup.spice.instance_line(text + text, "XCC")
+
+
+def test_mim_capacitance_of_a_square(tmp_path):
+    # 25 um x 25 um of cap_mim_m3_1 at about 2 fF/um2 is 1.25 pF plus its edges
+    from pandrop import spice
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    session = spice.Session.at_corner("tt", netlist, tmp_path / "run")
+    farad = session.capacitance("square", "XC a b sky130_fd_pr__cap_mim_m3_1 w=25 l=25")
+    assert 1.2e-12 < farad < 1.45e-12
+    with pytest.raises(spice.SimulationError, match="not a MIM"):
+        session.capacitance("resistor", "XR a b sky130_fd_pr__res_high_po w=0.69 l=10")

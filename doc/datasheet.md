@@ -27,13 +27,15 @@ A PMOS-input error amplifier compares the divided output with VREF and drives th
 | Load, fast mode (MODE high) | 0.1 | | 5 | mA |
 | Load, retention (MODE low) | 0.001 | | 0.2 | mA |
 
-The loop has its margins only within each mode's own load range (at 1 uA to 50 uA in fast mode the margins are 11 deg to 38 deg on the schematic at tt), so the system must keep three rules:
+The loop has its margins only within each mode's own load range, so the system must keep three rules. In fast mode at 1 uA, 10 uA and 50 uA the stability bench's listed cases give 2.8 deg, 12.3 deg and 31.8 deg at tt and down to -2.4 deg at ss_cold (`signoff run signoff/pandrop.toml`, core extracted).
+
+The rules are:
 
 - MODE is high only while at least 0.1 mA is drawn.
 - MODE changes only while the load is between 0.1 mA and 0.2 mA.
 - A start in fast mode begins with the receive load already applied.
 
-The benches drive EN and MODE through 1 kOhm with 10 ns edges. IBIAS may arrive after EN, because start-up waits for the bias (the startup bench runs a case with IBIAS 2 us late). After MODE falls, the fast bias is held for another 1.2 us to 2.0 us, and a MODE edge still moves VOUT (see the last rows of the table below).
+The benches drive EN and MODE through 1 kOhm with 10 ns edges. IBIAS may arrive after EN, because start-up waits for the bias (the startup bench runs a case with IBIAS 2 us late). After MODE falls, the fast bias is held for another 1.2 us to 2.0 us (bias_bank block testbench), and a MODE edge still moves VOUT (see the last rows of the table below).
 
 ## Electrical characteristics
 
