@@ -42,12 +42,13 @@ STARTUP_DECK = pathlib.Path(__file__).resolve().parent / "startup.sp"
 # soft-start, core and pass stage with the top level's wire loads
 CHAIN = """
 Xss vin 0 vref ready vref_ss soft_start
-Xcore vin 0 ibias en mode vref_ss fb x gate_fast gate_ret ovr sense ready core
-Xpass vin 0 gate_fast gate_ret x vout ovr sense pass_stage
+Xcore vin 0 ibias en mode vref_ss fb x gate_fast gate_ret ovr sense ready keep core
+Xpass vin 0 gate_fast gate_ret x vout ovr sense keep pass_stage
 CWX x 0 20f
 CWG gate_fast 0 100f
 CWR gate_ret 0 100f
 CWS vref_ss 0 20f
+CWK keep 0 20f
 """
 
 
@@ -98,7 +99,8 @@ VOUT vout 0 1.2
 VX x 0 0.3
 VOVR ovr 0 0
 VSENSE sense 0 1.2
-Xpass vin 0 gate vin x vout ovr sense pass_stage
+VKEEP keep 0 1.2
+Xpass vin 0 gate vin x vout ovr sense keep pass_stage
 """ + CONTROL + f"""
 dc VG {session.vdd} 0 -5m
 let vsg = {session.vdd} - v(gate)

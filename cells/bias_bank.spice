@@ -28,9 +28,11 @@ XMD18 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XMD19 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD20 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PBIAS fast segment, 2 units for IBIAS/10
-XMBF1 pbias_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBF2 pbias_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PBIAS fast segment, one narrow unit for about IBIAS/37
+* 0.27 uA gives a fixed tail of 2.7 uA. The tail's load sense supplies the
+* rest at heavy load, so the crossover at light load sits well below the
+* output pole, and the tail at 5 mA stays near 22 uA.
+XMBF1 pbias_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.35 as=0.35 pd=3.38 ps=3.38
 
 * PBIAS retention segment, one string of 31 series units for IBIAS/667.
 * We stack units rather than draw one l=124 device, because the kit's nfet
@@ -158,11 +160,12 @@ XPI1 path path_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XPI2 path path_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable ramp
-* One tail unit charges the ramp once PBIAS has arrived, so the order holds
+* Three tail units charge the ramp once PBIAS has arrived, so the order holds
 * when IBIAS comes late. The ramp releases the gates at about 0.5 V and then
 * closes the mirror load's source switch slowly, so X comes down no faster
-* than the loop follows.
-XRU RAMP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* than the loop follows. Three units of the 0.27 uA diode keep the ramp
+* timed as it was with one unit of 1 uA.
+XRU RAMP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 15 um a side; the drawn RAMP net adds about 60 fF of wiring, which makes
 * up the 0.51 pF of the 16 um plate the ramp was timed with
 XRC RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15

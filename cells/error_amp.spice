@@ -1,10 +1,13 @@
 * Pandrop error amplifier: PMOS pair, NMOS mirror load, a follower onto each pass gate, fast gate floor, output clamp sense
 
-.subckt error_amp VIN VSS PBIAS PFOL PRET INP INN X GATE_FAST GATE_RET FAST_ON RET_ON RAMP READY OVR CS
+.subckt error_amp VIN VSS IBIAS PBIAS PFOL PRET INP INN X GATE_FAST GATE_RET FAST_ON RET_ON RAMP READY OVR CS KEEP
 
 * tail, 10 bias units (runs/sizing, make size, seed 1, best of generation 100)
-* ten copies of the bank's w=2 l=1 diode, so 1 uA there gives 10 uA here;
-* the pass stage's sense device adds about load/400 at CS in fast mode
+* ten copies of the bank's w=2 l=1 diode, so 0.27 uA there gives 2.7 uA here
+* in fast mode; the pass stage's sense device adds about load/256 at CS. The
+* search sized a fixed 10 uA tail. A quarter of it moves the light-load
+* crossover to about 0.5 MHz, below the output pole at 0.1 mA and at the
+* keeper's hold, while the sense share keeps 22 uA at 5 mA.
 XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, n-well on VIN
@@ -50,6 +53,9 @@ XMMR DR RET_ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 
 * fast gate floor, a class-AB pull-down below the follower's reach
 Xfloor VIN VSS PFOL X GATE_FAST FAST_ON gate_floor
+
+* fast-path keeper, sinks through the output clamp's OVR line
+Xkeeper VIN VSS IBIAS FAST_ON RET_ON KEEP OVR keeper
 
 * unused gate parked at VIN
 XPG GATE_FAST FAST_ON VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -197,3 +203,43 @@ XNO DA OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XCF LEVEL GATE sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends gate_floor
+
+* Fast-path keeper. Below about 90 uA of pass current at tt the output pole
+* falls under the loop's crossover, and at ff_hot the fast pass device leaks
+* more than a light load takes. The keeper's sense finger (in the pass stage,
+* 1:490) feeds KEEP against a 0.19 uA reference; the shortfall flows in the
+* diode XKP and is copied 48 times into OVR, which the clamp's 200-finger sink
+* copies onto VOUT. That holds the pass current near 86 uA at no load with a
+* gain of about 20, and releases it near 95 uA at tt. The clamp's comparator
+* is off in fast mode, so OVR is free there. The keeper runs only while the
+* fast path alone is in control; otherwise KEEP is held at VIN.
+.subckt keeper VIN VSS IBIAS FAST_ON RET_ON KEEP OVR
+
+* enable, FAST_ON high and RET_ON low
+XKI1 keep_fast_n FAST_ON VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKI2 keep_fast_n FAST_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN1 keep_nor keep_fast_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN2 keep_on RET_ON keep_nor VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN3 keep_on keep_fast_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN4 keep_on RET_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference, two IBIAS units in series, 0.19 uA at tt
+XKSW KEEP keep_on keep_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKR1 keep_ref IBIAS keep_ref_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKR2 keep_ref_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* shortfall diode and its copy into OVR, 1:48
+XKP KEEP KEEP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKO OVR KEEP VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* off: KEEP at VIN
+XKU KEEP keep_on VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* keeper pole, 5 pF to VIN
+* The keeper closes a loop through the main loop, so it must cross well
+* below it: without this capacitor it crosses near 3 MHz and oscillates. At
+* 5 pF it crosses near 0.1 MHz and costs the main loop about 3 deg at no load.
+* Bottom plate on VIN, the quiet side.
+XKC KEEP VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+.ends keeper

@@ -18,8 +18,8 @@ Xloop VIN VSS VREF IBIAS EN MODE VOUT GATE_FAST GATE_FAST GATE_RET GATE_RET pand
 
 * the soft-start ramp waits for the bias, not for EN alone
 Xss VIN VSS VREF READY VREF_SS soft_start
-Xcore VIN VSS IBIAS EN MODE VREF_SS FB X FAST_AMP RET_AMP OVR SENSE READY core
-Xpass VIN VSS FAST_PASS RET_PASS X VOUT OVR SENSE pass_stage rz_l={rz_l}
+Xcore VIN VSS IBIAS EN MODE VREF_SS FB X FAST_AMP RET_AMP OVR SENSE READY KEEP core
+Xpass VIN VSS FAST_PASS RET_PASS X VOUT OVR SENSE KEEP pass_stage rz_l={rz_l}
 Xdiv VOUT FB VSS divider
 
 * output capacitor, 79 units of 25 um x 25 um, 100 pF
@@ -33,6 +33,7 @@ CWF FB VSS 20f
 CWV OVR VSS 20f
 CWS VREF_SS VSS 20f
 CWE SENSE VSS 20f
+CWK KEEP VSS 20f
 CWY READY VSS 10f
 CWO VOUT VSS 200f
 

@@ -1,17 +1,23 @@
 * Pandrop pass stage: fast and retention pass devices, load sense, Miller Cc and nulling Rz, output clamp sink
 
-.subckt pass_stage VIN VSS GATE_FAST GATE_RET X VOUT OVR SENSE rz_l=0.74
+.subckt pass_stage VIN VSS GATE_FAST GATE_RET X VOUT OVR SENSE KEEP rz_l=0.74
 
 * fast pass device, 250 fingers of 10 um
 * 2.5 mm holds 5 mA at tt and 1.62 V; wider grows the gate pole's load
 * l=0.18 keeps the threshold roll-off of l=0.15 away from the ff leakage floor
 XMP VOUT GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=250 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* load sense beside the fast device, 1:400
+* load sense beside the fast device, 1:256
 * Its drain current joins the pair's tail, so the first stage's gm, and the
 * supply rejection at 100 kHz, grow with the load. The gate is parked at VIN
 * in retention, so it carries nothing there.
-XMSN SENSE GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=6.25 l=0.18 ad=1.81 as=1.81 pd=13.08 ps=13.08
+XMSN SENSE GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=9.75 l=0.18 ad=2.83 as=2.83 pd=20.08 ps=20.08
+
+* keeper sense, 1:490
+* Its drain is the keeper's diode node, about 0.5 V below VIN, so it sits
+* near the pass device's own V_SD. Above the keeper's threshold it runs in
+* triode and carries only the keeper's 0.19 uA reference.
+XMK KEEP GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=5.1 l=0.18 ad=1.48 as=1.48 pd=10.78 ps=10.78
 
 * retention pass device, 500 fingers of 10 um at l=0.25
 * the longer channel leaks about ten times less per micron at ff_hot, so

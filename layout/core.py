@@ -349,7 +349,8 @@ def rows():
               ("FAST_ON", "VSS", 24.0),        # XFC, fast path enable edge
               ("RET_ON", "VSS", 24.0),         # XRCC, retention path enable edge
               ("RAMP", "VSS", 15.0),           # XRC, enable ramp
-              ("mode_slow", "VSS", 32.0)],     # XDC, MODE delay
+              ("mode_slow", "VSS", 32.0),      # XDC, MODE delay
+              ("KEEP", "VIN", 50.0)],          # XKC, keeper pole, bottom plate on VIN
         resistor=("LEVEL", "VSS", 24, 28.115))  # XRL: 24 x 28.115 um has the resistance of one 700 um strip (tt, 0 C to 85 C, within 0.1 %), each extra pair of heads adding about 0.5 kOhm
 
     # P1: bias bank logic
@@ -370,6 +371,9 @@ def rows():
         P(0.42, 4, ["FAST_ON", "VIN"], ["fast_on_n"], name="XFI1"),
         P(1, 0.5, ["VIN", "ret_on_n", "VIN"], ["path_n", "READY"], name="XRN1 XRN2"),
         P(0.42, 4, ["RET_ON", "VIN"], ["ret_on_n"], name="XRI1"),
+        P(1, 0.5, ["keep_fast_n", "VIN"], ["FAST_ON"], name="XKI1"),
+        P(1, 0.5, ["VIN", None, "keep_on"], ["keep_fast_n", "RET_ON"], name="XKN1 XKN2"),
+        P(1, 0.5, ["KEEP", "VIN"], ["keep_on"], name="XKU"),
     ])
 
     # N1: bias bank switches, logic and delay stacks, and the load switch
@@ -395,12 +399,15 @@ def rows():
         N(0.42, 8, *stack(2, "ds2", "VSS", "mode_inv"), name="XDSN3 XDSN4"),
         N(0.42, 8, *stack(2, "FAST_ON", "VSS", "fast_on_n"), name="XFI2 XFI3"),
         N(0.42, 8, *stack(2, "RET_ON", "VSS", "ret_on_n"), name="XRI2 XRI3"),
+        N(1, 0.5, ["keep_fast_n", "VSS"], ["FAST_ON"], name="XKI2"),
+        N(1, 0.5, ["VSS", "keep_on", "VSS"], ["keep_fast_n", "RET_ON"], name="XKN3 XKN4"),
+        N(1, 0.5, ["KEEP", "keep_ref"], ["keep_on"], name="XKSW"),
     ])
 
     # N3: IBIAS mirror, diode pairs (D) around the outputs, dummies at the
     # two ends, in five pieces so that a tap is never 15 um away (LU.2)
-    mirror_drain = {"D": "IBIAS", "P": "pfol_fast", "F": "pbias_fast"}
-    mirror_gate = {"D": "IBIAS", "P": "IBIAS", "F": "IBIAS"}
+    mirror_drain = {"D": "IBIAS", "P": "pfol_fast"}
+    mirror_gate = {"D": "IBIAS", "P": "IBIAS"}
 
     def mirror(pattern, left=False, right=False):
         strips, gates = pairs(pattern, "VSS", mirror_drain, mirror_gate, dummy=False)
@@ -410,8 +417,9 @@ def rows():
             strips, gates = strips + ["VSS"], gates + ["VSS"]
         return N(2, 4, strips, gates, name=f"IBIAS mirror {pattern}")
 
-    n3 = Row("n", [mirror("DDD", left=True), mirror("DPD"), mirror("F"), mirror("DPD"),
-                   mirror("DDD", right=True)])
+    n3 = Row("n", [mirror("DDD", left=True), mirror("DPD"),
+                   N(1.2, 4, ["VSS", "pbias_fast"], ["IBIAS"], name="XMBF1"),
+                   mirror("DPD"), mirror("DDD", right=True)])
 
     # N4, N5: the retention strings, folded into pieces of at most six units
     def string(first, last, top, bottom, name):
@@ -429,6 +437,7 @@ def rows():
         string(1, 5, "pret_on", "pret_seg_5", "XMRR"),
         string(6, 9, "pret_seg_5", "VSS", "XMRR"),
         string(1, 6, "pret_boost", "VSS", "XMRB"),
+        string(1, 2, "keep_ref", "VSS", "XKR"),
     ])
 
     # P5, P6: the input pair, common centroid over two rows and two halves
@@ -451,7 +460,7 @@ def rows():
         P(2, 1, *half(5, "SENSE", "PBIAS", True), name="XMT left"),
         P(2, 1, ["PBIAS", "VIN"], ["PBIAS"], name="XMPB"),
         P(2, 1, *half(5, "SENSE", "PBIAS", False), name="XMT right"),
-        P(2, 1, ["RAMP", "VIN"], ["PBIAS"], name="XRU"),
+        P(2, 1, *fingers(3, "VIN", "RAMP", "PBIAS"), name="XRU"),
     ])
     p6 = Row("p", [
         P(5.87, 0.48, *pairs("BAABBAABBA", "SENSE", pair_drain, pair_gate), name="pair 3"),
@@ -488,6 +497,8 @@ def rows():
         P(10, 0.5, ["OVR", "OCS", "OA", "OCS", "OVR", "OCS", "OA", "OCS", "OA"],
           ["INP", "INN", "INN", "INP", "INP", "INN", "INN", "INN"], name="XOR XOF"),
         P(1, 0.5, ["X", "VIN"], ["READY"], name="XPX"),
+        P(1, 1, ["KEEP", "VIN"], ["KEEP"], name="XKP"),
+        P(4, 1, *fingers(12, "VIN", "OVR", "KEEP"), name="XKO"),
     ])
 
     # P8: the followers' sources, each diode between the quarters or halves
@@ -532,7 +543,7 @@ def rows():
 
 
 PORTS = ["VIN", "VSS", "IBIAS", "EN", "MODE", "INP", "INN", "X", "GATE_FAST",
-         "GATE_RET", "OVR", "SENSE", "READY"]
+         "GATE_RET", "OVR", "SENSE", "READY", "KEEP"]
 
 
 # wider tracks and trunks for the pass gates, x and the supplies

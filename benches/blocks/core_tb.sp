@@ -20,9 +20,9 @@ Vfast_inn fast_inn 0 dc 0.6 ac 1
 Vretention_inn retention_inn 0 dc 0.6 ac 1
 
 Xfast vin 0 fast_ibias en fast_mode inp fast_inn fast_x fast_gate_fast fast_gate_ret fast_ovr fast_sense
-+ fast_ready core
++ fast_ready fast_keep core
 Xretention vin 0 retention_ibias en 0 inp retention_inn retention_x retention_gate_fast retention_gate_ret
-+ retention_ovr retention_sense retention_ready core
++ retention_ovr retention_sense retention_ready retention_keep core
 
 * loads
 * Cc to VOUT and the pass gates, and the wire loads of the top level
@@ -32,12 +32,14 @@ Cfast_gr fast_gate_ret 0 5p
 Cfast_sense fast_sense 0 20f
 Cfast_ovr fast_ovr 0 20f
 Cfast_ready fast_ready 0 10f
+Cfast_keep fast_keep 0 20f
 Cretention_x retention_x 0 2.5p
 Cretention_gf retention_gate_fast 0 5p
 Cretention_gr retention_gate_ret 0 5p
 Cretention_sense retention_sense 0 20f
 Cretention_ovr retention_ovr 0 20f
 Cretention_ready retention_ready 0 10f
+Cretention_keep retention_keep 0 20f
 
 .control
 set num_threads=1
