@@ -28,16 +28,13 @@ XMD18 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XMD19 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD20 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PBIAS fast segment, one narrow unit for about IBIAS/37
-* 0.27 uA gives a fixed tail of 2.7 uA. The tail's load sense supplies the
-* rest at heavy load, so the crossover at light load sits well below the
-* output pole, and the tail at 5 mA stays near 22 uA.
-XMBF1 pbias_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.35 as=0.35 pd=3.38 ps=3.38
+* PBIAS fast segment, 1 unit for IBIAS/20
+XMBF1 pbias_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PBIAS retention segment, one string of 31 series units for IBIAS/667.
+* PBIAS retention segment, one string of 19 series units for IBIAS/400.
 * We stack units rather than draw one l=124 device, because the kit's nfet
 * bins stop at l=20 and a string of units keeps the diode's edge behaviour.
-* The count is trimmed from the ideal 33: the diode units gain about 7 % from
+* The count is trimmed from the ideal 20: the diode units gain about 7 % from
 * output conductance at Vds = Vgs and the long string does not.
 XMBR1 pbias_retention IBIAS pbias_retention_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBR2 pbias_retention_1 IBIAS pbias_retention_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,19 +54,7 @@ XMBR15 pbias_retention_14 IBIAS pbias_retention_15 VSS sky130_fd_pr__nfet_01v8 w
 XMBR16 pbias_retention_15 IBIAS pbias_retention_16 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBR17 pbias_retention_16 IBIAS pbias_retention_17 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBR18 pbias_retention_17 IBIAS pbias_retention_18 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR19 pbias_retention_18 IBIAS pbias_retention_19 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR20 pbias_retention_19 IBIAS pbias_retention_20 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR21 pbias_retention_20 IBIAS pbias_retention_21 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR22 pbias_retention_21 IBIAS pbias_retention_22 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR23 pbias_retention_22 IBIAS pbias_retention_23 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR24 pbias_retention_23 IBIAS pbias_retention_24 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR25 pbias_retention_24 IBIAS pbias_retention_25 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR26 pbias_retention_25 IBIAS pbias_retention_26 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR27 pbias_retention_26 IBIAS pbias_retention_27 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR28 pbias_retention_27 IBIAS pbias_retention_28 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR29 pbias_retention_28 IBIAS pbias_retention_29 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR30 pbias_retention_29 IBIAS pbias_retention_30 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBR31 pbias_retention_30 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBR19 pbias_retention_18 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PFOL fast segment, 4 units for IBIAS/5
 XMFF1 pfol_fast IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -160,12 +145,12 @@ XPI1 path path_n VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XPI2 path path_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable ramp
-* Three tail units charge the ramp once PBIAS has arrived, so the order holds
+* Two tail units charge the ramp once PBIAS has arrived, so the order holds
 * when IBIAS comes late. The ramp releases the gates at about 0.5 V and then
 * closes the mirror load's source switch slowly, so X comes down no faster
-* than the loop follows. Three units of the 0.27 uA diode keep the ramp
-* timed as it was with one unit of 1 uA.
-XRU RAMP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* than the loop follows. Two units of the 0.5 uA diode keep the ramp timed
+* as it was with one unit of 1 uA.
+XRU RAMP PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 15 um a side; the drawn RAMP net adds about 60 fF of wiring, which makes
 * up the 0.51 pF of the 16 um plate the ramp was timed with
 XRC RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15

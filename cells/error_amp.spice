@@ -2,13 +2,15 @@
 
 .subckt error_amp VIN VSS IBIAS PBIAS PFOL PRET INP INN X GATE_FAST GATE_RET FAST_ON RET_ON RAMP READY OVR CS KEEP
 
-* tail, 10 bias units (runs/sizing, make size, seed 1, best of generation 100)
-* ten copies of the bank's w=2 l=1 diode, so 0.27 uA there gives 2.7 uA here
-* in fast mode; the pass stage's sense device adds about load/256 at CS. The
-* search sized a fixed 10 uA tail. A quarter of it moves the light-load
-* crossover to about 0.5 MHz, below the output pole at 0.1 mA and at the
-* keeper's hold, while the sense share keeps 22 uA at 5 mA.
-XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail, 6 bias units
+* six copies of the bank's w=2 l=1 diode, so 0.5 uA there gives 3 uA here in
+* fast mode and 0.025 uA gives 0.15 uA in retention; the pass stage's sense
+* device adds about load/256 at CS in fast mode. The search (runs/sizing,
+* make size, seed 1) sized a fixed 10 uA tail with a 1:400 sense. A fixed
+* 3 uA moves the light-load crossover to about 0.5 MHz, below the output
+* pole at 0.1 mA and at the keeper's hold, while the larger sense share keeps
+* 22.5 uA at 5 mA, so the supply rejection there is unchanged.
+XMT CS PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, n-well on VIN
 * INN drives the diode side, so a rising FB raises X

@@ -418,7 +418,7 @@ def rows():
         return N(2, 4, strips, gates, name=f"IBIAS mirror {pattern}")
 
     n3 = Row("n", [mirror("DDD", left=True), mirror("DPD"),
-                   N(1.2, 4, ["VSS", "pbias_fast"], ["IBIAS"], name="XMBF1"),
+                   N(2, 4, ["VSS", "pbias_fast"], ["IBIAS"], name="XMBF1"),
                    mirror("DPD"), mirror("DDD", right=True)])
 
     # N4, N5: the retention strings, folded into pieces of at most six units
@@ -429,11 +429,9 @@ def rows():
         string(1, 6, "pbias_retention", "pbias_retention_6", "XMBR"),
         string(7, 11, "pbias_retention_6", "pbias_retention_11", "XMBR"),
         string(12, 16, "pbias_retention_11", "pbias_retention_16", "XMBR"),
-        string(17, 21, "pbias_retention_16", "pbias_retention_21", "XMBR"),
     ])
     n5 = Row("n", [
-        string(22, 26, "pbias_retention_21", "pbias_retention_26", "XMBR"),
-        string(27, 31, "pbias_retention_26", "VSS", "XMBR"),
+        string(17, 19, "pbias_retention_16", "VSS", "XMBR"),
         string(1, 5, "pret_on", "pret_seg_5", "XMRR"),
         string(6, 9, "pret_seg_5", "VSS", "XMRR"),
         string(1, 6, "pret_boost", "VSS", "XMRB"),
@@ -457,10 +455,10 @@ def rows():
     p5 = Row("p", [
         P(5.87, 0.48, *pairs("ABBAABBAAB", "SENSE", pair_drain, pair_gate), name="pair 1"),
         P(5.87, 0.48, *pairs("BAABBAABBA", "SENSE", pair_drain, pair_gate), name="pair 2"),
-        P(2, 1, *half(5, "SENSE", "PBIAS", True), name="XMT left"),
+        P(2, 1, *half(3, "SENSE", "PBIAS", True), name="XMT left"),
         P(2, 1, ["PBIAS", "VIN"], ["PBIAS"], name="XMPB"),
-        P(2, 1, *half(5, "SENSE", "PBIAS", False), name="XMT right"),
-        P(2, 1, *fingers(3, "VIN", "RAMP", "PBIAS"), name="XRU"),
+        P(2, 1, *half(3, "SENSE", "PBIAS", False), name="XMT right"),
+        P(2, 1, *fingers(2, "VIN", "RAMP", "PBIAS"), name="XRU"),
     ])
     p6 = Row("p", [
         P(5.87, 0.48, *pairs("BAABBAABBA", "SENSE", pair_drain, pair_gate), name="pair 3"),
