@@ -56,6 +56,23 @@ XMMR DR RET_ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * fast gate floor, a class-AB pull-down below the follower's reach
 Xfloor VIN VSS PFOL X GATE_FAST FAST_ON gate_floor
 
+* tail boost near the ceiling of X
+* At ff_hot and light load the fast pass device needs its gate near the top
+* of its range, so X sits within 0.1 V of the pair's common source and the
+* 3 uA tail loses gain there (3.4 % at no load) and answers a load release
+* slowly (1.35 V after 2 mA to 0.1 mA). Two NMOS thresholds above VSS (about
+* 0.8 V at ff_hot, 1.2 V at ss_cold) XHN takes the 0.3 uA load of x_high_n,
+* and two PFOL units add about 3.4 uA to the tail. X stays below that at tt
+* and ss_cold, and PFOL is off in retention.
+XHU x_high_n PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHN x_high_n X x_high_s VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHD x_high_s x_high_s VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHS tail_boost x_high_n VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHT CS PFOL tail_boost VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* slew assist, pulls X down while FB is far below INP
+Xboost VIN VSS IBIAS PBIAS INP INN X slew_boost
+
 * fast-path keeper, sinks through the output clamp's OVR line
 Xkeeper VIN VSS IBIAS FAST_ON RET_ON KEEP OVR keeper
 
@@ -245,3 +262,29 @@ XKU KEEP keep_on VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XKC KEEP VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .ends keeper
+
+* Slew assist. With a 3 uA fixed tail the pair alone takes X down from VIN
+* through Cc at about 0.75 V/us, and a fast start at ss_cold took 3.4 us. A
+* small pair compares INN with INP at 1:3, so its INN side carries a quarter
+* of its 0.5 uA at balance. A 0.27 uA dead zone takes that and more, so the
+* copy into X is zero in regulation and grows to about 9 uA once FB is more
+* than about 45 mV below INP. In retention PBIAS gives the pair 25 nA, below
+* the dead zone, so the assist only acts in fast mode.
+.subckt slew_boost VIN VSS IBIAS PBIAS INP INN X
+
+* tail, one PBIAS unit
+XST boost_s PBIAS VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pair, INP side three times wider
+XSA boost_n INN boost_s VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSB VSS INP boost_s VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dead zone, two IBIAS units in series
+XSZ1 boost_n IBIAS boost_z VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSZ2 boost_z IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* excess into X, 1:40
+XSD boost_n boost_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSK X boost_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends slew_boost

@@ -436,6 +436,7 @@ def rows():
         string(6, 9, "pret_seg_5", "VSS", "XMRR"),
         string(1, 6, "pret_boost", "VSS", "XMRB"),
         string(1, 2, "keep_ref", "VSS", "XKR"),
+        string(1, 2, "boost_n", "VSS", "XSZ"),
     ])
 
     # P5, P6: the input pair, common centroid over two rows and two halves
@@ -459,6 +460,11 @@ def rows():
         P(2, 1, ["PBIAS", "VIN"], ["PBIAS"], name="XMPB"),
         P(2, 1, *half(3, "SENSE", "PBIAS", False), name="XMT right"),
         P(2, 1, *fingers(2, "VIN", "RAMP", "PBIAS"), name="XRU"),
+        P(2, 1, ["boost_s", "VIN"], ["PBIAS"], name="XST"),
+        P(2, 0.5, ["boost_n", "boost_s", "VSS", "boost_s", "VSS"], ["INN", "INP", "INP", "INP"], name="XSA XSB"),
+        P(2, 1, *fingers(2, "tail_boost", "SENSE", "PFOL"), name="XHT"),
+        P(4, 0.5, ["tail_boost", "VIN"], ["x_high_n"], name="XHS"),
+        P(1, 4, ["x_high_n", "VIN"], ["PFOL"], name="XHU"),
     ])
     p6 = Row("p", [
         P(5.87, 0.48, *pairs("BAABBAABBA", "SENSE", pair_drain, pair_gate), name="pair 3"),
@@ -486,6 +492,9 @@ def rows():
         N(1, 0.5, ["ret_off", "VSS"], ["RET_ON"], name="XOJ"),
         N(1, 0.15, ["OS", "VSS"], ["READY"], name="XOS"),
         N(1, 0.15, ["OVR", "VSS"], ["OVR"], name="XOC"),
+        N(1, 1, ["boost_n", "VSS"], ["boost_n"], name="XSD"),
+        N(4, 1, *fingers(10, "VSS", "X", "boost_n"), name="XSK"),
+        N(1, 1, ["x_high_n", "x_high_s", "VSS"], ["X", "x_high_s"], name="XHN XHD"),
     ])
 
     # P7: followers in their own wells and the clamp pair
