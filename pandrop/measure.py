@@ -213,3 +213,91 @@ def ringing(time, value, start, end, final_span):
         return 0.0
     opposite = -np.sign(main) * deviation[first:]
     return float(max(0.0, opposite.max()) / abs(main) * 100)
+
+
+def _pencil_poles(samples, step, tolerance):
+    """Poles and amplitudes of a sum of exponential modes through uniform samples.
+
+    This is the matrix pencil method: the modes span the leading singular vectors
+    of the samples' Hankel matrix, and a shift of one sample multiplies each mode
+    by its pole.
+    """
+    count = len(samples)
+    width = count // 3
+    hankel = np.array([samples[i:i + width + 1] for i in range(count - width)])
+    _, singular, right = np.linalg.svd(hankel, full_matrices=False)
+    order = int(np.count_nonzero(singular > tolerance * singular[0]))
+    basis = right[:order].conj().T
+    shifts = np.linalg.eigvals(np.linalg.pinv(basis[:-1]) @ basis[1:])
+    modes = np.vander(shifts, count, increasing=True).T
+    amplitudes = np.linalg.lstsq(modes, samples.astype(complex), rcond=None)[0]
+    residual = samples - (modes @ amplitudes).real
+    return np.log(shifts.astype(complex)) / step, amplitudes, residual
+
+
+def damping_ratio(time, value, start, end, stop, sign, points=400):
+    """Damping ratio of the least damped pole pair in the response to a step.
+
+    The step's edge runs from start to end, and the response from end to stop
+    is fitted with a sum of exponential modes. A complex pair counts if it
+    swings by at least 2 % of the largest excursion and completes a period in
+    the window. Two real poles p1 and p2 form a pair as well, with a ratio of
+    (p1 + p2) / (2 sqrt(p1 p2)), at least 1. sign is the expected direction of
+    the first excursion from the level before the step (-1 for the dip after
+    a load rise); an excursion the other way raises, as does a response that
+    the modes cannot follow.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.ndim != 1 or len(time) != len(value):
+        raise ValueError("time and value must be one-dimensional and of equal length")
+    if len(time) < 3:
+        raise ValueError("a step response needs at least 3 points")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise ValueError("NaN or inf in the step response")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must be strictly increasing")
+    if sign not in (-1, 1):
+        raise ValueError(f"sign must be -1 or 1, not {sign!r}")
+    if not time[0] <= start < end < stop <= time[-1]:
+        raise ValueError(f"edge {start:g} s to {end:g} s and stop {stop:g} s do not lie in order "
+                         f"inside the record {time[0]:g} s to {time[-1]:g} s")
+    if np.count_nonzero((time > end) & (time < stop)) < points // 4:
+        raise ValueError("too few samples between the edge and the stop")
+
+    # first excursion
+    grid = np.linspace(end, stop, points)
+    samples = np.interp(grid, time, value)
+    before = float(np.interp(start, time, value))
+    excursion = samples - before
+    largest = excursion[np.argmax(np.abs(excursion))]
+    if largest == 0:
+        raise ValueError("the output does not move after the step")
+    if np.sign(largest) != sign:
+        raise ValueError(f"the first excursion is {largest:+.3g}, against the expected sign {sign:+d}")
+
+    # modes of the deviation from the last sample
+    deviation = samples - samples[-1]
+    peak = float(np.max(np.abs(deviation)))
+    poles, amplitudes, residual = _pencil_poles(deviation, grid[1] - grid[0], 1e-3)
+    if np.sqrt(np.mean(residual ** 2)) > 0.02 * peak:
+        raise ValueError("the step response does not follow a sum of modes")
+
+    # candidate pairs
+    window = stop - end
+    strong = np.abs(amplitudes) * np.where(poles.imag != 0, 2, 1) >= 0.02 * peak
+    ratios = []
+    real = []
+    for pole, keep in zip(poles, strong):
+        if not keep:
+            continue
+        if pole.imag > 0 and pole.imag * window >= 2 * math.pi:
+            ratios.append(-pole.real / abs(pole))
+        elif pole.imag == 0 and pole.real < 0 and -pole.real * window >= 1:
+            real.append(-pole.real)
+    for i, first in enumerate(real):
+        for second in real[i + 1:]:
+            ratios.append((first + second) / (2 * math.sqrt(first * second)))
+    if not ratios:
+        raise ValueError("no pole pair in the step response")
+    return float(min(ratios))

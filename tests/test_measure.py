@@ -484,3 +484,90 @@ def test_ringing_refuses_nan():
     value[100] = float("nan")
     with pytest.raises(ValueError):
         measure.ringing(time, value, 10e-6, 40e-6, 2e-6)
+
+
+# Damping of a step response
+
+def stepped(zeta, frequency=1e6, sign=-1.0, overdamped=False):
+    """The output before and after a 10 ns edge at 1 us: a second-order step of 5 mV in the given direction."""
+    time = np.linspace(0, 6e-6, 3001)
+    omega = 2 * math.pi * frequency
+    delay = np.maximum(time - 1.01e-6, 0.0)
+    if overdamped:
+        fast, slow = omega * (zeta + math.sqrt(zeta ** 2 - 1)), omega * (zeta - math.sqrt(zeta ** 2 - 1))
+        response = 1 - (fast * np.exp(-slow * delay) - slow * np.exp(-fast * delay)) / (fast - slow)
+    else:
+        response = second_order(delay, zeta, omega)
+    return time, 1.2 + sign * 5e-3 * response
+
+
+@pytest.mark.parametrize("zeta", [0.2, 0.5])
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_damping_of_a_second_order_step(zeta, sign):
+    time, value = stepped(zeta, sign=sign)
+    found = measure.damping_ratio(time, value, 1e-6, 1.01e-6, 6e-6, sign)
+    assert found == pytest.approx(zeta, abs=0.01)
+
+
+def test_damping_of_a_dip_with_a_slow_tail():
+    # the load step's shape: a ringing dip and a slow recovery, whose period does not fit the window
+    time = np.linspace(0, 4e-6, 2001)
+    delay = np.maximum(time - 0.06e-6, 0.0)
+    zeta, omega = 0.4, 2 * math.pi * 1.5e6
+    ring = np.exp(-zeta * omega * delay) * np.sin(omega * math.sqrt(1 - zeta ** 2) * delay)
+    value = 1.2 - 4e-3 * ring - 1e-3 * (1 - np.exp(-delay / 5e-6))
+    assert measure.damping_ratio(time, value, 0.05e-6, 0.06e-6, 4e-6, -1) == pytest.approx(zeta, abs=0.01)
+
+
+def test_damping_of_an_overdamped_step():
+    time, value = stepped(2.0, overdamped=True)
+    found = measure.damping_ratio(time, value, 1e-6, 1.01e-6, 6e-6, -1)
+    assert found == pytest.approx(2.0, rel=0.02)
+
+
+def test_damping_of_a_first_order_step_raises():
+    time = np.linspace(0, 6e-6, 3001)
+    value = 1.2 - 5e-3 * (1 - np.exp(-np.maximum(time - 1.01e-6, 0.0) / 0.3e-6))
+    with pytest.raises(ValueError, match="no pole pair"):
+        measure.damping_ratio(time, value, 1e-6, 1.01e-6, 6e-6, -1)
+
+
+def test_damping_step_of_the_wrong_sign_raises():
+    time, value = stepped(0.3, sign=1.0)
+    with pytest.raises(ValueError, match="expected sign"):
+        measure.damping_ratio(time, value, 1e-6, 1.01e-6, 6e-6, -1)
+
+
+@pytest.mark.parametrize("start, end, stop", [
+    (1.01e-6, 1e-6, 6e-6),      # edge swapped
+    (1e-6, 1.01e-6, 1e-6),      # stop before the edge
+    (1e-6, 1.01e-6, 7e-6),      # stop past the record
+    (-1e-6, 1.01e-6, 6e-6),     # start before the record
+])
+def test_damping_window_out_of_order_raises(start, end, stop):
+    time, value = stepped(0.3)
+    with pytest.raises(ValueError, match="in order"):
+        measure.damping_ratio(time, value, start, end, stop, -1)
+
+
+def test_damping_input_errors():
+    time, value = stepped(0.3)
+    with pytest.raises(ValueError):
+        measure.damping_ratio(time, value[:-1], 1e-6, 1.01e-6, 6e-6, -1)
+    with pytest.raises(ValueError):
+        measure.damping_ratio([], [], 1e-6, 1.01e-6, 6e-6, -1)
+    with pytest.raises(ValueError):
+        measure.damping_ratio(time[::-1], value, 1e-6, 1.01e-6, 6e-6, -1)
+    with pytest.raises(ValueError, match="sign"):
+        measure.damping_ratio(time, value, 1e-6, 1.01e-6, 6e-6, 0)
+    broken = value.copy()
+    broken[1500] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.damping_ratio(time, broken, 1e-6, 1.01e-6, 6e-6, -1)
+    with pytest.raises(ValueError, match="does not move"):
+        measure.damping_ratio(time, np.full(len(time), 1.2), 1e-6, 1.01e-6, 6e-6, -1)
+    with pytest.raises(ValueError, match="too few samples"):
+        measure.damping_ratio(time[::40], value[::40], 1e-6, 1.01e-6, 6e-6, -1)
+    noise = np.random.default_rng(1).normal(0, 2e-3, len(time))
+    with pytest.raises(ValueError, match="sum of modes"):
+        measure.damping_ratio(time, value + noise, 1e-6, 1.01e-6, 6e-6, -1)
