@@ -45,7 +45,7 @@ RENAMED = {
     ("soft_start", "VIN"): "VIN_SS",
     ("divider", "VOUT"): "VOUT_DIV",
 }
-EXPORTED = ["X", "FB", "SENSE", "VREF_SS", *RENAMED.values()]
+EXPORTED = ["X", "SENSE", "VREF_SS", *RENAMED.values()]
 
 
 def subcircuit_ports(netlist_text):
@@ -97,7 +97,8 @@ def testbench(session, extra):
     """The regulator with an ammeter on each renamed pin, EN high, and the given sources."""
     nodes = {"VIN": "vin", "VSS": "0", "VREF": "vref", "IBIAS": "ibias", "EN": "en", "MODE": "mode",
              "VOUT": "vout", "FAST_AMP": "gf", "FAST_PASS": "gf", "RET_AMP": "gr", "RET_PASS": "gr",
-             "X": "x", "FB": "fb", "SENSE": "sense", "VREF_SS": "vref_ss", "INN_PAIR": "inn_pin",
+             "FB_DIV": "fb", "FB_AMP": "fb", "OVR_AMP": "ovr", "OVR_PASS": "ovr",
+             "X": "x", "SENSE": "sense", "VREF_SS": "vref_ss", "INN_PAIR": "inn_pin",
              "VIN_CORE": "vin_core", "VIN_PASS": "vin_pass", "VOUT_PASS": "vout_pass",
              "SENSE_PASS": "sense_pass", "VIN_SS": "vin_ss", "VOUT_DIV": "vout_div"}
     loop = probe_loop(session)

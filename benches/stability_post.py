@@ -1,4 +1,4 @@
-"""Phase margin at every 0 dB crossing of the loop broken at the active pass gate."""
+"""Phase margins of every loop break of the stability testbench, and the damping of its load steps."""
 
 import math
 import pathlib
@@ -11,6 +11,13 @@ from pandrop import loop, measure, waves  # noqa: E402
 RANGES = {"fast": (100e-6, 5e-3), "retention": (1e-6, 200e-6)}
 MODES = {1.0: "fast", 0.0: "retention"}
 LOW_FREQUENCY = 10e3
+
+# the deck's loop codes and the wires that each one breaks
+LOOPS = {1.0: ("gate", "fb"), 2.0: ("ovr",)}
+
+# The OVR break in retention is the output clamp's loop. Its case must hold the
+# clamp sink at least this far into conduction.
+CLAMP_LEAST = 0.5e-6
 
 
 def load_label(load):
@@ -25,82 +32,112 @@ def case_from_op(index, table, path):
     if mode_level not in MODES:
         raise waves.WaveError(f"{path}: MODE level {mode_level} is neither 0 nor 1")
     mode = MODES[mode_level]
+    code = waves.column(table, "case_loop", path)[0]
+    if code not in LOOPS:
+        raise waves.WaveError(f"{path}: loop code {code} is not one of {sorted(LOOPS)}")
     load = waves.column(table, "case_load", path)[0]
+    force = waves.column(table, "case_force", path)[0]
     rz_scale = waves.column(table, "case_rz", path)[0]
-    if load <= 0 or rz_scale <= 0:
-        raise waves.WaveError(f"{path}: load {load} A and Rz multiple {rz_scale} must be positive")
+    if load <= 0 or rz_scale <= 0 or force < 0:
+        raise waves.WaveError(f"{path}: load {load} A and Rz multiple {rz_scale} must be positive, "
+                              f"and the forced current {force} A not negative")
     light, heavy = RANGES[mode]
-    in_range = rz_scale == 1 and light * (1 - 1e-9) <= load <= heavy * (1 + 1e-9)
+    main = code == 1.0
+    in_range = main and force == 0 and rz_scale == 1 and light * (1 - 1e-9) <= load <= heavy * (1 + 1e-9)
     name = f"{mode}_{load_label(load)}"
+    if force:
+        name += f"_into{load_label(force)}"
     if rz_scale != 1:
         name += f"_rz{rz_scale:g}"
-    if not in_range:
+    if main and not in_range:
         name += "_listed"
-    return {"index": index, "name": name, "mode": mode, "in_range": in_range, "op": table, "path": path}
+    return {"index": index, "name": name, "mode": mode, "breaks": LOOPS[code], "in_range": in_range,
+            "op": table, "path": path}
+
+
+def numbered(folder, stem, count_name):
+    """The op files of one table, after the count that the first of them gives."""
+    path = folder / f"{stem}0.txt"
+    count = waves.column(waves.read(path), count_name, path)[0]
+    if count < 1 or count != int(count):
+        raise waves.WaveError(f"{path}: case count {count}")
+    tables = []
+    for index in range(int(count)):
+        path = folder / f"{stem}{index}.txt"
+        table = waves.read(path)
+        if waves.column(table, count_name, path)[0] != count:
+            raise waves.WaveError(f"{path}: case count differs from {stem}0.txt")
+        tables.append((table, path))
+    if (folder / f"{stem}{int(count)}.txt").exists():
+        raise waves.WaveError(f"{folder}: more {stem} files than the {int(count)} cases of the table")
+    return tables
 
 
 def cases():
-    """The deck's case table, read back from the op file of each case."""
-    folder = waves.run_dir()
-    path = folder / "op0.txt"
-    count = waves.column(waves.read(path), "case_count", path)[0]
-    if count < 1 or count != int(count):
-        raise waves.WaveError(f"{path}: case count {count}")
-    found = []
-    for index in range(int(count)):
-        path = folder / f"op{index}.txt"
-        table = waves.read(path)
-        if waves.column(table, "case_count", path)[0] != count:
-            raise waves.WaveError(f"{path}: case count differs from op0.txt")
-        found.append(case_from_op(index, table, path))
-    if (folder / f"op{int(count)}.txt").exists():
-        raise waves.WaveError(f"{folder}: more op files than the {int(count)} cases of the table")
+    """The deck's loop cases, read back from the op file of each case."""
+    found = [case_from_op(index, table, path)
+             for index, (table, path) in enumerate(numbered(waves.run_dir(), "op", "case_count"))]
     names = [case["name"] for case in found]
     if len(set(names)) != len(names):
-        raise waves.WaveError(f"{folder}: two cases share a name in {names}")
+        raise waves.WaveError(f"{waves.run_dir()}: two cases share a name in {names}")
     return found
 
 
-def case_loop(index):
+def break_loop(index, wire):
+    """Frequency, return ratio and the two probe admittances of one break."""
     folder = waves.run_dir()
-    first = waves.read(folder / f"first{index}.txt")
-    second = waves.read(folder / f"second{index}.txt")
+    first = waves.read(folder / f"{wire}_first{index}.txt")
+    second = waves.read(folder / f"{wire}_second{index}.txt")
     freq = waves.column(first, "frequency")
     if waves.column(second, "frequency") != freq:
-        raise waves.WaveError(f"case {index}: the two runs have different frequencies")
+        raise waves.WaveError(f"case {index}, {wire}: the two runs have different frequencies")
     v_r1 = waves.column(first, "probe_v")
     i_1 = [-value for value in waves.column(first, "probe_i")]
     v_r2 = waves.column(second, "probe_v")
     i_2 = [-value for value in waves.column(second, "probe_i")]
     ratio, left, right = zip(*(loop.return_ratio(*point) for point in zip(v_r1, i_1, v_r2, i_2)))
-    freq = [f.real for f in freq]
+    return [f.real for f in freq], list(ratio), list(left), list(right)
 
-    # first-stage gain X / FB with INP held by the soft-start capacitor
+
+def case_loop(index):
+    """The gate break of a main case, with the first-stage gain X / FB."""
+    freq, ratio, left, right = break_loop(index, "gate")
+
+    # INP is held by the soft-start capacitor
+    first = waves.read(waves.run_dir() / f"gate_first{index}.txt")
     x = waves.column(first, "v(xdut.x)")
-    feedback = waves.column(first, "v(xdut.fb)")
-    gain = abs(x[0] / feedback[0])
-    return freq, list(ratio), list(left), list(right), gain
+    feedback = waves.column(first, "v(fb_amp)")
+    return freq, ratio, left, right, abs(x[0] / feedback[0])
 
 
-def case_margin(case):
-    """Print the figures of one case; its worst margin, or None without a crossing."""
-    name, table, path = case["name"], case["op"], case["path"]
-    waves.emit(f"vout_{name}_v", waves.column(table, "v(vout)", path)[0])
-    freq, ratio, left, right, gain = case_loop(case["index"])
-    waves.emit(f"a1_{name}_db", 20 * math.log10(gain))
+def break_margin(name, wire, freq, ratio):
+    """Print the crossings and gain margins of one break; its worst margin and gain margins.
+
+    Out of regulation (dropout or leakage) a loop has no crossing, and None is
+    returned in place of the margin.
+    """
+    label = f"{name}_{wire}"
+    gains = measure.gain_margins(freq, ratio)
     try:
         crossings = measure.loop_crossings(freq, ratio)
     except ValueError as error:
-        # Out of regulation (dropout or leakage) the loop has no margin to read.
-        print(f"# {name}: no phase margin ({error})")
-        return None
-    margins = [point["pm_deg"] for point in crossings]
+        print(f"# {label}: no phase margin ({error})")
+        return None, gains
     for number, point in enumerate(crossings):
-        waves.emit(f"pm_{name}_crossing{number + 1}_deg", point["pm_deg"])
-        waves.emit(f"fu_{name}_crossing{number + 1}_mhz", point["freq"] / 1e6)
-    for number, margin in enumerate(measure.gain_margins(freq, ratio)):
-        waves.emit(f"gm_{name}_{number + 1}_db", margin)
-    waves.emit(f"pm_{name}_deg", min(margins))
+        waves.emit(f"pm_{label}_crossing{number + 1}_deg", point["pm_deg"])
+        waves.emit(f"fu_{label}_crossing{number + 1}_mhz", point["freq"] / 1e6)
+    for number, margin in enumerate(gains):
+        waves.emit(f"gm_{label}_{number + 1}_db", margin)
+    margin = min(point["pm_deg"] for point in crossings)
+    waves.emit(f"pm_{label}_deg", margin)
+    return margin, gains
+
+
+def main_case(case):
+    """Both breaks of a main case; the worse margin, or None if either break has none."""
+    name = case["name"]
+    freq, ratio, left, right, gain = case_loop(case["index"])
+    waves.emit(f"a1_{name}_db", 20 * math.log10(gain))
 
     # gate pole from the probe admittances
     left_low = waves.at(freq, left, LOW_FREQUENCY)
@@ -108,7 +145,45 @@ def case_margin(case):
     gate_cap = right_low.imag / (2 * math.pi * LOW_FREQUENCY)
     waves.emit(f"cgate_{name}_pf", gate_cap * 1e12)
     waves.emit(f"p3_{name}_mhz", left_low.real / (2 * math.pi * gate_cap) / 1e6)
-    return min(margins)
+
+    gate, _ = break_margin(name, "gate", freq, ratio)
+    feedback, _ = break_margin(name, "fb", *break_loop(case["index"], "fb")[:2])
+    if gate is None or feedback is None:
+        print(f"# {name}: no phase margin")
+        return None
+    waves.emit(f"pm_{name}_deg", min(gate, feedback))
+    return min(gate, feedback)
+
+
+def overload_case(case):
+    """The OVR break, with the sink's current; the margin and the gain margins."""
+    name = case["name"]
+    sink = waves.column(case["op"], "clamp_sink", case["path"])[0]
+    waves.emit(f"clamp_{name}_ua", sink * 1e6)
+    if case["mode"] == "retention" and sink < CLAMP_LEAST:
+        raise waves.WaveError(f"{case['path']}: the clamp sink carries {sink * 1e6:.3g} uA, "
+                              f"under the {CLAMP_LEAST * 1e6:g} uA that holds it in conduction")
+    return break_margin(name, "ovr", *break_loop(case["index"], "ovr")[:2])
+
+
+def step_damping():
+    """Damping ratio of the least damped pole pair after each load step."""
+    folder = waves.run_dir()
+    for index, (table, path) in enumerate(numbered(folder, "step_op", "step_count")):
+        level = waves.column(table, "step_level", path)[0]
+        if level not in MODES:
+            raise waves.WaveError(f"{path}: MODE level {level} is neither 0 nor 1")
+        name = f"{MODES[level]}_{load_label(waves.column(table, 'step_current', path)[0])}"
+        path = folder / f"step{index}.txt"
+        wave = waves.read(path)
+        time = waves.column(wave, "time", path)
+        step = waves.column(wave, "v(step)", path)
+        start = measure.first_crossing(time, step, 0.01)
+        end = measure.first_crossing(time, step, 0.99, start)
+
+        # a rising load pulls the output down first
+        waves.emit(f"zeta_{name}", measure.damping_ratio(time, waves.column(wave, "v(vout)", path),
+                                                          start, end, time[-1], -1))
 
 
 def emit_worst(figure, margins, missing):
@@ -121,8 +196,20 @@ def emit_worst(figure, margins, missing):
 def main():
     margins = {mode: [] for mode in RANGES}
     missing = {mode: [] for mode in RANGES}
+    clamp_margins, clamp_missing, clamp_gains = [], [], []
     for case in cases():
-        margin = case_margin(case)
+        waves.emit(f"vout_{case['name']}_v", waves.column(case["op"], "v(vout)", case["path"])[0])
+        if case["breaks"] == ("ovr",):
+            margin, gains = overload_case(case)
+            if case["mode"] != "retention":
+                continue
+            clamp_gains += gains
+            if margin is None:
+                clamp_missing.append(case["name"])
+            else:
+                clamp_margins.append(margin)
+            continue
+        margin = main_case(case)
         if not case["in_range"]:
             continue
         if margin is None:
@@ -134,6 +221,16 @@ def main():
     for mode in RANGES:
         emit_worst(f"pm_{mode}_deg", margins[mode], missing[mode])
     emit_worst("pm_deg", margins["fast"] + margins["retention"], missing["fast"] + missing["retention"])
+
+    # the output clamp's loop
+    if not clamp_margins and not clamp_missing:
+        raise waves.WaveError("the case table holds no OVR break in retention")
+    emit_worst("pm_clamp_deg", clamp_margins, clamp_missing)
+    if not clamp_gains:
+        raise waves.WaveError("the clamp loop's phase never reaches -180 deg in the sweep")
+    waves.emit("gm_clamp_db", measure.worst(clamp_gains, "min"))
+
+    step_damping()
 
 
 if __name__ == "__main__":

@@ -227,11 +227,13 @@ unless a corner is named, each from the command given in the last column.
        a ringing inner loop through Cc, the follower and the pass device.
      - high
      - The stability bench breaks the loop at the active pass gate, which both
-       loops cross, with a two-run probe (``pandrop/loop.py``). The top level
-       has each gate net in two pieces (``pandrop_loop``) so that the bench
-       sees the product netlist. With the core extracted the worst margins
-       are 46.3 degrees in fast mode (ss_cold, 0.1 mA) and 49.0 degrees in
-       retention (tt, 200 uA).
+       loops cross, and at FB, where only the outer loop is open, each with a
+       two-run probe (``pandrop/loop.py``), and each case counts the worse of
+       the two. The top level has each gate net, FB and OVR in two pieces
+       (``pandrop_loop``) so that the bench sees the product netlist. With the
+       core extracted the gate break gives 46.3 degrees in fast mode (ss_cold,
+       0.1 mA) and FB gives 42.7 degrees (tt, 0.1 mA), which is open. A 5 %
+       load step at 0.1 mA rings with a damping ratio of 0.40 to 0.41.
      - stability bench, rows phase_margin_fast and phase_margin_retention
    * - B
      - Retention load release from 200 uA to 1 uA in 1 us lifts VOUT to about

@@ -63,11 +63,12 @@ PROBES = {
     "feedback": ("fb_amp", "VX", "IX"),
 }
 
-# bench nets of the ports of pandrop_loop_fb, by port name
+# bench nets of the ports of pandrop_loop, by port name; the clamp's OVR is joined
 NETS = {
     "VIN": "vin", "VSS": "0", "VREF": "vref", "IBIAS": "ibias", "EN": "en", "MODE": "mode",
     "VOUT": "vout", "FAST_AMP": "fast_amp", "FAST_PASS": "fast_pass",
-    "RET_AMP": "ret_amp", "RET_PASS": "ret_pass",
+    "RET_AMP": "ret_amp", "RET_PASS": "ret_pass", "FB_DIV": "fb", "FB_AMP": "fb_amp",
+    "OVR_AMP": "ovr", "OVR_PASS": "ovr",
 }
 
 # Devices held to |V_DS| > |V_DSAT|, with the modes in which they amplify. Each follower,
@@ -301,11 +302,11 @@ def node_of(line, ports, port, where):
 
 
 def feedback_break(top_text, core_text, amp_text):
-    """pandrop_loop as pandrop_loop_fb, with the amplifier's INN on its own port after FB.
+    """Ports of pandrop_loop and the instance paths of the amplifier and the pass stage.
 
     The amplifier sits in core, so we follow INN from error_amp up through core's port to
-    the core instance of pandrop_loop and cut it there. Returns the subcircuit text, its
-    ports and the instance paths of the amplifier and the pass stage.
+    the core instance of pandrop_loop, which must bring it out on the port that the bench
+    drives as the driven side of the INN break.
     """
     amp_ports = subckt(amp_text, "error_amp", "cells/error_amp.spice")[0]
     core_ports, _, core_body = subckt(core_text, "core", "cells/core.spice")
@@ -314,23 +315,16 @@ def feedback_break(top_text, core_text, amp_text):
     if inner.upper() not in (port.upper() for port in core_ports):
         raise EvaluationError(f"core: the INN node {inner} of error_amp is not a port of core")
 
-    ports, parameters, body = subckt(top_text, "pandrop_loop", "cells/pandrop.spice")
+    ports, _, body = subckt(top_text, "pandrop_loop", "cells/pandrop.spice")
     core = instance(body, "core", "pandrop_loop")
     passing = instance(body, "pass_stage", "pandrop_loop")
-    position, node = node_of(body[core], core_ports, inner, "core")
-    if node.upper() in (port.upper() for port in ports):
-        raise EvaluationError(f"the feedback node {node} is a port of pandrop_loop")
+    _, node = node_of(body[core], core_ports, inner, "core")
+    if NETS.get(node.upper()) != "fb_amp":
+        raise EvaluationError(f"the feedback node {node} is not the port FB_AMP of pandrop_loop")
 
-    fields = body[core].split()
-    fields[1 + position] = "FB_AMP"
-    body[core] = " ".join(fields)
-
-    ports = [*ports, node, "FB_AMP"]
-    header = " ".join([".subckt pandrop_loop_fb", *ports, *parameters])
-    text = "\n".join([header, *body, ".ends pandrop_loop_fb"]) + "\n"
     paths = {"error_amp": f"{first_field(body[core])}.{first_field(core_body[amp])}",
              "pass_stage": first_field(body[passing])}
-    return text, ports, paths
+    return ports, paths
 
 
 # Testbench
@@ -358,15 +352,15 @@ def amplifying(mode):
 
 
 def dut_line(ports):
-    """The regulator instance, its ports tied to the bench nets by name, FB and FB_AMP last."""
-    unknown = [port for port in ports[:-2] if port.upper() not in NETS]
+    """The regulator instance, its ports tied to the bench nets by name."""
+    unknown = [port for port in ports if port.upper() not in NETS]
     if unknown:
         raise EvaluationError(f"pandrop_loop has ports the bench does not drive: {', '.join(unknown)}")
-    nets = [NETS[port.upper()] for port in ports[:-2]]
+    nets = [NETS[port.upper()] for port in ports]
     absent = sorted(set(NETS.values()) - set(nets))
     if absent:
         raise EvaluationError(f"pandrop_loop lacks the ports of the bench nets {', '.join(absent)}")
-    return " ".join(["XDUT", *nets, "fb", "fb_amp", "pandrop_loop_fb"])
+    return " ".join(["XDUT", *nets, "pandrop_loop"])
 
 
 def probe_runs(wire, prefix, index):
@@ -596,9 +590,9 @@ SNAPSHOT = read_cells()
 
 
 def write_cells(values, workdir, cells=None):
-    """Every cell of the regulator, the sized ones and the loop with the INN break, into workdir.
+    """Every cell of the regulator, the sized ones and the top level, into workdir.
 
-    Returns the sized texts, the ports of pandrop_loop_fb and the instance paths.
+    Returns the sized texts, the ports of pandrop_loop and the instance paths.
     """
     cells = SNAPSHOT if cells is None else cells
     missing = [name for name in CELL_NAMES if name not in cells]
@@ -611,9 +605,8 @@ def write_cells(values, workdir, cells=None):
     for name, text in texts.items():
         (workdir / f"{name}.spice").write_text(text)
 
-    # The top's own text comes first for its includes, and the broken copy after it.
-    loop_text, ports, instances = feedback_break(cells["pandrop"], texts["core"], texts["error_amp"])
-    (workdir / "loop.spice").write_text(cells["pandrop"].rstrip("\n") + "\n\n" + loop_text)
+    ports, instances = feedback_break(cells["pandrop"], texts["core"], texts["error_amp"])
+    (workdir / "loop.spice").write_text(cells["pandrop"])
     return texts, ports, instances
 
 

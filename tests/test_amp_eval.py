@@ -105,8 +105,7 @@ def test_substitution_into_the_cells(tmp_path):
             assert parameters(sized[name]) == parameters(expected[name]), name
             assert nodes(sized[name]) == nodes(source[name]), name
     assert instances == INSTANCES
-    assert ports[-2:] == ["FB", "FB_AMP"]
-    assert {"FAST_AMP", "FAST_PASS", "RET_AMP", "RET_PASS"} <= set(ports)
+    assert {"FAST_AMP", "FAST_PASS", "RET_AMP", "RET_PASS", "FB_DIV", "FB_AMP"} <= set(ports)
 
 
 def test_cells_come_from_the_snapshot(tmp_path):
@@ -115,9 +114,7 @@ def test_cells_come_from_the_snapshot(tmp_path):
     assert (tmp_path / "divider.spice").read_text() == "* divider\n"
     assert (tmp_path / "core.spice").read_text() == CELLS["core"]
     assert device_lines((tmp_path / "error_amp.spice").read_text()) == EXPECTED_AMP
-    loop_text = (tmp_path / "loop.spice").read_text()
-    assert loop_text.startswith(CELLS["pandrop"])
-    assert ".subckt pandrop_loop_fb " in loop_text
+    assert (tmp_path / "loop.spice").read_text() == CELLS["pandrop"]
     del cells["core"]
     with pytest.raises(amp_eval.EvaluationError, match="cells/core.spice"):
         amp_eval.write_cells(VALUES, tmp_path, cells)
@@ -146,15 +143,9 @@ def test_missing_device_or_value_raises():
 # Hierarchy and breaks
 
 def test_feedback_break_follows_inn_through_core():
-    text, ports, instances = amp_eval.feedback_break(CELLS["pandrop"], CELLS["core"], AMP)
-    lines = text.splitlines()
-    assert lines[0] == (".subckt pandrop_loop_fb VIN VSS VREF IBIAS EN MODE VOUT "
-                        "RET_AMP RET_PASS FAST_AMP FAST_PASS FB FB_AMP rz_l=1")
-    assert "Xcore VIN VSS IBIAS EN MODE VREF_SS FB_AMP X FAST_AMP RET_AMP OVR SENSE READY core" in lines
-    assert "Xdiv VOUT FB VSS divider" in lines
-    assert "CWF FB VSS 20f" in lines
-    assert lines[-1] == ".ends pandrop_loop_fb"
-    assert ports[-2:] == ["FB", "FB_AMP"]
+    ports, instances = amp_eval.feedback_break(CELLS["pandrop"], CELLS["core"], AMP)
+    assert ports == ["VIN", "VSS", "VREF", "IBIAS", "EN", "MODE", "VOUT", "RET_AMP", "RET_PASS",
+                     "FAST_AMP", "FAST_PASS", "OVR_PASS", "OVR_AMP", "FB_AMP", "FB_DIV"]
     assert instances == INSTANCES
 
 
@@ -162,8 +153,8 @@ def test_feedback_break_refuses_a_broken_hierarchy():
     top, core = CELLS["pandrop"], CELLS["core"]
     with pytest.raises(amp_eval.EvaluationError, match="not a port of core"):
         amp_eval.feedback_break(top, core.replace("INP FBK X", "INP FBQ X", 1), AMP)
-    with pytest.raises(amp_eval.EvaluationError, match="is a port of pandrop_loop"):
-        amp_eval.feedback_break(top.replace("FAST_PASS rz_l=1", "FAST_PASS FB rz_l=1"), core, AMP)
+    with pytest.raises(amp_eval.EvaluationError, match="is not the port FB_AMP"):
+        amp_eval.feedback_break(top.replace("VREF_SS FB_AMP X", "VREF_SS FB_DIV X"), core, AMP)
     with pytest.raises(amp_eval.EvaluationError, match="exactly one core"):
         amp_eval.feedback_break(top.replace(" core\n", " core_x\n"), core, AMP)
     with pytest.raises(amp_eval.EvaluationError, match="no .subckt core"):
@@ -171,11 +162,11 @@ def test_feedback_break_refuses_a_broken_hierarchy():
 
 
 def test_bench_ties_the_ports_by_name():
-    _, ports, _ = amp_eval.feedback_break(CELLS["pandrop"], CELLS["core"], AMP)
+    ports, _ = amp_eval.feedback_break(CELLS["pandrop"], CELLS["core"], AMP)
     assert amp_eval.dut_line(ports) == ("XDUT vin 0 vref ibias en mode vout ret_amp ret_pass "
-                                        "fast_amp fast_pass fb fb_amp pandrop_loop_fb")
+                                        "fast_amp fast_pass ovr ovr fb_amp fb pandrop_loop")
     with pytest.raises(amp_eval.EvaluationError, match="does not drive: CLAMP"):
-        amp_eval.dut_line(ports[:-2] + ["CLAMP", "FB", "FB_AMP"])
+        amp_eval.dut_line(ports + ["CLAMP"])
     with pytest.raises(amp_eval.EvaluationError, match="ret_pass"):
         amp_eval.dut_line([port for port in ports if port != "RET_PASS"])
 
@@ -183,7 +174,7 @@ def test_bench_ties_the_ports_by_name():
 def deck_for(cases, loops=True):
     texts = {"error_amp": AMP, "pass_stage": PASS}
     models = amp_eval.device_models(texts)
-    _, ports, instances = amp_eval.feedback_break(CELLS["pandrop"], CELLS["core"], AMP)
+    ports, instances = amp_eval.feedback_break(CELLS["pandrop"], CELLS["core"], AMP)
     return amp_eval.bench("tt", cases, loops, ports, instances, models, "typical").splitlines()
 
 

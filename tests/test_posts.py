@@ -403,32 +403,50 @@ def test_quiescent_missing_powerdown_run_fails(tmp_path):
     assert code != 0
 
 
-# Stability post: each case a two-pole loop T = A0 / ((1 + s/p1)(1 + s/p3)) with
-# the gate pole p3 made by a gate conductance and capacitance. The post must
+# Stability post: each break a two-pole loop T = A0 / ((1 + s/p1)(1 + s/p3)) with
+# the pole p3 made by a conductance and capacitance at the break. The post must
 # recover T from the two probe runs and give its margin.
 GATE_CONDUCTANCE = 20e-6
 
-# the deck's case table: name, MODE level, load, Rz multiple, in range
+# the deck's case table: name, MODE level, load, Rz multiple, in range, current
+# forced into VOUT and loop code (1 for the gate and FB breaks, 2 for OVR)
 STABILITY_CASES = [
-    ("fast_100ua", 1, 100e-6, 1, True),
-    ("fast_200ua", 1, 200e-6, 1, True),
-    ("fast_500ua", 1, 500e-6, 1, True),
-    ("fast_1ma", 1, 1e-3, 1, True),
-    ("fast_2ma", 1, 2e-3, 1, True),
-    ("fast_5ma", 1, 5e-3, 1, True),
-    ("retention_1ua", 0, 1e-6, 1, True),
-    ("retention_200ua", 0, 200e-6, 1, True),
-    ("fast_1ua_listed", 1, 1e-6, 1, False),
-    ("fast_10ua_listed", 1, 10e-6, 1, False),
-    ("fast_50ua_listed", 1, 50e-6, 1, False),
-    ("fast_100ua_rz2_listed", 1, 100e-6, 2, False),
-    ("fast_5ma_rz2_listed", 1, 5e-3, 2, False),
+    ("fast_100ua", 1, 100e-6, 1, True, 0, 1),
+    ("fast_200ua", 1, 200e-6, 1, True, 0, 1),
+    ("fast_500ua", 1, 500e-6, 1, True, 0, 1),
+    ("fast_1ma", 1, 1e-3, 1, True, 0, 1),
+    ("fast_2ma", 1, 2e-3, 1, True, 0, 1),
+    ("fast_5ma", 1, 5e-3, 1, True, 0, 1),
+    ("retention_1ua", 0, 1e-6, 1, True, 0, 1),
+    ("retention_200ua", 0, 200e-6, 1, True, 0, 1),
+    ("retention_1ua_into6ua", 0, 1e-6, 1, False, 6e-6, 2),
+    ("fast_1ua_listed", 1, 1e-6, 1, False, 0, 1),
+    ("fast_10ua_listed", 1, 10e-6, 1, False, 0, 1),
+    ("fast_50ua_listed", 1, 50e-6, 1, False, 0, 1),
+    ("fast_100ua_rz2_listed", 1, 100e-6, 2, False, 0, 1),
+    ("fast_5ma_rz2_listed", 1, 5e-3, 2, False, 0, 1),
 ]
 CASE_INDEX = {case[0]: index for index, case in enumerate(STABILITY_CASES)}
+CLAMP = CASE_INDEX["retention_1ua_into6ua"]
+
+# load steps: name, MODE level, load, damping ratio
+STEPS = [("fast_100ua", 1, 100e-6, 0.3), ("fast_5ma", 1, 5e-3, 0.5), ("retention_200ua", 0, 200e-6, 0.7)]
+
+
+def unity_crossing(magnitude, low, high=12.0):
+    """Frequency where a falling |T(f)| passes 1, by bisection on log f."""
+    low = math.log10(low)
+    for _ in range(200):
+        middle = (low + high) / 2
+        if magnitude(10 ** middle) > 1:
+            low = middle
+        else:
+            high = middle
+    return 10 ** low
 
 
 def two_pole(a0, f1, f3):
-    """T(f), its gate admittances and the margin from the closed form."""
+    """T(f), its admittances at the break and the margin from the closed form."""
     cap = GATE_CONDUCTANCE / (2 * math.pi * f3)
 
     def admittances(freq):
@@ -437,39 +455,77 @@ def two_pole(a0, f1, f3):
         gain = -a0 * (y_left + y_right) / ((1 + s / (2 * math.pi * f1)) * (1 + s / (2 * math.pi * f3)))
         return y_left, y_right, gain
 
-    # |T| = 1 by bisection on log f
-    low, high = math.log10(f1), 12.0
-    for _ in range(200):
-        middle = (low + high) / 2
-        f = 10 ** middle
-        if a0 / math.hypot(1, f / f1) / math.hypot(1, f / f3) > 1:
-            low = middle
-        else:
-            high = middle
-    unity = 10 ** low
+    unity = unity_crossing(lambda f: a0 / math.hypot(1, f / f1) / math.hypot(1, f / f3), f1)
     margin = 180 - math.degrees(math.atan(unity / f1) + math.atan(unity / f3))
     return admittances, margin
 
 
-def write_stability(folder, loops, sign=1, cases=STABILITY_CASES):
+def three_pole(a0, pole):
+    """Three equal poles: T(f), its admittances, the margin and the gain margin 20 log(8 / a0)."""
+    cap = GATE_CONDUCTANCE / (2 * math.pi * pole)
+
+    def admittances(freq):
+        s = 2j * math.pi * freq
+        y_left, y_right = GATE_CONDUCTANCE, s * cap
+        return y_left, y_right, -a0 * (y_left + y_right) / (1 + s / (2 * math.pi * pole)) ** 3
+
+    unity = unity_crossing(lambda f: a0 / (1 + (f / pole) ** 2) ** 1.5, pole / 100)
+    margin = 180 - 3 * math.degrees(math.atan(unity / pole))
+    return admittances, margin, 20 * math.log10(8 / a0)
+
+
+def write_break(folder, wire, index, admittances, sign=1, extra=False):
     from pandrop import loop
     freqs = [100 * 10 ** (k / 100) for k in range(701)]
-    for index, admittances in enumerate(loops):
-        first, second = [], []
-        for f in freqs:
-            v_r1, i_1, v_r2, i_2 = loop.two_runs(*admittances(f))
-            # the probe current flows from the pass gate into the follower, against the wire current
-            first.append((f, v_r1.real, v_r1.imag, -sign * i_1.real, -sign * i_1.imag,
-                          -100.0, 0.0, -1.0, 0.0))
-            second.append((f, v_r2.real, v_r2.imag, -sign * i_2.real, -sign * i_2.imag))
-        write(folder, f"first{index}.txt", ["frequency"] + [name for name in
-              ("probe_v", "probe_i", "v(xdut.x)", "v(xdut.fb)") for _ in range(2)], first)
-        write(folder, f"second{index}.txt", ["frequency", "probe_v", "probe_v",
-                                              "probe_i", "probe_i"], second)
-    for index, (_, mode, load, rz, _) in enumerate(cases):
+    first, second = [], []
+    for f in freqs:
+        v_r1, i_1, v_r2, i_2 = loop.two_runs(*admittances(f))
+        # the probe current flows from the driven side into the driving one, against the wire current
+        row = (f, v_r1.real, v_r1.imag, -sign * i_1.real, -sign * i_1.imag)
+        first.append(row + ((-100.0, 0.0, -1.0, 0.0) if extra else ()))
+        second.append((f, v_r2.real, v_r2.imag, -sign * i_2.real, -sign * i_2.imag))
+    names = ["probe_v", "probe_i"] + (["v(xdut.x)", "v(fb_amp)"] if extra else [])
+    write(folder, f"{wire}_first{index}.txt", ["frequency"] + [name for name in names for _ in range(2)], first)
+    write(folder, f"{wire}_second{index}.txt", ["frequency", "probe_v", "probe_v", "probe_i", "probe_i"], second)
+
+
+def step_response(zeta, frequency=2e6):
+    """The output after a load rise at 50 ns with a 10 ns edge: a second-order fall of 5 mV."""
+    omega = 2 * math.pi * frequency
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    rows = []
+    for k in range(1026):
+        time = k * 2e-9
+        edge = min(1.0, max(0.0, (time - 50e-9) / 10e-9))
+        delay = time - 60e-9
+        fall = 0.0
+        if delay > 0:
+            envelope = math.exp(-zeta * omega * delay)
+            fall = 1 - envelope * (math.cos(damped * delay)
+                                   + zeta / math.sqrt(1 - zeta ** 2) * math.sin(damped * delay))
+        rows.append((time, 1.2 - 5e-3 * fall, edge))
+    return rows
+
+
+def write_stability(folder, loops, sign=1, cases=STABILITY_CASES, feedback=None, clamp=None,
+                    clamp_sink=2.5e-6, steps=STEPS):
+    """Probe runs and op files of every case; FB breaks default to a loop with a pole at 10 MHz."""
+    feedback = feedback or {}
+    clamp = clamp or three_pole(4.0, 0.3e6)[0]
+    for index, (_, mode, load, rz, _, force, code) in enumerate(cases):
+        if code == 2:
+            write_break(folder, "ovr", index, clamp, sign)
+        else:
+            write_break(folder, "gate", index, loops[index], sign, extra=True)
+            write_break(folder, "fb", index, feedback.get(index, two_pole(1000.0, 1e3, 10e6)[0]), sign)
         write(folder, f"op{index}.txt",
-              ["gate_pass", "v(vout)", "case_count", "case_mode", "case_load", "case_rz"],
-              [(1.1, 1.2, len(cases), mode, load, rz)])
+              ["gate_pass", "v(vout)", "clamp_sink", "case_count", "case_mode", "case_load", "case_force",
+               "case_loop", "case_rz"],
+              [(1.1, 1.2, clamp_sink if code == 2 else 0.0, len(cases), mode, load, force, code, rz)])
+    for index, (_, mode, load, zeta) in enumerate(steps):
+        write(folder, f"step_op{index}.txt", ["vsup", "v(vout)", "step_count", "step_level", "step_current"],
+              [(1.8, 1.2, len(steps), mode, load)])
+        write(folder, f"step{index}.txt", ["time", "v(vout)", "v(step)"], step_response(zeta))
 
 
 def stability_loops(f3_by_case):
@@ -486,7 +542,7 @@ def f3_table(default=2e6, **by_name):
 
 
 def margins_of(margins, mode):
-    return [margin for margin, (name, level, _, _, in_range) in zip(margins, STABILITY_CASES)
+    return [margin for margin, (name, level, _, _, in_range, _, _) in zip(margins, STABILITY_CASES)
             if in_range and level == (1 if mode == "fast" else 0)]
 
 
@@ -509,12 +565,50 @@ def test_stability_margin_at_the_gate_worst_of_each_mode(tmp_path, f3_by_case):
     assert figures["pm_deg"] == pytest.approx(min(fast + retention), abs=0.2)
     assert min(fast) != pytest.approx(min(retention), abs=1)
     assert figures["pm_fast_100ua_deg"] == pytest.approx(margins[0], abs=0.2)
+    assert figures["pm_fast_100ua_gate_deg"] == pytest.approx(margins[0], abs=0.2)
     assert figures["a1_fast_5ma_db"] == pytest.approx(40.0, abs=1e-6)
     assert figures["cgate_fast_100ua_pf"] == pytest.approx(
         GATE_CONDUCTANCE / (2 * math.pi * f3_by_case[0]) * 1e12, rel=1e-5)
     index = CASE_INDEX["retention_1ua"]
     assert figures["p3_retention_1ua_mhz"] == pytest.approx(f3_by_case[index] / 1e6, rel=1e-5)
     assert figures["vout_retention_1ua_v"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("gate_f3, feedback_f3", [(0.6e6, 2e6), (2e6, 0.6e6)])
+def test_stability_takes_the_worse_break(tmp_path, gate_f3, feedback_f3):
+    # fast_200ua is the worst case of fast mode at whichever break is the worse
+    loops, _ = stability_loops(f3_table(fast_200ua=gate_f3))
+    feedback_loop, feedback_margin = two_pole(1000.0, 1e3, feedback_f3)
+    gate_margin = two_pole(1000.0, 1e3, gate_f3)[1]
+    write_stability(tmp_path, loops, feedback={CASE_INDEX["fast_200ua"]: feedback_loop})
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code == 0
+    worse = min(gate_margin, feedback_margin)
+    assert worse < two_pole(1000.0, 1e3, 2e6)[1] - 10
+    assert figures["pm_fast_200ua_gate_deg"] == pytest.approx(gate_margin, abs=0.2)
+    assert figures["pm_fast_200ua_fb_deg"] == pytest.approx(feedback_margin, abs=0.2)
+    assert figures["pm_fast_200ua_deg"] == pytest.approx(worse, abs=0.2)
+    assert figures["pm_fast_deg"] == pytest.approx(worse, abs=0.2)
+    assert figures["pm_deg"] == pytest.approx(worse, abs=0.2)
+    assert figures["pm_retention_deg"] == pytest.approx(two_pole(1000.0, 1e3, 2e6)[1], abs=0.2)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+def test_stability_feedback_break_must_be_whole(tmp_path, damage):
+    loops, _ = stability_loops(f3_table())
+    write_stability(tmp_path, loops)
+    path = tmp_path / "fb_second2.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[40] = lines[40].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        path.write_text("\n".join(path.read_text().splitlines()[:300]) + "\n")
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code != 0
+    assert "pm_fast_deg" not in figures and "pm_deg" not in figures
 
 
 @pytest.mark.parametrize("listed", ["fast_1ua_listed", "fast_50ua_listed", "fast_5ma_rz2_listed"])
@@ -535,7 +629,7 @@ def test_stability_listed_case_does_not_count(tmp_path, listed):
     assert code == 0
     assert f"pm_{listed}_deg" not in figures
     assert {"pm_fast_deg", "pm_retention_deg", "pm_deg"} <= set(figures)
-    assert any(note.startswith(f"# {listed}: no phase margin") for note in notes)
+    assert any(note.startswith(f"# {listed}_gate: no phase margin") for note in notes)
 
 
 def test_stability_reversed_probe_current_is_refused(tmp_path):
@@ -564,7 +658,7 @@ def test_stability_in_range_case_without_crossing_gives_no_margin(tmp_path, case
 def test_stability_missing_run_fails(tmp_path):
     loops, _ = stability_loops(f3_table())
     write_stability(tmp_path, loops)
-    (tmp_path / "second3.txt").unlink()
+    (tmp_path / "gate_second3.txt").unlink()
     code, _ = run_post("stability_post.py", tmp_path)
     assert code != 0
 
@@ -582,10 +676,99 @@ def test_stability_case_table_and_files_must_agree(tmp_path):
     (tmp_path / f"op{len(STABILITY_CASES)}.txt").write_text((tmp_path / "op0.txt").read_text())
     assert run_post("stability_post.py", tmp_path)[0] != 0
 
-    # a MODE level that is neither low nor high
-    garbled = [list(case) for case in STABILITY_CASES]
-    garbled[2][1] = 0.5
-    for extra in tmp_path.glob("op*.txt"):
-        extra.unlink()
-    write_stability(tmp_path, loops, cases=garbled)
-    assert run_post("stability_post.py", tmp_path)[0] != 0
+    # a MODE level that is neither low nor high, and a loop code the deck has not
+    for column, value in ((1, 0.5), (6, 3)):
+        garbled = [list(case) for case in STABILITY_CASES]
+        garbled[2][column] = value
+        for extra in tmp_path.glob("op*.txt"):
+            extra.unlink()
+        write_stability(tmp_path, loops, cases=garbled)
+        assert run_post("stability_post.py", tmp_path)[0] != 0
+
+
+# the output clamp's loop at OVR
+
+def test_stability_clamp_loop_margins(tmp_path):
+    loops, _ = stability_loops(f3_table())
+    clamp, margin, gain_margin = three_pole(4.0, 0.3e6)
+    write_stability(tmp_path, loops, clamp=clamp)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code == 0
+    assert 10 < margin < 30
+    assert figures["pm_clamp_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["gm_clamp_db"] == pytest.approx(gain_margin, abs=0.05)
+    assert figures["pm_retention_1ua_into6ua_ovr_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["clamp_retention_1ua_into6ua_ua"] == pytest.approx(2.5)
+
+    # the clamp case counts for no row
+    assert figures["pm_retention_deg"] == pytest.approx(two_pole(1000.0, 1e3, 2e6)[1], abs=0.2)
+
+
+def test_stability_clamp_must_conduct(tmp_path):
+    loops, _ = stability_loops(f3_table())
+    write_stability(tmp_path, loops, clamp_sink=0.1e-6)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code != 0
+    assert "pm_clamp_deg" not in figures
+
+
+def test_stability_clamp_without_gain_margin_fails(tmp_path):
+    loops, _ = stability_loops(f3_table())
+    write_stability(tmp_path, loops, clamp=two_pole(1000.0, 1e3, 2e6)[0])
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code != 0
+    assert "gm_clamp_db" not in figures
+
+
+def test_stability_ovr_break_in_fast_mode_is_its_own_loop(tmp_path):
+    # a fast-mode OVR case prints its own figures and leaves the clamp's alone
+    cases = STABILITY_CASES + [("fast_100ua_into1ua", 1, 100e-6, 1, False, 1e-6, 2)]
+    loops, _ = stability_loops(f3_table() + [2e6])
+    keeper, margin = two_pole(1000.0, 1e3, 0.5e6)
+    write_stability(tmp_path, loops, cases=cases, clamp_sink=2.5e-6)
+    write_break(tmp_path, "ovr", len(cases) - 1, keeper)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code == 0
+    assert figures["pm_fast_100ua_into1ua_ovr_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["pm_clamp_deg"] == pytest.approx(three_pole(4.0, 0.3e6)[1], abs=0.2)
+    assert figures["pm_fast_deg"] == pytest.approx(two_pole(1000.0, 1e3, 2e6)[1], abs=0.2)
+
+
+# damping of the load steps
+
+def test_stability_step_damping(tmp_path):
+    loops, _ = stability_loops(f3_table())
+    write_stability(tmp_path, loops)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code == 0
+    for name, _, _, zeta in STEPS:
+        assert figures[f"zeta_{name}"] == pytest.approx(zeta, abs=0.02)
+
+
+def test_stability_step_rising_output_is_refused(tmp_path):
+    loops, _ = stability_loops(f3_table())
+    write_stability(tmp_path, loops)
+    rows = [(time, 2.4 - vout, edge) for time, vout, edge in step_response(0.3)]
+    write(tmp_path, "step1.txt", ["time", "v(vout)", "v(step)"], rows)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code != 0
+    assert "zeta_fast_5ma" not in figures
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_edge"])
+def test_stability_step_must_be_whole(tmp_path, damage):
+    loops, _ = stability_loops(f3_table())
+    write_stability(tmp_path, loops)
+    path = tmp_path / "step2.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[500] = "1.0e-06 nan 1.0"
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        write(tmp_path, "step2.txt", ["time", "v(vout)", "v(step)"],
+              [(time, vout, 0.0) for time, vout, _ in step_response(0.3)])
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code != 0
+    assert "zeta_retention_200ua" not in figures

@@ -3,10 +3,10 @@
 .include pass_stage.spice
 .include divider.spice
 .include soft_start.spice
-.subckt pandrop_loop VIN VSS VREF IBIAS EN MODE VOUT RET_AMP RET_PASS FAST_AMP FAST_PASS rz_l=1
+.subckt pandrop_loop VIN VSS VREF IBIAS EN MODE VOUT RET_AMP RET_PASS FAST_AMP FAST_PASS OVR_PASS OVR_AMP FB_AMP FB_DIV rz_l=1
 Xss VIN VSS VREF READY VREF_SS soft_start
-Xcore VIN VSS IBIAS EN MODE VREF_SS FB X FAST_AMP RET_AMP OVR SENSE READY core
-Xpass VIN VSS FAST_PASS RET_PASS X VOUT OVR SENSE pass_stage rz_l={rz_l}
-Xdiv VOUT FB VSS divider
-CWF FB VSS 20f
+Xcore VIN VSS IBIAS EN MODE VREF_SS FB_AMP X FAST_AMP RET_AMP OVR_AMP SENSE READY core
+Xpass VIN VSS FAST_PASS RET_PASS X VOUT OVR_PASS SENSE pass_stage rz_l={rz_l}
+Xdiv VOUT FB_DIV VSS divider
+CWF FB_DIV VSS 20f
 .ends pandrop_loop
