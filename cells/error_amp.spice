@@ -49,7 +49,9 @@ XFR GATE_RET X DR GATE_RET sky130_fd_pr__pfet_01v8 w=16 l=0.25 m=30 ad=4.64 as=4
 XMMR DR RET_ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fast gate floor, a class-AB pull-down below the follower's reach
-Xfloor VIN VSS PFOL X GATE_FAST FAST_ON gate_floor
+* Its gate comes in two ports, the sinks and the feedback capacitor, so the
+* core's testbench can break the floor's own loop between them.
+Xfloor VIN VSS PFOL X GATE_FAST GATE_FAST FAST_ON gate_floor
 
 * unused gate parked at VIN
 XPG GATE_FAST FAST_ON VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -100,7 +102,7 @@ XOC OVR OVR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * and the gate goes where the load needs it. A capacitor from GATE to LEVEL
 * closes a local loop that keeps the gate a low-impedance node once the
 * follower has let go. It runs only while the fast path is enabled.
-.subckt gate_floor VIN VSS PFOL X GATE FAST_ON
+.subckt gate_floor VIN VSS PFOL X GATE GATE_CAP FAST_ON
 
 * enable
 XNP OFF FAST_ON VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -194,6 +196,6 @@ XNO DA OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * start-up dragged S down through the capacitor and starved the pair.
 * top plate on LEVEL, because the bottom plate's capacitance to the
 * substrate (24 fF in the first extraction) would load the high-impedance side
-XCF LEVEL GATE sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCF LEVEL GATE_CAP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends gate_floor

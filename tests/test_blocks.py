@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -166,3 +167,62 @@ def test_printed_results_and_log_errors(tmp_path):
         run_block.figures("divider", "ratio_1khz = 0.5\n", tmp_path, 1.8)
     with pytest.raises(run_block.BenchError, match="Error"):
         run_block.figures("divider", "Error: no such vector\n" + log, tmp_path, 1.8)
+
+
+# gate floor's loop in the core testbench
+
+def floor_loop(freq, gain=20.0, corner=0.3e6, first=5e6, second=50e6):
+    """A band-pass loop: a zero at DC with a pole at the corner, then two poles."""
+    s = 1j * freq
+    return gain * (s / corner) / (1 + s / corner) / ((1 + s / first) * (1 + s / second) ** 2)
+
+
+def write_floor(folder, sign=1, drop=None):
+    from pandrop import loop
+    rows = {"first": [], "second": []}
+    for k in range(6 * 40 + 1):
+        f = 1e3 * 10 ** (k / 40)
+        y_left, y_right = 30e-6, 2j * math.pi * f * 10e-12
+        v_r1, i_1, v_r2, i_2 = loop.two_runs(y_left, y_right, -floor_loop(f) * (y_left + y_right))
+        rows["first"].append((f, v_r1.real, v_r1.imag, -sign * i_1.real, -sign * i_1.imag))
+        rows["second"].append((f, v_r2.real, v_r2.imag, -sign * i_2.real, -sign * i_2.imag))
+    for run, table in rows.items():
+        if run == drop:
+            continue
+        lines = ["frequency v(floor_cap) v(floor_cap) i(Vfloor_probe) i(Vfloor_probe)"]
+        lines += [" ".join(f"{value:.12e}" for value in row) for row in table]
+        (folder / f"floor_{run}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_core_floor_margins(tmp_path):
+    write_floor(tmp_path)
+    figures = run_block.figures("core", "core results\ntail_fast_ua = 10.0\n", tmp_path, 1.8)
+    assert figures["tail_fast_ua"] == 10.0
+
+    # margin and gain margin on a dense grid above the peak of |T|
+    dense = np.logspace(5.5, 9, 200001)
+    loop = floor_loop(dense)
+    upper = dense > 1e6
+    unity = np.argmin(np.abs(np.abs(loop[upper]) - 1))
+    phase = np.unwrap(np.angle(loop[upper]))
+    assert figures["fu_floor_mhz"] == pytest.approx(dense[upper][unity] / 1e6, rel=0.01)
+    assert figures["pm_floor_deg"] == pytest.approx(180 + math.degrees(phase[unity]), abs=0.3)
+    half_turn = np.argmin(np.abs(phase + math.pi))
+    assert figures["gm_floor_db"] == pytest.approx(-20 * math.log10(abs(loop[upper][half_turn])), abs=0.1)
+
+
+@pytest.mark.parametrize("drop", ["first", "second"])
+def test_core_floor_missing_run(tmp_path, drop):
+    write_floor(tmp_path, drop=drop)
+    with pytest.raises(run_block.BenchError, match=f"floor_{drop}"):
+        run_block.figures("core", "core results\ntail_fast_ua = 10.0\n", tmp_path, 1.8)
+
+
+
+def test_core_floor_garbled_run(tmp_path):
+    write_floor(tmp_path)
+    lines = (tmp_path / "floor_second.txt").read_text().splitlines()
+    lines[100] = lines[100].rsplit(" ", 1)[0]
+    (tmp_path / "floor_second.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(run_block.BenchError, match="unequal length"):
+        run_block.figures("core", "core results\ntail_fast_ua = 10.0\n", tmp_path, 1.8)

@@ -13,7 +13,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from pandrop import kit, measure, waves  # noqa: E402
+from pandrop import kit, loop, measure, waves  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RESULT = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
@@ -255,11 +255,43 @@ def bias_bank_figures(folder, vdd):
     }
 
 
+def core_figures(folder, vdd):
+    """Margins of the gate floor's own loop, broken between its sinks and its capacitor."""
+    first_path, second_path = folder / "floor_first.txt", folder / "floor_second.txt"
+    first, second = waves.read(first_path), waves.read(second_path)
+    freq = waves.column(first, "frequency", first_path)
+    if waves.column(second, "frequency", second_path) != freq:
+        raise BenchError(f"{folder}: the two floor runs have different frequencies")
+
+    # the probe current is read from the capacitor's side into the sinks', against the wire
+    runs = [(waves.column(table, "v(floor_cap)", path), waves.column(table, "i(Vfloor_probe)", path))
+            for table, path in ((first, first_path), (second, second_path))]
+    (v_r1, i_1), (v_r2, i_2) = runs
+    ratio = [loop.return_ratio(a, -b, c, -d)[0] for a, b, c, d in zip(v_r1, i_1, v_r2, i_2)]
+    freq = [f.real for f in freq]
+
+    # The capacitor closes this loop only above LEVEL's corner (330 kOhm and
+    # 1 pF), so |T| rises from below 1 with a leading phase. We read the
+    # margins from the peak of |T| upward, where T is close to positive real.
+    peak = max(range(len(ratio)), key=lambda k: abs(ratio[k]))
+    freq, ratio = freq[peak:], ratio[peak:]
+    crossings = measure.loop_crossings(freq, ratio)
+    gains = measure.gain_margins(freq, ratio)
+    if not gains:
+        raise BenchError(f"{folder}: the floor loop's phase never reaches -180 deg in the sweep")
+    worst = min(crossings, key=lambda point: point["pm_deg"])
+    return {
+        "pm_floor_deg": worst["pm_deg"],
+        "fu_floor_mhz": worst["freq"] / 1e6,
+        "gm_floor_db": min(gains),
+    }
+
+
 # blocks whose figures are taken from waveforms rather than printed by the deck
 WAVEFORMS = {"soft_start": soft_start_figures, "pass_stage": pass_stage_figures,
-             "bias_bank": bias_bank_figures}
+             "bias_bank": bias_bank_figures, "core": core_figures}
 # blocks that print results as well
-PRINTED = {"bias_bank"}
+PRINTED = {"bias_bank", "core"}
 
 
 def figures(block, log, folder, vdd):
