@@ -58,21 +58,25 @@ save v(fast_pass) i(VIF) v(ret_pass) i(VIR) v(fb_amp) i(VIB) v(ovr_pass) i(VIO) 
 * and FB, 2 breaks OVR), and the nulling resistor as a multiple of Rz with its
 * length (l=0.74 is 873 Ohm, l=2.59 is 1.75 kOhm). The clamp case forces 6 uA
 * into VOUT at 1 uA of load, so the main loop sits at its ceiling and the
-* clamp takes the excess.
-compose mode_level values 1    1    1    1    1    1    0    0    0    1    1    1    1    1
-compose load       values 100u 200u 500u 1m   2m   5m   1u   200u 1u   1u   10u  50u  100u 5m
-compose force      values 0    0    0    0    0    0    0    0    6u   0    0    0    0    0
-compose loop_kind  values 1    1    1    1    1    1    1    1    2    1    1    1    1    1
-compose rz_scale   values 1    1    1    1    1    1    1    1    1    1    1    1    2    2
-compose rz_length  values 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 2.59 2.59
+* clamp takes the excess. Fast mode below 0.1 mA runs on the keeper, whose
+* own loop is broken at OVR at the same three loads.
+compose mode_level values 1    1    1    1    1    1    0    0    0    1    1    1    1    1    1    1    1
+compose load       values 100u 200u 500u 1m   2m   5m   1u   200u 1u   0    10u  50u  0    10u  50u  100u 5m
+compose force      values 0    0    0    0    0    0    0    0    6u   0    0    0    0    0    0    0    0
+compose loop_kind  values 1    1    1    1    1    1    1    1    2    1    1    1    2    2    2    1    1
+compose rz_scale   values 1    1    1    1    1    1    1    1    1    1    1    1    1    1    1    2    2
+compose rz_length  values 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 0.74 2.59 2.59
 let ncase = length(load)
 
-* Load steps of 5 % with 10 ns edges, loop closed: MODE level, load, and the
-* record's length and largest time step, a few periods of the crossover
-compose step_mode  values 1    1    0
-compose step_load  values 100u 5m   200u
-compose step_stop  values 2.05u 0.35u 2.05u
-compose step_max   values 2n    0.5n  2n
+* Load steps of 5 % of the pass current with 10 ns edges, loop closed: MODE
+* level, load, step, and the record's length and largest time step, a few
+* periods of the crossover. Below 0.1 mA the keeper holds about 85 uA in the
+* pass device at tt, so those steps are 4 uA.
+compose step_mode  values 1     1     0     1     1     1
+compose step_load  values 100u  5m    200u  0     10u   50u
+compose step_size  values 5u    250u  10u   4u    4u    4u
+compose step_stop  values 2.05u 0.35u 2.05u 3.05u 3.05u 3.05u
+compose step_max   values 2n    0.5n  2n    2n    2n    2n
 let nstep = length(step_load)
 
 let rz_now = 0.74
@@ -165,7 +169,7 @@ while k < nstep
   let vm = step_mode[k] * vdd_level
   alter @VMODES[dc] = vm
   alter @ILREF[dc] = step_load[k]
-  let share = 0.05 * step_load[k]
+  let share = step_size[k]
   alter @GSTEP[gain] = share
   set tag = "$&k"
   op

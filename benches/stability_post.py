@@ -10,14 +10,17 @@ from pandrop import loop, measure, waves  # noqa: E402
 
 RANGES = {"fast": (100e-6, 5e-3), "retention": (1e-6, 200e-6)}
 MODES = {1.0: "fast", 0.0: "retention"}
+
+# fast mode below its specified range, from no load, where the keeper holds the pass current
+LIGHT = (0.0, 50e-6)
 LOW_FREQUENCY = 10e3
 
 # the deck's loop codes and the wires that each one breaks
 LOOPS = {1.0: ("gate", "fb"), 2.0: ("ovr",)}
 
-# The OVR break in retention is the output clamp's loop. Its case must hold the
-# clamp sink at least this far into conduction.
-CLAMP_LEAST = 0.5e-6
+# The OVR break in retention is the output clamp's loop, and in fast mode the
+# keeper's. Each case must hold the sink at least this far into conduction.
+SINK_LEAST = {"retention": 0.5e-6, "fast": 5e-6}
 
 
 def load_label(load):
@@ -38,21 +41,25 @@ def case_from_op(index, table, path):
     load = waves.column(table, "case_load", path)[0]
     force = waves.column(table, "case_force", path)[0]
     rz_scale = waves.column(table, "case_rz", path)[0]
-    if load <= 0 or rz_scale <= 0 or force < 0:
-        raise waves.WaveError(f"{path}: load {load} A and Rz multiple {rz_scale} must be positive, "
+    if load < 0 or rz_scale <= 0 or force < 0:
+        raise waves.WaveError(f"{path}: Rz multiple {rz_scale} must be positive, and the load {load} A "
                               f"and the forced current {force} A not negative")
     light, heavy = RANGES[mode]
     main = code == 1.0
-    in_range = main and force == 0 and rz_scale == 1 and light * (1 - 1e-9) <= load <= heavy * (1 + 1e-9)
+    plain = main and force == 0 and rz_scale == 1
+    in_range = plain and light * (1 - 1e-9) <= load <= heavy * (1 + 1e-9)
+    below = plain and mode == "fast" and LIGHT[0] <= load <= LIGHT[1] * (1 + 1e-9)
     name = f"{mode}_{load_label(load)}"
     if force:
         name += f"_into{load_label(force)}"
+    if not main and mode == "fast":
+        name += "_keeper"
     if rz_scale != 1:
         name += f"_rz{rz_scale:g}"
-    if main and not in_range:
+    if main and not in_range and not below:
         name += "_listed"
     return {"index": index, "name": name, "mode": mode, "breaks": LOOPS[code], "in_range": in_range,
-            "op": table, "path": path}
+            "light": below, "op": table, "path": path}
 
 
 def numbered(folder, stem, count_name):
@@ -160,9 +167,10 @@ def overload_case(case):
     name = case["name"]
     sink = waves.column(case["op"], "clamp_sink", case["path"])[0]
     waves.emit(f"clamp_{name}_ua", sink * 1e6)
-    if case["mode"] == "retention" and sink < CLAMP_LEAST:
-        raise waves.WaveError(f"{case['path']}: the clamp sink carries {sink * 1e6:.3g} uA, "
-                              f"under the {CLAMP_LEAST * 1e6:g} uA that holds it in conduction")
+    least = SINK_LEAST[case["mode"]]
+    if sink < least:
+        raise waves.WaveError(f"{case['path']}: the sink carries {sink * 1e6:.3g} uA, "
+                              f"under the {least * 1e6:g} uA that holds its loop closed")
     return break_margin(name, "ovr", *break_loop(case["index"], "ovr")[:2])
 
 
@@ -194,41 +202,50 @@ def emit_worst(figure, margins, missing):
 
 
 def main():
-    margins = {mode: [] for mode in RANGES}
-    missing = {mode: [] for mode in RANGES}
-    clamp_margins, clamp_missing, clamp_gains = [], [], []
+    groups = (*RANGES, "fast_light")
+    margins = {group: [] for group in groups}
+    missing = {group: [] for group in groups}
+    local = {loop: {"margins": [], "missing": [], "gains": []} for loop in ("clamp", "keeper")}
     for case in cases():
         waves.emit(f"vout_{case['name']}_v", waves.column(case["op"], "v(vout)", case["path"])[0])
         if case["breaks"] == ("ovr",):
             margin, gains = overload_case(case)
-            if case["mode"] != "retention":
-                continue
-            clamp_gains += gains
+            record = local["clamp" if case["mode"] == "retention" else "keeper"]
+            record["gains"] += gains
             if margin is None:
-                clamp_missing.append(case["name"])
+                record["missing"].append(case["name"])
             else:
-                clamp_margins.append(margin)
+                record["margins"].append(margin)
             continue
         margin = main_case(case)
-        if not case["in_range"]:
+        if case["in_range"]:
+            group = case["mode"]
+        elif case["light"]:
+            group = "fast_light"
+        else:
             continue
         if margin is None:
-            missing[case["mode"]].append(case["name"])
+            missing[group].append(case["name"])
         else:
-            margins[case["mode"]].append(margin)
+            margins[group].append(margin)
 
-    # rows: each mode over its load range, and both modes together
+    # rows: each mode over its load range, both modes together, and fast mode below its range
     for mode in RANGES:
         emit_worst(f"pm_{mode}_deg", margins[mode], missing[mode])
     emit_worst("pm_deg", margins["fast"] + margins["retention"], missing["fast"] + missing["retention"])
+    if not margins["fast_light"] and not missing["fast_light"]:
+        raise waves.WaveError("the case table holds no fast case below 0.1 mA")
+    emit_worst("pm_fast_light_deg", margins["fast_light"], missing["fast_light"])
 
-    # the output clamp's loop
-    if not clamp_margins and not clamp_missing:
-        raise waves.WaveError("the case table holds no OVR break in retention")
-    emit_worst("pm_clamp_deg", clamp_margins, clamp_missing)
-    if not clamp_gains:
-        raise waves.WaveError("the clamp loop's phase never reaches -180 deg in the sweep")
-    waves.emit("gm_clamp_db", measure.worst(clamp_gains, "min"))
+    # the output clamp's loop in retention and the keeper's in fast mode, each broken at OVR
+    for loop_name, mode in (("clamp", "retention"), ("keeper", "fast")):
+        record = local[loop_name]
+        if not record["margins"] and not record["missing"]:
+            raise waves.WaveError(f"the case table holds no OVR break in {mode} mode")
+        emit_worst(f"pm_{loop_name}_deg", record["margins"], record["missing"])
+        if not record["gains"]:
+            raise waves.WaveError(f"the {loop_name} loop's phase never reaches -180 deg in the sweep")
+        waves.emit(f"gm_{loop_name}_db", measure.worst(record["gains"], "min"))
 
     step_damping()
 

@@ -64,8 +64,9 @@ Ifloor_probe 0 floor_cap DC 0 AC 0
 Ifloor_source vin floor_gate 81.7u
 Rfloor_follower floor_gate floor_level 145k
 Vfloor_level floor_level 0 0.618
-Xfloor_pass vin 0 floor_gate vin floor_x floor_out 0 floor_sense pass_stage
+Xfloor_pass vin 0 floor_gate vin floor_x floor_out 0 floor_sense floor_keep pass_stage
 Vfloor_sense floor_sense 0 1.5
+Vfloor_keep floor_keep 0 1.3
 Cfloor_gate floor_gate 0 100f
 Xfloor_divider floor_out floor_fb 0 divider
 Xfloor_out floor_out 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=79
