@@ -420,17 +420,22 @@ STABILITY_CASES = [
     ("retention_1ua", 0, 1e-6, 1, True, 0, 1),
     ("retention_200ua", 0, 200e-6, 1, True, 0, 1),
     ("retention_1ua_into6ua", 0, 1e-6, 1, False, 6e-6, 2),
-    ("fast_1ua_listed", 1, 1e-6, 1, False, 0, 1),
-    ("fast_10ua_listed", 1, 10e-6, 1, False, 0, 1),
-    ("fast_50ua_listed", 1, 50e-6, 1, False, 0, 1),
+    ("fast_0ua", 1, 0.0, 1, False, 0, 1),
+    ("fast_10ua", 1, 10e-6, 1, False, 0, 1),
+    ("fast_50ua", 1, 50e-6, 1, False, 0, 1),
+    ("fast_0ua_keeper", 1, 0.0, 1, False, 0, 2),
+    ("fast_10ua_keeper", 1, 10e-6, 1, False, 0, 2),
+    ("fast_50ua_keeper", 1, 50e-6, 1, False, 0, 2),
     ("fast_100ua_rz2_listed", 1, 100e-6, 2, False, 0, 1),
     ("fast_5ma_rz2_listed", 1, 5e-3, 2, False, 0, 1),
 ]
 CASE_INDEX = {case[0]: index for index, case in enumerate(STABILITY_CASES)}
 CLAMP = CASE_INDEX["retention_1ua_into6ua"]
+LIGHT = ["fast_0ua", "fast_10ua", "fast_50ua"]
 
 # load steps: name, MODE level, load, damping ratio
-STEPS = [("fast_100ua", 1, 100e-6, 0.3), ("fast_5ma", 1, 5e-3, 0.5), ("retention_200ua", 0, 200e-6, 0.7)]
+STEPS = [("fast_100ua", 1, 100e-6, 0.3), ("fast_5ma", 1, 5e-3, 0.5), ("retention_200ua", 0, 200e-6, 0.7),
+         ("fast_0ua", 1, 0.0, 0.6)]
 
 
 def unity_crossing(magnitude, low, high=12.0):
@@ -508,20 +513,28 @@ def step_response(zeta, frequency=2e6):
 
 
 def write_stability(folder, loops, sign=1, cases=STABILITY_CASES, feedback=None, clamp=None,
-                    clamp_sink=2.5e-6, steps=STEPS):
-    """Probe runs and op files of every case; FB breaks default to a loop with a pole at 10 MHz."""
+                    clamp_sink=2.5e-6, steps=STEPS, keeper=None, keeper_sink=80e-6):
+    """Probe runs and op files of every case; FB breaks default to a loop with a pole at 10 MHz.
+
+    An OVR break is the clamp's loop in retention and the keeper's in fast
+    mode; keeper maps a case index to its own loop.
+    """
     feedback = feedback or {}
+    keeper = keeper or {}
     clamp = clamp or three_pole(4.0, 0.3e6)[0]
     for index, (_, mode, load, rz, _, force, code) in enumerate(cases):
-        if code == 2:
+        if code == 2 and mode == 0:
             write_break(folder, "ovr", index, clamp, sign)
+        elif code == 2:
+            write_break(folder, "ovr", index, keeper.get(index, three_pole(2.0, 0.1e6)[0]), sign)
         else:
             write_break(folder, "gate", index, loops[index], sign, extra=True)
             write_break(folder, "fb", index, feedback.get(index, two_pole(1000.0, 1e3, 10e6)[0]), sign)
         write(folder, f"op{index}.txt",
               ["gate_pass", "v(vout)", "clamp_sink", "case_count", "case_mode", "case_load", "case_force",
                "case_loop", "case_rz"],
-              [(1.1, 1.2, clamp_sink if code == 2 else 0.0, len(cases), mode, load, force, code, rz)])
+              [(1.1, 1.2, (clamp_sink if mode == 0 else keeper_sink) if code == 2 else 0.0, len(cases), mode,
+                load, force, code, rz)])
     for index, (_, mode, load, zeta) in enumerate(steps):
         write(folder, f"step_op{index}.txt", ["vsup", "v(vout)", "step_count", "step_level", "step_current"],
               [(1.8, 1.2, len(steps), mode, load)])
@@ -611,7 +624,7 @@ def test_stability_feedback_break_must_be_whole(tmp_path, damage):
     assert "pm_fast_deg" not in figures and "pm_deg" not in figures
 
 
-@pytest.mark.parametrize("listed", ["fast_1ua_listed", "fast_50ua_listed", "fast_5ma_rz2_listed"])
+@pytest.mark.parametrize("listed", ["fast_100ua_rz2_listed", "fast_5ma_rz2_listed"])
 def test_stability_listed_case_does_not_count(tmp_path, listed):
     # the listed case has by far the worst margin, and then no crossing at all
     loops, margins = stability_loops(f3_table(**{listed: 0.1e6}))
@@ -720,18 +733,58 @@ def test_stability_clamp_without_gain_margin_fails(tmp_path):
     assert "gm_clamp_db" not in figures
 
 
-def test_stability_ovr_break_in_fast_mode_is_its_own_loop(tmp_path):
-    # a fast-mode OVR case prints its own figures and leaves the clamp's alone
-    cases = STABILITY_CASES + [("fast_100ua_into1ua", 1, 100e-6, 1, False, 1e-6, 2)]
-    loops, _ = stability_loops(f3_table() + [2e6])
-    keeper, margin = two_pole(1000.0, 1e3, 0.5e6)
-    write_stability(tmp_path, loops, cases=cases, clamp_sink=2.5e-6)
-    write_break(tmp_path, "ovr", len(cases) - 1, keeper)
+@pytest.mark.parametrize("worst", ["fast_0ua_keeper", "fast_50ua_keeper"])
+def test_stability_keeper_loop_at_ovr(tmp_path, worst):
+    # the keeper's OVR cases give their own worst figures and leave the clamp's and the rows alone
+    loops, _ = stability_loops(f3_table())
+    slow, slow_margin, slow_gain = three_pole(2.0, 0.1e6)
+    fast, fast_margin, fast_gain = three_pole(6.0, 0.1e6)
+    keeper = {CASE_INDEX[worst]: fast}
+    write_stability(tmp_path, loops, keeper=keeper)
     code, figures = run_post("stability_post.py", tmp_path)
     assert code == 0
-    assert figures["pm_fast_100ua_into1ua_ovr_deg"] == pytest.approx(margin, abs=0.2)
+    assert fast_margin < slow_margin - 10 and fast_gain < slow_gain - 5
+    assert figures[f"pm_{worst}_ovr_deg"] == pytest.approx(fast_margin, abs=0.2)
+    assert figures["pm_keeper_deg"] == pytest.approx(fast_margin, abs=0.2)
+    assert figures["gm_keeper_db"] == pytest.approx(fast_gain, abs=0.05)
+    assert figures[f"clamp_{worst}_ua"] == pytest.approx(80.0)
     assert figures["pm_clamp_deg"] == pytest.approx(three_pole(4.0, 0.3e6)[1], abs=0.2)
     assert figures["pm_fast_deg"] == pytest.approx(two_pole(1000.0, 1e3, 2e6)[1], abs=0.2)
+
+
+def test_stability_keeper_must_hold(tmp_path):
+    loops, _ = stability_loops(f3_table())
+    write_stability(tmp_path, loops, keeper_sink=1e-6)
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code != 0
+    assert "pm_keeper_deg" not in figures
+
+
+@pytest.mark.parametrize("worst", LIGHT)
+def test_stability_light_load_row(tmp_path, worst):
+    # the worst light case sets pm_fast_light_deg by its worse break, and no other row
+    loops, margins = stability_loops(f3_table(**{worst: 0.7e6}))
+    feedback_loop, feedback_margin = two_pole(1000.0, 1e3, 0.5e6)
+    write_stability(tmp_path, loops, feedback={CASE_INDEX[worst]: feedback_loop})
+    code, figures = run_post("stability_post.py", tmp_path)
+    assert code == 0
+    gate_margin = margins[CASE_INDEX[worst]]
+    assert feedback_margin < gate_margin - 3
+    assert figures[f"pm_{worst}_gate_deg"] == pytest.approx(gate_margin, abs=0.2)
+    assert figures["pm_fast_light_deg"] == pytest.approx(feedback_margin, abs=0.2)
+    assert figures["pm_fast_deg"] == pytest.approx(two_pole(1000.0, 1e3, 2e6)[1], abs=0.2)
+    assert figures["pm_deg"] == pytest.approx(figures["pm_fast_deg"])
+
+
+def test_stability_light_load_without_crossing_gives_no_row(tmp_path):
+    loops, _ = stability_loops(f3_table())
+    loops[CASE_INDEX["fast_10ua"]], _ = two_pole(0.5, 1e3, 1e6)
+    write_stability(tmp_path, loops)
+    code, figures, notes = run_post_with_notes("stability_post.py", tmp_path)
+    assert code == 0
+    assert "pm_fast_light_deg" not in figures
+    assert "# pm_fast_light_deg not given: no margin at fast_10ua" in notes
+    assert {"pm_fast_deg", "pm_deg"} <= set(figures)
 
 
 # damping of the load steps
