@@ -1,4 +1,4 @@
-Pandrop load step in fast mode: 0.1 mA to 2 mA with a 1 us edge
+Pandrop load steps: fast mode 0.1 mA to 2 mA with a 1 us edge, and a small retention step
 .include ../cells/pandrop.spice
 
 VSUP vsup 0 {vdd}
@@ -32,5 +32,11 @@ wrdata step.txt v(vout)
 alter @ILREF[pwl] = [ 0 4.5m 20u 4.5m 20.01u 5m 40u 5m 40.01u 4.5m ]
 tran 1n 60u
 wrdata step_fast_edge.txt v(vout)
+
+* retention, 1 uA to 11 uA and back with 1 us edges
+alter @VMODES[dc] = 0
+alter @ILREF[pwl] = [ 0 1u 2u 1u 3u 11u 32u 11u 33u 1u ]
+tran 20n 62u
+wrdata retention_step.txt v(vout)
 .endc
 .end

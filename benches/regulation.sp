@@ -1,4 +1,4 @@
-Pandrop regulation: DC sweep of the load in each mode
+Pandrop regulation: DC sweeps of the load in each mode, and of fast mode from no load
 .include ../cells/pandrop.spice
 
 VSUP vsup 0 {vdd}
@@ -17,10 +17,13 @@ XDUT vin 0 vref ibias en mode vout pandrop
 
 * NMOS mirror sink
 ILREF vbs lref 100u
-* small retention step for the transient at the end, zero in the sweeps
-ISTEP vbs lref PWL(0 0 10u 0 11u 10u 40u 10u 41u 0)
 XLD lref lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XLO vout lref 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 m=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* Light-load list, stepped by the index VLIGHT from 0 to 7. The dc command
+* steps only linearly, and index 0 gives exactly zero reference current.
+VLIGHT light 0 0
+BLIGHT vbs lref I = pwl(v(light), 0, 0, 1, 1u, 2, 2u, 3, 5u, 4, 10u, 5, 20u, 6, 50u, 7, 100u)
 
 .csparam vdd_level={vdd}
 
@@ -44,9 +47,11 @@ alter @VMODES[dc] = 0
 dc ILREF 1u 200u 3.98u
 wrdata retention.txt $probes
 
-* small retention step, 1 uA to 11 uA and back with 1 us edges
-alter @ILREF[dc] = 1u
-tran 20n 70u
-wrdata step.txt v(vout)
+* fast mode, no load to 0.1 mA, with the mirror's own current
+alter @VMODES[dc] = vdd_level
+alter @ILREF[dc] = 0
+save $probes @m.xlo.msky130_fd_pr__nfet_01v8[id] @blight[i]
+dc VLIGHT 0 7 1
+wrdata fast_light.txt $probes @m.xlo.msky130_fd_pr__nfet_01v8[id] @blight[i]
 .endc
 .end

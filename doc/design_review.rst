@@ -220,8 +220,9 @@ unless a corner is named, each from the command given in the last column.
        ``doc/failures/retention-range.md``). A 10 uA retention step rings by
        at most 11.7 % in any sample at any corner with the core extracted
        (9.6 % on the schematic).
-     - regulation bench, clamp current and step ringing in every mismatch
-       sample; wake bench release_peak at every corner
+     - regulation bench, clamp current in every mismatch sample; load_step
+       bench, step ringing at every corner; wake bench release_peak at every
+       corner
    * - A
      - Retention at 200 uA (and fast mode at 5 mA). A margin taken at FB hides
        a ringing inner loop through Cc, the follower and the pass device.

@@ -87,9 +87,28 @@ def step_wave(dip, bump):
     return rows
 
 
+def write_retention_step(folder, decay=2e-6, name="retention_step.txt"):
+    """A retention step response that rings at 0.5 MHz: up at 2 us, down at 32 us."""
+    rows = []
+    omega = 2 * math.pi * 0.5e6
+    for index in range(6201):
+        time = index * 10e-9
+        vout = 1.2
+        for edge, sign in ((2e-6, -1.0), (32e-6, 1.0)):
+            if time > edge:
+                vout += sign * 0.01 * math.exp(-(time - edge) / decay) * math.cos(omega * (time - edge))
+        rows.append((time, vout))
+    write(folder, name, ["time", "v(vout)"], rows)
+
+
+def write_load_steps(folder, step_rows):
+    write(folder, "step.txt", ["time", "v(vout)"], step_rows)
+    write(folder, "step_fast_edge.txt", ["time", "v(vout)"], step_wave(0.010, 0.030))
+    write_retention_step(folder)
+
+
 def test_load_step_undershoot_and_release(tmp_path):
-    write(tmp_path, "step.txt", ["time", "v(vout)"], step_wave(0.120, 0.050))
-    write(tmp_path, "step_fast_edge.txt", ["time", "v(vout)"], step_wave(0.010, 0.030))
+    write_load_steps(tmp_path, step_wave(0.120, 0.050))
     code, figures = run_post("load_step_post.py", tmp_path)
     assert code == 0
     dip = 0.120 * math.exp(-0.25)
@@ -103,8 +122,7 @@ def test_load_step_undershoot_and_release(tmp_path):
 def test_load_step_release_peak_is_after_the_release(tmp_path):
     # a start-up bump before the step must not count, and the peak is absolute, not the overshoot
     rows = [(time, vout + (0.3 if time < 5e-6 else 0.0)) for time, vout in step_wave(0.120, 0.050)]
-    write(tmp_path, "step.txt", ["time", "v(vout)"], [(time, vout - 0.1) for time, vout in rows])
-    write(tmp_path, "step_fast_edge.txt", ["time", "v(vout)"], step_wave(0.010, 0.030))
+    write_load_steps(tmp_path, [(time, vout - 0.1) for time, vout in rows])
     code, figures = run_post("load_step_post.py", tmp_path)
     assert code == 0
     assert figures["release_peak_v"] == pytest.approx(1.1 + 0.050 * math.exp(-0.25), abs=0.5e-3)
@@ -114,6 +132,31 @@ def test_load_step_missing_file_fails(tmp_path):
     write(tmp_path, "step.txt", ["time", "v(vout)"], step_wave(0.120, 0.050))
     code, figures = run_post("load_step_post.py", tmp_path)
     assert code != 0
+
+
+def test_load_step_retention_ringing(tmp_path):
+    write_load_steps(tmp_path, step_wave(0.120, 0.050))
+    code, figures = run_post("load_step_post.py", tmp_path)
+    assert code == 0
+    expected = 100 * math.exp(-math.pi / (2 * math.pi * 0.5e6 * 2e-6))
+    assert figures["retention_step_up_ring_pct"] == pytest.approx(expected, rel=0.03)
+    assert figures["retention_step_down_ring_pct"] == pytest.approx(expected, rel=0.03)
+    assert figures["retention_step_up_excursion_mv"] == pytest.approx(10, rel=0.01)
+    assert figures["retention_step_down_excursion_mv"] == pytest.approx(10, rel=0.01)
+
+
+def test_load_step_without_the_retention_step_fails(tmp_path):
+    write_load_steps(tmp_path, step_wave(0.120, 0.050))
+    (tmp_path / "retention_step.txt").unlink()
+    assert run_post("load_step_post.py", tmp_path)[0] != 0
+
+
+def test_load_step_short_retention_record_fails(tmp_path):
+    # a record that ends before the down window has its final span
+    write_load_steps(tmp_path, step_wave(0.120, 0.050))
+    rows = [line for line in (tmp_path / "retention_step.txt").read_text().splitlines()[:5001]]
+    (tmp_path / "retention_step.txt").write_text("\n".join(rows) + "\n")
+    assert run_post("load_step_post.py", tmp_path)[0] != 0
 
 
 def post_module(script):
@@ -134,39 +177,83 @@ def regulation_rows(first, step, count, vout, x, clamp):
     return [(first + k * step, vout(k), x(k), 1.5, x(k) + 0.5, x(k) + 0.6, clamp(k)) for k in range(count)]
 
 
-def write_regulation_step(folder, decay=2e-6):
-    """A retention step response that rings at 0.5 MHz: up at 10 us, down at 40 us."""
-    rows = []
-    omega = 2 * math.pi * 0.5e6
-    for index in range(7001):
-        time = index * 10e-9
-        vout = 1.2
-        for edge, sign in ((10e-6, -1.0), (40e-6, 1.0)):
-            if time > edge:
-                vout += sign * 0.01 * math.exp(-(time - edge) / decay) * math.cos(omega * (time - edge))
-        rows.append((time, vout))
-    write(folder, "step.txt", ["time", "v(vout)"], rows)
+REGULATION_POST = post_module("regulation_post")
+LIGHT_COLUMNS = ["v-sweep", "v(vout)"] + [REGULATION_PROBES[label] for label in
+                                          ("x", "cs", "gate_fast", "gate_ret", "clamp")] + [
+    REGULATION_POST.LIGHT_SINK, REGULATION_POST.LIGHT_REFERENCE]
+LIGHT_LOADS = [0, 1e-6, 2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6]
 
 
-def test_regulation_step_ringing(tmp_path):
-    columns = REGULATION_COLUMNS
-    write(tmp_path, "fast.txt", columns, regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, lambda k: 0.0))
-    write(tmp_path, "retention.txt", columns, regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, lambda k: 0.0))
-    write_regulation_step(tmp_path)
+def write_fast_light(folder, vout=lambda load: 1.2, sink=lambda load: 1.1 * load, loads=LIGHT_LOADS,
+                     columns=LIGHT_COLUMNS):
+    """The no-load sweep in fast mode, by index, with x at 0.6 V less 1 kOhm times the load."""
+    rows = [(index, vout(load), 0.6 - 1e3 * load, 1.5, 1.1 - 1e3 * load, 1.8, 0.0, sink(load), load)
+            for index, load in enumerate(loads)]
+    write(folder, "fast_light.txt", columns, rows)
+
+
+def write_regulation(folder, fast_vout=lambda k: 1.2, retention_vout=lambda k: 1.2):
+    write(folder, "fast.txt", REGULATION_COLUMNS,
+          regulation_rows(100e-6, 98e-6, 51, fast_vout, lambda k: 0.6, lambda k: 0.0))
+    write(folder, "retention.txt", REGULATION_COLUMNS,
+          regulation_rows(1e-6, 3.98e-6, 51, retention_vout, lambda k: 0.8, lambda k: 0.0))
+
+
+def test_regulation_fast_light_error_is_the_worst_of_its_sweep(tmp_path):
+    # 1.5 V at no load falling by 3 mV per uA towards 1.2 V, as a leaking pass device gives
+    write_regulation(tmp_path)
+    write_fast_light(tmp_path, vout=lambda load: 1.2 + 0.3 * max(0.0, 1 - load / 100e-6) ** 2,
+                     sink=lambda load: 1.1 * load + 2e-12)
     code, figures = run_post("regulation_post.py", tmp_path)
     assert code == 0
-    expected = 100 * math.exp(-math.pi / (2 * math.pi * 0.5e6 * 2e-6))
-    assert figures["retention_step_up_ring_pct"] == pytest.approx(expected, rel=0.03)
-    assert figures["retention_step_down_ring_pct"] == pytest.approx(expected, rel=0.03)
-    assert figures["retention_step_up_excursion_mv"] == pytest.approx(10, rel=0.01)
+    assert figures["fast_light_error_pct"] == pytest.approx(25.0, rel=1e-6)
+    assert figures["fast_light_noload_vout_v"] == pytest.approx(1.5)
+    assert figures["fast_light_noload_x_v"] == pytest.approx(0.6)
+    assert figures["fast_light_noload_gate_fast_v"] == pytest.approx(1.1)
+    assert figures["fast_light_noload_gate_ret_v"] == pytest.approx(1.8)
+    assert figures["fast_light_noload_sink_na"] == pytest.approx(0.002, rel=1e-3)
+    assert figures["fast_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_regulation_without_the_step_fails(tmp_path):
-    columns = REGULATION_COLUMNS
-    write(tmp_path, "fast.txt", columns, regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, lambda k: 0.0))
-    write(tmp_path, "retention.txt", columns, regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, lambda k: 0.0))
-    code, _ = run_post("regulation_post.py", tmp_path)
+def test_regulation_fast_light_error_below_the_target(tmp_path):
+    # an output that sags at 0.1 mA counts by its magnitude
+    write_regulation(tmp_path)
+    write_fast_light(tmp_path, vout=lambda load: 1.2 - 0.12 * load / 100e-6)
+    code, figures = run_post("regulation_post.py", tmp_path)
+    assert code == 0
+    assert figures["fast_light_error_pct"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_regulation_without_the_light_sweep_fails(tmp_path):
+    write_regulation(tmp_path)
+    code, figures = run_post("regulation_post.py", tmp_path)
     assert code != 0
+    assert "fast_light_error_pct" not in figures
+
+
+@pytest.mark.parametrize("missing", [REGULATION_POST.LIGHT_SINK, REGULATION_POST.LIGHT_REFERENCE, "v(vout)",
+                                     REGULATION_PROBES["gate_fast"]])
+def test_regulation_light_sweep_missing_column_fails(tmp_path, missing):
+    write_regulation(tmp_path)
+    write_fast_light(tmp_path, columns=[name if name != missing else "other" for name in LIGHT_COLUMNS])
+    code, figures = run_post("regulation_post.py", tmp_path)
+    assert code != 0
+    assert "fast_light_error_pct" not in figures
+
+
+@pytest.mark.parametrize("loads", [LIGHT_LOADS[1:], LIGHT_LOADS[:-1], [1e-9] + LIGHT_LOADS[1:]])
+def test_regulation_light_sweep_must_run_from_no_load_to_full(tmp_path, loads):
+    write_regulation(tmp_path)
+    write_fast_light(tmp_path, loads=loads)
+    assert run_post("regulation_post.py", tmp_path)[0] != 0
+
+
+def test_regulation_light_sweep_refuses_a_mirror_that_sinks_at_no_load(tmp_path):
+    write_regulation(tmp_path)
+    write_fast_light(tmp_path, sink=lambda load: 1.1 * load + 50e-9)
+    code, figures = run_post("regulation_post.py", tmp_path)
+    assert code != 0
+    assert "fast_light_error_pct" not in figures
 
 
 def test_regulation_worst_error_over_each_sweep(tmp_path):
@@ -175,7 +262,7 @@ def test_regulation_worst_error_over_each_sweep(tmp_path):
     retention = regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.21 - 0.005 * k / 50, lambda k: 0.8, lambda k: 0.0)
     write(tmp_path, "fast.txt", columns, fast)
     write(tmp_path, "retention.txt", columns, retention)
-    write_regulation_step(tmp_path)
+    write_fast_light(tmp_path)
     code, figures = run_post("regulation_post.py", tmp_path)
     assert code == 0
     assert figures["fast_error_pct"] == pytest.approx(2.5, rel=1e-6)
@@ -198,7 +285,7 @@ def test_regulation_clamp_current_is_the_largest_magnitude(tmp_path, fast_sign, 
           regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, fast_clamp))
     write(tmp_path, "retention.txt", REGULATION_COLUMNS,
           regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, retention_clamp))
-    write_regulation_step(tmp_path)
+    write_fast_light(tmp_path)
     code, figures = run_post("regulation_post.py", tmp_path)
     assert code == 0
     assert figures["fast_clamp_ua"] == pytest.approx(3.0, rel=1e-6)
@@ -210,6 +297,7 @@ def test_regulation_refuses_a_short_sweep(tmp_path):
     short = regulation_rows(100e-6, 49e-6, 51, lambda k: 1.2, lambda k: 0.6, lambda k: 0.0)
     write(tmp_path, "fast.txt", columns, short)
     write(tmp_path, "retention.txt", columns, short)
+    write_fast_light(tmp_path)
     code, _ = run_post("regulation_post.py", tmp_path)
     assert code != 0
 
@@ -220,6 +308,7 @@ def test_regulation_missing_clamp_fails(tmp_path):
           regulation_rows(100e-6, 98e-6, 51, lambda k: 1.2, lambda k: 0.6, lambda k: 0.0))
     write(tmp_path, "retention.txt", columns,
           regulation_rows(1e-6, 3.98e-6, 51, lambda k: 1.2, lambda k: 0.8, lambda k: 0.0))
+    write_fast_light(tmp_path)
     code, _ = run_post("regulation_post.py", tmp_path)
     assert code != 0
 

@@ -46,7 +46,7 @@ The radio must keep three rules: MODE is high only while at least 0.1 mA is draw
 
 ## Results
 
-Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The core is simulated as extracted from its layout (capacitance only), and the pass stage, divider and soft-start as schematics with estimated loads on the wires between blocks. Each cell gives the extracted figure first and then the same row from `signoff sim signoff/pandrop.toml wake stability regulation startup load_step quiescent psrr model --schematic`, which simulates the schematic of every block, on the same cells. Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The model testbench's row, model_startup, compares the model's start-up time with the transistors' in the same command. Every row is met except the two stretch rows, which gate nothing, and the verdict is SIGNOFF PASS. The two items left in `signoff/pending` (the first-stage gain of the accuracy budget and the output clamp's margin) are items of the plan, not rows.
+Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The core is simulated as extracted from its layout (capacitance only), and the pass stage, divider and soft-start as schematics with estimated loads on the wires between blocks. Each cell gives the extracted figure first and then the same row from `signoff sim signoff/pandrop.toml wake stability regulation startup load_step quiescent psrr model --schematic`, which simulates the schematic of every block, on the same cells. Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The model testbench's row, model_startup, compares the model's start-up time with the transistors' in the same command. Every row is met except the two stretch rows, which gate nothing, and the project row output_fast_light, which fails at ff_hot and 1.98 V and stands in `signoff/pending`, so the verdict is SIGNOFF OPEN. The other two items there (the first-stage gain of the accuracy budget and the output clamp's margin) are items of the plan, not rows.
 
 | Row | Testbench | Limit | tt, extracted / schematic | ss_cold, extracted / schematic | ff_hot, extracted / schematic |
 |---|---|---|---|---|---|
@@ -70,6 +70,9 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 | release_peak (project row) | wake | at most 1.32 V | 1.300 / 1.296 V | 1.315 / 1.310 V | 1.290 / 1.288 V |
 | fast_release_peak (project row) | load_step | at most 1.32 V | 1.267 / 1.265 V | 1.235 / 1.234 V | 1.296 / 1.294 V |
 | powerdown (project row) | quiescent | at most 1 uA | 0.002 / 0.002 uA | 0.001 / 0.001 uA | 0.39 / 0.39 uA |
+| output_fast_light (project row) | regulation | at most 4 % | 0.90 / 0.89 % | 0.81 / 0.79 % | 29.8 / 28.3 % |
+
+The row output_fast_light was added after that run, and its figures are from `signoff sim signoff/pandrop.toml regulation --corner tt,ss_cold,ff_hot --samples 0`, with and without `--schematic`, which runs the same deck. It sweeps fast mode from no load to 0.1 mA (0, 1, 2, 5, 10, 20, 50 and 100 uA). The radio keeps MODE high only above 0.1 mA, but the rail must not rise if the load drops away in fast mode. At ff_hot and 1.98 V the fast pass device leaks more than a light load draws, and VOUT rises to 1.56 V with no load and 1.53 V at 1 uA. The error there is still 4.0 % at 50 uA. A keeper on VOUT that sinks this leakage in fast mode is being designed.
 
 `signoff run signoff/core.toml` judges the drawn core on its own. DRC is clean in Magic and KLayout, LVS matches 191 devices and 13 ports, and the row phase_margin_extracted (the stability testbench's worst margin over both modes, pm_deg) reads 47.5 deg at tt, 46.3 deg at ss_cold and 49.5 deg at ff_hot on the extracted core. Its verdict is SIGNOFF PASS. The cell is 28,283 um2 with 1.88 pF of extracted wiring capacitance in all.
 
