@@ -37,14 +37,19 @@ set wr_vecnames
 set probes = ( v(vout) v(xdut.xloop.x) v(xdut.xloop.sense) v(xdut.gate_fast) v(xdut.gate_ret) @m.xdut.xloop.xpass.xmc.msky130_fd_pr__nfet_01v8[id] )
 save $probes
 
+* Eleven points a sweep. Each point runs its own gmin stepping in the kit's
+* HSPICE mode (about 0.5 s), and the figures come from the ends, because
+* VOUT falls monotonically with load and the clamp current is largest at
+* the light end.
+
 * fast mode, 0.1 mA to 5 mA
 alter @VMODES[dc] = vdd_level
-dc ILREF 100u 5m 98u
+dc ILREF 100u 5m 490u
 wrdata fast.txt $probes
 
 * retention, 1 uA to 200 uA
 alter @VMODES[dc] = 0
-dc ILREF 1u 200u 3.98u
+dc ILREF 1u 200u 19.9u
 wrdata retention.txt $probes
 
 * fast mode, no load to 0.1 mA, with the mirror's own current
