@@ -85,10 +85,10 @@ def test_every_vertex_is_on_the_grid(built):
             assert round(y / core.GRID) * core.GRID == pytest.approx(y, abs=1e-6)
 
 
-def test_five_capacitors_and_the_resistor_are_drawn(built):
+def test_six_capacitors_and_the_resistor_are_drawn(built):
     capm = [p for p in built.polygons if (p.layer, p.datatype) == core.LAYER["capm"]]
     sides = sorted(round(p.bounding_box()[1][0] - p.bounding_box()[0][0], 3) for p in capm)
-    assert sides == [15.0, 22.0, 24.0, 24.0, 32.0]
+    assert sides == [15.0, 22.0, 24.0, 24.0, 32.0, 50.0]
     bodies = [p for p in built.polygons if (p.layer, p.datatype) == core.LAYER["polyres"]]
     assert len(bodies) == 24
     length = sum(p.bounding_box()[1][1] - p.bounding_box()[0][1] for p in bodies)
