@@ -10,7 +10,8 @@ XMP VOUT GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.18 m=250 ad=2.9 as=2
 * load sense beside the fast device, 1:256
 * Its drain current joins the pair's tail, so the first stage's gm, and the
 * supply rejection at 100 kHz, grow with the load. The gate is parked at VIN
-* in retention, so it carries nothing there.
+* in retention, so it carries nothing there. The search's design had 1:400
+* on a 10 uA tail; 1:256 on the 3 uA tail gives the same 22.5 uA at 5 mA.
 XMSN SENSE GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=9.75 l=0.18 ad=2.83 as=2.83 pd=20.08 ps=20.08
 
 * keeper sense, 1:490

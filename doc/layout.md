@@ -4,25 +4,25 @@ The core (bias bank and error amplifier, `cells/core.spice`) is drawn by `layout
 
 ![core layout](layout.png)
 
-The picture is drawn from the GDS by `python3 layout/plot.py build/gds/core.gds doc/layout.png`. The cell is 160 um x 177 um.
+The picture is drawn from the GDS by `python3 layout/plot.py build/gds/core.gds doc/layout.png`. The cell is 206.5 um x 196.1 um (40,489 um2). The keeper's 5 pF capacitor (50 um a side) widened the capacitor row by about 52 um.
 
 | Row, from the top | Contents |
 |---|---|
-| P1, N1 | bias bank logic, the MODE delay stacks, segment switches, the load switch |
+| P1, N1 | bias bank logic, the MODE delay stacks, segment switches, the load switch, the keeper's enable gate and reference switch |
 | N3 | IBIAS mirror |
-| N4, N5 | PBIAS and PRET retention strings |
-| P5, P6 | input pair, tail mirror, output clamp tail |
-| N6 | mirror load, follower drain switches, clamp mirror |
-| P7 | fast and retention followers, clamp pair, X pull-up |
+| N4, N5 | PBIAS and PRET retention strings, the keeper's reference and the slew assist's dead zone |
+| P5, P6 | input pair, tail mirror, output clamp tail, slew assist pair, tail boost |
+| N6 | mirror load, follower drain switches, clamp mirror, slew assist mirror, tail boost detector |
+| P7 | fast and retention followers, clamp pair, X pull-up, the keeper's diode and its copy into OVR |
 | P8 | gate floor pair and bias, follower sources, gate pull-ups |
 | N7 | gate floor mirror and sinks |
-| bottom | level resistor, floor feedback capacitor, enable and delay capacitors |
+| bottom | level resistor, floor feedback capacitor, enable and delay capacitors, keeper capacitor |
 
 ## Matching
 
 - The input pair is split into 40 fingers a side (w = 5.87 um, l = 0.48 um) in two rows of two halves. Each half is an ABBA pattern of drain-sharing pairs, the second row mirrors the first, and both ends of every half carry a dummy tied to the common source, so the pair is common-centroid in both directions.
 - The NMOS mirror load is four fingers a side (w = 6.92 um, l = 4.65 um) in ABBA order, in two halves with a dummy at each outer end.
-- The IBIAS mirror interleaves the diode's ten finger pairs with the outputs (DDD DPD F DPD DDD), with a dummy at each end. Each PMOS bias diode (PBIAS, PFOL, PRET) sits between the halves or quarters of its main output, with dummies at the outer ends.
+- The IBIAS mirror interleaves the diode's ten finger pairs with the PFOL outputs (DDD DPD DPD DDD), with a dummy at each end, and the single PBIAS unit sits in the middle. Each PMOS bias diode (PBIAS, PFOL, PRET) sits between the halves or quarters of its main output, with dummies at the outer ends.
 - The output clamp's pair interleaves its 3 and 5 units (w = 10 um) in one island.
 - The fast and retention followers sit in n-wells of their own, tied to their sources (GATE_FAST and GATE_RET), and the gate floor's pair sits in a well tied to its common source.
 
@@ -34,4 +34,5 @@ Everything on the gate floor's mirror node (DA) sits at the left end of two adja
 - The taps are strips at the ends of each piece of a row, placed so that no diffusion is more than 15 um from one (LU.2, LU.3). There are no full guard rings, and the pair and the mirror load have no ring of their own.
 - The level resistor is 24 straight segments of 28.115 um joined by li1, which the schematic also shows.
 - Wiring is in met1 and met2 only, and the channels are sized by their nets rather than packed around the devices, so the cell is larger than it needs to be. The upper rows are shorter than the capacitor row, which leaves the right side of the cell empty.
+- The keeper's capacitor sits in the bottom row like the others. Over the device rows, where only met1 and met2 run, it would cost no area.
 - The wires between the core and the blocks that are not drawn (pass stage, divider, soft-start) are still estimated loads in `cells/pandrop.spice`.
