@@ -70,9 +70,9 @@ LIMITS = {
         for corner in CORNERS
     ],
     "core": [
-        # tail and follower sources at tt, within 10 % of 10 tail units, 42
-        # PFOL units and 50 PRET units
-        ("tail_fast_ua", "tt", 9.0, 11.0),
+        # tail and follower sources at tt, within 10 % of 6 tail units of
+        # 0.5 uA, 42 PFOL units and 50 PRET units
+        ("tail_fast_ua", "tt", 2.7, 3.3),
         ("tail_retention_ua", "tt", 0.135, 0.165),
         ("follower_fast_ua", "tt", 75.6, 92.4),
         ("follower_retention_ua", "tt", 2.25, 2.75),
@@ -83,6 +83,9 @@ LIMITS = {
     ] + [
         # the operating point must be the enabled one, READY high
         (f"ready_{mode}_v", corner, 1.4, None) for mode in ("fast", "retention") for corner in CORNERS
+    ] + [
+        # the gate floor's own loop at the operating point it is loaded for
+        ("pm_floor_deg", "ss_cold", 45.0, None),
     ],
     # feed-forward across the upper string keeps the FB pole out of the loop
     "divider": [
