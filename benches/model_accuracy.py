@@ -391,8 +391,11 @@ def block_currents(session):
 
 # Offset
 
-def finger_geometry(netlist_text, kind, gate, channel):
-    """(count, w, l) of the devices of one kind with the given gate and a channel terminal on X."""
+def finger_geometry(netlist_text, kind, gate, channel, away=None):
+    """(count, w, l) of the devices of one kind with the given gate and a channel terminal on X.
+
+    away, if given, is a net that the other channel terminal must not be on.
+    """
     count, sizes = 0, set()
     for line in netlist_text.splitlines():
         fields = line.split()
@@ -400,6 +403,8 @@ def finger_geometry(netlist_text, kind, gate, channel):
             continue
         drain, gate_net, source = fields[1:4]
         if "X" not in (drain, source) or (gate is not None and gate_net != gate):
+            continue
+        if away is not None and (source if drain == "X" else drain) == away:
             continue
         options = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
         count += int(float(options.get("m", "1")))
@@ -423,7 +428,8 @@ def offset(session):
     """
     netlist = session.netlist.read_text()
     pair = finger_geometry(netlist, "pfet", "INP", "pair")
-    mirror = finger_geometry(netlist, "nfet", None, "mirror")
+    # the slew assist also sinks from X, but straight to VSS, where the mirror has its source switch
+    mirror = finger_geometry(netlist, "nfet", None, "mirror", away="VSS")
     lines = [".param MC_MM_SWITCH=1", f"VDD vdd 0 {session.vdd}", "VCTL ctl 0 0"]
     for sample in range(SAMPLES):
         count, width, length = pair

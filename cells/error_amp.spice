@@ -249,9 +249,13 @@ XKSW KEEP keep_on keep_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 XKR1 keep_ref IBIAS keep_ref_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKR2 keep_ref_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* shortfall diode and its copy into OVR, 1:48
-XKP KEEP KEEP VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKO OVR KEEP VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* shortfall diode and its copy into OVR, about 1:48
+* The copy is short and narrow because its drain loads OVR, which the
+* clamp must charge after a retention release: 48 um of drain at l = 1 um
+* added 4.5 mV to the release peak at ss_cold on the schematic, 10 um at
+* l = 0.5 um adds 1 mV.
+XKP KEEP KEEP VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKO OVR KEEP VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * off: KEEP at VIN
 XKU KEEP keep_on VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -504,8 +504,8 @@ def rows():
         P(10, 0.5, ["OVR", "OCS", "OA", "OCS", "OVR", "OCS", "OA", "OCS", "OA"],
           ["INP", "INN", "INN", "INP", "INP", "INN", "INN", "INN"], name="XOR XOF"),
         P(1, 0.5, ["X", "VIN"], ["READY"], name="XPX"),
-        P(1, 1, ["KEEP", "VIN"], ["KEEP"], name="XKP"),
-        P(4, 1, *fingers(12, "VIN", "OVR", "KEEP"), name="XKO"),
+        P(0.42, 1, ["KEEP", "VIN"], ["KEEP"], name="XKP"),
+        P(2, 0.5, *fingers(5, "VIN", "OVR", "KEEP"), name="XKO"),
     ])
 
     # P8: the followers' sources, each diode between the quarters or halves

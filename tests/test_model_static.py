@@ -200,3 +200,11 @@ def test_finger_geometry():
     assert model_accuracy.finger_geometry(text, "nfet", None, "mirror") == (2, 6.92, 4.65)
     with pytest.raises(spice.SimulationError):
         model_accuracy.finger_geometry(text, "pfet", "INN", "pair")
+
+    # a sink from X straight to VSS is not the mirror, whichever way it is written
+    for sink in ("X5 X BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=10",
+                 "X5 VSS BN X VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=10"):
+        assisted = text + "\n" + sink
+        assert model_accuracy.finger_geometry(assisted, "nfet", None, "mirror", away="VSS") == (2, 6.92, 4.65)
+        with pytest.raises(spice.SimulationError):
+            model_accuracy.finger_geometry(assisted, "nfet", None, "mirror")
