@@ -229,9 +229,9 @@ XCF LEVEL GATE_CAP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * falls under the loop's crossover, and at ff_hot the fast pass device leaks
 * more than a light load takes. The keeper's sense finger (in the pass stage,
 * 1:490) feeds KEEP against a 0.19 uA reference; the shortfall flows in the
-* diode XKP and is copied 48 times into OVR, which the clamp's 200-finger sink
-* copies onto VOUT. That holds the pass current near 86 uA at no load with a
-* gain of about 20, and releases it near 95 uA at tt. The clamp's comparator
+* diode XKP and is copied about 48 times into OVR, which the clamp's 150-finger
+* sink copies onto VOUT. That holds the pass current near 80 uA at no load
+* with a gain of about 15, and releases it near 95 uA at tt. The clamp's comparator
 * is off in fast mode, so OVR is free there. The keeper runs only while the
 * fast path alone is in control; otherwise KEEP is held at VIN.
 .subckt keeper VIN VSS IBIAS FAST_ON RET_ON KEEP OVR

@@ -41,10 +41,12 @@ XCM VOUT GATE_FAST sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * inner loop through Cc, which rings at 5 mA with a larger value
 XRZ CZ X VSS sky130_fd_pr__res_high_po w=0.69 l={rz_l}
 
-* output clamp sink, 200 copies of the error amplifier's clamp diode
+* output clamp sink, 150 copies of the error amplifier's clamp diode
 * off in regulation; takes the pass device's excess after a load release,
-* up to 0.4 mA with the clamp tail fully steered. More copies load OVR and
-* turn on later: 300 gave a 1.32 V peak at ss_cold, 200 gives 1.31 V
-XMC VOUT OVR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=200 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* up to 0.3 mA with the clamp tail fully steered. In fast mode it carries
+* the keeper's sink. More copies load OVR and turn on later: on the
+* schematic at ss_cold, 300 gave a 1.32 V peak, 200 gave 1.312 V and 150
+* gives 1.305 V, which pays for the keeper's copy and wiring on OVR.
+XMC VOUT OVR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=150 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends pass_stage

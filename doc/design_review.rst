@@ -95,12 +95,13 @@ unless a corner is named, each from the command given in the last column.
    * - 9
      - Fast mode at 1 uA to 50 uA has too little margin.
      - medium
-     - Interface rules: MODE high only with at least 0.1 mA, MODE changes only
-       between 0.1 mA and 0.2 mA, a fast start begins with the RX load. The
-       wake bench follows them. With the core extracted the margins at 1 uA,
-       10 uA and 50 uA are 2.8, 12.3 and 31.8 degrees at tt (signoff run).
-     - stability bench listed cases fast_1ua_listed, fast_10ua_listed and
-       fast_50ua_listed at every corner
+     - First closed with interface rules (MODE high only with at least
+       0.1 mA, a fast start only with the RX load), which left 2.8, 12.3 and
+       31.8 degrees at 1 uA, 10 uA and 50 uA at tt. Now closed in the
+       circuit by the keeper of row 28, and both rules are dropped. The rule
+       that MODE changes only between 0.1 mA and 0.2 mA stays.
+     - stability bench, row phase_margin_fast_light (no load, 10 uA and
+       50 uA at every corner)
    * - 10
      - MODE falling at 0.1 mA to 0.2 mA. A drop in follower V_SG lifts VOUT.
      - medium
@@ -217,9 +218,10 @@ unless a corner is named, each from the command given in the last column.
        Over 30 samples at ff_hot and 1.98 V the largest clamp current in
        regulation is 0.16 uA with the core extracted, so the one-sigma margin
        of the plan is not met (``signoff/pending`` item clamp_margin,
-       ``doc/failures/retention-range.md``). A 10 uA retention step rings by
-       at most 11.7 % in any sample at any corner with the core extracted
-       (9.6 % on the schematic).
+       ``doc/failures/retention-range.md``). A 10 uA retention step rang by
+       at most 11.7 % in any sample at any corner with the core extracted on
+       the third release. The step now runs once per corner in the load_step
+       bench, and the clamp's own loop is broken at OVR (row 33).
      - regulation bench, clamp current in every mismatch sample; load_step
        bench, step ringing at every corner; wake bench release_peak at every
        corner
@@ -231,10 +233,8 @@ unless a corner is named, each from the command given in the last column.
        loops cross, and at FB, where only the outer loop is open, each with a
        two-run probe (``pandrop/loop.py``), and each case counts the worse of
        the two. The top level has each gate net, FB and OVR in two pieces
-       (``pandrop_loop``) so that the bench sees the product netlist. With the
-       core extracted the gate break gives 46.3 degrees in fast mode (ss_cold,
-       0.1 mA) and FB gives 42.7 degrees (tt, 0.1 mA), which is open. A 5 %
-       load step at 0.1 mA rings with a damping ratio of 0.40 to 0.41.
+       (``pandrop_loop``) so that the bench sees the product netlist. The FB
+       break at 0.1 mA, the thinnest point of the third release, is row 27.
      - stability bench, rows phase_margin_fast and phase_margin_retention
    * - B
      - Retention load release from 200 uA to 1 uA in 1 us lifts VOUT to about

@@ -497,15 +497,16 @@ def rows():
         N(1, 1, ["x_high_n", "x_high_s", "VSS"], ["X", "x_high_s"], name="XHN XHD"),
     ])
 
-    # P7: followers in their own wells and the clamp pair
+    # P7: followers in their own wells, the clamp pair and, beside it so that
+    # OVR stays short, the keeper's copy into OVR
     p7 = Row("p", [
         P(8.45, 0.15, *fingers(40, "GATE_FAST", "DF", "X"), well="GATE_FAST", name="XFF"),
         P(16, 0.25, *fingers(30, "GATE_RET", "DR", "X"), well="GATE_RET", name="XFR"),
         P(10, 0.5, ["OVR", "OCS", "OA", "OCS", "OVR", "OCS", "OA", "OCS", "OA"],
           ["INP", "INN", "INN", "INP", "INP", "INN", "INN", "INN"], name="XOR XOF"),
+        P(2, 0.5, *fingers(5, "VIN", "OVR", "KEEP"), name="XKO"),
         P(1, 0.5, ["X", "VIN"], ["READY"], name="XPX"),
         P(0.42, 1, ["KEEP", "VIN"], ["KEEP"], name="XKP"),
-        P(2, 0.5, *fingers(5, "VIN", "OVR", "KEEP"), name="XKO"),
     ])
 
     # P8: the followers' sources, each diode between the quarters or halves
