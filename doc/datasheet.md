@@ -1,8 +1,8 @@
 # Pandrop datasheet
 
-Pandrop is a capacitor-less LDO on SKY130 that makes a 1.2 V rail from a 1.62 V to 1.98 V supply. Its 100 pF output capacitor is a MIM on the die, so VOUT needs no external capacitor, and no testbench puts one there. MODE selects one of two pass devices. In fast mode (MODE high) a 2.5 mm PMOS carries 0.1 mA to 5 mA for active receive, and in retention (MODE low) a 5 mm PMOS at l = 0.25 um holds 1 uA to 200 uA on about 7.5 uA of quiescent current. The output sits at twice VREF, and EN brings it up from power-down through a soft-start.
+Pandrop is a capacitor-less LDO on SKY130 that makes a 1.2 V rail from a 1.62 V to 1.98 V supply. Its 100 pF output capacitor is a MIM on the die, so VOUT needs no external capacitor, and no testbench puts one there. MODE selects one of two pass devices. In fast mode (MODE high) a 2.5 mm PMOS carries up to 5 mA for active receive, from no load, and in retention (MODE low) a 5 mm PMOS at l = 0.25 um holds 1 uA to 200 uA on about 7.5 uA of quiescent current. The output sits at twice VREF, and EN brings it up from power-down through a soft-start.
 
-A PMOS-input error amplifier compares the divided output with VREF and drives the active pass gate through a follower of its own, while the unused gate is parked at VIN. The loop is Miller compensated from VOUT (3.7 pF with 873 Ohm), and a 1:400 sense copy of the fast pass device adds its current to the amplifier's tail, so the loop's bandwidth and supply rejection grow with the load. In retention a small comparator drives a sink on VOUT once FB is about 17 mV above the reference (at tt), which holds the peak after a load release. When EN rises, the bias comes up first, and only then are the amplifier, the pass gates and the soft-start (88 kOhm and 4.8 pF from VREF) released. The bias and the amplifier are drawn as one cell (`doc/layout.md`), and the pass stage, divider and soft-start are still schematics.
+A PMOS-input error amplifier compares the divided output with VREF and drives the active pass gate through a follower of its own, while the unused gate is parked at VIN. The loop is Miller compensated from VOUT (3.7 pF with 873 Ohm). The amplifier's tail is 3 uA, and a 1:256 sense copy of the fast pass device adds its current to it, so the loop's bandwidth and supply rejection grow with the load and the crossover at light load stays below the output pole. Below about 95 uA of pass current in fast mode a keeper sinks the difference from VOUT, so the fast pass device never runs below about 80 uA (tt). A slew assist speeds the amplifier while FB is far below the reference, and the tail grows by 3.4 uA where the amplifier's output nears the top of its range (ff_hot at light load). In retention a small comparator drives a sink on VOUT once FB is about 17 mV above the reference (at tt), which holds the peak after a load release. When EN rises, the bias comes up first, and only then are the amplifier, the pass gates and the soft-start (88 kOhm and 4.8 pF from VREF) released. The bias and the amplifier are drawn as one cell (`doc/layout.md`), and the pass stage, divider and soft-start are still schematics.
 
 ## Pins
 
@@ -24,16 +24,10 @@ A PMOS-input error amplifier compares the divided output with VREF and drives th
 | Temperature | 0 | 27 | 85 | C |
 | Reference, VREF | | 0.6 | | V |
 | Bias current, IBIAS | | 10 | | uA |
-| Load, fast mode (MODE high) | 0.1 | | 5 | mA |
+| Load, fast mode (MODE high) | 0 | | 5 | mA |
 | Load, retention (MODE low) | 0.001 | | 0.2 | mA |
 
-The loop has its margins only within each mode's own load range, so the system must keep three rules. In fast mode at 1 uA, 10 uA and 50 uA the stability bench's listed cases give 2.8 deg, 12.3 deg and 31.8 deg at tt and down to -2.4 deg at ss_cold (`signoff run signoff/pandrop.toml`, core extracted).
-
-The rules are:
-
-- MODE is high only while at least 0.1 mA is drawn.
-- MODE changes only while the load is between 0.1 mA and 0.2 mA.
-- A start in fast mode begins with the receive load already applied.
+The system must keep one rule: MODE changes only while the load is between 0.1 mA and 0.2 mA. Fast mode holds its margins and its output from no load upwards, so MODE may stay high through an idle gap in receive, and a fast start needs no load.
 
 The benches drive EN and MODE through 1 kOhm with 10 ns edges. IBIAS may arrive after EN, because start-up waits for the bias (the startup bench runs a case with IBIAS 2 us late). After MODE falls, the fast bias is held for another 1.2 us to 2.0 us (bias_bank block testbench), and a MODE edge still moves VOUT (see the last rows of the table below).
 
