@@ -62,10 +62,10 @@ Xfloor VIN VSS PFOL X GATE_FAST GATE_FAST FAST_ON gate_floor
 * At ff_hot and light load the fast pass device needs its gate near the top
 * of its range, so X sits within 0.1 V of the pair's common source and the
 * 3 uA tail loses gain there (3.4 % at no load) and answers a load release
-* slowly (1.35 V after 2 mA to 0.1 mA). Two NMOS thresholds above VSS (about
-* 0.8 V at ff_hot, 1.2 V at ss_cold) XHN takes the 0.3 uA load of x_high_n,
-* and two PFOL units add about 3.4 uA to the tail. X stays below that at tt
-* and ss_cold, and PFOL is off in retention.
+* slowly (1.35 V after 2 mA to 0.1 mA on the schematic). Once X is about two
+* NMOS thresholds above VSS, XHN takes the 0.3 uA load of x_high_n and two
+* PFOL units add about 3.4 uA to the tail. X stays below that at tt and
+* ss_cold, and PFOL is off in retention.
 XHU x_high_n PFOL VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHN x_high_n X x_high_s VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHD x_high_s x_high_s VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -225,15 +225,16 @@ XCF LEVEL GATE_CAP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends gate_floor
 
-* Fast-path keeper. Below about 90 uA of pass current at tt the output pole
-* falls under the loop's crossover, and at ff_hot the fast pass device leaks
-* more than a light load takes. The keeper's sense finger (in the pass stage,
-* 1:490) feeds KEEP against a 0.19 uA reference; the shortfall flows in the
-* diode XKP and is copied about 48 times into OVR, which the clamp's 150-finger
-* sink copies onto VOUT. That holds the pass current near 80 uA at no load
-* with a gain of about 15, and releases it near 95 uA at tt. The clamp's comparator
-* is off in fast mode, so OVR is free there. The keeper runs only while the
-* fast path alone is in control; otherwise KEEP is held at VIN.
+* Fast-path keeper. With little pass current the output pole falls under
+* the loop's crossover (ss_cold), and the fast pass device at the top of its
+* gate range leaks more than a light load takes (ff_hot, 1.98 V). The
+* keeper's sense finger (in the pass stage, 1:490) feeds KEEP against a
+* 0.24 uA reference. The shortfall flows in the diode XKP and is copied about
+* 48 times into OVR, which the 150-finger sink copies onto VOUT, a loop gain
+* of about 15. With no load that holds the pass current near 80 uA at tt,
+* and the keeper lets go near 95 uA. The clamp's comparator is off in fast
+* mode, so OVR is free there. The keeper runs only while the fast path alone
+* is in control; otherwise KEEP is held at VIN.
 .subckt keeper VIN VSS IBIAS FAST_ON RET_ON KEEP OVR
 
 * enable, FAST_ON high and RET_ON low
@@ -244,7 +245,7 @@ XKN2 keep_on RET_ON keep_nor VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 XKN3 keep_on keep_fast_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKN4 keep_on RET_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference, two IBIAS units in series, 0.19 uA at tt
+* reference, two IBIAS units in series, 0.24 uA
 XKSW KEEP keep_on keep_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKR1 keep_ref IBIAS keep_ref_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKR2 keep_ref_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -270,9 +271,9 @@ XKC KEEP VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .ends keeper
 
 * Slew assist. With a 3 uA fixed tail the pair alone takes X down from VIN
-* through Cc at about 0.75 V/us, and a fast start at ss_cold took 3.4 us. A
+* through Cc at about 0.75 V/us, and a fast start at ss_cold took 3.65 us. A
 * small pair compares INN with INP at 1:3, so its INN side carries a quarter
-* of its 0.5 uA at balance. A 0.27 uA dead zone takes that and more, so the
+* of its 0.5 uA at balance. A 0.24 uA dead zone takes that and more, so the
 * copy into X is zero in regulation and grows to about 9 uA once FB is more
 * than about 45 mV below INP. In retention PBIAS gives the pair 25 nA, below
 * the dead zone, so the assist only acts in fast mode.

@@ -17,7 +17,7 @@ XMSN SENSE GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=9.75 l=0.18 ad=2.83 as=2.
 * keeper sense, 1:490
 * Its drain is the keeper's diode node, about 0.5 V below VIN, so it sits
 * near the pass device's own V_SD. Above the keeper's threshold it runs in
-* triode and carries only the keeper's 0.19 uA reference.
+* triode and carries only the keeper's 0.24 uA reference.
 XMK KEEP GATE_FAST VIN VIN sky130_fd_pr__pfet_01v8 w=5.1 l=0.18 ad=1.48 as=1.48 pd=10.78 ps=10.78
 
 * retention pass device, 500 fingers of 10 um at l=0.25

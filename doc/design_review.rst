@@ -323,6 +323,71 @@ unless a corner is named, each from the command given in the last column.
        the pair written as the fingers (m = 40) gives 2.79 % as well, so the
        difference is the finger width and not the wiring.
      - regulation bench, schematic and extracted columns of the README
+   * - 27
+     - Fast mode at 0.1 mA, every corner, core extracted. The loop broken at
+       FB (outer loop open, inner loop through Cc closed) gave 42.7, 42.9 and
+       44.6 degrees at tt, ss_cold and ff_hot, and a 5 % load step rang with
+       a damping ratio of 0.40. The stability bench broke only at the gate,
+       which read 47.5, 46.3 and 49.6 degrees.
+     - high
+     - The stability bench breaks at FB as well as at the active gate at
+       every case, and every margin figure takes the worse of the two. The
+       fixed tail is 3 uA instead of 10 uA and the load sense is 1:256
+       instead of 1:400, so the tail at 5 mA stays at 22.5 uA and the
+       light-load crossover falls from about 1.3 MHz to 0.56 MHz at tt (FB
+       break). At 0.1 mA the worse break now gives 63.1, 64.9 and 53.6
+       degrees at tt, ss_cold and ff_hot, and the damping ratio of the 5 %
+       step is 0.70, 0.69 and 0.54. The worst fast margin is at 5 mA and
+       ss_cold, 47.9 degrees at the gate, as before. The smaller tail slowed
+       the start, the ramp and the release after a load drop, which the slew
+       assist, six tail units on a 0.5 uA diode and the tail boost near X's
+       ceiling repair (``doc/failures/light-load-tail.md``).
+     - stability bench at every corner, both breaks at every case and the
+       closed-loop steps (rows phase_margin_fast and phase_margin_retention);
+       startup, load_step and psrr at every corner
+   * - 28
+     - Fast mode at no load and 10 uA at ss_cold. At 0.1 mA the margin was at
+       its limit and falls about 28 degrees per neper of pass current. A plain
+       keeper mirror holds half its reference, its threshold sat at the
+       quiescent row's 0.1 mA point, it could not share the tail's sense
+       device, and it reads zero while the retention path carries the load.
+     - high
+     - A keeper with its own sense finger in the pass stage (1:490), a
+       0.24 uA reference from IBIAS, a gain of about 15 into the clamp's sink
+       through OVR and 5 pF on its diode node. With no load it sinks 80, 63
+       and 120 uA at tt, ss_cold and ff_hot, lets go near 95 uA of pass
+       current at tt (about 0.2 uA left at the quiescent row's 0.1 mA in a
+       scratch schematic run), and runs only while FAST_ON is high and RET_ON
+       low. The hold is higher than the plan's 50 uA because at 50 uA, with a
+       5 uA tail, ss_cold had 42 degrees and ff_hot at 1.98 V was 5.6 % high
+       on the schematic (``doc/failures/light-load-keeper.md``). At tt,
+       ss_cold and ff_hot the light-load margin, the worse break at no load,
+       10 uA and 50 uA, is 55.3, 48.2 and 51.8 degrees, the keeper's loop at
+       OVR has 94 to 96 degrees, and the output error from no load to 0.1 mA
+       is 0.51, 0.76 and 2.31 %.
+     - stability bench (phase_margin_fast_light, the keeper's OVR break and
+       steps at no load, 10 uA and 50 uA) and regulation bench
+       (output_fast_light) at every corner and both supply ends; quiescent
+       bench at 0.1 mA
+   * - 33
+     - Retention at 1 uA with the clamp conducting, and fast mode at ss_cold
+       and 5 mA with the gate floor holding the gate. Neither the output
+       clamp's loop (comparator, OVR, sink) nor the gate floor's own loop
+       (pair, LEVEL, 1 pF from the gate) was shown.
+     - medium
+     - Both are shown. The stability bench breaks OVR in retention with 6 uA
+       forced into VOUT at 1 uA of load, so the clamp regulates: 19.0, 21.5 and
+       17.6 degrees of phase margin and 15.5, 17.8 and 13.0 dB of gain margin
+       at tt, ss_cold and ff_hot. The loop
+       is stable but poorly damped, which stands in ``signoff/pending`` with
+       the clamp's trip margin (item clamp_margin). The gate floor has two
+       gate ports joined in the error amplifier, and the core's block
+       testbench breaks the floor's loop between its sinks and its
+       capacitor at the ss_cold 5 mA operating point: 134, 138 and 129
+       degrees at tt, ss_cold and ff_hot with 42 dB to 45 dB of gain margin
+       (``python3 benches/blocks/run_block.py core``, schematic).
+     - stability bench (pm_clamp_deg, gm_clamp_db) at every corner; core
+       block testbench (pm_floor_deg, at least 45 degrees at ss_cold)
 
 The pfet_01v8 threshold flag raised in the first review was checked first in
 the gm/ID tables. It holds, and more strongly than feared (0.86 V at l = 0.15 um
