@@ -33,32 +33,40 @@ The benches drive EN and MODE through 1 kOhm with 10 ns edges. IBIAS may arrive 
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/pandrop.toml` on commit af5fd65, with the core extracted from its layout (capacitance only) and the other blocks as schematics, as listed in the README's results table. Typ is the tt corner (1.8 V, 27 C). Min and max are the least and greatest of tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 85 C), with the corner in parentheses. Where a row names both supply ends, each corner gives the worse of 1.62 V and 1.98 V. Mismatch rows give the mean plus three sigma of 30 fixed-seed samples.
+Every figure below comes from one `signoff run signoff/pandrop.toml` on the committed cells, with the core extracted from its layout (capacitance only) and the other blocks as schematics, as listed in the README's results table. Typ is the tt corner (1.8 V, 27 C). Min and max are the least and greatest of tt, ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 85 C), with the corner in parentheses. Where a row names both supply ends, each corner gives the worse of 1.62 V and 1.98 V. Mismatch rows give the mean plus three sigma of 30 fixed-seed samples. Rows marked "printed" are figures that the testbench prints in the same run without a limit of their own. Every phase margin is the worse of the loop broken at the active pass gate and at FB.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench, row |
 |---|---|---|---|---|---|---|
 | Output voltage | 2 x VREF | | 1.2 | | V | |
-| Output error | fast, 0.1 mA to 5 mA, VIN 1.62 V and 1.98 V | 0.90 (ss_cold) | 0.99 | 2.14 (ff_hot) | % | regulation, output_fast |
-| Output error | retention, 1 uA to 200 uA, VIN 1.62 V and 1.98 V | 0.84 (tt) | 0.84 | 2.79 (ff_hot) | % | regulation, output_retention |
-| Output error, mismatch | fast, as above | 1.50 (ss_cold) | 1.57 | 2.69 (ff_hot) | % | regulation, output_fast_mismatch |
-| Output error, mismatch | retention, as above | 1.33 (tt) | 1.33 | 3.47 (ff_hot) | % | regulation, output_retention_mismatch |
-| Settled error over a wake cycle | both modes | 0.66 (tt) | 0.66 | 2.79 (ff_hot) | % | wake, function |
-| Phase margin | fast, 0.1 mA to 5 mA | 46.3 (ss_cold) | 47.5 | 49.6 (ff_hot) | deg | stability, phase_margin_fast |
-| Phase margin | retention, 1 uA to 200 uA | 49.0 (tt) | 49.0 | 49.5 (ss_cold, ff_hot) | deg | stability, phase_margin_retention |
-| Start-up time, EN to within 1 % | fast, 5 mA | 2.17 (ff_hot) | 2.63 | 2.88 (ss_cold) | us | startup, startup_time |
-| Start-up peak | fast, 5 mA | 1.192 (tt) | 1.192 | 1.209 (ff_hot) | V | startup, startup_peak |
-| Load step undershoot | 0.1 mA to 2 mA in 1 us | 61 (ss_cold) | 75 | 87 (ff_hot) | mV | load_step, load_step_undershoot |
-| Peak after a load release | fast, 2 mA to 0.1 mA in 1 us | 1.235 (ss_cold) | 1.267 | 1.296 (ff_hot) | V | load_step, fast_release_peak |
-| Peak after a load release | retention, 200 uA to 1 uA in 1 us | 1.290 (ff_hot) | 1.300 | 1.315 (ss_cold) | V | wake, release_peak |
-| Quiescent current | fast, IBIAS excluded | | 114.7 | | uA | quiescent, quiescent_fast (tt only) |
-| Quiescent current | retention, IBIAS excluded | | 7.49 | | uA | quiescent, quiescent_retention (tt only) |
+| Output error | fast, 0.1 mA to 5 mA, VIN 1.62 V and 1.98 V | 0.89 (ss_cold) | 0.98 | 2.14 (ff_hot) | % | regulation, output_fast |
+| Output error | fast, no load to 0.1 mA, VIN 1.62 V and 1.98 V | 0.51 (tt) | 0.51 | 2.31 (ff_hot) | % | regulation, output_fast_light |
+| Output error | retention, 1 uA to 200 uA, VIN 1.62 V and 1.98 V | 0.84 (tt) | 0.84 | 2.83 (ff_hot) | % | regulation, output_retention |
+| Output error, mismatch | fast, 0.1 mA to 5 mA | 1.60 (ss_cold) | 1.67 | 2.63 (ff_hot) | % | regulation, output_fast_mismatch |
+| Output error, mismatch | retention, as above | 1.31 (tt) | 1.31 | 3.55 (ff_hot) | % | regulation, output_retention_mismatch |
+| Settled error over a wake cycle | both modes | 0.65 (tt) | 0.65 | 2.83 (ff_hot) | % | wake, function |
+| Phase margin | fast, 0.1 mA to 5 mA | 47.9 (ss_cold) | 55.2 | 55.2 (tt) | deg | stability, phase_margin_fast |
+| Phase margin | fast, no load, 10 uA and 50 uA | 48.2 (ss_cold) | 55.3 | 55.3 (tt) | deg | stability, phase_margin_fast_light |
+| Phase margin | retention, 1 uA to 200 uA | 49.2 (tt) | 49.2 | 49.7 (ss_cold) | deg | stability, phase_margin_retention |
+| Damping ratio of a 5 % load step | fast, 0.1 mA | 0.54 (ff_hot) | 0.70 | 0.70 (tt) | | stability, printed |
+| Damping ratio of a 5 % load step | fast, 5 mA | 0.40 (ss_cold) | 0.50 | 0.60 (ff_hot) | | stability, printed |
+| Damping ratio of a 4 uA load step | fast, no load | 0.41 (ss_cold) | 0.58 | 0.58 (tt) | | stability, printed |
+| Keeper loop phase margin | fast, no load, 10 uA and 50 uA, broken at OVR | 94.2 (tt) | 94.2 | 96.2 (ff_hot) | deg | stability, printed |
+| Output clamp loop phase margin | retention, 1 uA, 6 uA forced into VOUT, broken at OVR | 17.6 (ff_hot) | 19.0 | 21.5 (ss_cold) | deg | stability, printed |
+| Start-up time, EN to within 1 % | fast, 5 mA | 2.21 (ff_hot) | 2.68 | 2.80 (ss_cold) | us | startup, startup_time |
+| Start-up peak | fast, 5 mA | 1.192 (tt) | 1.192 | 1.218 (ss_cold) | V | startup, startup_peak |
+| Load step undershoot | 0.1 mA to 2 mA in 1 us | 78 (ss_cold) | 108 | 108 (tt) | mV | load_step, load_step_undershoot |
+| Peak after a load release | fast, 2 mA to 0.1 mA in 1 us | 1.257 (ss_cold) | 1.315 | 1.315 (tt) | V | load_step, fast_release_peak |
+| Peak after a load release | retention, 200 uA to 1 uA in 1 us | 1.289 (ff_hot) | 1.297 | 1.311 (ss_cold) | V | wake, release_peak |
+| Quiescent current | fast, IBIAS excluded | | 113.4 | | uA | quiescent, quiescent_fast (tt only) |
+| Quiescent current | retention, IBIAS excluded | | 7.52 | | uA | quiescent, quiescent_retention (tt only) |
+| Keeper current | fast, no load | 63 (ss_cold) | 80 | 120 (ff_hot) | uA | stability, printed |
 | Power-down current | EN low, VOUT at 0 V and 1.2 V | 0.001 (ss_cold) | 0.002 | 0.39 (ff_hot) | uA | quiescent, powerdown |
-| Supply rejection | fast, 5 mA, 100 kHz | 27.1 (ff_hot) | 30.9 | 31.5 (ss_cold) | dB | psrr, psrr_100k |
-| Supply rejection | fast, 5 mA, 1 MHz | 8.3 (ss_cold) | 16.4 | 16.4 (tt) | dB | psrr, psrr_1m_stretch (goal of 20 dB not met) |
-| Lowest VOUT after a MODE edge | at 0.1 mA and 0.2 mA | 0.76 (ss_cold) | 1.06 | | V | wake (printed, no row) |
-| Highest VOUT after a MODE edge | at 0.1 mA and 0.2 mA | | 1.35 | 1.53 (ff_hot) | V | wake (printed, no row) |
+| Supply rejection | fast, 5 mA, 100 kHz | 26.8 (ff_hot) | 30.7 | 31.6 (ss_cold) | dB | psrr, psrr_100k |
+| Supply rejection | fast, 5 mA, 1 MHz | 8.1 (ss_cold) | 14.9 | 14.9 (tt) | dB | psrr, psrr_1m_stretch (goal of 20 dB not met) |
+| Lowest VOUT after a MODE edge | at 0.1 mA and 0.2 mA | 0.75 (ss_cold) | 1.09 | | V | wake, printed |
+| Highest VOUT after a MODE edge | at 0.1 mA and 0.2 mA | | 1.38 | 1.53 (ff_hot) | V | wake, printed |
 
-The two MODE-edge rows have no row in the sign-off. Their min and max are the README's figures from the same run, and their typ values are from `signoff sim signoff/pandrop.toml wake --corner tt --samples 0 -j 2` on the same cells (the dip after MODE falls at 0.2 mA and the peak after MODE rises at 0.2 mA).
+The keeper current is what the keeper sinks from VOUT with no load in fast mode, and it adds to the quiescent current there. It falls as the load rises and is about zero from 0.1 mA up at tt. The output clamp's loop is stable but poorly damped (13 dB to 18 dB of gain margin), which stands on the pending list. The MODE-edge rows give the lowest dip and the highest peak over the wake cycle's four MODE edges.
 
 ## Model figures
 
@@ -66,21 +74,21 @@ These are figures of the behavioural model (`pandrop/model.py`, described in `do
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Output noise, 100 Hz to 10 MHz | fast, 5 mA | 233 (tt) | 233 | 439 (ss_cold) | uV rms |
-| Output noise, 100 Hz to 10 MHz | retention, 200 uA | 129 (ss_cold) | 138 | 156 (ff_hot) | uV rms |
+| Output noise, 100 Hz to 10 MHz | fast, 5 mA | 226 (tt) | 226 | 442 (ss_cold) | uV rms |
+| Output noise, 100 Hz to 10 MHz | retention, 200 uA | 129 (ss_cold) | 138 | 155 (ff_hot) | uV rms |
 | Offset error, 3 sigma | fast | 0.46 (ff_hot) | 0.47 | 0.47 (ss_cold) | % |
 | Offset error, 3 sigma | retention | 0.45 (ff_hot) | 0.46 | 0.47 (ss_cold) | % |
-| Line error | fast, 1.62 V to 1.98 V, worse load end | 0.59 (ss_cold) | 0.82 | 1.62 (ff_hot) | % |
-| Line error | retention, as above | 0.74 (tt) | 0.74 | 1.65 (ff_hot) | % |
-| Load error | fast, 0.1 mA to 5 mA, worse supply end | -1.25 (ff_hot) | -0.54 | -0.41 (ss_cold) | % |
-| Load error | retention, 1 uA to 200 uA, as above | -1.31 (ff_hot) | -0.42 | -0.42 (tt) | % |
-| Worst static error, sum of the parts | fast | 1.47 (ss_cold) | 1.83 | 3.33 (ff_hot) | % |
-| Worst static error, sum of the parts | retention | 1.62 (tt) | 1.62 | 3.41 (ff_hot) | % |
-| Average supply current, load included | 1000 wakes a second, 1 % duty cycle: fast start at 5 mA, 5 us RX at 5 mA, retention at 1 uA | 37.3 (ff_hot) | 39.3 | 42.1 (ss_cold) | uA |
-| Start-up time, model | fast, 5 mA | 2.19 (ff_hot) | 2.67 | 3.21 (ss_cold) | us |
-| Start-up time, model against transistors | fast, 5 mA, row model_startup (at most 20 %) | 0.6 (ff_hot) | 1.4 | 11.7 (ss_cold) | % |
+| Line error | fast, 1.62 V to 1.98 V, worse load end | 0.60 (ss_cold) | 0.85 | 1.07 (ff_hot) | % |
+| Line error | retention, as above | 0.74 (tt) | 0.74 | 1.71 (ff_hot) | % |
+| Load error | fast, 0.1 mA to 5 mA, worse supply end | -0.87 (ff_hot) | -0.54 | -0.43 (ss_cold) | % |
+| Load error | retention, 1 uA to 200 uA, as above | -1.38 (ff_hot) | -0.42 | -0.42 (tt) | % |
+| Worst static error, sum of the parts | fast | 1.50 (ss_cold) | 1.86 | 2.40 (ff_hot) | % |
+| Worst static error, sum of the parts | retention | 1.62 (tt) | 1.62 | 3.54 (ff_hot) | % |
+| Average supply current, load included | 1000 wakes a second, 1 % duty cycle: fast start at 5 mA, 5 us RX at 5 mA, retention at 1 uA | 37.4 (ff_hot) | 39.6 | 42.4 (ss_cold) | uA |
+| Start-up time, model | fast, 5 mA | 2.22 (ff_hot) | 2.72 | 3.27 (ss_cold) | us |
+| Start-up time, model against transistors | fast, 5 mA, row model_startup (at most 20 %) | 0.6 (ff_hot) | 1.6 | 16.6 (ss_cold) | % |
 
-The noise is the regulator's own, from `.noise` runs with an ideal load, and does not include noise on VREF or IBIAS. At ss_cold in fast mode 63 % of it comes from the gate floor's mirror, which holds the gate there. The static error's parts are each a worst case, and their sum reads above the transistors' regulation rows, which take line and load together. The start-up agreement at ss_cold is 22.5 % when the core's schematic stands in for its extraction, outside the 20 % of the row, because the model lacks the transistors' overshoot there (`doc/model.md`). The wake profile's current is almost all the RX load (5 mA for 7.7 us of each millisecond). Without the load the regulator itself averages about 1 uA, most of it fast-mode quiescent current during the start and RX.
+The noise is the regulator's own, from `.noise` runs with an ideal load, and does not include noise on VREF or IBIAS. At ss_cold in fast mode 63 % of it comes from the gate floor's mirror, which holds the gate there. The static error's parts are each a worst case, and their sum reads above the transistors' regulation rows, which take line and load together. The model's first stage has no slew assist, so at ss_cold it starts 0.47 us later than the transistors, 16.6 % against the row's 20 % (`doc/model.md`). The wake profile's current is almost all the RX load (5 mA for 7.7 us of each millisecond). Without the load the regulator itself averages about 1 uA, most of it fast-mode quiescent current during the start and RX.
 
 ## Typical curves
 

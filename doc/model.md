@@ -22,11 +22,11 @@ The time to within 1 % is the last time that the model's VOUT is outside 1 % of 
 
 | Corner | Model (us) | Transistors (us) | startup_error_pct |
 |---|---|---|---|
-| tt | 2.667 | 2.631 | 1.4 |
-| ss_cold | 3.211 | 2.875 | 11.7 |
-| ff_hot | 2.186 | 2.174 | 0.6 |
+| tt | 2.717 | 2.675 | 1.6 |
+| ss_cold | 3.267 | 2.802 | 16.6 |
+| ff_hot | 2.220 | 2.207 | 0.6 |
 
-The model reads slow at ss_cold because it does not overshoot there. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV, and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. In the model, the Miller coupling lifts X with VOUT as soon as VOUT jumps, and the gate follows X at once, so VOUT stays on the ramp and enters the band from below 0.34 us later. On the transistors the gate stays between 0.62 V and 0.64 V from 2.5 us to 2.9 us after EN while VOUT overshoots (a copy of the startup deck at ss_cold with the gate probed, run outside signoff on the extracted netlist), which we take to be the floor's filtered mirror holding it. A first try at a gate that rises only as fast as the floor lets go (with a time constant of 1.3 us to 1.7 us fitted on the release run) made the model's loop oscillate, and it was left out. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.54 us and the model misses by 22.5 % there (`signoff sim signoff/pandrop.toml model --schematic`), so the margin of model_startup at ss_cold depends on how quickly the floor lets go. The trajectories are in the datasheet's start-up plot.
+The model reads slow at ss_cold for two reasons. Its first stage is linear, while the core's slew assist pulls X down with up to about 9 uA while FB is far below INP, which took the transistors' start at ss_cold from 3.65 us to 2.80 us and which the model leaves out. And the model does not overshoot there. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV, and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. In the model, the Miller coupling lifts X with VOUT as soon as VOUT jumps, and the gate follows X at once, so VOUT stays on the ramp and enters the band from below 0.34 us later. On the transistors the gate stays between 0.62 V and 0.64 V from 2.5 us to 2.9 us after EN while VOUT overshoots (a copy of the startup deck at ss_cold with the gate probed, run outside signoff on the extracted netlist), which we take to be the floor's filtered mirror holding it. A first try at a gate that rises only as fast as the floor lets go (with a time constant of 1.3 us to 1.7 us fitted on the release run) made the model's loop oscillate, and it was left out. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.54 us and the model misses by 22.5 % there (`signoff sim signoff/pandrop.toml model --schematic`), so the margin of model_startup at ss_cold depends on how quickly the floor lets go. The trajectories are in the datasheet's start-up plot.
 
 ## Static output
 
@@ -52,23 +52,23 @@ The average current of a wake profile is I_avg = [I_pd (T - t_awake) + (I_q,fast
 
 ## Figures
 
-All from `signoff sim signoff/pandrop.toml model` (three corners, core extracted, other blocks as schematics).
+All from the model testbench in one `signoff run signoff/pandrop.toml` (three corners, core extracted, other blocks as schematics).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Start-up, model (us) | 2.667 | 3.211 | 2.186 |
+| Start-up, model (us) | 2.717 | 3.267 | 2.220 |
 | Offset, 3 sigma, fast / retention (%) | 0.47 / 0.46 | 0.47 / 0.47 | 0.46 / 0.45 |
-| Line error, fast / retention (%) | 0.82 / 0.74 | 0.59 / 1.13 | 1.62 / 1.65 |
-| Load error, fast / retention (%) | -0.54 / -0.42 | -0.41 / -0.83 | -1.25 / -1.31 |
-| Worst static error, fast / retention (%) | 1.83 / 1.62 | 1.47 / 2.43 | 3.33 / 3.41 |
-| Output noise, 100 Hz to 10 MHz, fast / retention (uV rms) | 233 / 138 | 439 / 129 | 268 / 156 |
+| Line error, fast / retention (%) | 0.85 / 0.74 | 0.60 / 1.13 | 1.07 / 1.71 |
+| Load error, fast / retention (%) | -0.54 / -0.42 | -0.43 / -0.83 | -0.87 / -1.38 |
+| Worst static error, fast / retention (%) | 1.86 / 1.62 | 1.50 / 2.42 | 2.40 / 3.54 |
+| Output noise, 100 Hz to 10 MHz, fast / retention (uV rms) | 226 / 138 | 442 / 129 | 257 / 155 |
 | Power-down leakage (uA) | 0.002 | 0.001 | 0.39 |
-| Wake profile average (uA) | 39.3 | 42.1 | 37.3 |
+| Wake profile average (uA) | 39.6 | 42.4 | 37.4 |
 
-The worst static errors are sums of worst cases and read above the regulation testbench (2.14 % and 2.79 % at ff_hot without mismatch, 2.69 % and 3.47 % with it), because line and load do not reach their worst at the same point.
+The worst static errors are sums of worst cases and read above the regulation testbench (2.14 % and 2.83 % at ff_hot without mismatch, 2.63 % and 3.55 % with it), because line and load do not reach their worst at the same point. The model's static map covers the specified fast range from 0.1 mA; below it the keeper holds the pass current, which the model does not describe.
 
 In fast mode at tt and ff_hot the noise is shared by the core (about 55 %, led by the fast follower's bias segment, PFOL, and the mirror load) and the divider (about 40 %, 2 % for each of its twenty units). In retention the core gives 94 %, led by the mirror load and the retention follower's bias diode (PRET). At ss_cold in fast mode one device gives 63 %: the gate floor's diode (core/x64, the DA node), whose share is largest from 1 MHz to 30 MHz. The floor holds the gate at ss_cold and 5 mA, so its mirror is inside the loop there, and its noise reaches VOUT above the loop's bandwidth. The output density is about 140 nV/sqrt(Hz) from 100 kHz to 1 MHz and still about 115 nV/sqrt(Hz) at 30 MHz, outside the counted band.
 
 ## Planted fault
 
-`tests/faults/soft_start_extra_unit.patch` adds a sixth unit to the soft-start's resistor string, a slip of one copied line. The ramp's time constant grows by a fifth, the model's start-up at ss_cold moves from 3.21 us to 3.73 us with the transistors' from 2.88 us to 3.41 us, and the row startup_time catches it at ss_cold. Both figures come from `signoff sim` runs of the startup and model testbenches at ss_cold on a copy with the patch applied.
+`tests/faults/soft_start_extra_unit.patch` adds a sixth unit to the soft-start's resistor string, a slip of one copied line. The ramp's time constant grows by a fifth. On the third release's cells the model's start-up at ss_cold moved from 3.21 us to 3.73 us with the transistors' from 2.88 us to 3.41 us, both from `signoff sim` runs of the startup and model testbenches at ss_cold on a copy with the patch applied. The fault check of the current `signoff run` still finds the row startup_time failing with the patch; its figures were not printed there.
