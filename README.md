@@ -2,7 +2,7 @@
 
 Pandrop is a capacitor-less LDO for SKY130 that makes a 1.2 V radio rail from a 1.62 V to 1.98 V input over 0 C to 85 C. The 100 pF output capacitor is a cap_mim_m3_1 on the die. One pin (MODE) selects a fast mode for active receive (up to 5 mA, from no load) or a retention mode (1 uA to 200 uA) that holds the rail on a few microamps, and EN brings the rail up from power-down through a soft-start. The 0.6 V reference and the 10 uA bias current come from outside.
 
-This is the third release with fast mode extended to no load. Each pass device has its own gate path, so the regulator covers the whole gate range at ss_cold and ff_hot, and a class-AB pull-down extends the fast gate below its follower's reach. A keeper holds the fast pass current near 80 uA when the load falls below that, and the amplifier's fixed tail is small (3 uA) with a load sense supplying the rest, so the loop keeps 48 degrees or more from no load to 5 mA by both loop breaks. EN brings the bias up before anything else moves. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`). The core (bias bank and error amplifier) is drawn by a gdstk script, passes DRC and LVS, and every testbench simulates its extracted netlist. The pass stage, divider and soft-start are still schematics. A behavioural model in Python (`pandrop/model.py`, [the model notes](doc/model.md)) takes its parameters from block runs at each corner, gives the output noise, the static error's parts and the average current of a wake profile, and agrees with the transistors on the start-up time within 12 % with the core extracted. The [datasheet](doc/datasheet.md) collects the figures and curves.
+This is the third release, with fast mode extended down to no load. Each pass device has its own gate path, so the regulator covers the whole gate range at ss_cold and ff_hot, and a class-AB pull-down extends the fast gate below its follower's reach. A keeper holds the fast pass current near 80 uA when the load falls below that, and the amplifier's fixed tail is small (3 uA) with a load sense supplying the rest, so the loop keeps at least 47.9 degrees from no load to 5 mA by both loop breaks. EN brings the bias up before anything else moves. The error amplifier is sized by an auto-adjusting hybrid quantum genetic algorithm (`make size`). The core (bias bank and error amplifier) is drawn by a gdstk script, passes DRC and LVS, and every testbench simulates its extracted netlist. The pass stage, divider and soft-start are still schematics. A behavioural model in Python (`pandrop/model.py`, [the model notes](doc/model.md)) takes its parameters from block runs at each corner, gives the output noise, the static error's parts and the average current of a wake profile, and agrees with the transistors on the start-up time within 17 % with the core extracted. The [datasheet](doc/datasheet.md) collects the figures and curves.
 
 ## Block diagram
 

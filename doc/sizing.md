@@ -29,14 +29,14 @@ Items 2 and 3 pull the follower and pass lengths in opposite directions, which i
 | Device | Size | Reason |
 |---|---|---|
 | Fast pass device | 250 x (w = 10, l = 0.18) | 5 mA at tt and 1.62 V with the gate floor's help at ss_cold; shorter lengths leak at ff_hot |
-| Sense device | w = 6.25, l = 0.18, beside the fast pass device | 1:400 of the load current into the pair's tail, about 12 uA at 5 mA, for supply rejection at heavy load |
+| Sense device | w = 9.75, l = 0.18, beside the fast pass device | 1:256 of the load current into the pair's tail, about 19.5 uA at 5 mA, for supply rejection at heavy load; the search had 1:400 on its 10 uA tail, and 1:256 on the 3 uA tail keeps the 22.5 uA at 5 mA |
 | Retention pass device | 500 x (w = 10, l = 0.25) | the longer channel leaks about ten times less per micron at ff_hot, and 5 mm still carries 200 uA at ss_cold |
 | Input pair | w = 234.86, l = 0.48 | from the search; long for gain, wide for weak inversion and tail headroom at 1.62 V |
 | NMOS load | w = 27.68, l = 4.65 | from the search; long for gain |
 | Fast follower | 40 x (w = 8.45, l = 0.15) | width from the search; short for a low V_SG at the floor and for supply rejection |
 | Retention follower | 39 x (w = 16, l = 0.24) | from the search, within bounds that keep ss_cold at 200 uA out of dropout; a large V_SG at ff_hot sets the ceiling at 1 uA |
 | Follower sources | 42 PFOL units (84 uA, fast) and 50 PRET units (2.5 uA in retention, about 6.7 uA in the hold after MODE falls) | from the search; fast gate pole above the inner-loop crossover at 5 mA, retention gate pole above 600 kHz |
-| Tail | 10 bias units, 10 uA fast and 0.15 uA in retention, plus the sense current | from the search |
+| Tail | 6 bias units, 3 uA fast and 0.15 uA in retention, plus the sense current, and 3.4 uA more near the ceiling of X | the search's 10 uA fixed tail put the light-load crossover too close to the output pole (42.7 deg at 0.1 mA by the FB break); the smaller tail and the larger sense share keep the tail at 5 mA |
 | Cc, Rz | 3.7 pF MIM, 873 Ohm res_high_po | from the search; small Rz keeps the inner loop from ringing at 5 mA |
 | Gate Miller capacitor | 1.2 pF MIM from VOUT to GATE_FAST | 48 degrees at ss_cold and 5 mA with the floor acting on the schematic with 1 pF, against 38 without; 1.2 pF returns the 3 degrees that the drawn core's wiring takes |
 | Gate floor | pair of w = 4, l = 0.25 on 3 PFOL units, level 0.12 V, dead zone 0.3 uA, 1:37 mirror (diode l = 0.5, 14 sinks of w = 0.84, l = 0.3), 1 pF from the gate to its level | off above x of about 0.3 V, up to about 185 uA of sink; the long diode keeps the ratio under mismatch (`doc/failures/gate-range-window.md`) |
