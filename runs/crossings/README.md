@@ -38,33 +38,33 @@ Each figure's unit is the last part of its name. A limit is given where one appl
 
 | Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| pbias_diode_fast_ua |  | 1.011 | 1.003 | 0.9875 | 1.022 |
+| pbias_diode_fast_ua |  | 0.5072 | 0.5032 | 0.4955 | 0.5126 |
 | pfol_diode_fast_ua |  | 2.014 | 1.997 | 1.966 | 2.036 |
 | pret_diode_fast_na |  | 51.89 | 52 | 51.64 | 52.2 |
-| tail_fast_ua |  | 10.1 | 9.95 | 9.759 | 10.25 |
+| tail_fast_ua |  | 5.071 | 5 | 4.901 | 5.149 |
 | follower_fast_ua |  | 90.4 | 89 | 87.31 | 91.72 |
 | retention_follower_fast_ua |  | 2.344 | 2.336 | 2.304 | 2.374 |
-| supply_fast_ua |  | 3.077 | 3.052 | 3.005 | 3.11 |
-| pbias_fast_v |  | 0.848 | 0.6486 | 0.4897 | 1.007 |
+| supply_fast_ua |  | 2.573 | 2.553 | 2.513 | 2.601 |
+| pbias_fast_v |  | 0.8938 | 0.7032 | 0.5353 | 1.062 |
 | pfol_fast_v |  | 0.7919 | 0.584 | 0.4341 | 0.942 |
 | pret_fast_v |  | 1.019 | 0.8564 | 0.6588 | 1.216 |
 | ibias_v |  | 0.6614 | 0.5775 | 0.6614 | 0.5775 |
-| pbias_fast_margin_mv | at least 0 | 744.5 | 517 | 388.6 | 870 |
+| pbias_fast_margin_mv | at least 0 | 795.5 | 577.9 | 438.7 | 931.6 |
 | pfol_fast_margin_mv | at least 0 | 679.9 | 442.1 | 325.4 | 794 |
 | pret_fast_margin_mv | at least 0 | 886.3 | 690.7 | 527.8 | 1046 |
-| pbias_diode_retention_na |  | 15.04 | 15.14 | 15.02 | 15.16 |
-| pfol_diode_retention_na |  | 3.023e-17 | 3.475e-12 | 3.747e-17 | 2.904e-12 |
+| pbias_diode_retention_na |  | 24.55 | 24.66 | 24.48 | 24.71 |
+| pfol_diode_retention_na |  | 3.024e-17 | 3.475e-12 | 3.755e-17 | 2.904e-12 |
 | pret_diode_retention_na |  | 51.89 | 52 | 51.64 | 52.2 |
-| tail_retention_ua |  | 0.1514 | 0.1516 | 0.1492 | 0.1538 |
+| tail_retention_ua |  | 0.2468 | 0.2467 | 0.243 | 0.2503 |
 | follower_retention_ua | at most 0.08 | 4.86e-05 | 6.391e-05 | 3.24e-05 | 8.011e-05 |
 | retention_follower_retention_ua |  | 2.344 | 2.336 | 2.304 | 2.374 |
-| supply_retention_na |  | 67 | 67.23 | 66.7 | 67.47 |
-| pbias_retention_v |  | 1.085 | 0.9331 | 0.7248 | 1.293 |
+| supply_retention_na |  | 76.5 | 76.75 | 76.16 | 77.02 |
+| pbias_retention_v |  | 1.058 | 0.9035 | 0.6986 | 1.263 |
 | pfol_retention_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
 | pret_retention_v |  | 1.019 | 0.8564 | 0.6588 | 1.216 |
-| pbias_retention_margin_mv | at least 0 | 919.2 | 722 | 561.3 | 1070 |
+| pbias_retention_margin_mv | at least 0 | 906.2 | 710.1 | 548.2 | 1060 |
 | pret_retention_margin_mv | at least 0 | 886.3 | 690.7 | 527.8 | 1046 |
-| pbias_leak_na | at most 1.504 (a tenth of pbias_diode_retention_na) | 7.236e-06 | 0.004664 | 6.694e-06 | 0.004986 |
+| pbias_leak_na | at most 2.455 (a tenth of pbias_diode_retention_na) | 7.196e-06 | 0.004637 | 6.654e-06 | 0.00496 |
 | pret_leak_na | at most 5.189 (a tenth of pret_diode_retention_na) | 7.136e-06 | 0.004593 | 6.593e-06 | 0.004918 |
 | pbias_diode_off_na |  | 1.152e-17 | 2.39e-12 | 1.381e-17 | 1.96e-12 |
 | pfol_diode_off_na |  | 1.152e-17 | 2.39e-12 | 1.381e-17 | 1.96e-12 |
@@ -72,30 +72,30 @@ Each figure's unit is the last part of its name. A limit is given where one appl
 | tail_off_na |  | 0.0108 | 0.0142 | 0.0072 | 0.0178 |
 | follower_off_na |  | 0.0486 | 0.06391 | 0.0324 | 0.08011 |
 | retention_follower_off_na |  | 0.0486 | 0.06391 | 0.0324 | 0.08011 |
-| supply_off_na |  | 0.1002 | 0.1109 | 0.07213 | 0.1289 |
+| supply_off_na |  | 0.1025 | 0.1132 | 0.07488 | 0.1318 |
 | pbias_off_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
 | pfol_off_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
 | pret_off_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
-| pbias_enable_settle_us |  | 0.1786 | 0.1741 | 0.1856 | 0.1717 |
-| pfol_enable_settle_us |  | 0.2488 | 0.2384 | 0.2568 | 0.2331 |
-| pret_enable_settle_us |  | 6.323 | 5.403 | 6.371 | 5.377 |
-| pbias_to_retention_settle_us |  | 8.699 | 9.964 | 8.901 | 9.893 |
-| pret_to_retention_settle_us |  | 3.356 | 3.807 | 3.365 | 3.889 |
-| pbias_to_fast_settle_us |  | 0.09432 | 0.1148 | 0.07449 | 0.1142 |
-| pfol_to_fast_settle_us |  | 0.2661 | 0.2605 | 0.274 | 0.2531 |
-| pret_to_fast_settle_us |  | 0.6958 | 0.6566 | 0.7266 | 0.6412 |
-| ready_us | at most 1 | 0.4939 | 0.3394 | 0.397 | 0.4391 |
-| fast_on_before_ready_v | at most 0.1 | 1.633e-06 | 3.757e-07 | 4.462e-07 | 5.704e-07 |
-| ret_on_before_ready_v | at most 0.1 | 6.018e-05 | 3.225e-05 | 5.978e-05 | 5.083e-05 |
-| ready_after_ibias_us | at least 0 | 0.5494 | 0.3956 | 0.4471 | 0.4922 |
-| fast_on_before_late_ready_v | at most 0.1 | 4.141e-06 | 4.298e-06 | 4.392e-07 | 1.101e-06 |
-| fast_off_us |  | 0.712 | 0.762 | 0.7623 | 0.7451 |
-| ret_on_us |  | 0.7213 | 0.8242 | 1.056 | 0.6454 |
-| pbias_drop_us | at most 5 | 1.412 | 1.505 | 1.596 | 1.458 |
-| pbias_hold_us | at least 0.35 | 0.6907 | 0.6812 | 0.5406 | 0.7125 |
+| pbias_enable_settle_us |  | 1.301 | 0.9104 | 0.9541 | 1.26 |
+| pfol_enable_settle_us |  | 0.2487 | 0.2384 | 0.2559 | 0.234 |
+| pret_enable_settle_us |  | 6.323 | 5.403 | 6.372 | 5.377 |
+| pbias_to_retention_settle_us |  | 4.322 | 4.867 | 4.516 | 4.803 |
+| pret_to_retention_settle_us |  | 3.325 | 3.773 | 3.331 | 3.857 |
+| pbias_to_fast_settle_us |  | 0.1153 | 0.131 | 0.1178 | 0.1263 |
+| pfol_to_fast_settle_us |  | 0.2675 | 0.262 | 0.2757 | 0.2544 |
+| pret_to_fast_settle_us |  | 0.6775 | 0.6303 | 0.7085 | 0.611 |
+| ready_us | at most 1 | 0.5389 | 0.389 | 0.4568 | 0.4684 |
+| fast_on_before_ready_v | at most 0.1 | 2.845e-05 | 3.76e-07 | 4.393e-07 | 4.221e-07 |
+| ret_on_before_ready_v | at most 0.1 | 2.281e-05 | 6.676e-05 | 3.026e-05 | 2.956e-05 |
+| ready_after_ibias_us | at least 0 | 0.5274 | 0.3864 | 0.4424 | 0.4711 |
+| fast_on_before_late_ready_v | at most 0.1 | 1.52e-06 | 1.002e-06 | 4.393e-07 | 3.151e-06 |
+| fast_off_us |  | 0.7119 | 0.762 | 0.7622 | 0.7448 |
+| ret_on_us |  | 0.7214 | 0.8242 | 1.055 | 0.6453 |
+| pbias_drop_us | at most 5 | 1.438 | 1.536 | 1.618 | 1.487 |
+| pbias_hold_us | at least 0.35 | 0.7166 | 0.7122 | 0.5633 | 0.7423 |
 | pret_boost_held | at least 2 | 2.478 | 2.484 | 2.488 | 2.483 |
-| fast_on_delay_us | at most 5 | 1.387 | 1.616 | 2.216 | 1.185 |
-| fast_on_wait_us | at least 0 | 0.8588 | 1.052 | 1.534 | 0.7072 |
+| fast_on_delay_us | at most 5 | 1.385 | 1.612 | 2.211 | 1.185 |
+| fast_on_wait_us | at least 0 | 0.8559 | 1.046 | 1.527 | 0.706 |
 
 ### divider
 
@@ -111,8 +111,8 @@ Each figure's unit is the last part of its name. A limit is given where one appl
 
 | Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| ramp_63_us |  | 0.4667 | 0.2979 | 0.2759 | 0.5038 |
-| ramp_99_us | at most 3 | 2.161 | 1.384 | 1.283 | 2.332 |
+| ramp_63_us |  | 0.5548 | 0.3546 | 0.3283 | 0.5989 |
+| ramp_99_us | at most 3 | 2.569 | 1.647 | 1.526 | 2.772 |
 | reset_mv |  | 4.746 | 6.936 | 7.769 | 4.36 |
 
 ### pass_stage
@@ -123,67 +123,71 @@ Each figure's unit is the last part of its name. A limit is given where one appl
 | leakage_ua | at most 3 | 0.0005855 | 0.03949 | 0.0003154 | 0.06713 |
 | retention_gate_for_200ua_v |  | 1.162 | 1.042 | 0.788 | 1.413 |
 | retention_leakage_ua |  | 1.178e-08 | 0.0006457 | 9.083e-09 | 0.000775 |
-| clamp_at_0v7_ua |  | 235.3 | 1669 | 235.3 | 1669 |
+| clamp_at_0v7_ua |  | 176.5 | 1252 | 176.5 | 1252 |
 
 ### core
 
 | Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| tail_fast_ua |  | 9.829 | 9.668 | 8.082 | 10.07 |
-| x_fast_v |  | 0.6381 | 0.5609 | 0.6283 | 0.5623 |
-| cs_fast_v |  | 1.605 | 1.361 | 1.527 | 1.431 |
-| gain_fast_10hz_db |  | 39.62 | 38.39 | 39.3 | 38.48 |
-| gain_fast_1khz_db | at least 40 | 39.62 (missed) | 38.38 (missed) | 39.3 (missed) | 38.47 (missed) |
-| follower_fast_ua |  | 83.17 | 83.07 | 79.18 | 85.6 |
+| tail_fast_ua |  | 2.971 | 2.936 | 2.782 | 3.042 |
+| x_fast_v |  | 0.5791 | 0.4872 | 0.5766 | 0.4886 |
+| cs_fast_v |  | 1.554 | 1.308 | 1.483 | 1.376 |
+| gain_fast_10hz_db |  | 38.76 | 38.28 | 38.66 | 38.35 |
+| gain_fast_1khz_db | at least 40 | 38.74 (missed) | 38.26 (missed) | 38.64 (missed) | 38.33 (missed) |
+| follower_fast_ua |  | 83.35 | 83.26 | 79.67 | 85.73 |
 | ready_fast_v | at least 1.4 | 1.98 | 1.62 | 1.62 | 1.98 |
-| tail_retention_ua |  | 0.1481 | 0.1495 | 0.145 | 0.1518 |
-| x_retention_v |  | 0.4608 | 0.3379 | 0.46 | 0.3386 |
-| cs_retention_v |  | 1.445 | 1.198 | 1.379 | 1.264 |
-| gain_retention_10hz_db |  | 39.25 | 38.38 | 39.22 | 38.49 |
-| gain_retention_1khz_db |  | 36.67 | 35.78 | 36.59 | 35.94 |
-| follower_retention_ua |  | 2.581 | 2.606 | 2.529 | 2.646 |
+| tail_retention_ua |  | 0.1449 | 0.1459 | 0.1418 | 0.1483 |
+| x_retention_v |  | 0.4597 | 0.3314 | 0.4589 | 0.3323 |
+| cs_retention_v |  | 1.445 | 1.197 | 1.379 | 1.263 |
+| gain_retention_10hz_db |  | 39.26 | 38.36 | 39.23 | 38.47 |
+| gain_retention_1khz_db |  | 36.55 | 35.63 | 36.46 | 35.8 |
+| follower_retention_ua |  | 2.581 | 2.607 | 2.529 | 2.646 |
 | ready_retention_v | at least 1.4 | 1.98 | 1.62 | 1.62 | 1.98 |
+| x_floor_v |  | 0.2166 | 0.1377 | 0.141 | 0.2178 |
+| gate_floor_v |  | 0.9999 | 0.8764 | 0.6261 | 1.262 |
+| pm_floor_deg |  | 143 | 126.1 | 137.2 | 130.3 |
+| fu_floor_mhz |  | 5.82 | 6.366 | 5.955 | 5.941 |
+| gm_floor_db |  | 41.42 | 46.89 | 42.24 | 44.72 |
 
 ### regulation
 
 | Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| fast_error_pct | at most 4 | 0.6747 | 0.6703 | 1.125 | 2.064 |
-| fast_clamp_ua |  | 6.242e-07 | 0.008367 | 5.612e-07 | 0.01253 |
-| fast_light_vout_v |  | 1.197 | 1.208 | 1.189 | 1.225 |
-| fast_light_x_v |  | 0.496 | 0.8826 | 0.1716 | 1.339 |
-| fast_light_cs_v |  | 1.605 | 1.365 | 1.525 | 1.441 |
-| fast_light_gate_fast_v |  | 1.228 | 1.169 | 0.8535 | 1.554 |
+| fast_error_pct | at most 4 | 0.6695 | 0.8253 | 1.115 | 2.152 |
+| fast_clamp_ua |  | 0.5675 | 0.01195 | 6.838e-07 | 14.47 |
+| fast_light_vout_v |  | 1.198 | 1.21 | 1.19 | 1.226 |
+| fast_light_x_v |  | 0.4956 | 0.8824 | 0.1718 | 1.328 |
+| fast_light_cs_v |  | 1.558 | 1.317 | 1.484 | 1.422 |
+| fast_light_gate_fast_v |  | 1.228 | 1.169 | 0.8535 | 1.545 |
 | fast_light_gate_ret_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
-| fast_light_x_minus_diode_v |  | -0.1434 | 0.3206 | -0.4595 | 0.7762 |
 | fast_heavy_vout_v |  | 1.192 | 1.198 | 1.187 | 1.209 |
-| fast_heavy_x_v |  | 0.2758 | 0.53 | 0.1403 | 0.986 |
-| fast_heavy_cs_v |  | 1.633 | 1.397 | 1.549 | 1.47 |
-| fast_heavy_gate_fast_v |  | 0.9975 | 0.8727 | 0.6238 | 1.258 |
+| fast_heavy_x_v |  | 0.2759 | 0.53 | 0.1406 | 0.9856 |
+| fast_heavy_cs_v |  | 1.629 | 1.394 | 1.548 | 1.466 |
+| fast_heavy_gate_fast_v |  | 0.9975 | 0.8727 | 0.6238 | 1.257 |
 | fast_heavy_gate_ret_v |  | 1.979 | 1.619 | 1.619 | 1.979 |
-| fast_heavy_x_minus_diode_v |  | -0.4091 | -0.09173 | -0.5265 | 0.3675 |
-| retention_error_pct | at most 4 | 0.376 | 0.9836 | 0.9441 | 2.264 |
-| retention_clamp_ua |  | 2.116e-06 | 0.02135 | 1.638e-06 | 0.03138 |
+| retention_error_pct | at most 4 | 0.3776 | 0.9975 | 0.9412 | 2.289 |
+| retention_clamp_ua |  | 1.588e-06 | 0.01607 | 1.229e-06 | 0.02376 |
 | retention_light_vout_v |  | 1.205 | 1.212 | 1.196 | 1.227 |
-| retention_light_x_v |  | 0.6673 | 0.817 | 0.2816 | 1.199 |
-| retention_light_cs_v |  | 1.447 | 1.202 | 1.378 | 1.274 |
+| retention_light_x_v |  | 0.6673 | 0.8171 | 0.2816 | 1.2 |
+| retention_light_cs_v |  | 1.446 | 1.201 | 1.377 | 1.273 |
 | retention_light_gate_fast_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
 | retention_light_gate_ret_v |  | 1.363 | 1.259 | 0.9867 | 1.635 |
-| retention_light_x_minus_diode_v |  | 0.2072 | 0.4805 | -0.1787 | 0.8631 |
 | retention_heavy_vout_v |  | 1.2 | 1.206 | 1.189 | 1.216 |
-| retention_heavy_x_v |  | 0.456 | 0.5876 | 0.07204 | 0.9658 |
-| retention_heavy_cs_v |  | 1.445 | 1.2 | 1.376 | 1.269 |
+| retention_heavy_x_v |  | 0.456 | 0.5873 | 0.07205 | 0.9655 |
+| retention_heavy_cs_v |  | 1.445 | 1.199 | 1.375 | 1.269 |
 | retention_heavy_gate_fast_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
 | retention_heavy_gate_ret_v |  | 1.157 | 1.035 | 0.7833 | 1.406 |
-| retention_heavy_x_minus_diode_v |  | -0.004618 | 0.2505 | -0.3894 | 0.6288 |
-| retention_step_up_ring_pct |  | 0.0118 | 0.002298 | 0.002471 | 0.01334 |
-| retention_step_up_excursion_mv |  | 64.36 | 72.7 | 64.17 | 75.22 |
-| retention_step_down_ring_pct |  | 4.372 | 3.597 | 3.389 | 1.51 |
-| retention_step_down_excursion_mv |  | 53.43 | 52.77 | 56.66 | 44.41 |
+| fast_light_error_pct |  | 0.1682 | 0.9068 | 0.8364 | 2.396 |
+| fast_light_noload_vout_v |  | 1.198 | 1.211 | 1.19 | 1.229 |
+| fast_light_noload_x_v |  | 0.5119 | 0.9155 | 0.1834 | 1.343 |
+| fast_light_noload_cs_v |  | 1.557 | 1.316 | 1.483 | 1.423 |
+| fast_light_noload_gate_fast_v |  | 1.243 | 1.196 | 0.8825 | 1.558 |
+| fast_light_noload_gate_ret_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
+| fast_light_noload_sink_na |  | 0.00147 | 0.7889 | 0.001468 | 0.7914 |
 
 ## Misses and failures
 
-- core gain_fast_1khz_db at ss_cold_1v98 is 39.62, against at least 40.
-- core gain_fast_1khz_db at ff_hot_1v62 is 38.38, against at least 40.
-- core gain_fast_1khz_db at ss_cold_low_rc is 39.3, against at least 40.
-- core gain_fast_1khz_db at ff_hot_high_rc is 38.47, against at least 40.
+- core gain_fast_1khz_db at ss_cold_1v98 is 38.74, against at least 40.
+- core gain_fast_1khz_db at ff_hot_1v62 is 38.26, against at least 40.
+- core gain_fast_1khz_db at ss_cold_low_rc is 38.64, against at least 40.
+- core gain_fast_1khz_db at ff_hot_high_rc is 38.33, against at least 40.
