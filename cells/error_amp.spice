@@ -263,9 +263,10 @@ XKU KEEP keep_on VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 
 * keeper pole, 5 pF to VIN
 * The keeper closes a loop through the main loop, so it must cross well
-* below it: without this capacitor it crosses near 3 MHz and oscillates. At
-* 5 pF it crosses near 0.1 MHz and costs the main loop about 3 deg at no load.
-* Bottom plate on VIN, the quiet side.
+* below it: without this capacitor it crossed near 3 MHz and oscillated on
+* the schematic. At 5 pF it crosses near 0.1 MHz, a fifth of the main loop's
+* crossover at no load, whose margin its lag still trims. Bottom plate on
+* VIN, the quiet side.
 XKC KEEP VIN sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .ends keeper
