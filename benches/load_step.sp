@@ -33,6 +33,11 @@ alter @ILREF[pwl] = [ 0 4.5m 20u 4.5m 20.01u 5m 40u 5m 40.01u 4.5m ]
 tran 1n 60u
 wrdata step_fast_edge.txt v(vout)
 
+* listed case: fast mode from no load to 2 mA and back to no load, 1 us edges
+alter @ILREF[pwl] = [ 0 0 20u 0 21u 2m 40u 2m 41u 0 ]
+tran 5n 60u
+wrdata step_no_load.txt v(vout)
+
 * retention, 1 uA to 11 uA and back with 1 us edges
 alter @VMODES[dc] = 0
 alter @ILREF[pwl] = [ 0 1u 2u 1u 3u 11u 32u 11u 33u 1u ]

@@ -101,9 +101,10 @@ def write_retention_step(folder, decay=2e-6, name="retention_step.txt"):
     write(folder, name, ["time", "v(vout)"], rows)
 
 
-def write_load_steps(folder, step_rows):
+def write_load_steps(folder, step_rows, no_load_rows=None):
     write(folder, "step.txt", ["time", "v(vout)"], step_rows)
     write(folder, "step_fast_edge.txt", ["time", "v(vout)"], step_wave(0.010, 0.030))
+    write(folder, "step_no_load.txt", ["time", "v(vout)"], no_load_rows or step_wave(0.100, 0.300))
     write_retention_step(folder)
 
 
@@ -126,6 +127,36 @@ def test_load_step_release_peak_is_after_the_release(tmp_path):
     code, figures = run_post("load_step_post.py", tmp_path)
     assert code == 0
     assert figures["release_peak_v"] == pytest.approx(1.1 + 0.050 * math.exp(-0.25), abs=0.5e-3)
+
+
+def plateau(level, start, stop):
+    """1.2 V with a flat top at level from start to stop after the release, and 10 ns steps."""
+    return [(index * 10e-9, level if start <= index * 10e-9 - 40e-6 < stop else 1.2) for index in range(6001)]
+
+
+@pytest.mark.parametrize("start, stop", [(1e-6, 4e-6), (0.5e-6, 9.5e-6)])
+def test_load_step_time_above_the_limit_after_a_release_to_no_load(tmp_path, start, stop):
+    write_load_steps(tmp_path, step_wave(0.120, 0.050), plateau(1.5, start, stop))
+    code, figures = run_post("load_step_post.py", tmp_path)
+    assert code == 0
+    assert figures["listed_no_load_release_peak_v"] == pytest.approx(1.5)
+    assert figures["listed_no_load_above_1v32_us"] == pytest.approx((stop - start) * 1e6, abs=0.02)
+
+
+def test_load_step_release_below_the_limit_spends_no_time_above(tmp_path):
+    # 1.2 V plus 0.3 V exp(-0.25) peaks above 1.32 V, 1.2 V plus 0.1 V does not
+    write_load_steps(tmp_path, step_wave(0.120, 0.050), step_wave(0.100, 0.100))
+    code, figures = run_post("load_step_post.py", tmp_path)
+    assert code == 0
+    assert figures["listed_no_load_above_1v32_us"] == 0.0
+    write_load_steps(tmp_path, step_wave(0.120, 0.050))
+    code, figures = run_post("load_step_post.py", tmp_path)
+    assert figures["listed_no_load_above_1v32_us"] > 0
+
+
+def test_load_step_short_no_load_record_fails(tmp_path):
+    write_load_steps(tmp_path, step_wave(0.120, 0.050), plateau(1.5, 1e-6, 4e-6)[:5000])
+    assert run_post("load_step_post.py", tmp_path)[0] != 0
 
 
 def test_load_step_missing_file_fails(tmp_path):
