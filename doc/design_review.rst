@@ -364,11 +364,13 @@ unless a corner is named, each from the command given in the last column.
        ss_cold and ff_hot the light-load margin, the worse break at no load,
        10 uA and 50 uA, is 55.3, 48.2 and 51.8 degrees, the keeper's loop at
        OVR has 94 to 96 degrees, and the output error from no load to 0.1 mA
-       is 0.51, 0.76 and 2.31 %.
+       is 0.51, 0.76 and 2.31 %. Open: the keeper takes several microseconds
+       to take over, so a release from 2 mA to no load peaks at 1.43 V at tt
+       and 1.61 V at ff_hot (``signoff/pending`` item fast_release_no_load).
      - stability bench (phase_margin_fast_light, the keeper's OVR break and
        steps at no load, 10 uA and 50 uA) and regulation bench
        (output_fast_light) at every corner and both supply ends; quiescent
-       bench at 0.1 mA
+       bench at 0.1 mA; load_step bench, listed release to no load
    * - 33
      - Retention at 1 uA with the clamp conducting, and fast mode at ss_cold
        and 5 mA with the gate floor holding the gate. Neither the output

@@ -48,7 +48,7 @@ The radio must keep one rule: MODE changes only with the load between 0.1 mA and
 
 ## Results
 
-Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) on the committed cells, at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The core is simulated as extracted from its layout (capacitance only), and the pass stage, divider and soft-start as schematics with estimated loads on the wires between blocks. Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The last column is the worst corner of the third release's run, before the keeper and the smaller tail. The schematic-only columns of the third release were not rerun. Every row is met except the two stretch rows, which gate nothing, and the verdict is SIGNOFF PASS. The two items in `signoff/pending` (the first-stage gain of the accuracy budget and the output clamp's margins) are items of the plan, not rows.
+Every figure below is from `signoff run signoff/pandrop.toml` (run by `make check`) on the committed cells, at the locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The core is simulated as extracted from its layout (capacitance only), and the pass stage, divider and soft-start as schematics with estimated loads on the wires between blocks. Where a row also names 1.62 V and 1.98 V, the worse of the two is given, and a mismatch row gives the mean plus three sigma of 30 fixed-seed samples. The last column is the worst corner of the third release's run, before the keeper and the smaller tail. The schematic-only columns of the third release were not rerun. Every row is met except the two stretch rows, which gate nothing, and the verdict is SIGNOFF PASS. The three items in `signoff/pending` (the first-stage gain of the accuracy budget, the output clamp's margins and the release to no load in fast mode) are items of the plan and listed cases, not rows.
 
 | Row | Testbench | Limit | tt | ss_cold | ff_hot | Third release, worst |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 
 The stability testbench breaks the loop at the active pass gate and at FB at every point, and every margin is the worse of the two. At 0.1 mA in fast mode that gives 63.1, 64.9 and 53.6 deg at tt, ss_cold and ff_hot, against 42.7, 42.9 and 44.6 deg by the FB break on the third release, and a 5 % load step there settles with a damping ratio of 0.70, 0.69 and 0.54 (0.40 before). The fixed tail is 3 uA instead of 10 uA and the load sense 1:256 instead of 1:400, so the tail at 5 mA is unchanged and the loop at light load crosses at about 0.56 MHz at tt instead of about 1.3 MHz. The worst fast margin is now at 5 mA and ss_cold (47.9 deg at the gate break, where the gate floor holds the gate), as on the third release. With no load the keeper sinks 80, 63 and 120 uA from VOUT at tt, ss_cold and ff_hot, so the fast pass device carries that plus the divider's 2 uA. It lets go near 95 uA of pass current at tt, and in a scratch schematic run at tt and 1.8 V it carried 0.17 uA at the quiescent row's 0.1 mA. Its own loop, broken at OVR, has 94 to 96 deg and 26 dB to 33 dB of gain margin. The output clamp's loop, broken at OVR with 6 uA forced into VOUT at 1 uA so that the clamp regulates, has 19.0, 21.5 and 17.6 deg and 13 dB to 18 dB of gain margin. It is stable but poorly damped, which stands on the pending list with the clamp's trip margin. The gate floor's own loop, broken on the core's block testbench at the ss_cold 5 mA operating point, has 129 to 138 deg (`python3 benches/blocks/run_block.py core`, schematic).
 
-The smaller tail cost speed where the loop slews, and three circuits pay it back (`doc/failures/light-load-tail.md`). A slew assist pulls X down with up to about 9 uA while FB is more than about 45 mV below INP, which brings the start at ss_cold from 3.65 us back to 2.80 us. The tail grows by 3.4 uA once X nears the pair's common source, which only happens at ff_hot and light load and lifts the first stage's gain there. PBIAS runs at 0.5 uA in fast mode so that the enable ramp keeps its timing. The release from 2 mA to 0.1 mA is the thinnest row left, 1.315 V at tt against 1.32 V, because the loop is slower at the light end of that release. The retention release peak at ss_cold improved to 1.311 V with a 150-finger clamp sink, which also pays for the keeper's share of OVR. The model's start-up agreement at ss_cold fell to 16.6 %, because the model's first stage has no slew assist.
+The smaller tail cost speed where the loop slews, and three circuits pay it back (`doc/failures/light-load-tail.md`). A slew assist pulls X down with up to about 9 uA while FB is more than about 45 mV below INP, which brings the start at ss_cold from 3.65 us back to 2.80 us. The tail grows by 3.4 uA once X nears the pair's common source, which only happens at ff_hot and light load and lifts the first stage's gain there. PBIAS runs at 0.5 uA in fast mode so that the enable ramp keeps its timing. The release from 2 mA to 0.1 mA is the thinnest row left, 1.315 V at tt against 1.32 V, because the loop is slower at the light end of that release. A release from 2 mA to no load in fast mode, a listed case of the load_step testbench, peaks at 1.427 V at tt and 1.608 V at ff_hot, above 1.32 V for 5.9 us and 12.8 us, because the keeper takes several microseconds to take over (`signoff sim signoff/pandrop.toml load_step --corner tt,ss_cold,ff_hot -j 3`). It stands in `signoff/pending`. The retention release peak at ss_cold improved to 1.311 V with a 150-finger clamp sink, which also pays for the keeper's share of OVR. The model's start-up agreement at ss_cold fell to 16.6 %, because the model's first stage has no slew assist.
 
 The MODE edges are printed by the wake testbench but have no limit of their own. The worst dip is 0.75 V (ss_cold, MODE falling at 0.2 mA) and the worst peak 1.53 V (ff_hot, MODE rising at 0.2 mA), as on the third release (`doc/failures/mode-handover.md`).
 

@@ -56,6 +56,7 @@ Every figure below comes from one `signoff run signoff/pandrop.toml` on the comm
 | Start-up peak | fast, 5 mA | 1.192 (tt) | 1.192 | 1.218 (ss_cold) | V | startup, startup_peak |
 | Load step undershoot | 0.1 mA to 2 mA in 1 us | 78 (ss_cold) | 108 | 108 (tt) | mV | load_step, load_step_undershoot |
 | Peak after a load release | fast, 2 mA to 0.1 mA in 1 us | 1.257 (ss_cold) | 1.315 | 1.315 (tt) | V | load_step, fast_release_peak |
+| Peak after a load release | fast, 2 mA to no load in 1 us | 1.330 (ss_cold) | 1.427 | 1.608 (ff_hot) | V | load_step, printed (above 1.32 V for 2.0 us to 12.8 us) |
 | Peak after a load release | retention, 200 uA to 1 uA in 1 us | 1.289 (ff_hot) | 1.297 | 1.311 (ss_cold) | V | wake, release_peak |
 | Quiescent current | fast, IBIAS excluded | | 113.4 | | uA | quiescent, quiescent_fast (tt only) |
 | Quiescent current | retention, IBIAS excluded | | 7.52 | | uA | quiescent, quiescent_retention (tt only) |
@@ -66,7 +67,7 @@ Every figure below comes from one `signoff run signoff/pandrop.toml` on the comm
 | Lowest VOUT after a MODE edge | at 0.1 mA and 0.2 mA | 0.75 (ss_cold) | 1.09 | | V | wake, printed |
 | Highest VOUT after a MODE edge | at 0.1 mA and 0.2 mA | | 1.38 | 1.53 (ff_hot) | V | wake, printed |
 
-The keeper current is what the keeper sinks from VOUT with no load in fast mode, and it adds to the quiescent current there. It falls as the load rises and is about zero from 0.1 mA up at tt. The output clamp's loop is stable but poorly damped (13 dB to 18 dB of gain margin), which stands on the pending list. The MODE-edge rows give the lowest dip and the highest peak over the wake cycle's four MODE edges.
+The keeper current is what the keeper sinks from VOUT with no load in fast mode, and it adds to the quiescent current there. The keeper takes several microseconds to take over after a large release, so a fast-mode release from 2 mA to no load overshoots 1.32 V (row above, from the load_step testbench in a `signoff sim` of the same cells); this stands on the pending list. It falls as the load rises and is about zero from 0.1 mA up at tt. The output clamp's loop is stable but poorly damped (13 dB to 18 dB of gain margin), which stands on the pending list. The MODE-edge rows give the lowest dip and the highest peak over the wake cycle's four MODE edges.
 
 ## Model figures
 
