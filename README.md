@@ -83,7 +83,7 @@ The MODE edges are printed by the wake testbench but have no limit of their own.
 
 `signoff run signoff/core.toml` judges the drawn core on its own. DRC is clean in Magic and KLayout, LVS matches 226 devices and 14 ports, and the row phase_margin_extracted (the stability testbench's worst margin over both modes, pm_deg, both breaks) reads 49.2 deg at tt, 47.9 deg at ss_cold and 49.7 deg at ff_hot on the extracted core. Its verdict is SIGNOFF PASS. The cell is 206.5 um x 197.1 um (40,703 um2) with 2.33 pF of extracted wiring capacitance in all, wider than before because of the keeper's 5 pF capacitor.
 
-`make signoff`, which runs `signoff run` on both configurations, took 21 minutes on 8 cores, and the rest of `make check` (pytest, the two-generation sizing run and the layout) under a minute. Most of it is the regulation testbench's 186 runs (30 mismatch samples at two supplies and three corners), then the load_step testbench's 10 ns step at 5 mA (about 4 minutes a corner). Its DC sweeps have 11 points a mode, which print the same figures as the 51 points of the third release in 58 compared runs, and its retention step, which no mismatch sample needs, runs once per corner in the load_step testbench.
+The `make signoff` run behind the table (`signoff run` on both configurations) took 21 minutes on 8 cores, and the rest of `make check` (pytest, the two-generation sizing run and the layout) under a minute. The load_step testbench's listed release to no load was added after that run and adds one 60 us transient a corner. Most of the time is the regulation testbench's 186 runs (30 mismatch samples at two supplies and three corners), then the load_step testbench's 10 ns step at 5 mA (about 4 minutes a corner). The regulation testbench's DC sweeps have 11 points a mode, which printed the same figures as the 51 points of the third release in 58 compared runs, and its retention step, which no mismatch sample needs, now runs once per corner in the load_step testbench.
 
 `make crossings` ran each block's testbench and the regulation testbench at ss with 1.98 V, ff with 1.62 V, and each with the passives at the opposite extreme (`runs/crossings/`), on the schematic of the committed cells. The regulation rows held at all four, with the output from no load to 0.1 mA in fast mode within 2.4 %, and the gate floor's own loop has 126 deg to 143 deg there. The core's fast first-stage gain is 38.3 dB to 38.7 dB at the three corners and 38.3 dB to 38.7 dB at the crossings, short of the 40 dB of the accuracy budget, and stands on the pending list.
 
