@@ -14,8 +14,8 @@ In scratch copies of the load-step deck on the schematic, run outside signoff, t
 
 **Fix.**
 
-- PBIAS runs at 0.5 uA in fast mode (one unit), the tail has six units instead of ten, and the retention PBIAS string is 19 units instead of 31 so that the retention tail stays at 0.15 uA. The ramp has two PBIAS units. startup_time at tt is back to 2.62 us.
-- A slew assist (`slew_boost` in `cells/error_amp.spice`) pulls X down with up to about 9 uA once FB is more than about 45 mV below INP, and nothing in regulation. startup_time at ss_cold is 2.80 us.
+- PBIAS runs at 0.5 uA in fast mode (one unit), the tail has six units instead of ten, and the retention PBIAS string is 19 units instead of 31 so that the retention tail stays at 0.15 uA. The ramp has two PBIAS units. startup_time at tt was back to 2.62 us at that step, and is 2.68 us in the final run with the assists below.
+- A slew assist (`slew_boost` in `cells/error_amp.spice`) pulls X down with up to about 9 uA once FB is more than about 45 mV below INP, and nothing in regulation. startup_time at ss_cold is 2.80 us in the final `signoff run`.
 - A tail boost adds about 3.4 uA while X is within about two NMOS thresholds of the top of its range. That only happens at ff_hot at light load, where the first stage also lost gain near the pair's common source. In the scratch runs the ff_hot release peak is 1.306 V and the error with no load 2.4 % instead of 3.4 %.
 
 Tried and dropped, all in the same scratch decks at tt and ff_hot:
