@@ -187,6 +187,14 @@ XDP DZ PFOL SUP VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XDN DZ DZ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDC DA DZ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* level clamp, a copy of the dead-zone diode with its source on LEVEL
+* When the fast path is enabled the gate falls from VIN to the follower's
+* floor and XCF kicks LEVEL about 0.6 V below VSS. The floor stays off
+* until LEVEL is back above X, which at ss, 1.62 V and 0 C held the start
+* for about 0.5 us. XLC sources about 15 uA with LEVEL 0.3 V below VSS
+* and at most 2 nA at the level's own 0.2 V, against the 0.4 uA of XL.
+XLC SUP DZ LEVEL VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * mirror, about 1:37 at ss_cold, held off by OFF
 * Short sinks keep the mirror pole well above the inner-loop crossing
 * (34 MHz at ss_cold and 5 mA). At l=0.15 throughout, mismatch dropped a

@@ -539,13 +539,14 @@ def rows():
     ])
 
     # N7: the gate floor's mirror and sinks, kept low so that the sinks'
-    # gate fingers are short
+    # gate fingers are short, and the level clamp at the end, off DA's path
     n7 = Row("n", [
         N(0.42, 0.15, ["DA", "VSS"], ["OFF"], name="XNO"),
         N(1, 1, ["DA", "VSS", "DZ"], ["DZ", "DZ"], name="XDC XDN"),
         N(0.42, 0.5, ["DA", "VSS"], ["DA"], name="XND"),
         N(0.84, 0.3, *fingers(14, "VSS", "GATE_FAST", "DA"), name="XSINK1-14"),
         N(1, 0.15, ["OFF", "VSS"], ["FAST_ON"], name="XNN"),
+        N(1, 1, ["SUP", "LEVEL"], ["DZ"], name="XLC"),
     ])
     return [p1, n1, n3, n4, n5, p5, p6, n6, p7, p8, n7, passives]
 

@@ -93,6 +93,28 @@ def gain_margins(freq, loop):
     return [-20.0 * _at(magnitude, i, fraction) for i, fraction in sorted(found)]
 
 
+def closest_gain_margin(freq, loop):
+    """Attenuation of T, in dB, where T comes closest to the negative real axis.
+
+    Where the phase reaches -180 degrees this is the least gain margin. Where
+    the phase turns back short of it the gain margin is unbounded, and the
+    attenuation at the phase's closest approach is a lower bound of it.
+    """
+    log_freq, magnitude, _ = _loop_data(freq, loop)
+    margins = gain_margins(freq, loop)
+    if margins:
+        return min(margins)
+
+    # vertex of a parabola through the nearest sample and its neighbours
+    distance = 180.0 - np.abs(np.degrees(np.angle(np.asarray(loop))))
+    k = int(np.clip(np.argmin(distance), 1, len(distance) - 2))
+    x, y = log_freq[k - 1:k + 2], distance[k - 1:k + 2]
+    curve = np.polyfit(x - x[1], y, 2)
+    vertex = x[1] - curve[1] / (2 * curve[0]) if curve[0] > 0 else x[int(np.argmin(y))]
+    vertex = min(max(vertex, x[0]), x[2])
+    return float(-20.0 * np.interp(vertex, log_freq, magnitude))
+
+
 def settling_time(time, value, final, band, start):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)

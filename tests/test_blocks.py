@@ -177,13 +177,13 @@ def floor_loop(freq, gain=20.0, corner=0.3e6, first=5e6, second=50e6):
     return gain * (s / corner) / (1 + s / corner) / ((1 + s / first) * (1 + s / second) ** 2)
 
 
-def write_floor(folder, sign=1, drop=None):
+def write_floor(folder, sign=1, drop=None, shape=floor_loop):
     from pandrop import loop
     rows = {"first": [], "second": []}
     for k in range(6 * 40 + 1):
         f = 1e3 * 10 ** (k / 40)
         y_left, y_right = 30e-6, 2j * math.pi * f * 10e-12
-        v_r1, i_1, v_r2, i_2 = loop.two_runs(y_left, y_right, -floor_loop(f) * (y_left + y_right))
+        v_r1, i_1, v_r2, i_2 = loop.two_runs(y_left, y_right, -shape(f) * (y_left + y_right))
         rows["first"].append((f, v_r1.real, v_r1.imag, -sign * i_1.real, -sign * i_1.imag))
         rows["second"].append((f, v_r2.real, v_r2.imag, -sign * i_2.real, -sign * i_2.imag))
     for run, table in rows.items():
@@ -209,6 +209,23 @@ def test_core_floor_margins(tmp_path):
     assert figures["pm_floor_deg"] == pytest.approx(180 + math.degrees(phase[unity]), abs=0.3)
     half_turn = np.argmin(np.abs(phase + math.pi))
     assert figures["gm_floor_db"] == pytest.approx(-20 * math.log10(abs(loop[upper][half_turn])), abs=0.1)
+
+
+def short_floor_loop(freq):
+    """The floor's band-pass loop with one of its 50 MHz poles taken out and a zero at 300 MHz, so its phase turns back short of -180."""
+    s = 1j * freq
+    return floor_loop(freq) * (1 + s / 50e6) * (1 + s / 300e6)
+
+
+def test_core_floor_phase_short_of_a_half_turn(tmp_path):
+    write_floor(tmp_path, shape=short_floor_loop)
+    figures = run_block.figures("core", "core results\ntail_fast_ua = 10.0\n", tmp_path, 1.8)
+
+    dense = np.logspace(6, 9, 300001)
+    loop = short_floor_loop(dense)
+    closest = np.argmin(180 - np.abs(np.degrees(np.angle(loop))))
+    assert 180 - abs(math.degrees(np.angle(loop[closest]))) > 5
+    assert figures["gm_floor_db"] == pytest.approx(-20 * math.log10(abs(loop[closest])), abs=0.2)
 
 
 @pytest.mark.parametrize("drop", ["first", "second"])

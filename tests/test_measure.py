@@ -133,6 +133,49 @@ def test_gain_margin_two_poles_is_empty():
     assert measure.gain_margins(FREQ, two_pole(FREQ, 1000.0, 1e3, 1e6)) == []
 
 
+# attenuation where T comes closest to the negative real axis
+
+def test_closest_gain_margin_equals_the_gain_margin_at_a_crossing():
+    loop = 4.0 / (1 + 1j * FREQ / 1e5) ** 3
+    assert measure.closest_gain_margin(FREQ, loop) == pytest.approx(6.02, abs=0.05)
+
+    # the least of several
+    assert measure.closest_gain_margin(FREQ, resonant_loop(FREQ)) == min(measure.gain_margins(FREQ, resonant_loop(FREQ)))
+
+
+def short_turn(freq):
+    """Two poles at 1 kHz and 100 kHz and a zero at 10 MHz.
+
+    The phase falls towards -180 and turns back near 1 MHz, about 11.5 degrees
+    short of it.
+    """
+    s = 1j * freq
+    return 1000.0 * (1 + s / 1e7) / ((1 + s / 1e3) * (1 + s / 1e5))
+
+
+def test_closest_gain_margin_where_the_phase_turns_back():
+    dense = np.logspace(0, 10, 400001)
+    loop = short_turn(dense)
+    closest = np.argmin(180 - np.abs(np.degrees(np.angle(loop))))
+    assert dense[closest] == pytest.approx(1e6, rel=0.01)
+    expected = -20 * math.log10(abs(loop[closest]))
+    assert measure.gain_margins(FREQ, short_turn(FREQ)) == []
+    assert measure.closest_gain_margin(FREQ, short_turn(FREQ)) == pytest.approx(expected, abs=0.1)
+    assert 180 - abs(math.degrees(np.angle(loop[closest]))) == pytest.approx(11.5, abs=0.5)
+
+    # twice the gain is 6 dB less margin
+    assert measure.closest_gain_margin(FREQ, 2 * short_turn(FREQ)) == pytest.approx(expected - 6.02, abs=0.1)
+
+
+def test_closest_gain_margin_input_errors():
+    with pytest.raises(ValueError, match="complex"):
+        measure.closest_gain_margin(FREQ, np.abs(short_turn(FREQ)))
+    with pytest.raises(ValueError, match="positive real low-frequency gain"):
+        measure.closest_gain_margin(FREQ, -short_turn(FREQ))
+    with pytest.raises(ValueError, match="points"):
+        measure.closest_gain_margin(FREQ[:-1], short_turn(FREQ))
+
+
 # phase reference: margins in (-180, 180], gain margins at every odd multiple of 180
 
 @pytest.mark.parametrize("angle, wrapped", [

@@ -281,7 +281,8 @@ def core_figures(folder, vdd):
     crossings = measure.loop_crossings(freq, ratio)
     gains = measure.gain_margins(freq, ratio)
     if not gains:
-        raise BenchError(f"{folder}: the floor loop's phase never reaches -180 deg in the sweep")
+        # The phase can turn back just short of -180 deg near 1 GHz (ff_hot).
+        gains = [measure.closest_gain_margin(freq, ratio)]
     worst = min(crossings, key=lambda point: point["pm_deg"])
     return {
         "pm_floor_deg": worst["pm_deg"],
