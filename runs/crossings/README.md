@@ -111,9 +111,9 @@ Each figure's unit is the last part of its name. A limit is given where one appl
 
 | Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| ramp_63_us |  | 0.5548 | 0.3546 | 0.3283 | 0.5989 |
-| ramp_99_us | at most 3 | 2.569 | 1.647 | 1.526 | 2.772 |
-| reset_mv |  | 4.746 | 6.936 | 7.769 | 4.36 |
+| ramp_63_us |  | 0.4441 | 0.2837 | 0.2627 | 0.4793 |
+| ramp_99_us | at most 3 | 2.06 | 1.32 | 1.224 | 2.222 |
+| reset_mv |  | 5.91 | 8.629 | 9.664 | 5.431 |
 
 ### pass_stage
 
@@ -143,25 +143,25 @@ Each figure's unit is the last part of its name. A limit is given where one appl
 | gain_retention_1khz_db |  | 36.55 | 35.63 | 36.46 | 35.8 |
 | follower_retention_ua |  | 2.581 | 2.607 | 2.529 | 2.646 |
 | ready_retention_v | at least 1.4 | 1.98 | 1.62 | 1.62 | 1.98 |
-| x_floor_v |  | 0.2166 | 0.1377 | 0.141 | 0.2178 |
+| x_floor_v |  | 0.2168 | 0.139 | 0.1418 | 0.2181 |
 | gate_floor_v |  | 0.9999 | 0.8764 | 0.6261 | 1.262 |
-| pm_floor_deg |  | 143 | 126.1 | 137.2 | 130.3 |
-| fu_floor_mhz |  | 5.82 | 6.366 | 5.955 | 5.941 |
-| gm_floor_db |  | 41.42 | 46.89 | 42.24 | 44.72 |
+| pm_floor_deg |  | 142.9 | 126 | 137.1 | 130.2 |
+| fu_floor_mhz |  | 5.785 | 6.334 | 5.912 | 5.921 |
+| gm_floor_db |  | 43.02 | 50.97 | 46.1 | 47.91 |
 
 ### regulation
 
 | Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|
-| fast_error_pct | at most 4 | 0.6695 | 0.8253 | 1.115 | 2.152 |
-| fast_clamp_ua |  | 0.5675 | 0.01195 | 6.838e-07 | 14.47 |
+| fast_error_pct | at most 4 | 0.6694 | 0.8254 | 1.109 | 2.152 |
+| fast_clamp_ua |  | 0.5675 | 0.01195 | 6.845e-07 | 14.47 |
 | fast_light_vout_v |  | 1.198 | 1.21 | 1.19 | 1.226 |
-| fast_light_x_v |  | 0.4956 | 0.8824 | 0.1718 | 1.328 |
+| fast_light_x_v |  | 0.4956 | 0.8824 | 0.1724 | 1.328 |
 | fast_light_cs_v |  | 1.558 | 1.317 | 1.484 | 1.422 |
 | fast_light_gate_fast_v |  | 1.228 | 1.169 | 0.8535 | 1.545 |
 | fast_light_gate_ret_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
 | fast_heavy_vout_v |  | 1.192 | 1.198 | 1.187 | 1.209 |
-| fast_heavy_x_v |  | 0.2759 | 0.53 | 0.1406 | 0.9856 |
+| fast_heavy_x_v |  | 0.276 | 0.53 | 0.1414 | 0.9856 |
 | fast_heavy_cs_v |  | 1.629 | 1.394 | 1.548 | 1.466 |
 | fast_heavy_gate_fast_v |  | 0.9975 | 0.8727 | 0.6238 | 1.257 |
 | fast_heavy_gate_ret_v |  | 1.979 | 1.619 | 1.619 | 1.979 |
@@ -177,9 +177,9 @@ Each figure's unit is the last part of its name. A limit is given where one appl
 | retention_heavy_cs_v |  | 1.445 | 1.199 | 1.375 | 1.269 |
 | retention_heavy_gate_fast_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
 | retention_heavy_gate_ret_v |  | 1.157 | 1.035 | 0.7833 | 1.406 |
-| fast_light_error_pct |  | 0.1682 | 0.9068 | 0.8364 | 2.396 |
+| fast_light_error_pct |  | 0.1682 | 0.9068 | 0.8348 | 2.396 |
 | fast_light_noload_vout_v |  | 1.198 | 1.211 | 1.19 | 1.229 |
-| fast_light_noload_x_v |  | 0.5119 | 0.9155 | 0.1834 | 1.343 |
+| fast_light_noload_x_v |  | 0.5119 | 0.9155 | 0.1839 | 1.343 |
 | fast_light_noload_cs_v |  | 1.557 | 1.316 | 1.483 | 1.423 |
 | fast_light_noload_gate_fast_v |  | 1.243 | 1.196 | 0.8825 | 1.558 |
 | fast_light_noload_gate_ret_v |  | 1.98 | 1.62 | 1.62 | 1.98 |
