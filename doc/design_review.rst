@@ -378,18 +378,27 @@ unless a corner is named, each from the command given in the last column.
        (pair, LEVEL, 1 pF from the gate) was shown.
      - medium
      - Both are shown. The stability bench breaks OVR in retention with 6 uA
-       forced into VOUT at 1 uA of load, so the clamp regulates: 19.0, 21.5 and
-       17.6 degrees of phase margin and 15.5, 17.8 and 13.0 dB of gain margin
+       forced into VOUT at 1 uA of load, so the clamp regulates: 18.9, 21.4 and
+       17.4 degrees of phase margin and 15.4, 17.8 and 12.9 dB of gain margin
        at tt, ss_cold and ff_hot. The loop
        is stable but poorly damped, which stands in ``signoff/pending`` with
        the clamp's trip margin (item clamp_margin). The gate floor has two
        gate ports joined in the error amplifier, and the core's block
        testbench breaks the floor's loop between its sinks and its
        capacitor at the ss_cold 5 mA operating point: 134, 138 and 129
-       degrees at tt, ss_cold and ff_hot with 42 dB to 45 dB of gain margin
+       degrees at tt, ss_cold and ff_hot with 44 dB and 47 dB of gain margin
+       at ss_cold and tt. At ff_hot the phase turns back short of -180
+       degrees, and 51 dB where it comes closest is a lower bound
        (``python3 benches/blocks/run_block.py core``, schematic).
      - stability bench (pm_clamp_deg, gm_clamp_db) at every corner; core
        block testbench (pm_floor_deg, at least 45 degrees at ss_cold)
+   * - 34
+     - A fast start at ss, 1.98 V and 85 C took 3.35 us, and no bench ran
+       that crossing.
+     - high
+     - 70 kOhm soft-start and a clamp on the gate floor's level, 2.79 us at
+       worst.
+     - startup bench, rows startup_time_range and startup_peak_range
 
 The pfet_01v8 threshold flag raised in the first review was checked first in
 the gm/ID tables. It holds, and more strongly than feared (0.86 V at l = 0.15 um

@@ -2,7 +2,7 @@
 
 Pandrop is a capacitor-less LDO on SKY130 that makes a 1.2 V rail from a 1.62 V to 1.98 V supply. Its 100 pF output capacitor is a MIM on the die, so VOUT needs no external capacitor, and no testbench puts one there. MODE selects one of two pass devices. In fast mode (MODE high) a 2.5 mm PMOS carries up to 5 mA for active receive, from no load, and in retention (MODE low) a 5 mm PMOS at l = 0.25 um holds 1 uA to 200 uA on about 7.5 uA of quiescent current. The output sits at twice VREF, and EN brings it up from power-down through a soft-start.
 
-A PMOS-input error amplifier compares the divided output with VREF and drives the active pass gate through a follower of its own, while the unused gate is parked at VIN. The loop is Miller compensated from VOUT (3.7 pF with 873 Ohm). The amplifier's tail is 3 uA, and a 1:256 sense copy of the fast pass device adds its current to it, so the loop's bandwidth and supply rejection grow with the load and the crossover at light load stays below the output pole. Below about 95 uA of pass current in fast mode a keeper sinks the difference from VOUT, so the fast pass device never runs below about 80 uA (tt). A slew assist speeds the amplifier while FB is far below the reference, and the tail grows by 3.4 uA where the amplifier's output nears the top of its range (ff_hot at light load). In retention a small comparator drives a sink on VOUT once FB is about 17 mV above the reference (at tt), which holds the peak after a load release. When EN rises, the bias comes up first, and only then are the amplifier, the pass gates and the soft-start (88 kOhm and 4.8 pF from VREF) released. The bias and the amplifier are drawn as one cell (`doc/layout.md`), and the pass stage, divider and soft-start are still schematics.
+A PMOS-input error amplifier compares the divided output with VREF and drives the active pass gate through a follower of its own, while the unused gate is parked at VIN. The loop is Miller compensated from VOUT (3.7 pF with 873 Ohm). The amplifier's tail is 3 uA, and a 1:256 sense copy of the fast pass device adds its current to it, so the loop's bandwidth and supply rejection grow with the load and the crossover at light load stays below the output pole. Below about 95 uA of pass current in fast mode a keeper sinks the difference from VOUT, so the fast pass device never runs below about 80 uA (tt). A slew assist speeds the amplifier while FB is far below the reference, and the tail grows by 3.4 uA where the amplifier's output nears the top of its range (ff_hot at light load). In retention a small comparator drives a sink on VOUT once FB is about 17 mV above the reference (at tt), which holds the peak after a load release. When EN rises, the bias comes up first, and only then are the amplifier, the pass gates and the soft-start (70 kOhm and 4.8 pF from VREF) released. The bias and the amplifier are drawn as one cell (`doc/layout.md`), and the pass stage, divider and soft-start are still schematics.
 
 ## Pins
 
@@ -10,7 +10,7 @@ A PMOS-input error amplifier compares the divided output with VREF and drives th
 |---|---|---|---|
 | VIN | supply | 1.62 V to 1.98 V | supply of the regulator and of its control logic |
 | VSS | ground | 0 V | ground and substrate |
-| VREF | input | 0.6 V | reference, loaded by the soft-start's 88 kOhm into 4.8 pF |
+| VREF | input | 0.6 V | reference, loaded by the soft-start's 70 kOhm into 4.8 pF |
 | IBIAS | input | 10 uA into the pin | bias current, sunk by an NMOS diode to VSS |
 | EN | input | CMOS, VIN referred | high enables, low is power-down |
 | MODE | input | CMOS, VIN referred | high selects fast mode, low selects retention |
@@ -41,19 +41,21 @@ Every figure below comes from one `signoff run signoff/pandrop.toml` on the comm
 | Output error | fast, 0.1 mA to 5 mA, VIN 1.62 V and 1.98 V | 0.89 (ss_cold) | 0.98 | 2.14 (ff_hot) | % | regulation, output_fast |
 | Output error | fast, no load to 0.1 mA, VIN 1.62 V and 1.98 V | 0.51 (tt) | 0.51 | 2.31 (ff_hot) | % | regulation, output_fast_light |
 | Output error | retention, 1 uA to 200 uA, VIN 1.62 V and 1.98 V | 0.84 (tt) | 0.84 | 2.83 (ff_hot) | % | regulation, output_retention |
-| Output error, mismatch | fast, 0.1 mA to 5 mA | 1.60 (ss_cold) | 1.67 | 2.63 (ff_hot) | % | regulation, output_fast_mismatch |
-| Output error, mismatch | retention, as above | 1.31 (tt) | 1.31 | 3.55 (ff_hot) | % | regulation, output_retention_mismatch |
+| Output error, mismatch | fast, 0.1 mA to 5 mA | 1.59 (tt) | 1.59 | 2.71 (ff_hot) | % | regulation, output_fast_mismatch |
+| Output error, mismatch | retention, as above | 1.31 (tt) | 1.31 | 3.57 (ff_hot) | % | regulation, output_retention_mismatch |
 | Settled error over a wake cycle | both modes | 0.65 (tt) | 0.65 | 2.83 (ff_hot) | % | wake, function |
-| Phase margin | fast, 0.1 mA to 5 mA | 47.9 (ss_cold) | 55.2 | 55.2 (tt) | deg | stability, phase_margin_fast |
-| Phase margin | fast, no load, 10 uA and 50 uA | 48.2 (ss_cold) | 55.3 | 55.3 (tt) | deg | stability, phase_margin_fast_light |
+| Phase margin | fast, 0.1 mA to 5 mA | 47.8 (ss_cold) | 54.9 | 54.9 (tt) | deg | stability, phase_margin_fast |
+| Phase margin | fast, no load, 10 uA and 50 uA | 48.2 (ss_cold) | 55.2 | 55.2 (tt) | deg | stability, phase_margin_fast_light |
 | Phase margin | retention, 1 uA to 200 uA | 49.2 (tt) | 49.2 | 49.7 (ss_cold) | deg | stability, phase_margin_retention |
 | Damping ratio of a 5 % load step | fast, 0.1 mA | 0.54 (ff_hot) | 0.70 | 0.70 (tt) | | stability, printed |
-| Damping ratio of a 5 % load step | fast, 5 mA | 0.40 (ss_cold) | 0.50 | 0.60 (ff_hot) | | stability, printed |
+| Damping ratio of a 5 % load step | fast, 5 mA | 0.39 (ss_cold) | 0.50 | 0.60 (ff_hot) | | stability, printed |
 | Damping ratio of a 4 uA load step | fast, no load | 0.41 (ss_cold) | 0.58 | 0.58 (tt) | | stability, printed |
 | Keeper loop phase margin | fast, no load, 10 uA and 50 uA, broken at OVR | 94.2 (tt) | 94.2 | 96.2 (ff_hot) | deg | stability, printed |
-| Output clamp loop phase margin | retention, 1 uA, 6 uA forced into VOUT, broken at OVR | 17.6 (ff_hot) | 19.0 | 21.5 (ss_cold) | deg | stability, printed |
-| Start-up time, EN to within 1 % | fast, 5 mA | 2.21 (ff_hot) | 2.68 | 2.80 (ss_cold) | us | startup, startup_time |
-| Start-up peak | fast, 5 mA | 1.192 (tt) | 1.192 | 1.218 (ss_cold) | V | startup, startup_peak |
+| Output clamp loop phase margin | retention, 1 uA, 6 uA forced into VOUT, broken at OVR | 17.4 (ff_hot) | 18.9 | 21.4 (ss_cold) | deg | stability, printed |
+| Start-up time, EN to within 1 % | fast, 5 mA | 1.86 (ff_hot) | 2.24 | 2.49 (ss_cold) | us | startup, startup_time |
+| Start-up time, EN to within 1 % | fast, 5 mA, each corner at VIN 1.62 V and 1.98 V, 0 C and 85 C | 1.74 (ff, 1.62 V, 0 C) | 2.24 | 2.79 (ss, 1.98 V, 85 C) | us | startup, startup_time_range |
+| Start-up peak | fast, 5 mA | 1.192 (tt) | 1.192 | 1.209 (ff_hot) | V | startup, startup_peak |
+| Start-up peak | fast, 5 mA, each corner at VIN 1.62 V and 1.98 V, 0 C and 85 C | 1.187 (tt, 1.62 V, 0 C) | 1.192 | 1.209 (ff, 1.98 V, 85 C) | V | startup, startup_peak_range |
 | Load step undershoot | 0.1 mA to 2 mA in 1 us | 78 (ss_cold) | 108 | 108 (tt) | mV | load_step, load_step_undershoot |
 | Peak after a load release | fast, 2 mA to 0.1 mA in 1 us | 1.257 (ss_cold) | 1.315 | 1.315 (tt) | V | load_step, fast_release_peak |
 | Peak after a load release | fast, 2 mA to no load in 1 us | 1.330 (ss_cold) | 1.427 | 1.608 (ff_hot) | V | load_step, printed (above 1.32 V for 2.0 us to 12.8 us) |
@@ -62,8 +64,8 @@ Every figure below comes from one `signoff run signoff/pandrop.toml` on the comm
 | Quiescent current | retention, IBIAS excluded | | 7.52 | | uA | quiescent, quiescent_retention (tt only) |
 | Keeper current | fast, no load | 63 (ss_cold) | 80 | 120 (ff_hot) | uA | stability, printed |
 | Power-down current | EN low, VOUT at 0 V and 1.2 V | 0.001 (ss_cold) | 0.002 | 0.39 (ff_hot) | uA | quiescent, powerdown |
-| Supply rejection | fast, 5 mA, 100 kHz | 26.8 (ff_hot) | 30.7 | 31.6 (ss_cold) | dB | psrr, psrr_100k |
-| Supply rejection | fast, 5 mA, 1 MHz | 8.1 (ss_cold) | 14.9 | 14.9 (tt) | dB | psrr, psrr_1m_stretch (goal of 20 dB not met) |
+| Supply rejection | fast, 5 mA, 100 kHz | 27.4 (ff_hot) | 31.8 | 31.8 (tt) | dB | psrr, psrr_100k |
+| Supply rejection | fast, 5 mA, 1 MHz | 8.0 (ss_cold) | 14.6 | 14.6 (tt) | dB | psrr, psrr_1m_stretch (goal of 20 dB not met) |
 | Lowest VOUT after a MODE edge | at 0.1 mA and 0.2 mA | 0.75 (ss_cold) | 1.09 | | V | wake, printed |
 | Highest VOUT after a MODE edge | at 0.1 mA and 0.2 mA | | 1.38 | 1.53 (ff_hot) | V | wake, printed |
 
@@ -75,7 +77,7 @@ These are figures of the behavioural model (`pandrop/model.py`, described in `do
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Output noise, 100 Hz to 10 MHz | fast, 5 mA | 226 (tt) | 226 | 442 (ss_cold) | uV rms |
+| Output noise, 100 Hz to 10 MHz | fast, 5 mA | 226 (tt) | 226 | 441 (ss_cold) | uV rms |
 | Output noise, 100 Hz to 10 MHz | retention, 200 uA | 129 (ss_cold) | 138 | 155 (ff_hot) | uV rms |
 | Offset error, 3 sigma | fast | 0.46 (ff_hot) | 0.47 | 0.47 (ss_cold) | % |
 | Offset error, 3 sigma | retention | 0.45 (ff_hot) | 0.46 | 0.47 (ss_cold) | % |
@@ -85,11 +87,11 @@ These are figures of the behavioural model (`pandrop/model.py`, described in `do
 | Load error | retention, 1 uA to 200 uA, as above | -1.38 (ff_hot) | -0.42 | -0.42 (tt) | % |
 | Worst static error, sum of the parts | fast | 1.50 (ss_cold) | 1.86 | 2.40 (ff_hot) | % |
 | Worst static error, sum of the parts | retention | 1.62 (tt) | 1.62 | 3.54 (ff_hot) | % |
-| Average supply current, load included | 1000 wakes a second, 1 % duty cycle: fast start at 5 mA, 5 us RX at 5 mA, retention at 1 uA | 37.4 (ff_hot) | 39.6 | 42.4 (ss_cold) | uA |
-| Start-up time, model | fast, 5 mA | 2.22 (ff_hot) | 2.72 | 3.27 (ss_cold) | us |
-| Start-up time, model against transistors | fast, 5 mA, row model_startup (at most 20 %) | 0.6 (ff_hot) | 1.6 | 16.6 (ss_cold) | % |
+| Average supply current, load included | 1000 wakes a second, 1 % duty cycle: fast start at 5 mA, 5 us RX at 5 mA, retention at 1 uA | 35.7 (ff_hot) | 37.4 | 39.7 (ss_cold) | uA |
+| Start-up time, model | fast, 5 mA | 1.88 (ff_hot) | 2.29 | 2.75 (ss_cold) | us |
+| Start-up time, model against transistors | fast, 5 mA, row model_startup (at most 20 %) | 0.8 (ff_hot) | 2.1 | 10.2 (ss_cold) | % |
 
-The noise is the regulator's own, from `.noise` runs with an ideal load, and does not include noise on VREF or IBIAS. At ss_cold in fast mode 63 % of it comes from the gate floor's mirror, which holds the gate there. The static error's parts are each a worst case, and their sum reads above the transistors' regulation rows, which take line and load together. The model's first stage has no slew assist, so at ss_cold it starts 0.47 us later than the transistors, 16.6 % against the row's 20 % (`doc/model.md`). The wake profile's current is almost all the RX load (5 mA for 7.7 us of each millisecond). Without the load the regulator itself averages about 1 uA, most of it fast-mode quiescent current during the start and RX.
+The noise is the regulator's own, from `.noise` runs with an ideal load, and does not include noise on VREF or IBIAS. At ss_cold in fast mode 63 % of it comes from the gate floor's mirror, which holds the gate there. The static error's parts are each a worst case, and their sum reads above the transistors' regulation rows, which take line and load together. At ss_cold the model approaches the end of the ramp more slowly than the transistors, so it settles 0.26 us later there, 10.2 % against the row's 20 % (`doc/model.md`). The wake profile's current is almost all the RX load (5 mA for 7.3 us of each millisecond). Without the load the regulator itself averages about 1 uA, most of it fast-mode quiescent current during the start and RX.
 
 ## Typical curves
 

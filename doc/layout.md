@@ -4,7 +4,7 @@ The core (bias bank and error amplifier, `cells/core.spice`) is drawn by `layout
 
 ![core layout](layout.png)
 
-The picture is drawn from the GDS by `python3 layout/plot.py build/gds/core.gds doc/layout.png`. The cell is 206.5 um x 196.1 um (40,489 um2). The keeper's 5 pF capacitor (50 um a side) widened the capacitor row by about 52 um.
+The picture is drawn from the GDS by `python3 layout/plot.py build/gds/core.gds doc/layout.png`. The cell is 206.5 um x 197.6 um (40,811 um2). The keeper's 5 pF capacitor (50 um a side) widened the capacitor row by about 52 um.
 
 | Row, from the top | Contents |
 |---|---|
@@ -15,7 +15,7 @@ The picture is drawn from the GDS by `python3 layout/plot.py build/gds/core.gds 
 | N6 | mirror load, follower drain switches, clamp mirror, slew assist mirror, tail boost detector |
 | P7 | fast and retention followers, clamp pair, X pull-up, the keeper's diode and its copy into OVR |
 | P8 | gate floor pair and bias, follower sources, gate pull-ups |
-| N7 | gate floor mirror and sinks |
+| N7 | gate floor mirror and sinks, and the floor's level clamp at the right end |
 | bottom | level resistor, floor feedback capacitor, enable and delay capacitors, keeper capacitor |
 
 ## Matching
@@ -26,7 +26,7 @@ The picture is drawn from the GDS by `python3 layout/plot.py build/gds/core.gds 
 - The output clamp's pair interleaves its 3 and 5 units (w = 10 um) in one island.
 - The fast and retention followers sit in n-wells of their own, tied to their sources (GATE_FAST and GATE_RET), and the gate floor's pair sits in a well tied to its common source.
 
-Everything on the gate floor's mirror node (DA) sits at the left end of two adjacent rows above the floor's capacitor, because its wiring capacitance sets the fast margin at 5 mA and ss_cold (`doc/failures/extracted-floor-margin.md`).
+Everything on the gate floor's mirror node (DA) sits at the left end of two adjacent rows above the floor's capacitor, because its wiring capacitance sets the fast margin at 5 mA and ss_cold (`doc/failures/extracted-floor-margin.md`). The level clamp, which shares no net with DA, sits at the far end of N7, because between the DA diodes it lengthened DA and cost 0.5 degrees there.
 
 ## Known weaknesses
 

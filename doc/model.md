@@ -4,7 +4,7 @@ The model in `pandrop/model.py` gives the figures that CI is too short to simula
 
 ## Start-up
 
-A fast start at 5 mA has three phases on the transistors. EN brings the bias up, and the core's ramp raises READY about 0.45 us later. READY releases the soft-start, whose reference VREF_SS rises as a first-order ramp, and lets the gates go. The follower then pulls the fast gate down, and once the pass device carries more than the load, VOUT rises and tracks VREF_SS / beta through the loop. At ss_cold the follower alone cannot take the gate low enough for 5 mA, so VOUT waits until the gate floor has pulled the gate down (about 1 us more) and then catches up with the ramp.
+A fast start at 5 mA has three phases on the transistors. EN brings the bias up, and the core's ramp raises READY about 0.45 us later. READY releases the soft-start, whose reference VREF_SS rises as a first-order ramp, and lets the gates go. The follower then pulls the fast gate down, and once the pass device carries more than the load, VOUT rises and tracks VREF_SS / beta through the loop. At ss_cold the follower alone cannot take the gate low enough for 5 mA, so VOUT waits until the gate floor has pulled the gate down (about 0.5 us more) and then catches up with the ramp.
 
 The model follows the same order, with each piece from a block run. The first stage integrates the error on Cc, and Cc couples VOUT's own moves onto X, so the loop's tracking and its wind-up while the gate is still on its way down come out of the equations rather than from a fitted lag.
 
@@ -22,11 +22,11 @@ The time to within 1 % is the last time that the model's VOUT is outside 1 % of 
 
 | Corner | Model (us) | Transistors (us) | startup_error_pct |
 |---|---|---|---|
-| tt | 2.717 | 2.675 | 1.6 |
-| ss_cold | 3.267 | 2.802 | 16.6 |
-| ff_hot | 2.220 | 2.207 | 0.6 |
+| tt | 2.289 | 2.241 | 2.1 |
+| ss_cold | 2.747 | 2.492 | 10.2 |
+| ff_hot | 1.875 | 1.860 | 0.8 |
 
-The model reads slow at ss_cold for two reasons. Its first stage is linear, while the core's slew assist pulls X down with up to about 9 uA while FB is far below INP, which took the transistors' start at ss_cold from 3.65 us to 2.80 us and which the model leaves out. And the model does not overshoot there. On the transistors the catch-up after the gate floor overshoots the ramp's target by about 25 mV, and the output comes back into its 1 % band from above while the ramp's target is still about 1 % short. In the model, the Miller coupling lifts X with VOUT as soon as VOUT jumps, and the gate follows X at once, so VOUT stays on the ramp and enters the band from below 0.34 us later. On the transistors the gate stays between 0.62 V and 0.64 V from 2.5 us to 2.9 us after EN while VOUT overshoots (a copy of the startup deck at ss_cold with the gate probed, run outside signoff on the extracted netlist), which we take to be the floor's filtered mirror holding it. A first try at a gate that rises only as fast as the floor lets go (with a time constant of 1.3 us to 1.7 us fitted on the release run) made the model's loop oscillate, and it was left out. The jump at ff_hot, where the gate comes down before the ramp has moved, lands above the ramp in the same way. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.54 us and the model misses by 22.5 % there (`signoff sim signoff/pandrop.toml model --schematic`), so the margin of model_startup at ss_cold depends on how quickly the floor lets go. The trajectories are in the datasheet's start-up plot.
+The model reads slow at ss_cold. On the transistors VOUT rises from about 1.4 us to 2.0 us after EN, reaching 1.189 V at 2.0 us, dips to 1.175 V and then enters its 1 % band from below. The model rises at about the same time but approaches the end more slowly (1.148 V against the transistors' 1.176 V at 2.2 us), so it enters the band 0.26 us later. Its first stage is linear, while the core's slew assist pulls X down with up to about 9 uA while FB is far below INP, which the model leaves out; no run has separated that from the model's other simplifications. With the core's schematic in place of its extraction, the transistors settle at ss_cold in 2.45 us and the model misses by 7.6 % there (`signoff sim signoff/pandrop.toml model --corner ss_cold --schematic`). The trajectories are in the datasheet's start-up plot.
 
 ## Static output
 
@@ -56,19 +56,19 @@ All from the model testbench in one `signoff run signoff/pandrop.toml` (three co
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Start-up, model (us) | 2.717 | 3.267 | 2.220 |
+| Start-up, model (us) | 2.289 | 2.747 | 1.875 |
 | Offset, 3 sigma, fast / retention (%) | 0.47 / 0.46 | 0.47 / 0.47 | 0.46 / 0.45 |
 | Line error, fast / retention (%) | 0.85 / 0.74 | 0.60 / 1.13 | 1.07 / 1.71 |
 | Load error, fast / retention (%) | -0.54 / -0.42 | -0.43 / -0.83 | -0.87 / -1.38 |
 | Worst static error, fast / retention (%) | 1.86 / 1.62 | 1.50 / 2.42 | 2.40 / 3.54 |
-| Output noise, 100 Hz to 10 MHz, fast / retention (uV rms) | 226 / 138 | 442 / 129 | 257 / 155 |
+| Output noise, 100 Hz to 10 MHz, fast / retention (uV rms) | 226 / 138 | 441 / 129 | 256 / 155 |
 | Power-down leakage (uA) | 0.002 | 0.001 | 0.39 |
-| Wake profile average (uA) | 39.6 | 42.4 | 37.4 |
+| Wake profile average (uA) | 37.4 | 39.7 | 35.7 |
 
 The worst static errors are sums of worst cases and read above the regulation testbench (2.14 % and 2.83 % at ff_hot without mismatch, 2.63 % and 3.55 % with it), because line and load do not reach their worst at the same point. The model's static map covers the specified fast range from 0.1 mA; below it the keeper holds the pass current, which the model does not describe.
 
-In fast mode at tt and ff_hot the noise is shared by the core (about 55 %, led by the fast follower's bias segment, PFOL, and the mirror load) and the divider (about 40 %, 2 % for each of its twenty units). In retention the core gives 94 %, led by the mirror load and the retention follower's bias diode (PRET). At ss_cold in fast mode one device gives 63 %: the gate floor's diode (core/x64, the DA node), whose share is largest from 1 MHz to 30 MHz. The floor holds the gate at ss_cold and 5 mA, so its mirror is inside the loop there, and its noise reaches VOUT above the loop's bandwidth. The output density is about 140 nV/sqrt(Hz) from 100 kHz to 1 MHz and still about 115 nV/sqrt(Hz) at 30 MHz, outside the counted band.
+In fast mode at tt and ff_hot the noise is shared by the core (about 55 %, led by the fast follower's bias segment, PFOL, and the mirror load) and the divider (about 40 %, 2 % for each of its twenty units). In retention the core gives 94 %, led by the mirror load and the retention follower's bias diode (PRET). At ss_cold in fast mode one device gives 63 %: the gate floor's diode (core/x21 in this extraction, the DA node), whose share is largest from 1 MHz to 30 MHz. The floor holds the gate at ss_cold and 5 mA, so its mirror is inside the loop there, and its noise reaches VOUT above the loop's bandwidth. The output density is about 140 nV/sqrt(Hz) from 100 kHz to 1 MHz and still about 115 nV/sqrt(Hz) at 30 MHz, outside the counted band.
 
 ## Planted fault
 
-`tests/faults/soft_start_extra_unit.patch` adds a sixth unit to the soft-start's resistor string, a slip of one copied line. The ramp's time constant grows by a fifth. On the third release's cells the model's start-up at ss_cold moved from 3.21 us to 3.73 us with the transistors' from 2.88 us to 3.41 us, both from `signoff sim` runs of the startup and model testbenches at ss_cold on a copy with the patch applied. The fault check of the current `signoff run` still finds the row startup_time failing with the patch; its figures were not printed there.
+`tests/faults/soft_start_extra_unit.patch` adds a fifth unit to the soft-start's resistor string, a slip of one copied line. The ramp's time constant grows by a quarter. On the committed cells the transistors' start-up at ss_cold moves from 2.49 us to 3.14 us and the model's from 2.75 us to 3.27 us, both from `signoff sim` runs of the startup and model testbenches at ss_cold on a copy with the patch applied, so the row startup_time fails with the patch and the model follows it within 4.1 %.

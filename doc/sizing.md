@@ -39,10 +39,10 @@ Items 2 and 3 pull the follower and pass lengths in opposite directions, which i
 | Tail | 6 bias units, 3 uA fast and 0.15 uA in retention, plus the sense current, and 3.4 uA more near the ceiling of X | the search's 10 uA fixed tail put the light-load crossover too close to the output pole (42.7 deg at 0.1 mA by the FB break); the smaller tail and the larger sense share keep the tail at 5 mA |
 | Cc, Rz | 3.7 pF MIM, 873 Ohm res_high_po | from the search; small Rz keeps the inner loop from ringing at 5 mA |
 | Gate Miller capacitor | 1.2 pF MIM from VOUT to GATE_FAST | 48 degrees at ss_cold and 5 mA with the floor acting on the schematic with 1 pF, against 38 without; 1.2 pF returns the 3 degrees that the drawn core's wiring takes |
-| Gate floor | pair of w = 4, l = 0.25 on 3 PFOL units, level 0.12 V, dead zone 0.3 uA, 1:37 mirror (diode l = 0.5, 14 sinks of w = 0.84, l = 0.3), 1 pF from the gate to its level | off above x of about 0.3 V, up to about 185 uA of sink; the long diode keeps the ratio under mismatch (`doc/failures/gate-range-window.md`) |
+| Gate floor | pair of w = 4, l = 0.25 on 3 PFOL units, level 0.12 V, dead zone 0.3 uA, 1:37 mirror (diode l = 0.5, 14 sinks of w = 0.84, l = 0.3), 1 pF from the gate to its level, a level clamp (w = 1, l = 1) on the dead-zone diode's gate | off above x of about 0.3 V, up to about 185 uA of sink; the long diode keeps the ratio under mismatch (`doc/failures/gate-range-window.md`) |
 | Clamp sense | tail 60 PRET units (3 uA, retention only), pair 5 x (w = 10, l = 0.5) against 3, NMOS mirror w = 2, l = 2 | trips about 40 mV above 1.2 V at 85 C, clear of the ff_hot retention error with mismatch, and holds the release peak at ss_cold to 1.32 V |
 | Clamp sink | 200 x (w = 1, l = 0.15) on VOUT, mirrored from a w = 1, l = 0.15 diode | up to 0.4 mA; 300 copies loaded OVR and gave 1.32 V at ss_cold |
-| Soft-start | 5 x 17.5 kOhm and 4 pF | tau of 0.35 us with half the resistance of the first release, for a stiffer VREF_SS at mid frequencies |
+| Soft-start | 4 x 17.5 kOhm and 4.8 pF | tau of 0.34 us at tt; the output enters its 1 % band about 4.6 tau after READY, and the high passives at 85 C and 1.98 V stretch the ramp by about 30 % (`doc/failures/startup-crossings.md`) |
 
 The bias unit is pfet_01v8 w = 2, l = 1, the same device as the PMOS diodes of the bias bank.
 
