@@ -87,7 +87,7 @@ The MODE edges are printed by the wake testbench but have no limit of their own.
 
 `signoff run signoff/core.toml` judges the drawn core on its own. DRC is clean in Magic and KLayout, LVS matches on 14 ports (netgen counts 177 devices, with parallel fingers merged, and 104 nets), and the row phase_margin_extracted (the stability testbench's worst margin over both modes, pm_deg, both breaks) reads 49.2 deg at tt, 47.8 deg at ss_cold and 49.6 deg at ff_hot on the extracted core. Its verdict is SIGNOFF PASS. The cell is 206.5 um x 197.6 um (40,811 um2) with 2.33 pF of extracted wiring capacitance in all.
 
-The `make signoff` run behind the table (`signoff run` on both configurations) took 21 minutes on 8 cores, and the rest of `make check` (pytest, the two-generation sizing run and the layout) under a minute. The load_step testbench's listed release to no load was added after that run and adds one 60 us transient a corner. Most of the time is the regulation testbench's 186 runs (30 mismatch samples at two supplies and three corners), then the load_step testbench's 10 ns step at 5 mA (about 4 minutes a corner). The regulation testbench's DC sweeps have 11 points a mode, which printed the same figures as the 51 points of the third release in 58 compared runs, and its retention step, which no mismatch sample needs, now runs once per corner in the load_step testbench.
+The CI run behind the table (`bash .ci/run` on a fresh clone, which runs `make check`) took 45 minutes on 8 cores: the installs, pytest, the two-generation sizing run and the layout about a minute, `signoff run signoff/core.toml` about 4 minutes and `signoff run signoff/pandrop.toml` about 41 minutes (39 of them for the rows, 1.5 for the faults), above the aim of 30 minutes. The runs are CPU-bound, about 16,600 CPU-seconds for the rows. The regulation testbench's 186 runs (30 mismatch samples at two supplies and three corners, about 55 s each with eight at once) take 10,200 of them, and the load_step testbench 2,800, most of it the 10 ns step at 5 mA, about 15 minutes a corner once the regulation runs have finished. The start-up rows over supply and temperature add twelve start-up runs, about 860 CPU-seconds. The regulation testbench's DC sweeps have 11 points a mode, which printed the same figures as the 51 points of the third release in 58 compared runs, and its retention step, which no mismatch sample needs, runs once per corner in the load_step testbench.
 
 `make crossings` ran each block's testbench and the regulation testbench at ss with 1.98 V, ff with 1.62 V, and each with the passives at the opposite extreme (`runs/crossings/`), on the schematic of the committed cells. The regulation rows held at all four, with the output from no load to 0.1 mA in fast mode within 2.4 %, and the gate floor's own loop has 126 deg to 143 deg there. The core's fast first-stage gain is 38.3 dB to 38.7 dB at the three corners and 38.3 dB to 38.7 dB at the crossings, short of the 40 dB of the accuracy budget, and stands on the pending list.
 

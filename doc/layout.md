@@ -26,7 +26,7 @@ The picture is drawn from the GDS by `python3 layout/plot.py build/gds/core.gds 
 - The output clamp's pair interleaves its 3 and 5 units (w = 10 um) in one island.
 - The fast and retention followers sit in n-wells of their own, tied to their sources (GATE_FAST and GATE_RET), and the gate floor's pair sits in a well tied to its common source.
 
-Everything on the gate floor's mirror node (DA) sits at the left end of two adjacent rows above the floor's capacitor, because its wiring capacitance sets the fast margin at 5 mA and ss_cold (`doc/failures/extracted-floor-margin.md`). The level clamp, which shares no net with DA, sits at the far end of N7, because between the DA diodes it lengthened DA and cost 0.5 degrees there.
+Everything on the gate floor's mirror node (DA) sits at the left end of two adjacent rows above the floor's capacitor, because its wiring capacitance sets the fast margin at 5 mA and ss_cold (`doc/failures/extracted-floor-margin.md`). The level clamp, which shares no net with DA, sits at the far end of N7 so that DA stays short.
 
 ## Known weaknesses
 
