@@ -44,7 +44,7 @@ The bias bank and the error amplifier form one cell, `core` (`cells/core.spice`)
 | EN | CMOS, VIN referred | low is power-down |
 | MODE | CMOS, VIN referred | high is fast |
 
-The radio must keep one rule: MODE changes only with the load between 0.1 mA and 0.2 mA. Fast mode may run at any load up to 5 mA, and a fast start needs no load.
+MODE must change only with the load between 0.1 mA and 0.2 mA. Fast mode may run at any load up to 5 mA. Start-up is specified with the 5 mA RX load applied, and a start with no load or a light load fails, because it overshoots 1.32 V at ff_hot.
 
 ## Results
 
@@ -63,8 +63,8 @@ Every figure below is from `signoff run signoff/pandrop.toml` (run by `make chec
 | startup_time | startup | at most 3 us | 2.24 us | 2.49 us | 1.86 us | 2.88 us |
 | startup_peak | startup | at most 1.32 V | 1.192 V | 1.193 V | 1.209 V | 1.209 V |
 | load_step_undershoot | load_step | at most 300 mV | 108 mV | 78 mV | 88 mV | 87 mV |
-| quiescent_fast | quiescent | at most 120 uA | 113.4 uA | | | 114.7 uA |
-| quiescent_retention | quiescent | at most 8 uA | 7.52 uA | | | 7.49 uA |
+| quiescent_fast (fast, 0.1 mA to 5 mA, input less load current, IBIAS excluded) | quiescent | at most 120 uA | 113.4 uA | | | 114.7 uA |
+| quiescent_retention (retention, 1 uA to 200 uA, input less load current, IBIAS excluded) | quiescent | at most 8 uA | 7.52 uA | | | 7.49 uA |
 | psrr_100k | psrr | at least 26 dB | 31.8 dB | 30.0 dB | 27.4 dB | 27.1 dB |
 | startup_time_stretch | startup | at most 1 us | 2.24 us | 2.49 us | 1.86 us | 2.88 us |
 | psrr_1m_stretch | psrr | at least 20 dB | 14.6 dB | 8.0 dB | 14.2 dB | 8.3 dB |

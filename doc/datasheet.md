@@ -27,9 +27,9 @@ A PMOS-input error amplifier compares the divided output with VREF and drives th
 | Load, fast mode (MODE high) | 0 | | 5 | mA |
 | Load, retention (MODE low) | 0.001 | | 0.2 | mA |
 
-The system must keep one rule: MODE changes only while the load is between 0.1 mA and 0.2 mA. Fast mode holds its margins and its output from no load upwards, so MODE may stay high through an idle gap in receive, and a fast start needs no load.
+MODE must change only while the load is between 0.1 mA and 0.2 mA. Fast mode holds its margins and its output from no load upwards, so MODE may stay high through an idle gap in receive. Start-up is specified with the 5 mA RX load applied. A start with no load or a light load fails, because it overshoots 1.32 V at ff_hot.
 
-The benches drive EN and MODE through 1 kOhm with 10 ns edges. IBIAS may arrive after EN, because start-up waits for the bias (the startup bench runs a case with IBIAS 2 us late). After MODE falls, the fast bias is held for another 1.2 us to 2.0 us (bias_bank block testbench), and a MODE edge still moves VOUT (see the last rows of the table below).
+The benches drive EN and MODE through 1 kOhm with 10 ns edges. The start-up figures are for EN rising from power-down with MODE high. A start with MODE low comes up far more slowly. EN must stay low until VIN is within 1.62 V to 1.98 V, and must not be tied to VIN, because with EN high while VIN ramps up quickly the output overshoots well above 1.32 V. When EN falls under load, VOUT first rises briefly before the rail turns off. IBIAS may arrive after EN, because start-up waits for the bias (the startup bench runs a case with IBIAS 2 us late). After MODE falls, the fast bias is held for another 1.2 us to 2.0 us (bias_bank block testbench), and a MODE edge still moves VOUT (see the last rows of the table below).
 
 ## Electrical characteristics
 
@@ -60,8 +60,8 @@ Every figure below comes from one `signoff run signoff/pandrop.toml` on the comm
 | Peak after a load release | fast, 2 mA to 0.1 mA in 1 us | 1.257 (ss_cold) | 1.315 | 1.315 (tt) | V | load_step, fast_release_peak |
 | Peak after a load release | fast, 2 mA to no load in 1 us | 1.330 (ss_cold) | 1.427 | 1.608 (ff_hot) | V | load_step, printed (above 1.32 V for 2.0 us to 12.8 us) |
 | Peak after a load release | retention, 200 uA to 1 uA in 1 us | 1.289 (ff_hot) | 1.297 | 1.311 (ss_cold) | V | wake, release_peak |
-| Quiescent current | fast, IBIAS excluded | | 113.4 | | uA | quiescent, quiescent_fast (tt only) |
-| Quiescent current | retention, IBIAS excluded | | 7.52 | | uA | quiescent, quiescent_retention (tt only) |
+| Quiescent current | fast, 0.1 mA to 5 mA, input less load current, IBIAS excluded | | 113.4 | | uA | quiescent, quiescent_fast (tt only) |
+| Quiescent current | retention, 1 uA to 200 uA, input less load current, IBIAS excluded | | 7.52 | | uA | quiescent, quiescent_retention (tt only) |
 | Keeper current | fast, no load | 63 (ss_cold) | 80 | 120 (ff_hot) | uA | stability, printed |
 | Power-down current | EN low, VOUT at 0 V and 1.2 V | 0.001 (ss_cold) | 0.002 | 0.39 (ff_hot) | uA | quiescent, powerdown |
 | Supply rejection | fast, 5 mA, 100 kHz | 27.4 (ff_hot) | 31.8 | 31.8 (tt) | dB | psrr, psrr_100k |
