@@ -44,7 +44,7 @@ The bias bank and the error amplifier form one cell, `core` (`cells/core.spice`)
 | EN | CMOS, VIN referred | low is power-down |
 | MODE | CMOS, VIN referred | high is fast |
 
-MODE must change only with the load between 0.1 mA and 0.2 mA. Fast mode may run at any load up to 5 mA. Start-up is specified with the 5 mA RX load applied, and a start with no load or a light load fails, because it overshoots 1.32 V at ff_hot.
+MODE must change only with the load between 0.1 mA and 0.2 mA. Fast mode may run at any load up to 5 mA. Start-up is specified with the 5 mA RX load applied, and a start with no load or a light load fails, because it overshoots 1.32 V at ff_hot (the startup testbench's listed case at 0.1 mA).
 
 ## Results
 

@@ -27,7 +27,7 @@ A PMOS-input error amplifier compares the divided output with VREF and drives th
 | Load, fast mode (MODE high) | 0 | | 5 | mA |
 | Load, retention (MODE low) | 0.001 | | 0.2 | mA |
 
-MODE must change only while the load is between 0.1 mA and 0.2 mA. Fast mode holds its margins and its output from no load upwards, so MODE may stay high through an idle gap in receive. Start-up is specified with the 5 mA RX load applied. A start with no load or a light load fails, because it overshoots 1.32 V at ff_hot.
+MODE must change only while the load is between 0.1 mA and 0.2 mA. Fast mode holds its margins and its output from no load upwards, so MODE may stay high through an idle gap in receive. Start-up is specified with the 5 mA RX load applied. A start with no load or a light load fails, because it overshoots 1.32 V at ff_hot (1.322 V at 0.1 mA, the startup testbench's listed case, core extracted).
 
 The benches drive EN and MODE through 1 kOhm with 10 ns edges. The start-up figures are for EN rising from power-down with MODE high. A start with MODE low comes up far more slowly. EN must stay low until VIN is within 1.62 V to 1.98 V, and must not be tied to VIN, because with EN high while VIN ramps up quickly the output overshoots well above 1.32 V. When EN falls under load, VOUT first rises briefly before the rail turns off. IBIAS may arrive after EN, because start-up waits for the bias (the startup bench runs a case with IBIAS 2 us late). After MODE falls, the fast bias is held for another 1.2 us to 2.0 us (bias_bank block testbench), and a MODE edge still moves VOUT (see the last rows of the table below).
 
